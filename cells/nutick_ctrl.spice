@@ -1,0 +1,68 @@
+* nutick_ctrl: input registers, access gating, precharge and write enables of the Nutick core.
+*
+* Every CLK rise registers CE, WE, A, D and RC (kit flip-flops, transistor level). The access is
+* opened by CLKD, the clock delayed past the registers' clock-to-output and the predecoder, so that a
+* wordline never rises on the previous cycle's address. An access is CE_r AND CLKD, so it opens once
+* per rise and closes when CLK falls. A read's wordline is cut by SAE (one gate); SAE itself stays
+* high until the precharge in the low phase restores the replica bitline, so a read can not re-arm
+* within one high phase. Precharge (PCH_N low) is on in the low phase only; it turns off at the CLK
+* rise ahead of any wordline and turns on at the CLK fall after the wordlines are off.
+*
+* Kit cells: sky130_fd_sc_hd at transistor level (pins A.. VGND VNB VPB VPWR Y/X/Q).
+.subckt nutick_ctrl VDD VSS CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RC0 RC1 RC2 RC3 SAE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 RCR0 RCR1 RCR2 RCR3 PCH_N WLEN RDACC WEN
+* clock: one clkbuf_16 drives the 26 register clock pins (~26 x 1.8 fF) and the delay line
+XCK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_16
+* input registers
+XRCE CLKB CE VSS VSS VDD VDD CER sky130_fd_sc_hd__dfxtp_1
+XRWE CLKB WE VSS VSS VDD VDD WER sky130_fd_sc_hd__dfxtp_1
+XRA0 CLKB A0 VSS VSS VDD VDD AR0 sky130_fd_sc_hd__dfxtp_1
+XRA1 CLKB A1 VSS VSS VDD VDD AR1 sky130_fd_sc_hd__dfxtp_1
+XRA2 CLKB A2 VSS VSS VDD VDD AR2 sky130_fd_sc_hd__dfxtp_1
+XRA3 CLKB A3 VSS VSS VDD VDD AR3 sky130_fd_sc_hd__dfxtp_1
+XRD0 CLKB D0 VSS VSS VDD VDD DR0 sky130_fd_sc_hd__dfxtp_1
+XRD1 CLKB D1 VSS VSS VDD VDD DR1 sky130_fd_sc_hd__dfxtp_1
+XRD2 CLKB D2 VSS VSS VDD VDD DR2 sky130_fd_sc_hd__dfxtp_1
+XRD3 CLKB D3 VSS VSS VDD VDD DR3 sky130_fd_sc_hd__dfxtp_1
+XRD4 CLKB D4 VSS VSS VDD VDD DR4 sky130_fd_sc_hd__dfxtp_1
+XRD5 CLKB D5 VSS VSS VDD VDD DR5 sky130_fd_sc_hd__dfxtp_1
+XRD6 CLKB D6 VSS VSS VDD VDD DR6 sky130_fd_sc_hd__dfxtp_1
+XRD7 CLKB D7 VSS VSS VDD VDD DR7 sky130_fd_sc_hd__dfxtp_1
+XRD8 CLKB D8 VSS VSS VDD VDD DR8 sky130_fd_sc_hd__dfxtp_1
+XRD9 CLKB D9 VSS VSS VDD VDD DR9 sky130_fd_sc_hd__dfxtp_1
+XRD10 CLKB D10 VSS VSS VDD VDD DR10 sky130_fd_sc_hd__dfxtp_1
+XRD11 CLKB D11 VSS VSS VDD VDD DR11 sky130_fd_sc_hd__dfxtp_1
+XRD12 CLKB D12 VSS VSS VDD VDD DR12 sky130_fd_sc_hd__dfxtp_1
+XRD13 CLKB D13 VSS VSS VDD VDD DR13 sky130_fd_sc_hd__dfxtp_1
+XRD14 CLKB D14 VSS VSS VDD VDD DR14 sky130_fd_sc_hd__dfxtp_1
+XRD15 CLKB D15 VSS VSS VDD VDD DR15 sky130_fd_sc_hd__dfxtp_1
+XRRC0 CLKB RC0 VSS VSS VDD VDD RCR0 sky130_fd_sc_hd__dfxtp_1
+XRRC1 CLKB RC1 VSS VSS VDD VDD RCR1 sky130_fd_sc_hd__dfxtp_1
+XRRC2 CLKB RC2 VSS VSS VDD VDD RCR2 sky130_fd_sc_hd__dfxtp_1
+XRRC3 CLKB RC3 VSS VSS VDD VDD RCR3 sky130_fd_sc_hd__dfxtp_1
+* CLKD: three buf_1 stages (~0.25 ns at tt) cover the flip-flop's clock-to-output plus the
+* address inverter and predecode NAND, so the decoded row is settled before the access opens
+XD1 CLKB VSS VSS VDD VDD CLKD1 sky130_fd_sc_hd__buf_1
+XD2 CLKD1 VSS VSS VDD VDD CLKD2 sky130_fd_sc_hd__buf_1
+XD3 CLKD2 VSS VSS VDD VDD CLKD sky130_fd_sc_hd__buf_1
+* CLKP: CLKD delayed by four more buf_1, so that precharge starts after the wordline has fallen
+XD4 CLKD VSS VSS VDD VDD CLKP1 sky130_fd_sc_hd__buf_1
+XD5 CLKP1 VSS VSS VDD VDD CLKP2 sky130_fd_sc_hd__buf_1
+XD6 CLKP2 VSS VSS VDD VDD CLKP3 sky130_fd_sc_hd__buf_1
+XD7 CLKP3 VSS VSS VDD VDD CLKP sky130_fd_sc_hd__buf_1
+* access: read = CE_r & !WE_r & CLKD, write = CE_r & WE_r & CLKD
+XIW WER VSS VSS VDD VDD WERN sky130_fd_sc_hd__inv_1
+XAR CER WERN CLKD VSS VSS VDD VDD RDACC sky130_fd_sc_hd__and3_1
+XAW CER WER CLKD VSS VSS VDD VDD WRACC sky130_fd_sc_hd__and3_1
+* wordline enable: (read & !SAE) | write; the a21o is the one gate through which SAE cuts WL
+XIS SAE VSS VSS VDD VDD SAEN sky130_fd_sc_hd__inv_1
+XWL RDACC SAEN WRACC VSS VSS VDD VDD WLEN sky130_fd_sc_hd__a21o_1
+* write enable to 16 write drivers (2 gates each, ~50 fF with wire): buf_8
+XWE WRACC VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_8
+* precharge: PCH_N = CLK | CLKP, high (off) from the CLK rise until CLKP falls after the wordline;
+* buf_16 drives 16 columns' three PMOS gates (~100 fF with wire) and the replica's precharge devices
+XPO CLKB CLKP VSS VSS VDD VDD PCHO sky130_fd_sc_hd__or2_1
+XPB PCHO VSS VSS VDD VDD PCH_N sky130_fd_sc_hd__buf_16
+* estimated wire loads: PCH_N and WEN run across 16 columns (~70 um, ~10 fF each)
+Cpch PCH_N VSS 10f
+Cwen WEN VSS 10f
+.ends nutick_ctrl
