@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+"""Nutick: figures of a bench, measured from the binary raw file that its deck writes.
+
+    python3 benches/nutick_meas.py MODE RUN/NAME.raw --vdd VDD
+
+prints one line `name = number` a figure on standard output. Any missing or garbled input (no file,
+a vector missing, a file cut short, a value that is not finite, no SAE rise, a count that the mode
+does not expect) ends it with a message on standard error and a non-zero status, before any figure
+is printed: a figure that could not be computed is never printed.
+
+Vectors (as ngspice writes them into a binary raw file, `v(node)` and `i(source)`; the bare forms
+`node` and `source#branch` are accepted too): time, v(clk), v(xdut.sae), v(xdut.bl{c}),
+v(xdut.blb{c}), v(q{c}) for the 16 columns c = 0..15, i(vdd) (the core's supply source; negative
+while the supply delivers power), and in march mode v(mwin), v(rdcyc).
+
+Every crossing is at VDD/2, its time linearly interpolated between the two time points around it; a
+value at a crossing's time is linearly interpolated in the same way.
+
+MODE split_sweep: 16 reads, read j = 0..15 made at replica code j; read j reads row j % 2, which
+holds 0x5555 for even j and 0xAAAA for odd j; column c holds bit (data >> c) & 1, and a bit of 1
+keeps BL high and pulls BLB low. Read j is the j-th rising crossing of SAE; exactly 16 are expected.
+  split_c(j)        = (V(BL_c) - V(BLB_c)) x (+1 if the bit is 1, else -1) at read j's SAE rise [mV]
+  split_code{j}_mv  = min over c of split_c(j)
+  min_step_mv       = min over c and j = 0..14 of split_c(j + 1) - split_c(j)
+  worst_step_code   = the j of that least step (the first such j on a tie)
+  sae_rises         = the number of SAE rises (16)
+
+MODE march: a cycle runs from one CLK rising crossing to the next; only whole cycles count. A cycle
+is a march read when V(MWIN) > VDD/2 at a quarter of the cycle, and a read of any kind (march or
+calibration) when V(RDCYC) > VDD/2 there.
+  split_mv          = min over every SAE rise inside a march-read cycle and over c of
+                      |V(BL_c) - V(BLB_c)| at that rise [mV]
+  access_ns         = max over march-read cycles and c of the time from the cycle's CLK rise to the
+                      first crossing of V(Q_c) inside the cycle; a bit with no crossing inside the
+                      cycle counts as the whole cycle [ns]
+  late_bits         = the number of (march-read cycle, c) with no crossing of V(Q_c) inside it
+  read_energy_pj    = VDD x (sum over march-read cycles of the integral of -I(VDD) over the cycle,
+                      trapezoidal over the raw file's time points) / march_read_cycles [pJ]
+  sae_bad_cycles    = the number of whole cycles whose count of SAE rises is not 1 for a read cycle
+                      or not 0 for any other cycle
+  sae_rises         = the number of SAE rises in the file
+  march_read_cycles = the number of march-read cycles (the march makes 32; none is a failure)
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+COLUMNS = 16
+SWEEP_READS = 16
+SWEEP_DATA = (0x5555, 0xAAAA)  # rows 0 and 1; read j reads row j % 2
+
+
+class MeasError(Exception):
+    """An input the figures cannot be computed from."""
+
+
+# --- the raw file -------------------------------------------------------------------------------
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file (one real plot) as {name: float64 array}."""
+    try:
+        with open(path, "rb") as f:
+            data = f.read()
+    except OSError as e:
+        raise MeasError(f"{path}: cannot read: {e.strerror}") from None
+
+    fields, names, pos, in_variables = {}, [], 0, False
+    while True:
+        end = data.find(b"\n", pos)
+        if end < 0:
+            raise MeasError(f"{path}: header ends before 'Binary:' (file cut short or not a raw file)")
+        try:
+            line = data[pos:end].decode("ascii")
+        except UnicodeDecodeError:
+            raise MeasError(f"{path}: header is not text (not a raw file)") from None
+        pos = end + 1
+        if line == "Binary:":
+            break
+        if line == "Values:":
+            raise MeasError(f"{path}: an ASCII raw file; the benches write binary ones")
+        if in_variables and line[:1] in ("\t", " "):
+            parts = line.split()
+            if len(parts) < 3 or parts[0] != str(len(names)):
+                raise MeasError(f"{path}: garbled variable line {line!r}")
+            names.append(parts[1].lower())
+            continue
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise MeasError(f"{path}: garbled header line {line!r}")
+        fields[key.strip()] = value.strip()
+        in_variables = key.strip() == "Variables"
+
+    try:
+        nvars = int(fields["No. Variables"])
+        npoints = int(fields["No. Points"])
+        flags = fields["Flags"].split()
+    except KeyError as e:
+        raise MeasError(f"{path}: header has no {e.args[0]!r} line") from None
+    except ValueError:
+        raise MeasError(f"{path}: garbled variable or point count in the header") from None
+    if "real" not in flags or "complex" in flags:
+        raise MeasError(f"{path}: plot is not real (Flags: {fields['Flags']})")
+    if nvars != len(names):
+        raise MeasError(f"{path}: header declares {nvars} variables and lists {len(names)}")
+    if len(set(names)) != len(names):
+        raise MeasError(f"{path}: a vector name is listed twice")
+    if npoints < 2:
+        raise MeasError(f"{path}: {npoints} time points; a transient needs at least 2")
+
+    need = 8 * nvars * npoints
+    have = len(data) - pos
+    if have < need:
+        raise MeasError(f"{path}: cut short: {have} bytes of data where the header declares {need}")
+    if have > need:
+        raise MeasError(f"{path}: {have - need} bytes after the declared data (a second plot?)")
+    table = np.frombuffer(data, dtype="<f8", count=nvars * npoints, offset=pos)
+    table = table.reshape(npoints, nvars)
+
+    vectors = {name: table[:, k].copy() for k, name in enumerate(names)}
+    for name, v in vectors.items():
+        if not np.all(np.isfinite(v)):
+            raise MeasError(f"{path}: vector {name} holds a value that is not finite")
+    if "time" not in vectors:
+        raise MeasError(f"{path}: no time vector (not a transient)")
+    if np.any(np.diff(vectors["time"]) < 0):
+        raise MeasError(f"{path}: time goes backwards")
+    return vectors
+
+
+def node(vectors, name):
+    """The voltage of a node, written v(name) or bare."""
+    for key in (f"v({name})", name):
+        if key in vectors:
+            return vectors[key]
+    raise MeasError(f"vector v({name}) is missing")
+
+
+def branch(vectors, source):
+    """The current of a voltage source, written i(source) or source#branch."""
+    for key in (f"i({source})", f"{source}#branch"):
+        if key in vectors:
+            return vectors[key]
+    raise MeasError(f"vector i({source}) is missing")
+
+
+# --- waveform measures --------------------------------------------------------------------------
+
+def crossings(t, v, level, edge):
+    """Times at which v crosses level: edge 'rise', 'fall' or 'any'; linear between points.
+    A rise is a step from below level to level or above, a fall from above to level or below."""
+    a, b = v[:-1], v[1:]
+    rise = (a < level) & (b >= level)
+    fall = (a > level) & (b <= level)
+    k = np.flatnonzero({"rise": rise, "fall": fall, "any": rise | fall}[edge])
+    return t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+
+
+def value_at(t, v, when):
+    """v at the times when, linear between points."""
+    return np.interp(when, t, v)
+
+
+def integral(t, y, t0, t1):
+    """Trapezoidal integral of y from t0 to t1 over the time points, ends interpolated."""
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = value_at(t, y, tt)
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2)
+
+
+def first_in(times, t0, t1):
+    """The first of the sorted times in [t0, t1), or None."""
+    k = np.searchsorted(times, t0, side="left")
+    return times[k] if k < len(times) and times[k] < t1 else None
+
+
+def count_in(times, starts, ends):
+    """How many of the sorted times fall in each [start, end)."""
+    return np.searchsorted(times, ends, side="left") - np.searchsorted(times, starts, side="left")
+
+
+# --- figures ------------------------------------------------------------------------------------
+
+def bitlines(vectors):
+    return ([node(vectors, f"xdut.bl{c}") for c in range(COLUMNS)],
+            [node(vectors, f"xdut.blb{c}") for c in range(COLUMNS)])
+
+
+def split_sweep_figures(vectors, vdd):
+    t = vectors["time"]
+    sae = node(vectors, "xdut.sae")
+    bl, blb = bitlines(vectors)
+    reads = crossings(t, sae, vdd / 2, "rise")
+    if len(reads) != SWEEP_READS:
+        raise MeasError(f"{len(reads)} SAE rises; the split sweep makes {SWEEP_READS} reads")
+
+    # split[j, c]: the signed split of column c at read j, in mV
+    split = np.empty((SWEEP_READS, COLUMNS))
+    for c in range(COLUMNS):
+        diff = value_at(t, bl[c], reads) - value_at(t, blb[c], reads)
+        for j in range(SWEEP_READS):
+            bit = (SWEEP_DATA[j % 2] >> c) & 1
+            split[j, c] = 1e3 * diff[j] * (1 if bit else -1)
+
+    step = split[1:, :] - split[:-1, :]  # step[j, c] = split_c(j + 1) - split_c(j)
+    worst_j, worst_c = np.unravel_index(np.argmin(step), step.shape)
+    figures = [(f"split_code{j}_mv", split[j].min()) for j in range(SWEEP_READS)]
+    figures += [("min_step_mv", step[worst_j, worst_c]),
+                ("worst_step_code", int(worst_j)),
+                ("sae_rises", len(reads))]
+    return figures
+
+
+def march_figures(vectors, vdd):
+    t = vectors["time"]
+    half = vdd / 2
+    clk, sae = node(vectors, "clk"), node(vectors, "xdut.sae")
+    mwin, rdcyc = node(vectors, "mwin"), node(vectors, "rdcyc")
+    bl, blb = bitlines(vectors)
+    q = [node(vectors, f"q{c}") for c in range(COLUMNS)]
+    ivdd = branch(vectors, "vdd")
+
+    rises = crossings(t, clk, half, "rise")
+    if len(rises) < 2:
+        raise MeasError(f"{len(rises)} CLK rises: no whole cycle")
+    starts, ends = rises[:-1], rises[1:]
+    quarter = starts + (ends - starts) / 4
+    march_read = value_at(t, mwin, quarter) > half
+    any_read = value_at(t, rdcyc, quarter) > half
+
+    sae_rises = crossings(t, sae, half, "rise")
+    if len(sae_rises) == 0:
+        raise MeasError("no SAE rise in the file")
+    sae_count = count_in(sae_rises, starts, ends)
+    sae_bad = int(np.count_nonzero(sae_count != np.where(any_read, 1, 0)))
+
+    reads = np.flatnonzero(march_read)
+    if len(reads) == 0:
+        raise MeasError("no march-read cycle (MWIN never high at a quarter of a cycle)")
+
+    senses = np.concatenate([sae_rises[(sae_rises >= starts[k]) & (sae_rises < ends[k])]
+                             for k in reads])
+    if len(senses) == 0:
+        raise MeasError("no SAE rise inside any march-read cycle: the split is undefined")
+    split = min(np.min(np.abs(value_at(t, bl[c], senses) - value_at(t, blb[c], senses)))
+                for c in range(COLUMNS))
+
+    q_crossings = [crossings(t, q[c], half, "any") for c in range(COLUMNS)]
+    access, late = 0.0, 0
+    for k in reads:
+        for c in range(COLUMNS):
+            x = first_in(q_crossings[c], starts[k], ends[k])
+            if x is None:
+                late += 1
+                x = ends[k]
+            access = max(access, x - starts[k])
+
+    energy = vdd * sum(integral(t, -ivdd, starts[k], ends[k]) for k in reads) / len(reads)
+
+    return [("split_mv", 1e3 * split),
+            ("access_ns", 1e9 * access),
+            ("late_bits", late),
+            ("read_energy_pj", 1e12 * energy),
+            ("sae_bad_cycles", sae_bad),
+            ("sae_rises", len(sae_rises)),
+            ("march_read_cycles", len(reads))]
+
+
+MODES = {"split_sweep": split_sweep_figures, "march": march_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("raw", help="binary raw file written by the bench's deck")
+    parser.add_argument("--vdd", type=float, required=True, help="the run's supply, V")
+    args = parser.parse_args(argv)
+    try:
+        if not (np.isfinite(args.vdd) and args.vdd > 0):
+            raise MeasError(f"--vdd {args.vdd}: not a positive supply")
+        figures = MODES[args.mode](read_raw(args.raw), args.vdd)
+        for name, value in figures:
+            if not np.isfinite(value):
+                raise MeasError(f"{name} came out {value}")
+    except MeasError as e:
+        print(f"nutick_meas {args.mode}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

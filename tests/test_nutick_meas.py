@@ -1,0 +1,538 @@
+"""Tests of benches/nutick_meas.py on synthetic binary raw files with known answers.
+
+The waveforms are piecewise linear and sampled at every one of their corners, so each crossing and
+each value at a crossing is exact and the known answers hold to rounding. The raw writer
+(tests/ngspice_raw.py) is checked byte for byte against tests/cases/tiny.raw, which ngspice wrote
+from tests/cases/tiny.sp."""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ngspice_raw import raw_bytes, write_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "nutick_meas.py"
+CASES = ROOT / "tests" / "cases"
+NS, PS = 1e-9, 1e-12
+COLS = range(16)
+
+sys.path.insert(0, str(ROOT / "benches"))
+import nutick_meas  # noqa: E402
+
+
+# --- running the script -------------------------------------------------------------------------
+
+def run(mode, path, vdd=1.8):
+    p = subprocess.run([sys.executable, str(SCRIPT), mode, str(path), "--vdd", str(vdd)],
+                       capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in p.stdout.splitlines():
+        m = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert m, f"unparsed output line {line!r}"
+        figures[m.group(1)] = float(m.group(2))
+    return p.returncode, figures, p.stderr
+
+
+def measure(mode, path, vdd=1.8):
+    rc, figures, err = run(mode, path, vdd)
+    assert rc == 0, err
+    return figures
+
+
+def assert_fails(mode, path, vdd=1.8):
+    rc, figures, err = run(mode, path, vdd)
+    assert rc != 0
+    assert figures == {}
+    assert err.strip()
+    return err
+
+
+# --- piecewise-linear waveforms -----------------------------------------------------------------
+
+class Waves:
+    """Named piecewise-linear waveforms, sampled at the union of their corners."""
+
+    def __init__(self, t_end):
+        self.t_end = t_end
+        self.corners = {}
+
+    def add(self, name, points):
+        t = [p[0] for p in points]
+        assert all(b > a for a, b in zip(t, t[1:])), name
+        self.corners[name] = points
+
+    def vectors(self, names=None):
+        grid = set(np.linspace(0, self.t_end, 41))
+        for pts in self.corners.values():
+            grid.update(p[0] for p in pts)
+        t = np.array(sorted(x for x in grid if 0 <= x <= self.t_end))
+        out = {"time": t}
+        for name, pts in self.corners.items():
+            out[(names or {}).get(name, name)] = np.interp(t, [p[0] for p in pts],
+                                                           [p[1] for p in pts])
+        return out
+
+
+def clock(t_rises, t_end, vdd, period=10 * NS):
+    pts = [(0.0, 0.0)]
+    for r in t_rises:
+        pts += [(r - 50 * PS, 0.0), (r + 50 * PS, vdd),
+                (r + period / 2 - 50 * PS, vdd), (r + period / 2 + 50 * PS, 0.0)]
+    return pts + [(t_end, pts[-1][1])]
+
+
+def pulses(t_rises, t_end, vdd):
+    """A 600 ps pulse rising through vdd/2 at each of the times."""
+    pts = [(0.0, 0.0)]
+    for r in sorted(t_rises):
+        pts += [(r - 50 * PS, 0.0), (r + 50 * PS, vdd), (r + 550 * PS, vdd), (r + 650 * PS, 0.0)]
+    return pts + [(t_end, 0.0)]
+
+
+def level(intervals, t_end, vdd):
+    """High over each (t0, t1), adjoining ones merged; 100 ps edges starting at t0 and t1."""
+    merged = []
+    for t0, t1 in sorted(intervals):
+        if merged and t0 <= merged[-1][1] + 100 * PS:
+            merged[-1] = (merged[-1][0], max(t1, merged[-1][1]))
+        else:
+            merged.append((t0, t1))
+    pts = [(0.0, 0.0)]
+    for t0, t1 in merged:
+        pts += [(t0, 0.0), (t0 + 100 * PS, vdd), (t1, vdd), (t1 + 100 * PS, 0.0)]
+    return pts + [(t_end, 0.0)]
+
+
+def bitline_pair(reads, t_end, vdd):
+    """reads: [(sense time, split in V, bit)]; the low side of the pair (BLB for a bit of 1, BL for
+    a bit of 0) sits at vdd - split from 2 ns before the sense time to 1 ns after it."""
+    bl, blb = [(0.0, vdd)], [(0.0, vdd)]
+    for ts, split, bit in reads:
+        low = blb if bit else bl
+        high = bl if bit else blb
+        low += [(ts - 3 * NS, vdd), (ts - 2 * NS, vdd - split), (ts + 1 * NS, vdd - split),
+                (ts + 2 * NS, 0.0), (ts + 4 * NS, vdd)]
+        high += [(ts - 3 * NS, vdd), (ts + 4 * NS, vdd)]
+    return bl + [(t_end, vdd)], blb + [(t_end, vdd)]
+
+
+# --- the split_sweep bench, synthetic -----------------------------------------------------------
+
+def sweep_sense_times():
+    return [20 * NS + 10 * NS * j for j in range(16)]
+
+
+def sweep_data(j):
+    return 0x5555 if j % 2 == 0 else 0xAAAA
+
+
+def sweep_waves(split_mv, vdd=1.8, sense_times=None):
+    """split_mv(c, j): the signed split of column c at read j, mV."""
+    ts = sweep_sense_times() if sense_times is None else sense_times
+    t_end = 200 * NS
+    w = Waves(t_end)
+    w.add("v(clk)", clock([t - 1.2 * NS for t in ts], t_end, vdd))
+    w.add("v(xdut.sae)", pulses(ts, t_end, vdd))
+    for c in COLS:
+        reads = [(t, split_mv(c, j % 16) / 1e3, (sweep_data(j) >> c) & 1) for j, t in enumerate(ts)]
+        bl, blb = bitline_pair(reads, t_end, vdd)
+        w.add(f"v(xdut.bl{c})", bl)
+        w.add(f"v(xdut.blb{c})", blb)
+        w.add(f"v(q{c})", [(0.0, 0.0), (t_end, 0.0)])
+    w.add("i(vdd)", [(0.0, -1e-3), (t_end, -1e-3)])
+    return w
+
+
+def ramp_with_weak_step(weak_col, weak_j, weak_mv, other_col=None, other_j=None, other_mv=None):
+    """40 + 30 j mV on every column; the weak column's step weak_j -> weak_j + 1 is weak_mv (and
+    every later step 30 mV again); optionally a second, less weak step elsewhere."""
+    def split(c, j):
+        s = 40.0 + 30.0 * j
+        if c == weak_col and j > weak_j:
+            s -= 30.0 - weak_mv
+        if c == other_col and j > other_j:
+            s -= 30.0 - other_mv
+        return s
+    return split
+
+
+def sweep_file(tmp_path, split_mv, name="sweep.raw", names=None, **kw):
+    path = tmp_path / name
+    write_raw(path, sweep_waves(split_mv, **kw).vectors(names))
+    return path
+
+
+# --- the march bench, synthetic -----------------------------------------------------------------
+
+PERIOD = 10 * NS
+# idle, calibration (writes of both patterns and reads at several codes), then the march:
+# 16 writes, 16 reads, 16 writes, 16 reads, then idle
+MARCH_SEQ = ["i", "i", "w", "w", "c", "c", "c", "c", "w", "w", "c", "c"] + \
+            ["w"] * 16 + ["r"] * 16 + ["w"] * 16 + ["r"] * 16 + ["i", "i"]
+
+
+def march_waves(seq=MARCH_SEQ, vdd=1.8, access=None, split=None, extra_sae=(), no_sae=(),
+                i_base=-1e-3, i_nonread=-5e-3):
+    """Cycle k runs from 5 ns + 10 ns k; a read senses 1.2 ns into its cycle.
+    access(k, c) / split(k, c): access time (s, None for a bit that does not change) and split (V)
+    of read cycle k; defaults 1.7 ns and 150 mV on march reads, 4.0 ns and 50 mV on calibration
+    reads (both outside the march and so to be left out). extra_sae: (k, offset) more SAE rises;
+    no_sae: read cycles without one. The supply draws i_base throughout, plus i_nonread from 1 ns
+    to 8 ns into each cycle that is not a march read."""
+    n = len(seq)
+    starts = [5 * NS + PERIOD * k for k in range(n + 1)]  # rise n closes the last cycle
+    t_end = starts[-1] + 8 * NS
+    w = Waves(t_end)
+    w.add("v(clk)", clock(starts, t_end, vdd))
+    w.add("v(rdcyc)", level([(starts[k] + 200 * PS, starts[k + 1] + 200 * PS)
+                             for k in range(n) if seq[k] in "cr"], t_end, vdd))
+    w.add("v(mwin)", level([(starts[k] + 200 * PS, starts[k + 1] + 200 * PS)
+                            for k in range(n) if seq[k] == "r"], t_end, vdd))
+    w.add("v(ready)", level([(starts[12], t_end - PS * 200)], t_end, vdd))
+
+    def default_access(k, c):
+        return 1.7 * NS if seq[k] == "r" else 4.0 * NS
+
+    def default_split(k, c):
+        return 0.150 if seq[k] == "r" else 0.050
+
+    access = access or default_access
+    split = split or default_split
+    reads = [k for k in range(n) if seq[k] in "cr"]
+    sense = [starts[k] + 1.2 * NS for k in reads if k not in no_sae]
+    sense += [starts[k] + off for k, off in extra_sae]
+    w.add("v(xdut.sae)", pulses(sense, t_end, vdd))
+    for c in COLS:
+        pairs = [(starts[k] + 1.2 * NS, split(k, c), (r % 2 + c) % 2) for r, k in enumerate(reads)]
+        bl, blb = bitline_pair(pairs, t_end, vdd)
+        w.add(f"v(xdut.bl{c})", bl)
+        w.add(f"v(xdut.blb{c})", blb)
+        q, pts = 0.0, [(0.0, 0.0)]
+        for k in reads:
+            a = access(k, c)
+            if a is None:
+                continue
+            new = vdd - q
+            pts += [(starts[k] + a - 50 * PS, q), (starts[k] + a + 50 * PS, new)]
+            q = new
+        w.add(f"v(q{c})", pts + [(t_end, q)])
+    cur = [(0.0, i_base)]
+    for k in range(n):
+        if seq[k] != "r":
+            cur += [(starts[k] + 1 * NS, i_base), (starts[k] + 1 * NS + 10 * PS, i_base + i_nonread),
+                    (starts[k] + 8 * NS, i_base + i_nonread),
+                    (starts[k] + 8 * NS + 10 * PS, i_base)]
+    w.add("i(vdd)", cur + [(t_end, i_base)])
+    return w
+
+
+SAE_BASE = sum(1 for s in MARCH_SEQ if s in "cr")  # one SAE rise a read, calibration or march
+
+
+def march_reads(seq=MARCH_SEQ):
+    return [k for k, s in enumerate(seq) if s == "r"]
+
+
+def march_file(tmp_path, name="march.raw", names=None, **kw):
+    path = tmp_path / name
+    write_raw(path, march_waves(**kw).vectors(names))
+    return path
+
+
+# --- the raw file: ngspice's own against the writer and the reader -----------------------------
+
+TINY_NAMES = ["time", "v(clk)", "v(xdut.sae)", "v(xdut.bl0)", "i(vdd)"]
+
+
+def test_tiny_raw_names_and_sign():
+    v = nutick_meas.read_raw(CASES / "tiny.raw")
+    assert list(v) == TINY_NAMES
+    assert len(v["time"]) == 73
+    assert v["time"][-1] == pytest.approx(4 * NS)
+    # 1.8 V across 1 kohm, the source delivering: ngspice writes the current negative
+    assert np.allclose(v["i(vdd)"], -1.8e-3)
+
+
+def test_writer_matches_ngspice_byte_for_byte():
+    data = (CASES / "tiny.raw").read_bytes()
+    head = data[:data.index(b"Binary:\n")].decode().split("\n")
+    fields = dict(line.split(": ", 1) for line in head[:3])
+    v = nutick_meas.read_raw(CASES / "tiny.raw")
+    assert raw_bytes(v, title=fields["Title"], date=fields["Date"],
+                     command=fields["Command"]) == data
+
+
+def test_tiny_deck_still_writes_the_reference(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH: the reference raw file cannot be checked"
+    shutil.copy(CASES / "tiny.sp", tmp_path / "tiny.sp")
+    subprocess.run([ngspice, "-b", "tiny.sp"], cwd=tmp_path, capture_output=True, timeout=120,
+                   check=True)
+    fresh = nutick_meas.read_raw(tmp_path / "tiny.raw")
+    kept = nutick_meas.read_raw(CASES / "tiny.raw")
+    assert list(fresh) == list(kept)
+    for name in kept:
+        assert np.array_equal(fresh[name], kept[name]), name
+
+
+def test_crossings_interpolate_and_keep_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 0.6, 1.8, 0.9, 0.0])
+    assert nutick_meas.crossings(t, v, 0.9, "rise") == pytest.approx([1.25])
+    assert nutick_meas.crossings(t, v, 0.9, "fall") == pytest.approx([3.0])
+    assert nutick_meas.crossings(t, v, 0.9, "any") == pytest.approx([1.25, 3.0])
+
+
+# --- split_sweep --------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("weak, other", [
+    ((15, 6), (3, 2)),    # weak column last, the less weak step before it in j
+    ((0, 6), (9, 11)),    # weak column first, the less weak step after it in j
+    ((3, 6), (14, 6)),    # both at the same code: the columns in one order ...
+    ((14, 6), (3, 6)),    # ... and in the other
+])
+def test_split_sweep_least_step(tmp_path, weak, other):
+    split = ramp_with_weak_step(weak[0], weak[1], 12.0, other[0], other[1], 20.0)
+    f = measure("split_sweep", sweep_file(tmp_path, split))
+    assert f["min_step_mv"] == pytest.approx(12.0, abs=0.01)
+    assert f["worst_step_code"] == 6
+    assert f["sae_rises"] == 16
+    for j in range(16):
+        assert f[f"split_code{j}_mv"] == pytest.approx(
+            min(split(c, j) for c in COLS), abs=0.01), j
+
+
+def test_split_sweep_least_step_at_another_code(tmp_path):
+    split = ramp_with_weak_step(7, 0, 5.0, 8, 14, 9.0)
+    f = measure("split_sweep", sweep_file(tmp_path, split))
+    assert f["min_step_mv"] == pytest.approx(5.0, abs=0.01)
+    assert f["worst_step_code"] == 0
+    split = ramp_with_weak_step(8, 14, 5.0, 7, 0, 9.0)
+    f = measure("split_sweep", sweep_file(tmp_path, split))
+    assert f["min_step_mv"] == pytest.approx(5.0, abs=0.01)
+    assert f["worst_step_code"] == 14
+
+
+def test_split_sweep_signed_split_and_supply(tmp_path):
+    # a column that reads wrong at one code shows a negative split there; at 1.62 V
+    def split(c, j):
+        return -25.0 if (c, j) == (11, 4) else 40.0 + 30.0 * j
+    f = measure("split_sweep", sweep_file(tmp_path, split, vdd=1.62), vdd=1.62)
+    assert f["split_code4_mv"] == pytest.approx(-25.0, abs=0.01)
+    assert f["split_code3_mv"] == pytest.approx(130.0, abs=0.01)
+    assert f["min_step_mv"] == pytest.approx(-25.0 - 130.0, abs=0.01)
+    assert f["worst_step_code"] == 3
+
+
+def test_split_sweep_bare_vector_names(tmp_path):
+    names = {"v(xdut.sae)": "xdut.sae", "i(vdd)": "vdd#branch"}
+    names.update({f"v(xdut.bl{c})": f"xdut.bl{c}" for c in COLS})
+    split = ramp_with_weak_step(5, 6, 12.0)
+    f = measure("split_sweep", sweep_file(tmp_path, split, names=names))
+    assert f["min_step_mv"] == pytest.approx(12.0, abs=0.01)
+    assert f["worst_step_code"] == 6
+
+
+@pytest.mark.parametrize("reads", [15, 17])
+def test_split_sweep_wrong_read_count_fails(tmp_path, reads):
+    ts = [20 * NS + 10 * NS * j for j in range(reads)]
+    path = sweep_file(tmp_path, ramp_with_weak_step(5, 6, 12.0), sense_times=ts)
+    assert "SAE" in assert_fails("split_sweep", path)
+
+
+# --- march --------------------------------------------------------------------------------------
+
+def test_march_clean(tmp_path):
+    f = measure("march", march_file(tmp_path))
+    assert f["march_read_cycles"] == 32
+    assert f["split_mv"] == pytest.approx(150.0, abs=0.01)
+    assert f["access_ns"] == pytest.approx(1.7, abs=0.001)
+    assert f["late_bits"] == 0
+    assert f["read_energy_pj"] == pytest.approx(18.0, abs=0.001)
+    assert f["sae_bad_cycles"] == 0
+    assert f["sae_rises"] == SAE_BASE
+
+
+@pytest.mark.parametrize("worst, second", [
+    ((5, 9), (20, 3)),
+    ((20, 3), (5, 9)),
+    ((0, 0), (31, 15)),   # the worst in the first read's first bit
+    ((31, 15), (0, 0)),   # the worst in the last read's last bit
+])
+def test_march_access_worst(tmp_path, worst, second):
+    reads = march_reads()
+    times = {(reads[worst[0]], worst[1]): 2.9 * NS, (reads[second[0]], second[1]): 2.3 * NS}
+
+    def access(k, c):
+        return times.get((k, c), 1.7 * NS if MARCH_SEQ[k] == "r" else 4.0 * NS)
+    f = measure("march", march_file(tmp_path, access=access))
+    assert f["access_ns"] == pytest.approx(2.9, abs=0.001)
+    assert f["late_bits"] == 0
+
+
+def test_march_bit_that_never_changes(tmp_path):
+    late = (march_reads()[10], 3)
+
+    def access(k, c):
+        if (k, c) == late:
+            return None
+        return 1.7 * NS if MARCH_SEQ[k] == "r" else 4.0 * NS
+    f = measure("march", march_file(tmp_path, access=access))
+    assert f["access_ns"] == pytest.approx(10.0, abs=0.001)
+    assert f["late_bits"] == 1
+
+
+@pytest.mark.parametrize("worst, second", [
+    ((7, 4), (25, 12)),
+    ((25, 12), (7, 4)),
+    ((0, 0), (31, 15)),
+    ((31, 15), (0, 0)),
+])
+def test_march_split_worst(tmp_path, worst, second):
+    reads = march_reads()
+    values = {(reads[worst[0]], worst[1]): 0.120, (reads[second[0]], second[1]): 0.130}
+
+    def split(k, c):
+        return values.get((k, c), 0.150 if MARCH_SEQ[k] == "r" else 0.050)
+    f = measure("march", march_file(tmp_path, split=split))
+    assert f["split_mv"] == pytest.approx(120.0, abs=0.01)
+
+
+def test_march_energy_counts_march_reads_only(tmp_path):
+    f = measure("march", march_file(tmp_path, i_base=-1e-3, i_nonread=-5e-3))
+    assert f["read_energy_pj"] == pytest.approx(18.0, abs=0.001)
+    f = measure("march", march_file(tmp_path, i_base=0.0, i_nonread=-5e-3))
+    assert f["read_energy_pj"] == pytest.approx(0.0, abs=0.001)
+
+
+def test_march_energy_scales_with_supply(tmp_path):
+    f = measure("march", march_file(tmp_path, vdd=1.62), vdd=1.62)
+    assert f["read_energy_pj"] == pytest.approx(16.2, abs=0.001)
+    assert f["access_ns"] == pytest.approx(1.7, abs=0.001)
+
+
+def test_march_read_with_two_sae_pulses(tmp_path):
+    k = march_reads()[12]
+    f = measure("march", march_file(tmp_path, extra_sae=[(k, 4 * NS)]))
+    assert f["sae_bad_cycles"] == 1
+    assert f["sae_rises"] == SAE_BASE + 1
+
+
+def test_march_write_with_an_sae_pulse(tmp_path):
+    k = MARCH_SEQ.index("w", 20)
+    f = measure("march", march_file(tmp_path, extra_sae=[(k, 1.2 * NS)]))
+    assert f["sae_bad_cycles"] == 1
+    assert f["sae_rises"] == SAE_BASE + 1
+
+
+def test_march_read_without_sae(tmp_path):
+    k = march_reads()[3]
+    f = measure("march", march_file(tmp_path, no_sae=[k]))
+    assert f["sae_bad_cycles"] == 1
+    assert f["sae_rises"] == SAE_BASE - 1
+    assert f["split_mv"] == pytest.approx(150.0, abs=0.01)
+
+
+def test_march_bare_vector_names(tmp_path):
+    names = {"v(clk)": "clk", "v(mwin)": "mwin", "v(rdcyc)": "rdcyc", "i(vdd)": "vdd#branch"}
+    names.update({f"v(q{c})": f"q{c}" for c in COLS})
+    names.update({f"v(xdut.blb{c})": f"xdut.blb{c}" for c in COLS})
+    f = measure("march", march_file(tmp_path, names=names))
+    assert f["access_ns"] == pytest.approx(1.7, abs=0.001)
+    assert f["read_energy_pj"] == pytest.approx(18.0, abs=0.001)
+    assert f["split_mv"] == pytest.approx(150.0, abs=0.01)
+
+
+def test_march_without_march_reads_fails(tmp_path):
+    seq = [s if s != "r" else "c" for s in MARCH_SEQ]
+    assert "march-read" in assert_fails("march", march_file(tmp_path, seq=seq))
+
+
+# --- missing or garbled inputs ------------------------------------------------------------------
+
+MODES = ["split_sweep", "march"]
+
+
+def good_file(tmp_path, mode):
+    if mode == "march":
+        return march_file(tmp_path)
+    return sweep_file(tmp_path, ramp_with_weak_step(5, 6, 12.0))
+
+
+def test_good_files_measure(tmp_path):
+    for mode in MODES:
+        measure(mode, good_file(tmp_path, mode))
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_missing_file_fails(tmp_path, mode):
+    assert_fails(mode, tmp_path / "absent.raw")
+
+
+@pytest.mark.parametrize("mode, vector", [
+    ("split_sweep", "v(xdut.blb7)"), ("split_sweep", "v(xdut.sae)"),
+    ("march", "v(mwin)"), ("march", "v(rdcyc)"), ("march", "i(vdd)"), ("march", "v(q15)"),
+    ("march", "v(clk)"),
+])
+def test_missing_vector_fails(tmp_path, mode, vector):
+    v = nutick_meas.read_raw(good_file(tmp_path, mode))
+    del v[vector]
+    path = tmp_path / "less.raw"
+    write_raw(path, v)
+    assert vector.split("(")[-1].rstrip(")") in assert_fails(mode, path)
+
+
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("keep", [0.5, 0.999, 0.01])
+def test_truncated_file_fails(tmp_path, mode, keep):
+    data = good_file(tmp_path, mode).read_bytes()
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[:int(len(data) * keep)])
+    assert_fails(mode, path)
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_trailing_bytes_fail(tmp_path, mode):
+    data = good_file(tmp_path, mode).read_bytes()
+    path = tmp_path / "long.raw"
+    path.write_bytes(data + data[-16:])
+    assert_fails(mode, path)
+
+
+@pytest.mark.parametrize("mode", MODES)
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_nan_fails(tmp_path, mode, value):
+    v = nutick_meas.read_raw(good_file(tmp_path, mode))
+    v["v(xdut.bl3)"][len(v["time"]) // 2] = value
+    path = tmp_path / "nan.raw"
+    write_raw(path, v)
+    assert_fails(mode, path)
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_no_sae_rise_fails(tmp_path, mode):
+    v = nutick_meas.read_raw(good_file(tmp_path, mode))
+    v["v(xdut.sae)"][:] = 0.0
+    path = tmp_path / "quiet.raw"
+    write_raw(path, v)
+    assert "SAE" in assert_fails(mode, path)
+
+
+@pytest.mark.parametrize("mode", MODES)
+def test_garbled_header_fails(tmp_path, mode):
+    data = good_file(tmp_path, mode).read_bytes()
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(re.sub(rb"No\. Points: \d+", b"No. Points: 7x", data, count=1))
+    assert_fails(mode, path)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.8, math.nan])
+def test_bad_supply_fails(tmp_path, vdd):
+    assert_fails("march", good_file(tmp_path, "march"), vdd=vdd)
