@@ -1,4 +1,8 @@
-# Nutick: build and self-check targets of the calibration logic.
+# Nutick: build, main job and tests.
+#   make             builds everything that is built from source (the d_cosim programs)
+#   make march       the main job: the whole macro's march at the typical corner (signoff sim)
+#   make test        the tests: build, the project's own tests, `signoff run` on each configuration
+#                    in signoff/ (only SIGNOFF PASS is signed off), then the list of open items
 #   make cosim       compiles the d_cosim tops for ngspice (Icarus, loaded through ivlng)
 #   make logic-test  Icarus self-check of nutick_cal and the testers on a behavioural core
 #   make cosim-smoke runs tests/cases/cosim_smoke.sp in ngspice against build/cosim/
@@ -16,7 +20,27 @@ CAL_SRC   := rtl/nutick_cal.sv rtl/nutick_cal_cosim.sv
 MARCH_SRC := $(CAL_SRC) tb/nutick_march_tester.sv tb/nutick_march_cosim.sv
 RECAL_SRC := $(CAL_SRC) tb/nutick_recal_tester.sv tb/nutick_recal_cosim.sv
 
-.PHONY: cosim logic-test cosim-smoke clean
+.PHONY: all march test unit signoff cosim logic-test cosim-smoke clean
+
+all: cosim
+
+march: cosim
+	signoff sim signoff/nutick.toml march --corner tt
+
+# The project's own tests: measurement scripts, the logic self-check, the d_cosim harness.
+unit: cosim
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) logic-test
+	$(MAKE) cosim-smoke
+
+# Every configuration in signoff/ (the *.limits.toml files are included by them, not run alone).
+# The list of open items is printed whatever the verdict; the verdict's exit status is kept.
+signoff: cosim
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config || status=1; done; \
+	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
+
+test: unit signoff
 
 cosim: $(COSIM)/nutick_march.vvp $(COSIM)/nutick_recal.vvp
 

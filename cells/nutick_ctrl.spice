@@ -39,11 +39,14 @@ XRRC0 CLKB RC0 VSS VSS VDD VDD RCR0 sky130_fd_sc_hd__dfxtp_1
 XRRC1 CLKB RC1 VSS VSS VDD VDD RCR1 sky130_fd_sc_hd__dfxtp_1
 XRRC2 CLKB RC2 VSS VSS VDD VDD RCR2 sky130_fd_sc_hd__dfxtp_1
 XRRC3 CLKB RC3 VSS VSS VDD VDD RCR3 sky130_fd_sc_hd__dfxtp_1
-* CLKD: three buf_1 stages (~0.25 ns at tt) cover the flip-flop's clock-to-output plus the
+* CLKD: five buf_1 stages (~0.4 ns at tt) cover the flip-flop's clock-to-output plus the
 * address inverter and predecode NAND, so the decoded row is settled before the access opens
+* (with three stages the wordline still waited on its address: see docs/failures.md)
 XD1 CLKB VSS VSS VDD VDD CLKD1 sky130_fd_sc_hd__buf_1
 XD2 CLKD1 VSS VSS VDD VDD CLKD2 sky130_fd_sc_hd__buf_1
-XD3 CLKD2 VSS VSS VDD VDD CLKD sky130_fd_sc_hd__buf_1
+XD3 CLKD2 VSS VSS VDD VDD CLKD3 sky130_fd_sc_hd__buf_1
+XD3a CLKD3 VSS VSS VDD VDD CLKD4 sky130_fd_sc_hd__buf_1
+XD3b CLKD4 VSS VSS VDD VDD CLKD sky130_fd_sc_hd__buf_1
 * CLKP: CLKD delayed by four more buf_1, so that precharge starts after the wordline has fallen
 XD4 CLKD VSS VSS VDD VDD CLKP1 sky130_fd_sc_hd__buf_1
 XD5 CLKP1 VSS VSS VDD VDD CLKP2 sky130_fd_sc_hd__buf_1
