@@ -2,6 +2,9 @@
 #   make cosim       compiles the d_cosim tops for ngspice (Icarus, loaded through ivlng)
 #   make logic-test  Icarus self-check of nutick_cal and the testers on a behavioural core
 #   make cosim-smoke runs tests/cases/cosim_smoke.sp in ngspice against build/cosim/
+#   make cal-logic   the cal_logic bench by hand: failures and reset_unknowns (Icarus)
+#   make cal-flow    the cal_flow bench by hand: the stock flow in build/flow, slack and violations
+#                    (NUM_CORES=2 make cal-flow to spare a shared machine)
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
@@ -16,7 +19,7 @@ CAL_SRC   := rtl/nutick_cal.sv rtl/nutick_cal_cosim.sv
 MARCH_SRC := $(CAL_SRC) tb/nutick_march_tester.sv tb/nutick_march_cosim.sv
 RECAL_SRC := $(CAL_SRC) tb/nutick_recal_tester.sv tb/nutick_recal_cosim.sv
 
-.PHONY: cosim logic-test cosim-smoke clean
+.PHONY: cosim logic-test cosim-smoke cal-logic cal-flow clean
 
 cosim: $(COSIM)/nutick_march.vvp $(COSIM)/nutick_recal.vvp
 
@@ -39,6 +42,12 @@ cosim-smoke: cosim
 	cd tests/cases && $(NGSPICE) -b cosim_smoke.sp > ../../$(BUILD)/cosim_smoke.log 2>&1
 	grep -E '^(ready_fall_seen|ready_rise_ns) = ' $(BUILD)/cosim_smoke.log
 	grep -q '^ready_fall_seen = 1$$' $(BUILD)/cosim_smoke.log
+
+cal-logic:
+	$(PYTHON) tb/cal_logic.py
+
+cal-flow:
+	bash flow/run_flow.sh
 
 clean:
 	rm -rf $(BUILD)
