@@ -25,5 +25,12 @@ export DIE_AREA  = 0 0 130 130
 export CORE_AREA = 15 15 115 115
 export PLACE_DENSITY = 0.45
 
+# conb_1 padding before each legalisation (flow/conb_padding.tcl).
+CONB_PADDING = $(NUTICK_ROOT)/flow/conb_padding.tcl
+export PRE_DETAIL_PLACE_TCL             = $(CONB_PADDING)
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(CONB_PADDING)
+export PRE_CTS_TCL                      = $(CONB_PADDING)
+export PRE_GLOBAL_ROUTE_TCL             = $(CONB_PADDING)
+
 # A fixed seed, so that a rerun routes alike.
 export OR_SEED = 1
