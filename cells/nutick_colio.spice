@@ -1,0 +1,34 @@
+* nutick_colio: one column's bitline precharge, equaliser and write driver.
+* Hand-written schematic. Pins: VDD VSS BL BLB PCH_N WEN DIN.
+*   PCH_N low (clock low phase, 5 ns at 100 MHz): BL and BLB pulled to VDD and shorted together.
+*   WEN high: DIN=1 pulls BLB to VSS (writes Q=1 into a cell whose Q sits on BL), DIN=0 pulls BL.
+*   WEN low: the write stacks are off; each bitline sees only one off NMOS drain.
+* Bitline: ~25 fF (16 cells, the sense amplifier's input gate, wire).
+* Geometry: ad/as = w x 0.29 um, pd/ps = 2 (w + 0.29) um on unshared sides; a side shared in a
+* stack gets half.
+.subckt nutick_colio VDD VSS BL BLB PCH_N WEN DIN
+
+* Precharge. W sets the recovery of a fully discharged 25 fF bitline at ss_cold (1.62 V, -40 C):
+* 1.0 um brings it within 10 mV of its partner in about 1 ns, half the 2 ns target, while adding
+* only ~1 fF of drain to the bitline. Minimum L for drive.
+XMPB  BL  PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPBB BLB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Equaliser. Shares charge between the two lines first, so the residual difference decays with the
+* equaliser in parallel with both precharge devices; 0.84 um makes the 10 mV match come well before
+* the absolute level does.
+XMPEQ BL  PCH_N BLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Write driver: two NMOS stacks, WEN device on the bitline side so that with WEN low the bitline
+* sees one off drain (~0.5 fF). 1.26 um each pulls 25 fF below 0.2 V in about 0.2 ns at fs_cold
+* (slow nfet, fast pfet, 1.62 V, -40 C) against a cell's pull-up through its access device: a third
+* under the 0.3 ns target, for WEN's own edge; 1.0 um takes 0.26 ns, too close to it.
+XMNWB  BL  WEN  NWB  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.10 ps=1.55
+XMNDB  NWB DINB VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.10
+XMNWBB BLB WEN  NWBB VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.10 ps=1.55
+XMNDBB NWBB DIN VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.10
+
+* Data inverter for the BL stack. It drives one 1.26 um gate (~2 fF) and settles while the clock is low
+* (DIN changes only at a clock fall), so near-minimum devices with a 2:1 P:N ratio suffice.
+XMPI DINB DIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNI DINB DIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends nutick_colio
