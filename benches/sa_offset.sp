@@ -5,7 +5,7 @@ sa_offset: nutick_sa input offset from a slow differential ramp at the core's SA
 *   offset_mv = BL - BLB at which the decision flips, less half a step; positive offset means
 *   the amplifier needs BL above BLB by that much to output 1.
 * Three more cycles at +10, +25 and +100 mV give resolve_ps_10, _25 and _100 (SAE rise to the
-* falling StrongARM output at VDD/2), then a -50 mV step with SAE low gives the BL pin's input
+* first StrongARM output at VDD/2), then a -50 mV step with SAE low gives the BL pin's input
 * capacitance; the charge of one SAE rise gives the SAE pin's.
 * signoff supplies the models, the temperature, the parameter vdd and, for samples, the mismatch.
 
@@ -48,6 +48,8 @@ VBLI bl blp 0
 * --- The amplifier, loaded as in the core: 10 fF on Q ---
 XDUT vdd vss blp blb saep q nutick_sa
 CQ q vss 10f
+* the lower of the StrongARM's two outputs, for the resolve time
+BMIN smin vss V=min(v(xdut.sn),v(xdut.rn))
 
 .tran 5p 1.66u 0 20p
 
@@ -61,15 +63,15 @@ CQ q vss 10f
 .meas tran offset_mv param='1000*(-0.04+0.05e6*(tsae1+kflip*10n))-0.25'
 .meas tran qend FIND v(q) AT=1.599u
 
-* Resolve time against the input, SAE at VDD/2 to SN (the output that falls for BL > BLB).
+* Resolve time against the input: SAE at VDD/2 to the first StrongARM output (SN or RN) at VDD/2.
 .meas tran ts10 WHEN v(sae)='vdd/2' RISE=1 TD=1.6100u
-.meas tran tr10 WHEN v(xdut.sn)='vdd/2' FALL=1 TD=1.6100u
+.meas tran tr10 WHEN v(smin)='vdd/2' FALL=1 TD=1.6100u
 .meas tran resolve_ps_10 param='1e12*(tr10-ts10)'
 .meas tran ts25 WHEN v(sae)='vdd/2' RISE=1 TD=1.6200u
-.meas tran tr25 WHEN v(xdut.sn)='vdd/2' FALL=1 TD=1.6200u
+.meas tran tr25 WHEN v(smin)='vdd/2' FALL=1 TD=1.6200u
 .meas tran resolve_ps_25 param='1e12*(tr25-ts25)'
 .meas tran ts100 WHEN v(sae)='vdd/2' RISE=1 TD=1.6300u
-.meas tran tr100 WHEN v(xdut.sn)='vdd/2' FALL=1 TD=1.6300u
+.meas tran tr100 WHEN v(smin)='vdd/2' FALL=1 TD=1.6300u
 .meas tran resolve_ps_100 param='1e12*(tr100-ts100)'
 * SAE's 10-90 % rise, from the buffer above
 .meas tran sae_rise_ps_s TRIG v(sae) VAL='0.1*vdd' RISE=1 TD=1.6300u TARG v(sae) VAL='0.9*vdd' RISE=1 TD=1.6300u

@@ -9,8 +9,9 @@
 .subckt nutick_colio VDD VSS BL BLB PCH_N WEN DIN
 
 * Precharge. W sets the recovery of a fully discharged 25 fF bitline at ss_cold (1.62 V, -40 C):
-* 1.0 um brings it within 10 mV of its partner in about 1 ns, half the 2 ns target, while adding
-* only ~1 fF of drain to the bitline. Minimum L for drive.
+* with the equaliser, 1.0 um brings it within 10 mV of its partner ~0.45 ns after PCH_N falls
+* (within 10 mV of VDD in ~0.7 ns), a quarter of the 2 ns target, kept for PCH_N's own edge across
+* 16 columns; 0.64 um would take 0.8 ns. It adds ~0.5 fF of drain to the bitline. Minimum L.
 XMPB  BL  PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPBB BLB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Equaliser. Shares charge between the two lines first, so the residual difference decays with the

@@ -10,22 +10,27 @@
 * stack or a pair gets half.
 .subckt nutick_sa VDD VSS BL BLB SAE Q
 
-* Tail switch. 2.0 um: its current sets the integration speed; with it 10 mV resolves well inside
-* 0.3 ns at ss_cold, and its gate is most of the SAE load that one buffer drives for 16 columns.
+* Tail switch. 2.0 um: its current sets the integration speed; with it 10 mV resolves in ~0.2 ns
+* at ss_cold (0.3 ns target), and its gate is most of the SAE load that one buffer drives for 16
+* columns (a smaller tail barely lowers the latch pair's share of the offset).
 XMN0  TAIL SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Input pair. 2 um x 0.5 um: gate area 1 um2 each sets the threshold mismatch for an offset sigma
-* near 8 mV (limit 12 mV); long L also lowers the kit's short-channel mismatch terms. Shared tail
-* source.
-XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
-XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
+* Input pair. 3 um x 0.5 um: the kit's threshold mismatch gives 3.3 mV sigma a device (4.3 mV at
+* 2 x 0.5 um). With the latch pair below, the input-referred sigma sums to ~7 mV (target 8 mV,
+* limit 12 mV); at 2 um the pair alone would take 6.1 mV of it. Each gate loads its bitline with
+* ~6 fF while SAE is low. Shared tail source.
+XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.435 pd=6.58 ps=3.29
+XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
-* Cross-coupled NMOS. L = 0.3 um keeps their mismatch, seen after the input pair's gain, small;
-* 1.0 um gives the latch's regeneration a fast time constant for the load of one inverter.
-XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cross-coupled NMOS. Their threshold mismatch reaches the input at 1.1 to 1.5 times its size (the
+* StrongARM's integration gain is near 1 with the inputs at VDD): at 1 x 0.3 um (10.6 mV a device)
+* they set an offset sigma of 18 mV over 30 samples. 6 um x 0.3 um cuts a device to 3.1 mV at a
+* sensitivity of 1.2; a longer L raises the sensitivity (above 2 at L = 1 um), so width buys it.
+XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Cross-coupled PMOS. L = 0.3 um for matching as above; 1.0 um holds the winning side at VDD.
+* Cross-coupled PMOS. L = 0.3 um; their mismatch reaches the input at under 0.05 times its size,
+* so 1.0 um (10.7 mV a device) is enough to hold the losing side at VDD.
 XMP3  SN   RN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4  RN   SN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
