@@ -6,6 +6,7 @@
 * kit buffers (real edges and drive); CLK through 50 ohm and a kit clock buffer; each Q carries 10 fF.
 * benches/nutick_meas.py reads the saved waveforms and prints the split per code and the least step.
 .include $ROOT/cells/nutick_core.spice
+.options klu
 
 * supplies: the core's own, through 0.5 ohm of package and grid; the bench's buffers apart
 Vdd vdd_src 0 {vdd}

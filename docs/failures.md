@@ -1,0 +1,70 @@
+# Design failures
+
+Each design failure met while building Nutick: what failed, its cause and its fix. Figures name the
+run that showed them; all are schematic simulations unless said otherwise.
+
+## Bitcell, SNM bench and row decoder
+
+- **SNM read 0.2 mV at ss_cold for a cell whose real SNM was about 330 mV.** Near the symmetric
+  metastable point the rotated side curve crossed zero three times within microvolts, so the lobe
+  between the second and third crossing was empty. Fix: each lobe is taken by sign between the first
+  and last crossing, and both lobes must exceed 1 mV for the cell to count as bistable.
+- **rowdec_check ran over 10 minutes drawing 4.6 mA with nothing switching.** Its 272 load cells
+  started at their metastable point and a 1 ps step bound the time step. Fix: start the cells in
+  alternating states with `.nodeset`, and a 5 ps step (4 to 5 minutes a corner).
+- **A control-block measure failed with its threshold written as `0.9*v(vdd)[0]`.** `v(vdd)` was not
+  saved and a measure cannot evaluate such an expression. Fix: save it and pass the threshold through
+  a string variable.
+- **A wordline fall measure ran past the end of the run.** Fix: the run lasts 37 ns.
+- **WLEN to WL took 313 ps at ss_cold** with 1.5 um NOR3 pfets. Fix: 2.5 um NOR3 pfets and a 4.5 um
+  enable inverter: 273 ps.
+- **RWL lagged the wordlines by 11 ps** because the dummy NOR3 pfets on RWLEN_N had both ends at VDD.
+  Fix: their ends sit on a node of their own, as in an unselected row; 3 to 4 ps.
+- **A strong cell made the split at sense enable saturate.** The first bitcell (access 0.60/0.15)
+  read 140 to 250 uA; on a ~30 fF bitline that is 5 to 8 mV/ps, so the ~130 ps from the replica's
+  trip to SAE alone gave over 900 mV of split at code 0, and split_sweep at tt showed codes 0 to 15
+  between 1.45 and 1.84 V with steps of -3 to +80 mV. Fix: a longer access device (0.42/0.5) and a
+  longer pull-up (0.42/0.3) that keeps writes easy: read current about 60 uA at ss_cold, read SNM
+  414 mV at sf_hot, write margin 436 mV at fs_cold (snm bench, schematic).
+
+## Column periphery and sense amplifier
+
+- **A NAND output latch loaded the StrongARM's two outputs unequally**, so the threshold followed the
+  last decision (-3.7 mV on an up-ramp, +0.2 mV on a down-ramp). Fix: an equal inverter on each
+  output before the latch.
+- **Q glitched near balance:** SN and RN fall together to 0.65-0.9 V before one wins, and inverters
+  with a threshold near 0.85 V fired on both (17 Q transitions over one ramp). Fix: low-threshold
+  inverters; one Q transition per ramp at all five corners.
+- **Offset sigma 18.0 mV** over 30 samples with a 1.0/0.3 latch nfet and a 2.0/0.5 input pair; the
+  latch nfets dominated. Fix: latch nfets 6/0.3 and input pair 3/0.5: 6.74 mV (sa_offset, tt, 30
+  samples).
+- **The offset bench's SAE buffer was too weak** (148 ps rise at tt, 214 ps at ss_cold). Fix: 20/10 um.
+- **The bitline capacitance window overlapped SAE's falling kick** (about 230 mV of common mode) and
+  read 15 fF at ss_cold. Fix: the window starts 3 ns after SAE falls.
+- **A `.meas INTEG` window outside the run returned 0 instead of failing.** Fix: every window lies
+  inside its run.
+
+## Control, replica and the whole macro
+
+- **The wordline waited on its address.** In split_sweep at tt the replica wordline rose about 100 ps
+  before the data wordline, because the access enable (three buffer stages after CLK) arrived before
+  the predecoded address (flip-flop, inverter, NAND2). Fix: five buffer stages on CLKD.
+- **ngspice took over 11 minutes for 205 ns of split_sweep.** A 5 ps print step bound the time step.
+  Fix: a 100 ps step, and KLU (`.options klu`), which halved the run time (47 s to 35 s on a 25 ns
+  piece of the same deck; 9.6 to 6.4 minutes for the whole 205 ns).
+
+## Calibration logic, testers and flow
+
+- **The recal tester ran its row-15 read twice:** it waited for a rise before the reset step with CE
+  still high (21 reads instead of 20). Fix: CE drops at the fall after the last request; the logic
+  bench's known answer `recal_reads = 20` guards it.
+- **The testers' figures did not start a line in the ngspice log**, which glues Icarus output onto
+  its progress line. Fix: print an empty line first.
+- **The march order had a seam:** reading rows 0..15 in both passes puts pass 1's row 15 (0xAAAA)
+  before pass 2's row 0 (0xAAAA), so a read that never fires there looks clean. Fix: pass 2 reads
+  rows 15..0.
+- **A missing or wrongly cased d_cosim program is no clean failure:** ngspice lowers the case of
+  sim_args and either hangs or runs on with every output at 0. Fix: the benches judge positive
+  evidence (DONE rises, the testers print their figures) and the paths are lower case.
+- **The routed calibration logic broke npc.2 beside a conb_1 cell.** Fix: one site of padding each
+  side of conb_1 before each legalisation (flow/conb_padding.tcl).
