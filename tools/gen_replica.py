@@ -7,8 +7,8 @@ identical replica cells, held-off cells, wordline gate loads and load units."""
 NREP = 16         # replica cells on RWL: the whole column, so RBL falls 16 times faster than a bitline
 NCELLS = 16       # a full data column's length of cells on RBL
 WL_GATES = 32     # access gates on a data wordline (16 cells x 2); RWL carries as many
-UNIT_W = 8.0      # width of one load unit (um), sets C_LSB: ~40 mV a code at ss_cold, ~35 at fs_cold
-TG_W = 0.84       # transmission gate width (n and p) of one unit slice (um)
+UNIT_W = 5.0      # width of one load unit (um), sets C_LSB: ~35 mV a code at ss_cold and fs_cold
+TG_W = 1.68       # transmission gate width (n and p) of one unit slice (um); 0.84 lagged (docs/failures.md)
 PRE_W = 0.42      # group precharge pfet width of one unit slice (um)
 DIFF = 0.29       # diffusion extension (um) for ad/as/pd/ps
 
@@ -95,10 +95,12 @@ def main():
 BANK = ""
 
 DETECTOR = """* detector and SAE driver in one stage: a 12 um pfet pulls SAE up (~110 fF: 16 sense amplifiers'
-* clock gates and the SAE wire) once RBL is a threshold below VDD; the 2 um nfet holds SAE low while
-* RBL is precharged. One stage, not three: each stage's ~40 ps is bitline time at several mV/ps on
-* this short bitline (docs/failures.md); the stage's 21 fF of gate on RBL is part of C_RBL0.
-XS2N SAE RBL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clock gates and the SAE wire) once RBL is a threshold below VDD; a 0.84 um nfet holds SAE low
+* while RBL is precharged (small, so it gives way early: 2 um held SAE until RBL was near 0.35 V).
+* One stage, not three: each stage's ~50 ps is bitline time at ~3 mV/ps on this short bitline, and
+* three stages put the split at code 0 near 800 mV at ss_cold (docs/failures.md); the stage's ~20 fF
+* of gate on RBL is part of C_RBL0.
+XS2N SAE RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XS2P SAE RBL VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * RWL cut: RWLEN = RDACC & !SAE, through the same a21o as the wordline enable in nutick_ctrl
 XID SAE VSS VSS VDD VDD DETN sky130_fd_sc_hd__inv_1
@@ -109,6 +111,9 @@ XRW RDACC DETN VSS VSS VSS VDD VDD RWLEN sky130_fd_sc_hd__a21o_1
 Crbl RBL VSS 6f
 Crwl RWL VSS 10f
 .ends nutick_replica"""
+
+
+
 
 
 if __name__ == "__main__":
