@@ -53,6 +53,21 @@ run that showed them; all are schematic simulations unless said otherwise.
   Fix: a 100 ps step, and KLU (`.options klu`), which halved the run time (47 s to 35 s on a 25 ns
   piece of the same deck; 9.6 to 6.4 minutes for the whole 205 ns).
 
+- **Three-stage detector: split at code 0 of 800-930 mV at the cold corners.** With a skewed
+  inverter on RBL and a two-inverter SAE buffer, SAE came ~150 ps after RBL's mid-point (sense-path
+  slice, fs_cold and ss_cold), at ~3 mV/ps of bitline, and the split saturated near 1.5 V by code 15
+  (steps fell to 11 mV at ss_cold). Fix: one inverter on RBL drives SAE directly, with 16 replica
+  cells so that RBL itself falls fast.
+- **One-stage detector with a 2 um hold-down nfet: steps of -0.3 mV (code 7 to 8) and 18 mV (0 to 1)
+  at ss_cold** (split_sweep, whole core). Its gate-drain capacitance held RBL on a plateau near
+  0.33 V while SAE rose, so the trip depended on RBL's tail, where the bank's switches (0.84 um a
+  unit) lagged. Fix: a 0.84 um hold-down nfet and 1.68 um of switch a unit: steps 30-70 mV at
+  ss_cold and 35-57 mV at fs_cold in the slice, smooth over all 16 codes.
+- **The plan's R1 fault is not one this design shows.** An nfet-only bank (the pfets of the
+  transmission gates removed) still gave 50 mV a code at ss_cold in the slice, because the detector
+  trips only once RBL is below VDD - Vtn. The transmission gates stay; the planted fault for
+  split_step_mv is a reversed code bus at the bank instead.
+
 ## Calibration logic, testers and flow
 
 - **The recal tester ran its row-15 read twice:** it waited for a rise before the reset step with CE

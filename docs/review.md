@@ -8,7 +8,7 @@ the replica column is not drawn yet.
 
 | # | finding | test or run that shows it | state now |
 |---|---|---|---|
-| R1 | an nfet-switched load bank joins RBL too late, so a code adds almost no split | split_sweep at ss_cold and fs_cold: every step 0..15 >= 25 mV (row split_step_mv); the bank joins through transmission gates; planted fault `bank_nfet_switch` (an nfet-only bank) must fail that row | STATE_R1 |
+| R1 | an nfet-switched load bank joins RBL too late, so a code adds almost no split | split_sweep at ss_cold and fs_cold: every step 0..15 >= 25 mV (row split_step_mv); the bank joins through transmission gates. A slice run with the pfets of the switches removed still gave ~50 mV a code at ss_cold, because this detector trips only once RBL is below VDD - Vtn, so R1's nfet-only slip is not a fault this design shows; the planted fault `bank_bits_swapped` (code bits reversed at the bank) must fail the row instead | STATE_R1 |
 | R2 | skewed corners named backwards | corners sf_hot (read stability) and fs_cold (write) in the locked limits; snm at sf_hot (row read_snm_mv), march at fs_cold (row march_errors) | STATE_R2 |
 | R3 | the access latch re-arms within one high phase | march: `sae_bad_cycles` counts cycles whose SAE rises are not exactly one in a read cycle and none in any other; held at 0 by a [[goal]] | STATE_R3 |
 | R4 | SAE timed its own evaluation | SAE stays high until the precharge in the low phase restores RBL (nutick_replica, nutick_ctrl); sa_offset runs the amplifier with SAE held high for the high phase; march first_clean_code | STATE_R4 |
