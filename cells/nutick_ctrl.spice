@@ -1,14 +1,16 @@
 * nutick_ctrl: input registers, access gating, precharge and write enables of the Nutick core.
 *
-* Every CLK rise registers CE, WE, A, D and RC (kit flip-flops, transistor level). The access is
-* opened by CLKD, the clock delayed past the registers' clock-to-output and the predecoder, so that a
-* wordline never rises on the previous cycle's address. An access is CE_r AND CLKD, so it opens once
+* Every CLK rise registers CE, WE, A and D (kit flip-flops, transistor level) and RC (kit latches
+* that shut as the precharge lets go, just after the rise). The access is opened by CLKD, the clock
+* delayed past the registers' clock-to-output and the predecoder, so that a wordline never rises on
+* the previous cycle's address. An access is CE_r AND CLKD, so it opens once
 * per rise and closes when CLK falls. A read's wordline is cut by SAE (one gate); SAE itself stays
 * high until the precharge in the low phase restores the replica bitline, so a read can not re-arm
 * within one high phase. Precharge (PCH_N low) is on in the low phase only; it turns off at the CLK
 * rise ahead of any wordline and turns on at the CLK fall after the wordlines are off.
 *
-* Kit cells: sky130_fd_sc_hd at transistor level (pins A.. VGND VNB VPB VPWR Y/X/Q).
+* Kit cells: sky130_fd_sc_hd at transistor level (pins A.. VGND VNB VPB VPWR Y/X/Q). First typed out
+* by a one-off script for its long register list; maintained by hand since.
 .subckt nutick_ctrl VDD VSS CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RC0 RC1 RC2 RC3 SAE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 RCR0 RCR1 RCR2 RCR3 PCH_N WLEN RDACC WEN
 * clock: one clkbuf_16 drives the 26 register clock pins (~26 x 1.8 fF) and the delay line
 XCK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_16
@@ -35,10 +37,16 @@ XRD12 CLKB D12 VSS VSS VDD VDD DR12 sky130_fd_sc_hd__dfxtp_1
 XRD13 CLKB D13 VSS VSS VDD VDD DR13 sky130_fd_sc_hd__dfxtp_1
 XRD14 CLKB D14 VSS VSS VDD VDD DR14 sky130_fd_sc_hd__dfxtp_1
 XRD15 CLKB D15 VSS VSS VDD VDD DR15 sky130_fd_sc_hd__dfxtp_1
-XRRC0 CLKB RC0 VSS VSS VDD VDD RCR0 sky130_fd_sc_hd__dfxtp_1
-XRRC1 CLKB RC1 VSS VSS VDD VDD RCR1 sky130_fd_sc_hd__dfxtp_1
-XRRC2 CLKB RC2 VSS VSS VDD VDD RCR2 sky130_fd_sc_hd__dfxtp_1
-XRRC3 CLKB RC3 VSS VSS VDD VDD RCR3 sky130_fd_sc_hd__dfxtp_1
+* RC: latches open while the precharge is on (PCH_N low) and shut when it lets go, just after the
+* CLK rise, so the code is the one presented at the rise, as with the other registers, but the
+* bank's switches move while RBL and the groups are held at VDD. With flip-flops they moved after
+* the precharge had let go, and the charge their gates inject shifted RBL (split_sweep at ss_cold:
+* -34 mV from code 7 to 8). Opening them at the CLK fall instead would move the bank while SAE is
+* still high and the access still open.
+XRRC0 RC0 PCH_N VSS VSS VDD VDD RCR0 sky130_fd_sc_hd__dlxtn_1
+XRRC1 RC1 PCH_N VSS VSS VDD VDD RCR1 sky130_fd_sc_hd__dlxtn_1
+XRRC2 RC2 PCH_N VSS VSS VDD VDD RCR2 sky130_fd_sc_hd__dlxtn_1
+XRRC3 RC3 PCH_N VSS VSS VDD VDD RCR3 sky130_fd_sc_hd__dlxtn_1
 * CLKD: five buf_1 stages (~0.4 ns at tt) cover the flip-flop's clock-to-output plus the
 * address inverter and predecode NAND, so the decoded row is settled before the access opens
 * (with three stages the wordline still waited on its address: see docs/failures.md)
