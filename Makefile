@@ -9,6 +9,8 @@
 #   make cal-logic   the cal_logic bench by hand: failures and reset_unknowns (Icarus)
 #   make cal-flow    the cal_flow bench by hand: the stock flow in build/flow, slack and violations
 #                    (NUM_CORES=2 make cal-flow to spare a shared machine)
+#   make split-plot  the model_fit bench at the five corners (two at a time), then the datasheet
+#                    figure docs/split_vs_code.png from their model_fit.json (needs matplotlib)
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
@@ -23,7 +25,7 @@ CAL_SRC   := rtl/nutick_cal.sv rtl/nutick_cal_cosim.sv
 MARCH_SRC := $(CAL_SRC) tb/nutick_march_tester.sv tb/nutick_march_cosim.sv
 RECAL_SRC := $(CAL_SRC) tb/nutick_recal_tester.sv tb/nutick_recal_cosim.sv
 
-.PHONY: all march test unit signoff cosim logic-test cosim-smoke cal-logic cal-flow clean
+.PHONY: all march test unit signoff cosim logic-test cosim-smoke cal-logic cal-flow split-plot clean
 
 all: cosim
 
@@ -72,6 +74,14 @@ cal-logic:
 
 cal-flow:
 	bash flow/run_flow.sh
+
+SPLIT_OUT := $(BUILD)/signoff/model_fit_corners
+# The figure is drawn from whatever corners ran; a missed row or a failed run keeps its exit status.
+split-plot:
+	@status=0; signoff sim signoff/nutick.toml model_fit --corner tt,ss_cold,ff_hot,sf_hot,fs_cold \
+	  -j 2 --out $(SPLIT_OUT) || status=1; \
+	$(PYTHON) model/plot_split.py $(SPLIT_OUT)/spec/model_fit/*/model_fit.json \
+	  -o docs/split_vs_code.png || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)

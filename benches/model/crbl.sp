@@ -1,0 +1,53 @@
+model_fit block bench: capacitance of the replica bitline at code 0 and with each load group joined
+* Part of the model_fit bench; model/model_fit.py writes it into the run's folder with @HEADER@,
+* @NETLIST@, @VDD@ and the staircase @STAIRS@ filled in.
+*
+* One nutick_replica with its replica cells off (RWL low) and its precharge off (PCH_N at VDD). Its
+* replica bitline RBL, an inner node, is stepped from VDD down to 0 by the source VST through the
+* probe VP, as in the bitline's capacitance bench; the code, set by alterparam and reset in one
+* session, joins one group at a time: code 0 (C_RBL0), then 1, 2, 4, 8 (groups 0 to 3 of 1, 2, 4 and
+* 8 units). The joined group follows RBL through its transmission gate within each step's hold.
+* Written to crbl_CODE.txt (time, V(RBL), I(VP)).
+.include @HEADER@
+.include @NETLIST@
+.param code=0
+
+Vdd vdd 0 {vdd}
+VPCH pch_n 0 {vdd}
+VRWL rwl 0 0
+VACC rdacc 0 0
+VRC0 rc0 0 {vdd*(code - 2*floor(code/2))}
+VRC1 rc1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VRC2 rc2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+VRC3 rc3 0 {vdd*floor(code/8)}
+VST rbls 0 PWL(@STAIRS@)
+VP rbls xrep.rbl 0
+Xrep vdd 0 pch_n rdacc rwl rc0 rc1 rc2 rc3 rwlen sae nutick_replica
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xrep.rbl) i(VP)
+alterparam code=0
+reset
+tran 1p @TSTOP@ 0 2p
+wrdata crbl_0.txt v(xrep.rbl) i(VP)
+alterparam code=1
+reset
+tran 1p @TSTOP@ 0 2p
+wrdata crbl_1.txt v(xrep.rbl) i(VP)
+alterparam code=2
+reset
+tran 1p @TSTOP@ 0 2p
+wrdata crbl_2.txt v(xrep.rbl) i(VP)
+alterparam code=4
+reset
+tran 1p @TSTOP@ 0 2p
+wrdata crbl_4.txt v(xrep.rbl) i(VP)
+alterparam code=8
+reset
+tran 1p @TSTOP@ 0 2p
+wrdata crbl_8.txt v(xrep.rbl) i(VP)
+.endc
+.end

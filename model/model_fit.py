@@ -1,0 +1,519 @@
+#!/usr/bin/env python3
+"""model_fit: the split model's parameters from block benches, and the model against the
+transistors of a sense-path slice, at the corner that signoff gives.
+
+    python3 model/model_fit.py            (the command of the model_fit bench in signoff/nutick.toml)
+
+Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER;
+writes the decks of benches/model/ into SIGNOFF_DIR with the header, the listed cells and the kit
+cells that the decks add, and runs each in ngspice (one thread, one deck at a time):
+
+  icell     I_cell(V_BL, V_WL) of a bitcell holding 0 (DC)
+  icell_mm  the read current of 32 bitcells with device mismatch (DC): its sigma
+  irbl      I_RBL(V_RBL, V_RWL) of the replica cells, and the detector's DC threshold
+  cbl       C_BL(V): charge of a bitline of 16 cells, column I/O and SA input over a staircase
+  crbl      C_RBL(V) at code 0 and with each load group joined (codes 1, 2, 4, 8)
+  itg       each group's transmission-gate current I_Gk(V_G, V_RBL) (DC)
+  istage    the detector's and the two SAE buffer stages' output currents (DC)
+  cstage    C(V) of DET, SAEB and the SAE net with its 16 sense amplifiers
+  slice     the sense path at codes 0, 8, 15 (transistors): t0, the wordline edges, the splits
+  sa_noise  the sense amplifier's input-referred noise density (.noise), an estimate
+
+then evaluates the model (model/nutick_model.py) and prints `name = number`:
+
+  split_error_ratio        max over codes 0, 8, 15 of |model - transistors| / max(15 % of
+                           transistors, 10 mV): the specification's row on the model
+  worst_code               the code that sets it
+  model_split_codeC_mv     the model's split at code C = 0, 8, 15 [mV]
+  tran_split_codeC_mv      the slice's split at code C (transistors) [mV]
+  t0_ps                    slice, code 0: WL 50 % rise to SAE 50 % rise [ps]
+  wl_rise_ps, rwl_lead_ps  slice: WL's 10-90 % rise; how far RWL's 50 % leads WL's [ps]
+  t_int_ps                 slice: SAE 50 % to a zero-input amplifier's SN at 3/4 VDD [ps]
+  c_bl_ff, c_rbl0_ff, c_lsb_ff   line capacitances over the swing VDD to VDD - 0.3 V [fF]
+  c_sae_ff                 the SAE net over its whole swing [fF]
+  i_cell_ua, i_rbl_ua      read current of one cell, and of the NREP replica cells, at VDD [uA]
+  v_trip_v                 detector threshold on RBL, DC [V]
+  sigma_icell_pct          cell read-current mismatch sigma at the corner [%]
+  sa_noise_uv, ktc_uv      SA input-referred noise (estimate from .noise) and kT/C of BL-BLB [uV]
+  p_fail_col, p_fail_worst read-failure probability at code 0, one column and worst of 16 (0 when
+                           below the smallest double; log10_p_fail_col and _worst are printed too)
+  first_clean_model        first clean code without mismatch (model)
+  first_clean_mm_model     first clean code on a -3 sigma cell with the worst of 16 offsets (model)
+  split_cal_mm_mv          split on that cell at its calibrated code, less the worst offset [mV]
+and writes model_fit.json (the model's split at every code, the slice's, and the figures, for
+model/plot_split.py) in SIGNOFF_DIR.
+
+Any ngspice error, a missing measure or output, or a figure that can not be computed ends the run
+with a message on standard error and a non-zero status; no figure is printed before all are known.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import nutick_model as nm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "model"
+CELLS = ROOT / "cells"
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1",
+             "sky130_fd_sc_hd__a21o_1")
+SLICE_CODES = (0, 8, 15)
+GROUP_CODES = (1, 2, 4, 8)
+MM_CELLS = 32                 # bitcells in the mismatch bench
+SWING_C = 0.3                 # the swing over which a printed capacitance is averaged [V]
+
+# The sense amplifier's input offset sigma: the sa_offset row's figure, typed in with the run that
+# made it (transistors, schematic; no corner runs it in the model_fit bench, whose runs have no
+# mismatch samples). Rerun and retype it when cells/nutick_sa.spice changes.
+SA_OFFSET_SIGMA_MV = 6.74
+SA_OFFSET_RUN = ("signoff sim signoff/nutick.toml sa_offset --corner tt: sigma of 30 fixed-seed "
+                 "samples, schematic of nutick_sa as of commit 4174a3a")
+
+
+class FitError(Exception):
+    """An input that the figures can not be computed from."""
+
+
+# --- the run's environment and the project's files -----------------------------------------------
+
+def environment(env=os.environ):
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [k for k in need if not env.get(k)]
+    if missing:
+        raise FitError("not set: " + ", ".join(missing))
+    out = {k: env[k] for k in need}
+    for k in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            out[k] = float(env[k])
+        except ValueError:
+            raise FitError(f"{k} is not a number: {env[k]!r}")
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(out[k]).is_file():
+            raise FitError(f"{k}: no file {out[k]}")
+    out["SIGNOFF_CORNER"] = env.get("SIGNOFF_CORNER", "")
+    return out
+
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def spice_number(text):
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
+    if not m:
+        raise FitError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SI[m.group(2)]
+
+
+def wire_load(path, net, required=True):
+    """The estimated wire capacitor on NET (to VSS) in a cell file: `C<name> NET VSS <value>`."""
+    text = Path(path).read_text()
+    found = re.findall(rf"^C\S*\s+{net}\s+VSS\s+(\S+)", text, re.M | re.I)
+    if not found:
+        if required:
+            raise FitError(f"no wire load on {net} in {path}")
+        return 0.0
+    return spice_number(found[0])
+
+
+def kit_cells(netlist_text, kit_text, names=KIT_CELLS):
+    """The kit's subcircuits that the decks use and the listed cells' netlist does not define."""
+    have = {n.lower() for n in re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+    out = []
+    for name in names:
+        if name.lower() in have:
+            continue
+        m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", kit_text, re.M | re.S | re.I)
+        if not m:
+            raise FitError(f"the kit has no {name}")
+        out.append(m.group(0))
+    return "\n".join(out) + "\n"
+
+
+def fill(template, tokens):
+    text = template
+    for key, value in tokens.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+    if left:
+        raise FitError("deck tokens not filled: " + ", ".join(left))
+    return text
+
+
+def staircase(vdd, steps, hold, edge=20e-12):
+    """PWL text for a staircase from VDD down to 0 in equal steps, each edge followed by a hold;
+    the marks give each level with the time at which its edge starts and a time near its hold's
+    end (a tenth of the hold before the next edge), and the waveform's end."""
+    points, marks = [(0.0, vdd)], [(vdd, 0.0, 0.9 * hold)]
+    t = hold
+    for k in range(1, steps + 1):
+        v = vdd * (1 - k / steps)
+        points += [(t, vdd * (1 - (k - 1) / steps)), (t + edge, v)]
+        marks.append((v, t, t + edge + 0.9 * hold))
+        t += edge + hold
+    pwl = " ".join(f"{a:.6g} {b:.6g}" for a, b in points)
+    return pwl, marks, t
+
+
+# --- ngspice --------------------------------------------------------------------------------------
+
+ERROR_LINE = re.compile(r"error|fail|timestep too small|singular|not found|no such vector|abort",
+                        re.I)
+BENIGN = (
+    # signoff's netlist carries a kit cell that two listed blocks use twice; ngspice keeps the first
+    re.compile(r"^Warning: redefinition of \.subckt sky130_fd_sc_hd__\w+, ignored$"),
+)
+
+
+def check_log(text, name):
+    """Raise on any line of an ngspice log that reports an error or a failed measure."""
+    bad = [line for line in text.splitlines()
+           if ERROR_LINE.search(line) and not any(b.match(line.strip()) for b in BENIGN)]
+    if bad:
+        raise FitError(f"{name}: ngspice reports: " + " | ".join(bad[:5]))
+
+
+def run_ngspice(deck, workdir, name):
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text(deck)
+    r = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    (Path(workdir) / f"{name}.log").write_text(log)
+    if r.returncode != 0:
+        raise FitError(f"{name}: ngspice exit status {r.returncode}")
+    check_log(log, name)
+    return log
+
+
+def read_wrdata(path, columns):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames; the first column is
+    the scale. Every named column must be there and every value finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no output {path.name}")
+    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+    if len(lines) < 3:
+        raise FitError(f"{path.name}: too short")
+    head = [h.lower() for h in lines[0]]
+    rows = []
+    for ln in lines[1:]:
+        if len(ln) != len(head):
+            raise FitError(f"{path.name}: a line with {len(ln)} fields under {len(head)} names")
+        try:
+            rows.append([float(x) for x in ln])
+        except ValueError:
+            raise FitError(f"{path.name}: not a number in {' '.join(ln)}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path.name}: a value that is not finite")
+    out = {"scale": data[:, 0]}
+    for c in columns:
+        if c.lower() not in head:
+            raise FitError(f"{path.name}: no column {c}")
+        out[c] = data[:, head.index(c.lower())]
+    return out
+
+
+EDGE_LEVELS = (10, 30, 50, 70, 90, 97)          # % of VDD, the wordline crossings the slice prints
+RESULT_KEYS = tuple(f"{n}{l}" for n in ("wl", "rwl") for l in EDGE_LEVELS) + \
+    ("tsae", "vbl", "vblb", "tint")
+
+
+def parse_slice(log, codes=SLICE_CODES):
+    """The slice's RESULT lines: {code: {key: value}}; each code once, every key in its place and
+    a finite number, the edges in order."""
+    out = {}
+    for line in log.splitlines():
+        if not line.startswith("RESULT"):
+            continue
+        f = line.split()
+        if len(f) != 3 + 2 * len(RESULT_KEYS) or f[1] != "code":
+            raise FitError(f"slice: garbled line {line!r}")
+        try:
+            code = int(f[2])
+        except ValueError:
+            raise FitError(f"slice: code {f[2]!r}")
+        vals = {}
+        for k, want in enumerate(RESULT_KEYS):
+            key, text = f[3 + 2 * k], f[4 + 2 * k]
+            if key != want:
+                raise FitError(f"slice: {key} in place of {want}")
+            try:
+                vals[key] = float(text)
+            except ValueError:
+                raise FitError(f"slice: {key} at code {code} is {text!r}")
+            if not math.isfinite(vals[key]):
+                raise FitError(f"slice: {key} at code {code} is not finite")
+        if code in out:
+            raise FitError(f"slice: code {code} twice")
+        out[code] = vals
+    missing = [c for c in codes if c not in out]
+    if missing:
+        raise FitError(f"slice: no result at codes {missing}")
+    for c in codes:
+        r = out[c]
+        for n in ("wl", "rwl"):
+            t = [r[f"{n}{l}"] for l in EDGE_LEVELS]
+            if any(b <= a for a, b in zip(t, t[1:])):
+                raise FitError(f"slice: {n} crossings out of order at code {c}")
+        if not (r["tsae"] > r["wl50"] and r["tint"] > r["tsae"]):
+            raise FitError(f"slice: SAE before WL, or SN before SAE, at code {c}")
+    return out
+
+
+def edges(result, vdd):
+    """WL0's and RWL's rises from a slice result, in time from WL0's 50 % crossing."""
+    t_ref = result["wl50"]
+    levels = [vdd * l / 100 for l in EDGE_LEVELS]
+    return tuple(nm.Edge([result[f"{n}{l}"] - t_ref for l in EDGE_LEVELS], levels, vdd)
+                 for n in ("wl", "rwl"))
+
+
+def parse_branch_prints(log, n):
+    """Lines `vblK#branch = value` of the mismatch bench: the K = 0..n-1 currents."""
+    got = {}
+    for m in re.finditer(r"^vbl(\d+)#branch\s*=\s*(\S+)\s*$", log, re.M | re.I):
+        try:
+            got[int(m.group(1))] = float(m.group(2))
+        except ValueError:
+            raise FitError(f"mismatch bench: {m.group(0)!r}")
+    if sorted(got) != list(range(n)):
+        raise FitError(f"mismatch bench: {len(got)} of {n} cells printed")
+    vals = np.array([got[k] for k in range(n)])
+    if not np.all(np.isfinite(vals)):
+        raise FitError("mismatch bench: a current that is not finite")
+    return vals
+
+
+# --- fits ----------------------------------------------------------------------------------------
+
+def current_table(v_line, i_source, v_wl):
+    """CurrentTable from a nested DC sweep (line voltage inner, wordline voltage outer); the
+    source's current is negative while it supplies the cells, so I = -I(source)."""
+    v_line, i_source, v_wl = map(np.asarray, (v_line, i_source, v_wl))
+    levels = []
+    for w in v_wl:
+        if not levels or abs(w - levels[-1]) > 1e-9:
+            levels.append(w)
+    n = v_line.size // len(levels)
+    if n * len(levels) != v_line.size or n < 2:
+        raise FitError("DC sweep: the inner sweep is not of one length")
+    vv = v_line.reshape(len(levels), n)
+    if not np.allclose(vv, vv[0]):
+        raise FitError("DC sweep: inner sweeps on different points")
+    return nm.CurrentTable(vv[0], np.array(levels), -i_source.reshape(len(levels), n))
+
+
+def charge_table(t, v, i, marks):
+    """Q(V) from a staircase: each step's charge is the integral of the probe current from its
+    edge to the end of its hold, less the leak that flows at the end of the hold."""
+    t, v, i = map(np.asarray, (t, v, i))
+    levels, charge, q = [], [], 0.0
+    for k, (level, t_edge, t_end) in enumerate(marks):
+        if t_end > t[-1] + 1e-15:
+            raise FitError("staircase: the waveform ends before the last hold")
+        v_end = float(np.interp(t_end, t, v))
+        if abs(v_end - level) > 1e-3:
+            raise FitError(f"staircase: the line sits at {v_end:.4f} V, not {level:.4f} V")
+        if k > 0:
+            sel = (t >= t_edge) & (t <= t_end)
+            tt = np.concatenate([[t_edge], t[sel], [t_end]])
+            ii = np.interp(tt, t, i) - float(np.interp(t_end, t, i))
+            q += float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
+        levels.append(level)
+        charge.append(q)
+    return nm.CapTable(levels, charge)
+
+
+def threshold(v, out, level):
+    """The input at which the output crosses level, linearly interpolated; exactly one crossing
+    (the detector's threshold: DET against V_RBL)."""
+    v, out = np.asarray(v), np.asarray(out)
+    idx = np.nonzero(np.diff(np.sign(out - level)) != 0)[0]
+    if idx.size != 1:
+        raise FitError(f"detector: {idx.size} crossings of VDD/2 in its sweep")
+    k = idx[0]
+    return float(v[k] + (level - out[k]) * (v[k + 1] - v[k]) / (out[k + 1] - out[k]))
+
+
+# --- the bench ------------------------------------------------------------------------------------
+
+def run(env):
+    vdd, temp, work = env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], Path(env["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+    if SA_OFFSET_SIGMA_MV is None:
+        raise FitError("no recorded sense-amplifier offset sigma")
+    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    kit_path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not kit_path.is_file():
+        raise FitError(f"no kit cells at {kit_path}")
+    (work / "kit.spice").write_text(kit_cells(netlist_text, kit_path.read_text()))
+
+    c_bl_wire = wire_load(CELLS / "nutick_array.spice", "BL0")
+    c_sae_wire = wire_load(CELLS / "nutick_core.spice", "SAE")
+    c_wl_wire = wire_load(CELLS / "nutick_array.spice", "WL0", required=False)
+    base = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "VDD": f"{vdd:g}",
+            "BL_STEP": f"{vdd / 60:.6g}", "WL_STEP": f"{vdd / 36:.6g}",
+            "DET_STEP": f"{vdd / 1800:.6g}"}
+
+    def deck(name, **extra):
+        return fill((BENCHES / f"{name}.sp").read_text(), {**base, **extra})
+
+    # read currents
+    run_ngspice(deck("icell"), work, "icell")
+    d = read_wrdata(work / "icell.txt", ["i(vbl)", "v(wl)"])
+    i_cell = current_table(d["scale"], d["i(vbl)"], d["v(wl)"])
+    run_ngspice(deck("irbl"), work, "irbl")
+    d = read_wrdata(work / "irbl.txt", ["i(vrbl)", "v(rwl)"])
+    i_rbl = current_table(d["scale"], d["i(vrbl)"], d["v(rwl)"])
+    d = read_wrdata(work / "det.txt", ["v(xrep.det)"])
+    v_trip = threshold(d["scale"], d["v(xrep.det)"], vdd / 2)
+
+    # cell mismatch
+    cells = "\n".join(f"VBL{k} bl{k} 0 {{vdd}}\nXC{k} vdd 0 bl{k} vdd wl nutick_bitcell\n"
+                      f".nodeset v(xc{k}.q)=0 v(xc{k}.qb)={{vdd}}" for k in range(MM_CELLS))
+    prints = "\n".join(f"print vbl{k}#branch" for k in range(MM_CELLS))
+    log = run_ngspice(deck("icell_mm", CELLS=cells, PRINTS=prints, N=MM_CELLS), work, "icell_mm")
+    i_mm = -parse_branch_prints(log, MM_CELLS)
+    sigma_rel = float(np.std(i_mm, ddof=1) / np.mean(i_mm))
+
+    # capacitances
+    pwl, marks, t_end = staircase(vdd, 18, 0.3e-9)
+    run_ngspice(deck("cbl", C_BL_WIRE=f"{c_bl_wire:.6g}", STAIRS=pwl,
+                     TSTOP=f"{t_end + 0.05e-9:.6g}"), work, "cbl")
+    d = read_wrdata(work / "cbl.txt", ["v(blp)", "i(vp)"])
+    c_bl = charge_table(d["scale"], d["v(blp)"], d["i(vp)"], marks)
+    pwl, marks, t_end = staircase(vdd, 18, 0.6e-9)
+    run_ngspice(deck("crbl", STAIRS=pwl, TSTOP=f"{t_end + 0.05e-9:.6g}"), work, "crbl")
+    tables = {}
+    for code in (0,) + GROUP_CODES:
+        d = read_wrdata(work / f"crbl_{code}.txt", ["v(xrep.rbl)", "i(vp)"])
+        tables[code] = charge_table(d["scale"], d["v(xrep.rbl)"], d["i(vp)"], marks)
+    groups = [tables[c] for c in GROUP_CODES]
+    c_groups = [nm.CapTable(tables[0].levels, g.charge - tables[0].charge) for g in groups]
+
+    # the replica column's switches, detector and SAE buffer
+    run_ngspice(deck("itg"), work, "itg")
+    d = read_wrdata(work / "itg.txt", [f"i(vg{k})" for k in range(4)] + ["v(xrep.rbl)"])
+    i_tg = [current_table(d["scale"], d[f"i(vg{k})"], d["v(xrep.rbl)"]) for k in range(4)]
+    run_ngspice(deck("istage"), work, "istage")
+    stage_i = {}
+    for name, src, vin in (("idet", "i(vda)", "v(xa.rbl)"), ("isaeb", "i(vbb)", "v(xb.det)"),
+                           ("isae", "i(vsc)", "v(xc.saeb)")):
+        d = read_wrdata(work / f"{name}.txt", [src, vin])
+        stage_i[name] = current_table(d["scale"], d[src], d[vin])
+    pwl, marks, t_end = staircase(vdd, 18, 0.3e-9)
+    run_ngspice(deck("cstage", KIT="kit.spice", C_SAE_WIRE=f"{c_sae_wire:.6g}", STAIRS=pwl,
+                     TSTOP=f"{t_end + 0.05e-9:.6g}"), work, "cstage")
+    d = read_wrdata(work / "cstage.txt", ["v(xa.det)", "i(vpa)", "v(xb.saeb)", "i(vpb)",
+                                          "v(sae_cp)", "i(vpc)"])
+    c_det = charge_table(d["scale"], d["v(xa.det)"], d["i(vpa)"], marks)
+    c_saeb = charge_table(d["scale"], d["v(xb.saeb)"], d["i(vpb)"], marks)
+    c_sae = charge_table(d["scale"], d["v(sae_cp)"], d["i(vpc)"], marks)
+    chain = nm.SenseChain(i_rbl=i_rbl, c_rbl0=tables[0],
+                          groups=[nm.Stage(i_tg[k], c_groups[k]) for k in range(4)],
+                          det=nm.Stage(stage_i["idet"], c_det),
+                          saeb=nm.Stage(stage_i["isaeb"], c_saeb),
+                          sae=nm.Stage(stage_i["isae"], c_sae))
+
+    # the sense-path slice (transistors)
+    log = run_ngspice(deck("slice", KIT="kit.spice", C_BL_WIRE=f"{c_bl_wire:.6g}",
+                           C_WL_WIRE=f"{c_wl_wire:.6g}", C_SAE_WIRE=f"{c_sae_wire:.6g}",
+                           TSTOP="4n", VDD_75=f"{0.75 * vdd:.6g}",
+                           **{f"VDD_{l}": f"{vdd * l / 100:.6g}" for l in EDGE_LEVELS}),
+                      work, "slice")
+    sl = parse_slice(log)
+    s0 = sl[0]
+    t0 = s0["tsae"] - s0["wl50"]
+    wl, rwl = edges(s0, vdd)
+    t_int = s0["tint"] - s0["tsae"]
+    tran_mv = {c: 1e3 * (sl[c]["vblb"] - sl[c]["vbl"]) for c in SLICE_CODES}
+
+    # sense-amplifier noise (estimate)
+    run_ngspice(deck("sa_noise"), work, "sa_noise")
+    d = read_wrdata(work / "sa_noise.txt", ["inoise_spectrum"])
+    sa_noise = nm.sa_noise_sigma(d["scale"], d["inoise_spectrum"], t_int)
+
+    # the model
+    model = nm.SplitModel(vdd=vdd, i_cell=i_cell, c_bl=c_bl, replica=chain, t0=t0, wl=wl, rwl=rwl)
+    all_codes = range(nm.MAX_CODE + 1)
+    split = model.splits(all_codes)
+    model_mv = {c: 1e3 * split[c] for c in all_codes}
+    ratio, worst_code = nm.split_error_ratio(model_mv, tran_mv)
+
+    ktc = nm.ktc_sigma(temp, c_bl.average(vdd - SWING_C, vdd))
+    sigma_n = math.hypot(sa_noise, ktc)
+    sigma_os = SA_OFFSET_SIGMA_MV * 1e-3
+    p_col = nm.p_fail_column(split[0], sigma_os, sigma_n)
+    p16 = nm.p_fail_worst(p_col)
+    first = nm.first_clean(split, 3 * sigma_n)
+    os16 = nm.worst_of_offsets(sigma_os)
+    weak = model.splits(all_codes, cell_factor=1 - 3 * sigma_rel)
+    first_mm = nm.first_clean(weak, os16 + 3 * sigma_n)
+    cal_mm = min(first_mm + nm.GUARD_CODES, nm.MAX_CODE)
+    split_cal_mm = weak[cal_mm] - os16
+
+    c_rbl0 = tables[0].average(vdd - SWING_C, vdd)
+    c_lsb = nm.c_lsb_fit(tables[0], groups, vdd - SWING_C, vdd)
+    figures = {
+        "split_error_ratio": ratio,
+        "worst_code": worst_code,
+        **{f"model_split_code{c}_mv": model_mv[c] for c in SLICE_CODES},
+        **{f"tran_split_code{c}_mv": tran_mv[c] for c in SLICE_CODES},
+        "t0_ps": 1e12 * t0,
+        "wl_rise_ps": 1e12 * (s0["wl90"] - s0["wl10"]),
+        "rwl_lead_ps": 1e12 * (s0["wl50"] - s0["rwl50"]),
+        "t_int_ps": 1e12 * t_int,
+        "c_bl_ff": 1e15 * c_bl.average(vdd - SWING_C, vdd),
+        "c_rbl0_ff": 1e15 * c_rbl0,
+        "c_lsb_ff": 1e15 * c_lsb,
+        "c_sae_ff": 1e15 * c_sae.average(0.0, vdd),
+        "i_cell_ua": 1e6 * i_cell(vdd, vdd),
+        "i_rbl_ua": 1e6 * i_rbl(vdd, vdd),
+        "v_trip_v": v_trip,
+        "sigma_icell_pct": 100 * sigma_rel,
+        "sa_noise_uv": 1e6 * sa_noise,
+        "ktc_uv": 1e6 * ktc,
+        "p_fail_col": p_col,
+        "p_fail_worst": p16,
+        "log10_p_fail_col": nm.log10_q(split[0] / math.hypot(sigma_os, sigma_n)),
+        "log10_p_fail_worst": (math.log10(p16) if p16 > 0 else
+                               nm.log10_q(split[0] / math.hypot(sigma_os, sigma_n))
+                               + math.log10(nm.COLUMNS)),
+        "first_clean_model": first,
+        "first_clean_mm_model": first_mm,
+        "split_cal_mm_mv": 1e3 * split_cal_mm,
+    }
+    for k, v in figures.items():
+        if not math.isfinite(v):
+            raise FitError(f"{k} is not finite")
+    params = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "temp": temp,
+              "model_mv": [model_mv[c] for c in all_codes],
+              "tran_mv": {str(c): tran_mv[c] for c in SLICE_CODES},
+              "sa_offset_sigma_mv": SA_OFFSET_SIGMA_MV, "sa_offset_run": SA_OFFSET_RUN,
+              "figures": figures}
+    (work / "model_fit.json").write_text(json.dumps(params, indent=1))
+    return figures
+
+
+def main():
+    try:
+        figures = run(environment())
+    except (FitError, nm.ModelError, OSError) as e:
+        print(f"model_fit: {e}", file=sys.stderr)
+        return 1
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

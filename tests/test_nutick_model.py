@@ -1,0 +1,361 @@
+"""Tests of the split model (model/nutick_model.py) and of model_fit's measures (model/model_fit.py):
+the equations on known answers, the error-ratio figure on hand-made numbers, and missing or garbled
+inputs, which must fail."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import model_fit as mf  # noqa: E402
+import nutick_model as nm  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model_fit"
+VDD = 1.8
+NREP = 8
+
+
+def linear_model(i_cell=100e-6, c_bl=20e-15, c_rbl0=40e-15, c_lsb=6e-15, v_trip=0.9, t0=50e-12,
+                 edge=None):
+    """Constant currents and capacitances: the tracking relation's linear case."""
+    edge = edge or nm.Edge.ramp(-2e-12, 2e-12, VDD)
+    c_rbl = [nm.CapTable.constant(c_rbl0 + code * c_lsb, VDD) for code in range(16)]
+    replica = nm.ThresholdReplica(i_rbl=nm.CurrentTable.constant(NREP * i_cell, VDD), c_rbl=c_rbl,
+                                  v_trip=v_trip)
+    return nm.SplitModel(vdd=VDD, i_cell=nm.CurrentTable.constant(i_cell, VDD),
+                         c_bl=nm.CapTable.constant(c_bl, VDD), replica=replica, t0=t0, wl=edge,
+                         rwl=edge)
+
+
+# --- the model's equations -------------------------------------------------------------------------
+
+def test_constant_current_gives_a_linear_split():
+    m = linear_model()
+    s = m.splits(range(16))
+    # split(0) = I/C (t0 - t_start); the bitline starts at the wordline's foot, 2 ps before WL 50 %
+    assert s[0] == pytest.approx(100e-6 / 20e-15 * (50e-12 + 2e-12), rel=1e-6)
+    steps = np.diff([s[c] for c in range(16)])
+    assert np.allclose(steps, steps[0], rtol=1e-6)
+
+
+def test_step_is_dv_rbl_c_lsb_over_nrep_c_bl():
+    m = linear_model(v_trip=0.9)
+    s = m.splits([0, 1, 15])
+    step = (VDD - 0.9) * 6e-15 / (NREP * 20e-15)          # 33.75 mV
+    assert s[1] - s[0] == pytest.approx(step, rel=1e-6)
+    assert s[15] - s[0] == pytest.approx(15 * step, rel=1e-6)
+
+
+def test_doubling_c_bl_halves_the_split():
+    a = linear_model(c_bl=20e-15).splits([0, 8, 15])
+    b = linear_model(c_bl=40e-15).splits([0, 8, 15])
+    for c in (0, 8, 15):
+        assert b[c] == pytest.approx(a[c] / 2, rel=1e-6)
+
+
+def test_later_code_means_later_sae_and_more_split():
+    m = linear_model()
+    t = m.t_sae([0, 1, 15])
+    assert t[0] == pytest.approx(50e-12)
+    assert t[1] > t[0] and t[15] > t[1]
+    # dt_LSB = dV_RBL C_LSB / (NREP I_cell)
+    assert t[1] - t[0] == pytest.approx(0.9 * 6e-15 / (NREP * 100e-6), rel=1e-6)
+
+
+def test_wordline_ramp_gives_a_quadratic_start():
+    # I = g V_WL, independent of V_BL; WL rises from 0 at -100 ps to VDD at +100 ps:
+    # V_drop(t) = g VDD (t - t_foot)^2 / (2 T C) while the ramp lasts (T = 200 ps).
+    g, c = 100e-6, 20e-15
+    table = nm.CurrentTable([0.0, VDD], [0.0, VDD], np.array([[0.0, 0.0], [g * VDD, g * VDD]]))
+    edge = nm.Edge.ramp(-100e-12, 100e-12, VDD)
+    replica = nm.ThresholdReplica(i_rbl=nm.CurrentTable.constant(1e-3, VDD),
+                                  c_rbl=[nm.CapTable.constant(50e-15, VDD)] * 16, v_trip=0.9)
+    m = nm.SplitModel(vdd=VDD, i_cell=table, c_bl=nm.CapTable.constant(c, VDD), replica=replica,
+                      t0=50e-12, wl=edge, rwl=edge)
+    t, v = m.bitline(50e-12)
+    drop = VDD - float(np.interp(50e-12, t, v))
+    assert drop == pytest.approx(g * VDD * (150e-12) ** 2 / (2 * 200e-12 * c), rel=1e-4)
+
+
+def test_current_falls_with_bitline_voltage_and_slows_the_fall():
+    # a current that falls to 0 at 0 V: the split is less than the constant-current split
+    table = nm.CurrentTable([0.0, VDD], [0.0, VDD], np.array([[0.0, 100e-6], [0.0, 100e-6]]))
+    m = linear_model()
+    lin = m.splits([15])[15]
+    m.i_cell = table
+    assert m.splits([15])[15] < lin
+
+
+def rail_stage(i0, c, w_switch):
+    """An inverting stage: it pulls its node down with a current i0 while its input is above
+    w_switch, up while below, and stops at the rails."""
+    v = [0.0, 0.01, VDD - 0.01, VDD]
+    down = [0.0, i0, i0, i0]
+    up = [-i0, -i0, -i0, 0.0]
+    w = [0.0, w_switch - 1e-3, w_switch + 1e-3, VDD]
+    rows = [up, up, down, down]
+    return nm.Stage(nm.CurrentTable(v, w, np.array(rows)), nm.CapTable.constant(c, VDD))
+
+
+def switch_table(g):
+    """A switch of conductance g: I = g (V_G - V_RBL) out of the group."""
+    v = np.array([0.0, VDD])
+    return nm.CurrentTable(v, v, g * (v[None, :] - v[:, None]))
+
+
+def chain(g_switch, v_trip=0.9, c_rbl0=40e-15, c_unit=6e-15, i_rbl=800e-6):
+    groups = [nm.Stage(switch_table(g_switch * 2 ** k), nm.CapTable.constant(c_unit * 2 ** k, VDD))
+              for k in range(4)]
+    return nm.SenseChain(i_rbl=nm.CurrentTable.constant(i_rbl, VDD),
+                         c_rbl0=nm.CapTable.constant(c_rbl0, VDD), groups=groups,
+                         det=rail_stage(200e-6, 10e-15, v_trip),
+                         saeb=rail_stage(500e-6, 20e-15, VDD / 2),
+                         sae=rail_stage(2e-3, 80e-15, VDD / 2))
+
+
+def test_chain_with_stiff_switches_follows_the_linear_relation():
+    # t_SAE(code) - t_SAE(0) = dV_RBL C_LSB code / I_RBL: 0.9 V x 6 fF / 800 uA = 6.75 ps a code
+    edge = nm.Edge.ramp(-2e-12, 2e-12, VDD)
+    ev = chain(g_switch=5e-3).events([0, 1, 8, 15], edge, VDD, edge.foot, 0.05e-12)
+    for code in (1, 8, 15):
+        assert ev[code] - ev[0] == pytest.approx(code * 6.75e-12, rel=0.03)
+
+
+def test_chain_weak_switch_joins_late():
+    # a group behind a weak switch has not given up its charge by the detector's threshold
+    edge = nm.Edge.ramp(-2e-12, 2e-12, VDD)
+    stiff = chain(g_switch=5e-3).events([0, 8], edge, VDD, edge.foot, 0.1e-12)
+    weak = chain(g_switch=0.1e-3).events([0, 8], edge, VDD, edge.foot, 0.1e-12)
+    assert weak[8] - weak[0] < 0.8 * (stiff[8] - stiff[0])
+
+
+def test_edge_crossings_must_be_in_order():
+    with pytest.raises(nm.ModelError):
+        nm.Edge([1e-12, 0.5e-12], [0.2, 1.0], VDD)
+    with pytest.raises(nm.ModelError):
+        nm.Edge([0.0, 1e-12], [0.2, float("nan")], VDD)
+
+
+def test_cap_table_from_charge():
+    t = nm.CapTable([0.0, 0.9, 1.8], [0.0, 18e-15, 45e-15])
+    assert t(0.45) == pytest.approx(20e-15)
+    assert t(1.35) == pytest.approx(30e-15)
+    assert t.average(0.0, 1.8) == pytest.approx(25e-15)
+    with pytest.raises(nm.ModelError):
+        nm.CapTable([0.0, 1.8], [0.0, -1e-15])          # charge falling with voltage: a sign slip
+
+
+def test_code_capacitances_add_the_joined_groups():
+    lv = [0.0, VDD]
+    c0 = nm.CapTable(lv, [0.0, 30e-15 * VDD])
+    groups = [nm.CapTable(lv, [0.0, (30e-15 + u * 6e-15) * VDD]) for u in (1, 2, 4, 8)]
+    caps = nm.code_capacitances(c0, groups)
+    for code in (0, 5, 10, 15):
+        assert caps[code].average(0, VDD) == pytest.approx(30e-15 + code * 6e-15)
+    assert nm.c_lsb_fit(c0, groups, 0.0, VDD) == pytest.approx(6e-15)
+
+
+# --- noise and failure -----------------------------------------------------------------------------
+
+def test_ktc():
+    assert nm.ktc_sigma(27.0, 25e-15) == pytest.approx(
+        math.sqrt(2 * 1.380649e-23 * 300.15 / 25e-15), rel=1e-9)    # 575 uV
+    assert nm.ktc_sigma(27.0, 25e-15) == pytest.approx(575.6e-6, rel=1e-3)
+
+
+def test_white_noise_through_an_integrator():
+    f = np.logspace(3, 14, 4000)
+    s = np.full_like(f, 20e-9)
+    t = 100e-12
+    # S / sqrt(2 T) = 20 nV/rtHz x sqrt(5 GHz) = 1.414 mV
+    assert nm.sa_noise_sigma(f, s, t) == pytest.approx(20e-9 / math.sqrt(2 * t), rel=0.02)
+    assert nm.sa_noise_sigma(f, s, 2 * t) == pytest.approx(20e-9 / math.sqrt(4 * t), rel=0.02)
+    with pytest.raises(nm.ModelError):
+        nm.sa_noise_sigma(f, np.where(f > 1e9, np.nan, s), t)
+
+
+def test_failure_probability():
+    assert nm.p_fail_column(0.03, 0.01, 0.0) == pytest.approx(1.3499e-3, rel=1e-3)   # 3 sigma
+    assert nm.p_fail_column(0.05, 0.03, 0.04) == pytest.approx(0.158655, rel=1e-4)  # 1 sigma
+    p = 1e-6
+    assert nm.p_fail_worst(p) == pytest.approx(16 * p, rel=1e-4)
+    assert nm.p_fail_worst(0.5) == pytest.approx(1 - 0.5 ** 16)
+    assert nm.log10_q(7.9) == pytest.approx(math.log10(nm.q_function(7.9)), abs=1e-3)
+    assert nm.log10_q(8.1) == pytest.approx(math.log10(nm.q_function(8.1)), abs=1e-3)
+    assert nm.log10_q(40.0) < -300
+
+
+def test_worst_of_offsets():
+    assert nm.worst_of_offsets(1.0, columns=1) == pytest.approx(math.sqrt(2 / math.pi), rel=1e-4)
+    rng = np.random.default_rng(1)
+    mc = np.abs(rng.standard_normal((200000, 16))).max(axis=1).mean()
+    assert nm.worst_of_offsets(0.007) == pytest.approx(0.007 * mc, rel=5e-3)
+
+
+def test_first_clean():
+    splits = {0: 0.020, 1: 0.050, 2: 0.080, 3: 0.110}
+    assert nm.first_clean(splits, 0.06) == 2
+    assert nm.first_clean(splits, 0.2) == 16
+
+
+# --- the error-ratio figure --------------------------------------------------------------------------
+
+def test_error_ratio_worst_code_first_and_last():
+    tran = {0: 100.0, 8: 400.0, 15: 700.0}
+    first = {0: 112.0, 8: 410.0, 15: 690.0}          # code 0: 12/15 = 0.8; 8: 10/60; 15: 10/105
+    last = {0: 101.0, 8: 410.0, 15: 784.0}           # code 15: 84/105 = 0.8
+    assert nm.split_error_ratio(first, tran) == (pytest.approx(0.8), 0)
+    assert nm.split_error_ratio(last, tran) == (pytest.approx(0.8), 15)
+
+
+def test_error_ratio_floor_against_fifteen_percent():
+    # 15 % of 40 mV is 6 mV, under the 10 mV floor: 8 mV of error is 0.8
+    assert nm.split_error_ratio({0: 48.0, 8: 400.0, 15: 700.0},
+                                {0: 40.0, 8: 400.0, 15: 700.0})[0] == pytest.approx(0.8)
+    # 15 % of 200 mV is 30 mV, over the floor: 24 mV of error is 0.8, either sign
+    assert nm.split_error_ratio({0: 176.0, 8: 400.0, 15: 700.0},
+                                {0: 200.0, 8: 400.0, 15: 700.0})[0] == pytest.approx(0.8)
+
+
+def test_error_ratio_missing_or_nan_fails():
+    tran = {0: 100.0, 8: 400.0, 15: 700.0}
+    with pytest.raises(nm.ModelError):
+        nm.split_error_ratio({0: 100.0, 8: 400.0}, tran)
+    with pytest.raises(nm.ModelError):
+        nm.split_error_ratio({0: 100.0, 8: float("nan"), 15: 700.0}, tran)
+
+
+# --- model_fit's measures ----------------------------------------------------------------------------
+
+def test_slice_log_parses():
+    res = mf.parse_slice((CASES / "slice_tt.log").read_text())
+    assert sorted(res) == [0, 8, 15]
+    r = res[0]
+    assert 1e12 * (r["tsae"] - r["wl50"]) == pytest.approx(58.77, abs=0.01)
+    assert 1e3 * (r["vblb"] - r["vbl"]) == pytest.approx(296.69, abs=0.01)
+    wl, rwl = mf.edges(r, VDD)
+    assert wl(0.0) == pytest.approx(0.9)
+    assert rwl.foot < wl.foot                       # RWL leads WL in this run
+
+
+def test_slice_log_with_a_code_missing_fails():
+    text = (CASES / "slice_tt.log").read_text()
+    lines = [ln for ln in text.splitlines() if not ln.startswith("RESULT code 8 ")]
+    with pytest.raises(mf.FitError, match="codes"):
+        mf.parse_slice("\n".join(lines))
+
+
+@pytest.mark.parametrize("bad", ["nan", "inf", "", "1.2.3"])
+def test_slice_log_with_a_garbled_value_fails(bad):
+    text = (CASES / "slice_tt.log").read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("RESULT code 15 "))
+    f = line.split()
+    f[f.index("vbl") + 1] = bad
+    bad_line = " ".join(x for x in f if x != "")
+    with pytest.raises(mf.FitError):
+        mf.parse_slice(text.replace(line, bad_line))
+
+
+def test_slice_sae_before_wordline_fails():
+    text = (CASES / "slice_tt.log").read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("RESULT code 0 "))
+    f = line.split()
+    f[f.index("tsae") + 1] = "1.0E-09"                # before WL's 50 % at 1.185 ns
+    with pytest.raises(mf.FitError):
+        mf.parse_slice(text.replace(line, " ".join(f)))
+
+
+def test_failed_measure_log_fails():
+    log = (CASES / "failed_measure.log").read_text()
+    with pytest.raises(mf.FitError, match="ngspice reports"):
+        mf.check_log(log, "case")
+
+
+def test_benign_warning_passes():
+    mf.check_log("Warning: redefinition of .subckt sky130_fd_sc_hd__inv_1, ignored\n"
+                 "Note: Simulation executed from .control section\n", "case")
+    with pytest.raises(mf.FitError):
+        mf.check_log("doAnalyses: TRAN:  Timestep too small\n", "case")
+
+
+def test_wrdata_missing_column_and_nan(tmp_path):
+    p = tmp_path / "a.txt"
+    p.write_text(" v-sweep i(vbl) v(wl)\n 0 -1e-6 0\n 0.1 -2e-6 0\n 0.2 -3e-6 0\n")
+    d = mf.read_wrdata(p, ["i(vbl)", "v(wl)"])
+    assert d["i(vbl)"][2] == -3e-6
+    with pytest.raises(mf.FitError, match="no column"):
+        mf.read_wrdata(p, ["i(vrbl)"])
+    p.write_text(" v-sweep i(vbl) v(wl)\n 0 -1e-6 0\n 0.1 nan 0\n 0.2 -3e-6 0\n")
+    with pytest.raises(mf.FitError, match="finite"):
+        mf.read_wrdata(p, ["i(vbl)"])
+    with pytest.raises(mf.FitError, match="no output"):
+        mf.read_wrdata(tmp_path / "none.txt", ["i(vbl)"])
+
+
+def test_current_table_sign_and_shape():
+    v = np.tile([0.0, 0.9, 1.8], 2)
+    w = np.repeat([0.0, 1.8], 3)
+    i_src = -(10e-6 * v + 100e-6 * w)                 # the source supplies the cell: negative
+    t = mf.current_table(v, i_src, w)
+    assert t(1.8, 1.8) == pytest.approx(198e-6)
+    assert t(0.9, 0.9) == pytest.approx(9e-6 + 90e-6)
+    with pytest.raises(mf.FitError):
+        mf.current_table(v[:-1], i_src[:-1], w[:-1])
+
+
+def test_charge_table_recovers_c_and_removes_the_leak():
+    c, leak, vdd = 25e-15, 50e-9, 1.8
+    pwl, marks, t_end = mf.staircase(vdd, 6, 0.3e-9)
+    pts = np.array(pwl.split(), dtype=float).reshape(-1, 2)
+    t = np.linspace(0, t_end, 200001)
+    v = np.interp(t, pts[:, 0], pts[:, 1])
+    i = c * np.gradient(v, t) - leak                 # into the line; a leak drains it
+    table = mf.charge_table(t, v, i, marks)
+    assert table.average(0.0, vdd) == pytest.approx(c, rel=1e-3)
+    with pytest.raises(nm.ModelError):
+        mf.charge_table(t, v, -i, marks)             # the probe's sign swapped
+
+
+def test_detector_threshold():
+    v = np.linspace(0, 1.8, 181)
+    det = 1.8 / (1 + np.exp((v - 0.95) / 0.02))       # falls as RBL rises
+    assert mf.threshold(v, det, 0.9) == pytest.approx(0.95, abs=1e-3)
+    with pytest.raises(mf.FitError):
+        mf.threshold(v, np.full_like(v, 1.8), 0.9)
+
+
+def test_tokens_and_wire_loads(tmp_path):
+    assert mf.fill("a @X@ b", {"X": 1}) == "a 1 b"
+    with pytest.raises(mf.FitError):
+        mf.fill("a @X@ @Y@", {"X": 1})
+    p = tmp_path / "cell.spice"
+    p.write_text(".subckt a VSS BL0\nCbl0 BL0 VSS 6f\n.ends\n")
+    assert mf.wire_load(p, "BL0") == pytest.approx(6e-15)
+    assert mf.wire_load(p, "WL0", required=False) == 0.0
+    with pytest.raises(mf.FitError):
+        mf.wire_load(p, "SAE")
+
+
+def test_kit_cells_added_once():
+    kit = (".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX1 a b c\n.ends\n"
+           ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX2 a b\n.ends\n")
+    out = mf.kit_cells(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n", kit,
+                       names=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"))
+    assert "buf_2" in out and "inv_1" not in out
+    with pytest.raises(mf.FitError):
+        mf.kit_cells("", kit, names=("sky130_fd_sc_hd__buf_8",))
+
+
+def test_environment_must_be_complete(tmp_path):
+    with pytest.raises(mf.FitError, match="not set"):
+        mf.environment({"SIGNOFF_VDD": "1.8"})
+    h = tmp_path / "h.spice"
+    h.write_text("*")
+    env = {"SIGNOFF_HEADER": str(h), "SIGNOFF_NETLIST": str(h), "SIGNOFF_DIR": str(tmp_path),
+           "SIGNOFF_VDD": "x", "SIGNOFF_TEMP": "27"}
+    with pytest.raises(mf.FitError, match="not a number"):
+        mf.environment(env)
