@@ -16,6 +16,7 @@ cells that the decks add, and runs each in ngspice (one thread, one deck at a ti
   itg       each group's transmission-gate current I_Gk(V_G, V_RBL) (DC)
   istage    the detector's and the two SAE buffer stages' output currents (DC)
   cstage    C(V) of DET, SAEB and the SAE net with its 16 sense amplifiers
+  cmiller   the input-to-output coupling C_m of the detector and of each SAE buffer stage
   slice     the sense path at codes 0, 8, 15 (transistors): t0, the wordline edges, the splits
   sa_noise  the sense amplifier's input-referred noise density (.noise), an estimate
 
@@ -30,7 +31,7 @@ then evaluates the model (model/nutick_model.py) and prints `name = number`:
   wl_rise_ps, rwl_lead_ps  slice: WL's 10-90 % rise; how far RWL's 50 % leads WL's [ps]
   t_int_ps                 slice: SAE 50 % to a zero-input amplifier's SN at 3/4 VDD [ps]
   c_bl_ff, c_rbl0_ff, c_lsb_ff   line capacitances over the swing VDD to VDD - 0.3 V [fF]
-  c_sae_ff                 the SAE net over its whole swing [fF]
+  c_sae_ff, c_m_sae_ff     the SAE net over its whole swing; the last stage's coupling [fF]
   i_cell_ua, i_rbl_ua      read current of one cell, and of the NREP replica cells, at VDD [uA]
   v_trip_v                 detector threshold on RBL, DC [V]
   sigma_icell_pct          cell read-current mismatch sigma at the corner [%]
@@ -418,11 +419,15 @@ def run(env):
     c_det = charge_table(d["scale"], d["v(xa.det)"], d["i(vpa)"], marks)
     c_saeb = charge_table(d["scale"], d["v(xb.saeb)"], d["i(vpb)"], marks)
     c_sae = charge_table(d["scale"], d["v(sae_cp)"], d["i(vpc)"], marks)
+    run_ngspice(deck("cmiller", STAIRS=pwl, TSTOP=f"{t_end + 0.05e-9:.6g}"), work, "cmiller")
+    d = read_wrdata(work / "cmiller.txt", ["v(st)", "i(vpa)", "i(vpb)", "i(vpc)"])
+    # the held output takes C_m |dV_in| from its probe while the input falls: C_m = -dQ/dV_in
+    cm = {k: charge_table(d["scale"], d["v(st)"], -d[f"i(vp{k})"], marks) for k in "abc"}
     chain = nm.SenseChain(i_rbl=i_rbl, c_rbl0=tables[0],
                           groups=[nm.Stage(i_tg[k], c_groups[k]) for k in range(4)],
-                          det=nm.Stage(stage_i["idet"], c_det),
-                          saeb=nm.Stage(stage_i["isaeb"], c_saeb),
-                          sae=nm.Stage(stage_i["isae"], c_sae))
+                          det=nm.Stage(stage_i["idet"], c_det, cm["a"]),
+                          saeb=nm.Stage(stage_i["isaeb"], c_saeb, cm["b"]),
+                          sae=nm.Stage(stage_i["isae"], c_sae, cm["c"]))
 
     # the sense-path slice (transistors)
     log = run_ngspice(deck("slice", KIT="kit.spice", C_BL_WIRE=f"{c_bl_wire:.6g}",
@@ -476,6 +481,7 @@ def run(env):
         "c_rbl0_ff": 1e15 * c_rbl0,
         "c_lsb_ff": 1e15 * c_lsb,
         "c_sae_ff": 1e15 * c_sae.average(0.0, vdd),
+        "c_m_sae_ff": 1e15 * cm["c"].average(0.0, vdd),
         "i_cell_ua": 1e6 * i_cell(vdd, vdd),
         "i_rbl_ua": 1e6 * i_rbl(vdd, vdd),
         "v_trip_v": v_trip,

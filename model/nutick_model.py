@@ -1,15 +1,15 @@
 """Nutick bitline split model: split against replica code, supply and temperature.
 
-The model follows the architecture's section "The tracking relation". In its linear form, with
+The model follows "Nutick architecture", section "The tracking relation". In its linear form, with
 C_BL the data bitline, I_cell the read current, C_RBL0 the replica bitline at code 0, C_LSB the load
 that one code adds, NREP the replica cells and dV_RBL the replica bitline's drop to the detector:
 
     split(code) = dV_RBL (C_RBL0 + code C_LSB) / (NREP C_BL) + (I_cell / C_BL) t_d
 
-The model keeps the relation's structure but takes its code-0 term as one measured time (the
-design review's finding R9), and integrates both bitlines with their measured currents and
-capacitances instead of the linear form, because a data bitline falls to a few hundred mV at high
-codes, where the access device leaves saturation:
+The model keeps the relation's structure but takes its code-0 term as one measured time
+("Nutick design review of the plan", finding R9), and integrates both bitlines with their measured
+currents and capacitances instead of the linear form, because a data bitline falls to a few hundred
+mV at high codes, where the access device leaves saturation:
 
   time base      t = 0 at WL's 50 % rise. V_WL(t) and V_RWL(t) are the slice's wordline and replica
                  wordline as measured at the same corner: their crossings of 10, 30, 50, 70, 90 and
@@ -18,12 +18,13 @@ codes, where the access device leaves saturation:
   data bitline   dV_BL/dt  = -I_cell(V_BL, V_WL(t)) / C_BL(V_BL),          V_BL(start) = VDD
   replica        dV_RBL/dt = -I_RBL(V_RBL, V_RWL(t)) / C_RBL(code, V_RBL),  V_RBL(start) = VDD
                  C_RBL(code, V) = C_RBL0(V) + sum_i bit_i(code) C_group_i(V)
-                 t_event(code): V_RBL reaches the detector's threshold V_trip (ThresholdReplica).
-                 Where a group joins RBL with a lag behind its transmission gate, and the detector
-                 slows while RBL stays up (both seen in the slice at ss_cold), the replica column
-                 is followed node by node instead (SenseChain: RBL, each joined group through its
-                 switch, DET, SAEB, SAE, each from its measured I(V) and C(V)), and t_event(code)
-                 is SAE's 50 % rise in that chain.
+                 t_event(code): V_RBL reaches the detector's DC threshold V_trip
+                 (ThresholdReplica, the linear relation's picture). A group that joins RBL with a
+                 lag behind its transmission gate, and a detector that slows while RBL stays up
+                 (both seen in the slice at ss_cold), are outside that picture, so the model follows
+                 the replica column node by node (SenseChain): RBL, each joined group through its
+                 switch, DET, SAEB and SAE, each from its measured I(V), C(V) and input coupling;
+                 t_event(code) is SAE's 50 % rise in that chain.
   sense enable   t_SAE(code) = t0 + t_event(code) - t_event(0)
                  t0 is measured from WL's 50 % rise to SAE's 50 % rise at the sense amplifiers in
                  the sense-path slice at the same corner, code 0; the detector and SAE buffer delay
@@ -32,7 +33,8 @@ codes, where the access device leaves saturation:
   split          split(code) = VDD - V_BL(t_SAE(code))
                  Linear case: step = dV_RBL C_LSB / (NREP C_BL), the architecture's step.
 
-Noise and failure (the architecture's "Budgets", noise line; the design review's finding R7):
+Noise and failure ("Nutick architecture", section "Budgets", the noise line; "Nutick design review
+of the plan", finding R7):
 
   kT/C           sigma_kTC^2 = 2 k T / C_BL           (BL and BLB each sample kT/C at precharge off)
   SA noise       sigma_SA^2 = integral S_in(f) sinc^2(f T_int) df, S_in from an ngspice .noise run at
@@ -47,7 +49,7 @@ Noise and failure (the architecture's "Budgets", noise line; the design review's
                  (first_clean), and with os_16 on a -3 sigma cell (first_clean_mm); the calibrated
                  code is first clean + 4 (capped at 15).
 
-Model error (the specification's row on the model):
+Model error ("Nutick specification", section "Rows", the model's row):
     split_error_ratio = max over codes 0, 8, 15 of |model - transistors| / max(0.15 |transistors|, 10 mV)
 """
 
@@ -224,10 +226,16 @@ class Edge:
 
 @dataclass
 class Stage:
-    """A node driven by a stage: dV/dt = -I(V, V_in) / C(V), I positive when it discharges the
-    node (a pull-down), negative when it charges it."""
+    """A node driven by a stage: C(V) dV/dt = -I(V, V_in) + C_m(V_in) dV_in/dt, I positive when it
+    discharges the node (a pull-down), negative when it charges it; C is the node's capacitance
+    with the input held (C_m included), C_m the coupling from the input (gate-drain), none if
+    not given."""
     i: CurrentTable
     c: CapTable
+    cm: CapTable = None
+
+    def couple(self, v_in):
+        return 0.0 if self.cm is None else self.cm(v_in)
 
 
 @dataclass
@@ -264,12 +272,14 @@ class SenseChain:
 
         RBL     dV_R/dt  = -(I_RBL(V_R, V_RWL) - sum_k b_k(code) I_Gk(V_Gk, V_R)) / C_RBL0(V_R)
         group k dV_Gk/dt = -I_Gk(V_Gk, V_R) / C_Gk(V_Gk)   (joined: b_k = 1; else it stays at VDD)
-        DET     dV_D/dt  = -I_D(V_D, V_R) / C_D(V_D)        (the detector)
-        SAEB    dV_B/dt  = -I_B(V_B, V_D) / C_B(V_B)        (first SAE buffer stage)
-        SAE     dV_S/dt  = -I_S(V_S, V_B) / C_S(V_S)        (second stage, SAE's whole net)
+        DET     C_D dV_D/dt = -I_D(V_D, V_R) + C_mD dV_R/dt      (the detector)
+        SAEB    C_B dV_B/dt = -I_B(V_B, V_D) + C_mB dV_D/dt      (first SAE buffer stage)
+        SAE     C_S dV_S/dt = -I_S(V_S, V_B) + C_mS dV_B/dt      (second stage, SAE's whole net)
 
     I_Gk is the current that leaves group k through its transmission gate into RBL; each current
-    comes from a DC sweep and each C from a charge staircase. The event is SAE's 50 % rise. A group
+    comes from a DC sweep, each C from a charge staircase with the stage's input held, and each
+    coupling C_m (the stage's gate-drain capacitance, which the moving input drives into its
+    output) from a charge staircase on the input with the output held. The event is SAE's 50 % rise. A group
     behind its switch joins RBL with a lag, and the detector slows when RBL stays above 0 V; the
     DC-threshold picture (ThresholdReplica) misses both."""
     i_rbl: CurrentTable
@@ -280,22 +290,28 @@ class SenseChain:
     sae: Stage
     t_max: float = 50e-9
 
+    def derivatives(self, t, y, bits, rwl):
+        """dy/dt of the state y (one row a code: V_R, V_G0..3, V_D, V_B, V_S); bits (one row a
+        code) says which groups are joined."""
+        vr, vg, vd, vb, vs = y[:, 0], y[:, 1:5], y[:, 5], y[:, 6], y[:, 7]
+        dy = np.zeros_like(y)
+        i_g = np.column_stack([self.groups[k].i(vg[:, k], vr) for k in range(4)]) * bits
+        v_rwl = np.full(y.shape[0], rwl(t))
+        dy[:, 0] = -(self.i_rbl(vr, v_rwl) - i_g.sum(axis=1)) / self.c_rbl0(vr)
+        for k in range(4):
+            dy[:, 1 + k] = -i_g[:, k] / self.groups[k].c(vg[:, k])
+        dy[:, 5] = (-self.det.i(vd, vr) + self.det.couple(vr) * dy[:, 0]) / self.det.c(vd)
+        dy[:, 6] = (-self.saeb.i(vb, vd) + self.saeb.couple(vd) * dy[:, 5]) / self.saeb.c(vb)
+        dy[:, 7] = (-self.sae.i(vs, vb) + self.sae.couple(vb) * dy[:, 6]) / self.sae.c(vs)
+        return dy
+
     def events(self, codes, rwl, vdd, t_start, dt):
         codes = np.array(list(codes))
         bits = np.array([[code >> k & 1 for k in range(4)] for code in codes], dtype=float)
         n = codes.size
 
         def rhs(t, y):
-            vr, vg, vd, vb, vs = y[:, 0], y[:, 1:5], y[:, 5], y[:, 6], y[:, 7]
-            dy = np.zeros_like(y)
-            i_g = np.column_stack([self.groups[k].i(vg[:, k], vr) for k in range(4)]) * bits
-            dy[:, 0] = -(self.i_rbl(vr, np.full(n, rwl(t))) - i_g.sum(axis=1)) / self.c_rbl0(vr)
-            for k in range(4):
-                dy[:, 1 + k] = -i_g[:, k] / self.groups[k].c(vg[:, k])
-            dy[:, 5] = -self.det.i(vd, vr) / self.det.c(vd)
-            dy[:, 6] = -self.saeb.i(vb, vd) / self.saeb.c(vb)
-            dy[:, 7] = -self.sae.i(vs, vb) / self.sae.c(vs)
-            return dy
+            return self.derivatives(t, y, bits, rwl)
 
         y = np.zeros((n, 8))
         y[:, 0:5] = vdd

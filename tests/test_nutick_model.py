@@ -133,6 +133,21 @@ def test_chain_weak_switch_joins_late():
     assert weak[8] - weak[0] < 0.8 * (stiff[8] - stiff[0])
 
 
+def test_chain_coupling_moves_the_output_with_its_input():
+    # no stage current; the detector's C_m is half its C: DET follows RBL's slope at half the rate,
+    # in the same direction (a falling RBL pulls DET down through the gate-drain capacitance)
+    c = chain(g_switch=5e-3)
+    zero = nm.CurrentTable.constant(0.0, VDD)
+    c.det = nm.Stage(zero, nm.CapTable.constant(10e-15, VDD), nm.CapTable.constant(5e-15, VDD))
+    c.saeb = nm.Stage(zero, nm.CapTable.constant(20e-15, VDD))
+    edge = nm.Edge.ramp(-2e-12, 2e-12, VDD)
+    y = np.array([[1.2, VDD, VDD, VDD, VDD, 0.3, VDD, 0.0]])
+    dy = c.derivatives(10e-12, y, np.zeros((1, 4)), edge)
+    assert dy[0, 0] == pytest.approx(-800e-6 / 40e-15)
+    assert dy[0, 5] == pytest.approx(0.5 * dy[0, 0])
+    assert dy[0, 6] == 0.0                            # no coupling given: none
+
+
 def test_edge_crossings_must_be_in_order():
     with pytest.raises(nm.ModelError):
         nm.Edge([1e-12, 0.5e-12], [0.2, 1.0], VDD)
