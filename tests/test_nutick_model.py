@@ -374,3 +374,18 @@ def test_environment_must_be_complete(tmp_path):
            "SIGNOFF_VDD": "x", "SIGNOFF_TEMP": "27"}
     with pytest.raises(mf.FitError, match="not a number"):
         mf.environment(env)
+
+
+def test_a_failing_simulation_fails_the_bench(tmp_path, monkeypatch, capsys):
+    # a netlist without the cells: ngspice reports the unknown subcircuit and the bench exits 1
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    for k, v in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": tmp_path,
+                 "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt"}.items():
+        monkeypatch.setenv(k, str(v))
+    assert mf.main() == 1
+    out = capsys.readouterr()
+    assert out.out == ""                              # no figure printed
+    assert "model_fit:" in out.err
