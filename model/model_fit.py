@@ -14,9 +14,10 @@ cells that the decks add, and runs each in ngspice (one thread, one deck at a ti
   cbl       C_BL(V): charge of a bitline of 16 cells, column I/O and SA input over a staircase
   crbl      C_RBL(V) at code 0 and with each load group joined (codes 1, 2, 4, 8)
   itg       each group's transmission-gate current I_Gk(V_G, V_RBL) (DC)
-  istage    the detector's and the two SAE buffer stages' output currents (DC)
-  cstage    C(V) of DET, SAEB and the SAE net with its 16 sense amplifiers
-  cmiller   the input-to-output coupling C_m of the detector and of each SAE buffer stage
+  istage    each stage's output current from RBL to SAE (DC); the stages are found in the
+            replica column's netlist
+  cstage    C(V) of each stage's node, SAE with its 16 sense amplifiers
+  cmiller   the input-to-output coupling C_m of each stage
   slice     the sense path at codes 0, 8, 15 (transistors): t0, the wordline edges, the splits
   sa_noise  the sense amplifier's input-referred noise density (.noise), an estimate
 
@@ -32,6 +33,7 @@ then evaluates the model (model/nutick_model.py) and prints `name = number`:
   t_int_ps                 slice: SAE 50 % to a zero-input amplifier's SN at 3/4 VDD [ps]
   c_bl_ff, c_rbl0_ff, c_lsb_ff   line capacitances over the swing VDD to VDD - 0.3 V [fF]
   c_sae_ff, c_m_sae_ff     the SAE net over its whole swing; the last stage's coupling [fF]
+  replica_stages           stages from RBL to SAE found in the replica column
   i_cell_ua, i_rbl_ua      read current of one cell, and of the NREP replica cells, at VDD [uA]
   v_trip_v                 detector threshold on RBL, DC [V]
   sigma_icell_pct          cell read-current mismatch sigma at the corner [%]
@@ -136,6 +138,42 @@ def kit_cells(netlist_text, kit_text, names=KIT_CELLS):
             raise FitError(f"the kit has no {name}")
         out.append(m.group(0))
     return "\n".join(out) + "\n"
+
+
+def stage_nodes(netlist_text, cell="nutick_replica", start="RBL", end="SAE", most=8):
+    """The nodes from the replica bitline to SAE, stage by stage: the transistors whose gate is a
+    node drive the next node (their common drain). Fails unless each step has one output node and
+    the chain ends at SAE."""
+    m = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise FitError(f"no {cell} in the netlist")
+    devices = []
+    for line in m.group(0).splitlines():
+        f = line.split()
+        if len(f) >= 6 and f[0][0] in "Xx" and re.match(r"sky130_fd_pr__[np]fet", f[5], re.I):
+            devices.append((f[1].upper(), f[2].upper()))          # drain, gate
+    nodes, node = [], start.upper()
+    while node != end.upper():
+        outs = {d for d, g in devices if g == node and d != node}
+        if len(outs) != 1 or len(nodes) >= most:
+            raise FitError(f"{cell}: the stage after {node} drives {sorted(outs) or 'nothing'}")
+        node = outs.pop()
+        nodes.append(node)
+    return nodes
+
+
+def rest_levels(nodes, vdd):
+    """Each stage node's level before a read: SAE low, the stages before it alternating."""
+    return [0.0 if (len(nodes) - 1 - j) % 2 == 0 else vdd for j in range(len(nodes))]
+
+
+def node_ref(inst, node):
+    """A replica instance's node as the decks name it: its SAE pin's net, or an inner node."""
+    return f"sae_{inst}" if node == "SAE" else f"{inst}.{node.lower()}"
+
+
+def replica_line(inst):
+    return f"{inst.upper()} vdd 0 pch_n rdacc rwl 0 0 0 0 rwlen_{inst} sae_{inst} nutick_replica"
 
 
 def fill(template, tokens):
@@ -372,11 +410,14 @@ def run(env):
     run_ngspice(deck("icell"), work, "icell")
     d = read_wrdata(work / "icell.txt", ["i(vbl)", "v(wl)"])
     i_cell = current_table(d["scale"], d["i(vbl)"], d["v(wl)"])
-    run_ngspice(deck("irbl"), work, "irbl")
+    stages = stage_nodes(netlist_text)
+    rest = rest_levels(stages, vdd)
+    det_ref = "sae" if stages[0] == "SAE" else f"xrep.{stages[0].lower()}"
+    run_ngspice(deck("irbl", DET_NODE=det_ref), work, "irbl")
     d = read_wrdata(work / "irbl.txt", ["i(vrbl)", "v(rwl)"])
     i_rbl = current_table(d["scale"], d["i(vrbl)"], d["v(rwl)"])
-    d = read_wrdata(work / "det.txt", ["v(xrep.det)"])
-    v_trip = threshold(d["scale"], d["v(xrep.det)"], vdd / 2)
+    d = read_wrdata(work / "det.txt", [f"v({det_ref})"])
+    v_trip = threshold(d["scale"], d[f"v({det_ref})"], vdd / 2)
 
     # cell mismatch
     cells = "\n".join(f"VBL{k} bl{k} 0 {{vdd}}\nXC{k} vdd 0 bl{k} vdd wl nutick_bitcell\n"
@@ -393,7 +434,8 @@ def run(env):
     d = read_wrdata(work / "cbl.txt", ["v(blp)", "i(vp)"])
     c_bl = charge_table(d["scale"], d["v(blp)"], d["i(vp)"], marks)
     pwl, marks, t_end = staircase(vdd, 18, 0.6e-9)
-    run_ngspice(deck("crbl", STAIRS=pwl, TSTOP=f"{t_end + 0.05e-9:.6g}"), work, "crbl")
+    run_ngspice(deck("crbl", STAIRS=pwl, TSTOP=f"{t_end + 0.05e-9:.6g}",
+                     HOLD=f"VHOLD {det_ref} 0 {rest[0]:g}"), work, "crbl")
     tables = {}
     for code in (0,) + GROUP_CODES:
         d = read_wrdata(work / f"crbl_{code}.txt", ["v(xrep.rbl)", "i(vp)"])
@@ -405,29 +447,65 @@ def run(env):
     run_ngspice(deck("itg"), work, "itg")
     d = read_wrdata(work / "itg.txt", [f"i(vg{k})" for k in range(4)] + ["v(xrep.rbl)"])
     i_tg = [current_table(d["scale"], d[f"i(vg{k})"], d["v(xrep.rbl)"]) for k in range(4)]
-    run_ngspice(deck("istage"), work, "istage")
-    stage_i = {}
-    for name, src, vin in (("idet", "i(vda)", "v(xa.rbl)"), ("isaeb", "i(vbb)", "v(xb.det)"),
-                           ("isae", "i(vsc)", "v(xc.saeb)")):
-        d = read_wrdata(work / f"{name}.txt", [src, vin])
-        stage_i[name] = current_table(d["scale"], d[src], d[vin])
+    # each stage from RBL to SAE: DC currents, node capacitance, input coupling
+    n_st = len(stages)
+    ins = ["RBL"] + stages[:-1]
+    inst, sweeps = [], []
+    for j, (vin, vout) in enumerate(zip(ins, stages)):
+        x = f"xs{j}"
+        if vin != "RBL":
+            inst.append(f"VR{j} {x}.rbl 0 {{vdd}}")
+        inst += [f"VIN{j} {node_ref(x, vin)} 0 {{vdd}}", f"VOUT{j} {node_ref(x, vout)} 0 0",
+                 replica_line(x)]
+        sweeps += [f"dc VOUT{j} 0 {vdd:g} {vdd / 36:.6g} VIN{j} 0 {vdd:g} {vdd / 36:.6g}",
+                   f"wrdata istage{j}.txt i(VOUT{j}) v({node_ref(x, vin)})"]
+    run_ngspice(deck("istage", INSTANCES="\n".join(inst), SWEEPS="\n".join(sweeps)), work,
+                "istage")
+    stage_i = []
+    for j, vin in enumerate(ins):
+        src, vref = f"i(vout{j})", f"v({node_ref(f'xs{j}', vin)})"
+        d = read_wrdata(work / f"istage{j}.txt", [src, vref])
+        stage_i.append(current_table(d["scale"], d[src], d[vref]))
+
     pwl, marks, t_end = staircase(vdd, 18, 0.3e-9)
+    inst, vecs = [], ["v(st)"]
+    for j, (vin, vout) in enumerate(zip(ins, stages)):
+        x = f"xc{j}"
+        if vin != "RBL":
+            inst.append(f"VR{j} {x}.rbl 0 {{vdd}}")
+        level_in = vdd if vin == "RBL" else rest[j - 1]
+        inst += [f"VIN{j} {node_ref(x, vin)} 0 {level_in:g}", f"VP{j} st {node_ref(x, vout)} 0"]
+        if j + 1 < n_st:
+            inst.append(f"VNX{j} {node_ref(x, stages[j + 1])} 0 {rest[j + 1]:g}")
+        inst.append(replica_line(x))
+        if vout == "SAE":
+            inst += [f"Csae{j} sae_{x} 0 {c_sae_wire:.6g}",
+                     f"Xisae{j} sae_{x} 0 0 vdd vdd saen{j} sky130_fd_sc_hd__inv_1"]
+            inst += [f"Xsa{j}_{c} vdd 0 vdd vdd sae_{x} q{j}_{c} nutick_sa\nCq{j}_{c} q{j}_{c} 0 10f"
+                     for c in range(16)]
+        vecs.append(f"i(VP{j})")
     run_ngspice(deck("cstage", KIT="kit.spice", C_SAE_WIRE=f"{c_sae_wire:.6g}", STAIRS=pwl,
-                     TSTOP=f"{t_end + 0.05e-9:.6g}"), work, "cstage")
-    d = read_wrdata(work / "cstage.txt", ["v(xa.det)", "i(vpa)", "v(xb.saeb)", "i(vpb)",
-                                          "v(sae_cp)", "i(vpc)"])
-    c_det = charge_table(d["scale"], d["v(xa.det)"], d["i(vpa)"], marks)
-    c_saeb = charge_table(d["scale"], d["v(xb.saeb)"], d["i(vpb)"], marks)
-    c_sae = charge_table(d["scale"], d["v(sae_cp)"], d["i(vpc)"], marks)
-    run_ngspice(deck("cmiller", STAIRS=pwl, TSTOP=f"{t_end + 0.05e-9:.6g}"), work, "cmiller")
-    d = read_wrdata(work / "cmiller.txt", ["v(st)", "i(vpa)", "i(vpb)", "i(vpc)"])
+                     TSTOP=f"{t_end + 0.05e-9:.6g}", INSTANCES="\n".join(inst),
+                     VECTORS=" ".join(vecs)), work, "cstage")
+    d = read_wrdata(work / "cstage.txt", [v.lower() for v in vecs])
+    c_stage = [charge_table(d["scale"], d["v(st)"], d[f"i(vp{j})"], marks) for j in range(n_st)]
+
+    inst, vecs = [], ["v(st)"]
+    for j, (vin, vout) in enumerate(zip(ins, stages)):
+        x = f"xm{j}"
+        if vin != "RBL":
+            inst.append(f"VR{j} {x}.rbl 0 {{vdd}}")
+        inst += [f"VIN{j} {node_ref(x, vin)} st 0", f"VP{j} mid {node_ref(x, vout)} 0",
+                 replica_line(x)]
+        vecs.append(f"i(VP{j})")
+    run_ngspice(deck("cmiller", STAIRS=pwl, TSTOP=f"{t_end + 0.05e-9:.6g}",
+                     INSTANCES="\n".join(inst), VECTORS=" ".join(vecs)), work, "cmiller")
+    d = read_wrdata(work / "cmiller.txt", [v.lower() for v in vecs])
     # the held output takes C_m |dV_in| from its probe while the input falls: C_m = -dQ/dV_in
-    cm = {k: charge_table(d["scale"], d["v(st)"], -d[f"i(vp{k})"], marks) for k in "abc"}
+    cm = [charge_table(d["scale"], d["v(st)"], -d[f"i(vp{j})"], marks) for j in range(n_st)]
     chain = nm.SenseChain(i_rbl=i_rbl, c_rbl0=tables[0],
                           groups=[nm.Stage(i_tg[k], c_groups[k]) for k in range(4)],
-                          det=nm.Stage(stage_i["idet"], c_det, cm["a"]),
-                          saeb=nm.Stage(stage_i["isaeb"], c_saeb, cm["b"]),
-                          sae=nm.Stage(stage_i["isae"], c_sae, cm["c"]))
+                          stages=[nm.Stage(stage_i[j], c_stage[j], cm[j]) for j in range(n_st)])
 
     # the sense-path slice (transistors)
     log = run_ngspice(deck("slice", KIT="kit.spice", C_BL_WIRE=f"{c_bl_wire:.6g}",
@@ -480,8 +558,9 @@ def run(env):
         "c_bl_ff": 1e15 * c_bl.average(vdd - SWING_C, vdd),
         "c_rbl0_ff": 1e15 * c_rbl0,
         "c_lsb_ff": 1e15 * c_lsb,
-        "c_sae_ff": 1e15 * c_sae.average(0.0, vdd),
-        "c_m_sae_ff": 1e15 * cm["c"].average(0.0, vdd),
+        "c_sae_ff": 1e15 * c_stage[-1].average(0.0, vdd),
+        "c_m_sae_ff": 1e15 * cm[-1].average(0.0, vdd),
+        "replica_stages": n_st,
         "i_cell_ua": 1e6 * i_cell(vdd, vdd),
         "i_rbl_ua": 1e6 * i_rbl(vdd, vdd),
         "v_trip_v": v_trip,

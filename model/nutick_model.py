@@ -23,8 +23,8 @@ mV at high codes, where the access device leaves saturation:
                  lag behind its transmission gate, and a detector that slows while RBL stays up
                  (both seen in the slice at ss_cold), are outside that picture, so the model follows
                  the replica column node by node (SenseChain): RBL, each joined group through its
-                 switch, DET, SAEB and SAE, each from its measured I(V), C(V) and input coupling;
-                 t_event(code) is SAE's 50 % rise in that chain.
+                 switch, and each stage from the detector to SAE, each from its measured I(V), C(V)
+                 and input coupling; t_event(code) is SAE's 50 % rise in that chain.
   sense enable   t_SAE(code) = t0 + t_event(code) - t_event(0)
                  t0 is measured from WL's 50 % rise to SAE's 50 % rise at the sense amplifiers in
                  the sense-path slice at the same corner, code 0; the detector and SAE buffer delay
@@ -270,54 +270,71 @@ class ThresholdReplica:
 class SenseChain:
     """The replica column from RWL to SAE, node by node (the replica column's schematic):
 
-        RBL     dV_R/dt  = -(I_RBL(V_R, V_RWL) - sum_k b_k(code) I_Gk(V_Gk, V_R)) / C_RBL0(V_R)
-        group k dV_Gk/dt = -I_Gk(V_Gk, V_R) / C_Gk(V_Gk)   (joined: b_k = 1; else it stays at VDD)
-        DET     C_D dV_D/dt = -I_D(V_D, V_R) + C_mD dV_R/dt      (the detector)
-        SAEB    C_B dV_B/dt = -I_B(V_B, V_D) + C_mB dV_D/dt      (first SAE buffer stage)
-        SAE     C_S dV_S/dt = -I_S(V_S, V_B) + C_mS dV_B/dt      (second stage, SAE's whole net)
+        RBL       dV_R/dt  = -(I_RBL(V_R, V_RWL) - sum_k b_k(code) I_Gk(V_Gk, V_R)) / C_RBL0(V_R)
+        group k   dV_Gk/dt = -I_Gk(V_Gk, V_R) / C_Gk(V_Gk)  (joined: b_k = 1; else it stays at VDD)
+        stage j   C_j dV_j/dt = -I_j(V_j, V_in) + C_mj(V_in) dV_in/dt + C_m(j+1) dV_(j+1)/dt,
+                  V_in the node before it (RBL for the detector); the last stage's node is SAE;
+                  RBL's own equation has the detector's C_m1 dV_1/dt term too
 
     I_Gk is the current that leaves group k through its transmission gate into RBL; each current
     comes from a DC sweep, each C from a charge staircase with the stage's input held, and each
     coupling C_m (the stage's gate-drain capacitance, which the moving input drives into its
-    output) from a charge staircase on the input with the output held. The event is SAE's 50 % rise. A group
-    behind its switch joins RBL with a lag, and the detector slows when RBL stays above 0 V; the
-    DC-threshold picture (ThresholdReplica) misses both."""
+    output) from a charge staircase on the input with the output held. The event is SAE's 50 %
+    rise. A group behind its switch joins RBL with a lag, and a detector slows when RBL stays
+    above 0 V; the DC-threshold picture (ThresholdReplica) misses both."""
     i_rbl: CurrentTable
     c_rbl0: CapTable
     groups: list                # Stage a group (i: I_Gk(V_Gk, V_R)), groups 0..3
-    det: Stage
-    saeb: Stage
-    sae: Stage
+    stages: list                # Stage a node from the detector's output to SAE
     t_max: float = 50e-9
 
     def derivatives(self, t, y, bits, rwl):
-        """dy/dt of the state y (one row a code: V_R, V_G0..3, V_D, V_B, V_S); bits (one row a
-        code) says which groups are joined."""
-        vr, vg, vd, vb, vs = y[:, 0], y[:, 1:5], y[:, 5], y[:, 6], y[:, 7]
+        """dy/dt of the state y (one row a code: V_R, V_G0..3, then each stage's node); bits (one
+        row a code) says which groups are joined. RBL and the stage nodes are coupled through each
+        stage's C_m both ways, so their slopes solve one small linear system a code:
+            C_j dV_j/dt - C_mj dV_(j-1)/dt - C_m(j+1) dV_(j+1)/dt = -I_j
+        with each C_j taken with its neighbours held (C_m included)."""
+        n = y.shape[0]
+        vr, vg = y[:, 0], y[:, 1:5]
         dy = np.zeros_like(y)
         i_g = np.column_stack([self.groups[k].i(vg[:, k], vr) for k in range(4)]) * bits
-        v_rwl = np.full(y.shape[0], rwl(t))
-        dy[:, 0] = -(self.i_rbl(vr, v_rwl) - i_g.sum(axis=1)) / self.c_rbl0(vr)
+        v_rwl = np.full(n, rwl(t))
         for k in range(4):
             dy[:, 1 + k] = -i_g[:, k] / self.groups[k].c(vg[:, k])
-        dy[:, 5] = (-self.det.i(vd, vr) + self.det.couple(vr) * dy[:, 0]) / self.det.c(vd)
-        dy[:, 6] = (-self.saeb.i(vb, vd) + self.saeb.couple(vd) * dy[:, 5]) / self.saeb.c(vb)
-        dy[:, 7] = (-self.sae.i(vs, vb) + self.sae.couple(vb) * dy[:, 6]) / self.sae.c(vs)
+        m = 1 + len(self.stages)
+        volts = [vr] + [y[:, 5 + j] for j in range(len(self.stages))]
+        a = np.zeros((n, m, m))
+        b = np.zeros((n, m))
+        a[:, 0, 0] = self.c_rbl0(vr)
+        b[:, 0] = -(self.i_rbl(vr, v_rwl) - i_g.sum(axis=1))
+        for j, st in enumerate(self.stages, start=1):
+            v, v_in = volts[j], volts[j - 1]
+            cm = st.couple(v_in) * np.ones(n)
+            a[:, j, j] = st.c(v)
+            a[:, j, j - 1] -= cm
+            a[:, j - 1, j] -= cm
+            b[:, j] = -st.i(v, v_in)
+        slopes = np.linalg.solve(a, b[:, :, None])[:, :, 0]
+        dy[:, 0] = slopes[:, 0]
+        dy[:, 5:] = slopes[:, 1:]
         return dy
 
     def events(self, codes, rwl, vdd, t_start, dt):
+        if not self.stages:
+            raise ModelError("the replica column has no stage from RBL to SAE")
         codes = np.array(list(codes))
         bits = np.array([[code >> k & 1 for k in range(4)] for code in codes], dtype=float)
-        n = codes.size
+        n, m = codes.size, 5 + len(self.stages)
 
         def rhs(t, y):
             return self.derivatives(t, y, bits, rwl)
 
-        y = np.zeros((n, 8))
+        # at rest RBL and the groups are at VDD and the stages alternate low, high, ..., SAE low
+        y = np.zeros((n, m))
         y[:, 0:5] = vdd
-        y[:, 6] = vdd
-        # the detector chain starts from its own rest (RBL at VDD): settle it first
-        settle = np.array([0, 0, 0, 0, 0, 1, 1, 1])
+        for j in range(len(self.stages)):
+            y[:, 5 + j] = 0.0 if (len(self.stages) - 1 - j) % 2 == 0 else vdd
+        settle = np.array([0.0] * 5 + [1.0] * len(self.stages))
         for _ in range(20000):
             y_next = rk4(lambda tt, yy: rhs(t_start, yy) * settle, t_start, y, dt)
             if np.max(np.abs(y_next - y)) < 1e-7:
@@ -325,8 +342,8 @@ class SenseChain:
             y = y_next
         else:
             raise ModelError("the detector and SAE buffer do not settle before the read")
-        level = vdd / 2
-        if np.any(y[:, 7] >= level):
+        level, last = vdd / 2, m - 1
+        if np.any(y[:, last] >= level):
             raise ModelError("SAE is high before the read")
         out, t = {}, t_start
         while len(out) < n:
@@ -334,10 +351,10 @@ class SenseChain:
                 raise ModelError("SAE never rises at codes "
                                  + str([int(c) for c in codes if int(c) not in out]))
             y_next = rk4(rhs, t, y, dt)
-            for j in np.nonzero((y[:, 7] < level) & (y_next[:, 7] >= level))[0]:
+            for j in np.nonzero((y[:, last] < level) & (y_next[:, last] >= level))[0]:
                 code = int(codes[j])
                 if code not in out:
-                    out[code] = t + dt * (level - y[j, 7]) / (y_next[j, 7] - y[j, 7])
+                    out[code] = t + dt * (level - y[j, last]) / (y_next[j, last] - y[j, last])
             t, y = t + dt, y_next
         return out
 

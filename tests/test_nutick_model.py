@@ -112,9 +112,9 @@ def chain(g_switch, v_trip=0.9, c_rbl0=40e-15, c_unit=6e-15, i_rbl=800e-6):
               for k in range(4)]
     return nm.SenseChain(i_rbl=nm.CurrentTable.constant(i_rbl, VDD),
                          c_rbl0=nm.CapTable.constant(c_rbl0, VDD), groups=groups,
-                         det=rail_stage(200e-6, 10e-15, v_trip),
-                         saeb=rail_stage(500e-6, 20e-15, VDD / 2),
-                         sae=rail_stage(2e-3, 80e-15, VDD / 2))
+                         stages=[rail_stage(200e-6, 10e-15, v_trip),
+                                 rail_stage(500e-6, 20e-15, VDD / 2),
+                                 rail_stage(2e-3, 80e-15, VDD / 2)])
 
 
 def test_chain_with_stiff_switches_follows_the_linear_relation():
@@ -135,15 +135,17 @@ def test_chain_weak_switch_joins_late():
 
 def test_chain_coupling_moves_the_output_with_its_input():
     # no stage current; the detector's C_m is half its C: DET follows RBL's slope at half the rate,
-    # in the same direction (a falling RBL pulls DET down through the gate-drain capacitance)
+    # in the same direction (a falling RBL pulls DET down through the gate-drain capacitance), and
+    # loads RBL back: 40 fF dV_R - 5 fF dV_D = -800 uA dt, so dV_R/dt = -800 uA / 37.5 fF
     c = chain(g_switch=5e-3)
     zero = nm.CurrentTable.constant(0.0, VDD)
-    c.det = nm.Stage(zero, nm.CapTable.constant(10e-15, VDD), nm.CapTable.constant(5e-15, VDD))
-    c.saeb = nm.Stage(zero, nm.CapTable.constant(20e-15, VDD))
+    c.stages[0] = nm.Stage(zero, nm.CapTable.constant(10e-15, VDD),
+                           nm.CapTable.constant(5e-15, VDD))
+    c.stages[1] = nm.Stage(zero, nm.CapTable.constant(20e-15, VDD))
     edge = nm.Edge.ramp(-2e-12, 2e-12, VDD)
     y = np.array([[1.2, VDD, VDD, VDD, VDD, 0.3, VDD, 0.0]])
     dy = c.derivatives(10e-12, y, np.zeros((1, 4)), edge)
-    assert dy[0, 0] == pytest.approx(-800e-6 / 40e-15)
+    assert dy[0, 0] == pytest.approx(-800e-6 / 37.5e-15)
     assert dy[0, 5] == pytest.approx(0.5 * dy[0, 0])
     assert dy[0, 6] == 0.0                            # no coupling given: none
 

@@ -7,6 +7,8 @@ model_fit block bench: capacitance of the replica bitline at code 0 and with eac
 * probe VP, as in the bitline's capacitance bench; the code, set by alterparam and reset in one
 * session, joins one group at a time: code 0 (C_RBL0), then 1, 2, 4, 8 (groups 0 to 3 of 1, 2, 4 and
 * 8 units). The joined group follows RBL through its transmission gate within each step's hold.
+* The detector's output is held at its level before a read (a source typed by model/model_fit.py), so
+* its gate-drain coupling counts as a load on RBL and the chain's own coupling term adds the rest.
 * Written to crbl_CODE.txt (time, V(RBL), I(VP)).
 .include @HEADER@
 .include @NETLIST@
@@ -23,6 +25,7 @@ VRC3 rc3 0 {vdd*floor(code/8)}
 VST rbls 0 PWL(@STAIRS@)
 VP rbls xrep.rbl 0
 Xrep vdd 0 pch_n rdacc rwl rc0 rc1 rc2 rc3 rwlen sae nutick_replica
+@HOLD@
 
 .control
 set num_threads=1
