@@ -107,20 +107,22 @@ def switch_table(g):
     return nm.CurrentTable(v, v, g * (v[None, :] - v[:, None]))
 
 
-def chain(g_switch, v_trip=0.9, c_rbl0=40e-15, c_unit=6e-15, i_rbl=800e-6):
+def chain(g_switch, v_trip=0.9, c_rbl0=40e-15, c_unit=6e-15, i_rbl=800e-6, one_stage=False):
     groups = [nm.Stage(switch_table(g_switch * 2 ** k), nm.CapTable.constant(c_unit * 2 ** k, VDD))
               for k in range(4)]
     return nm.SenseChain(i_rbl=nm.CurrentTable.constant(i_rbl, VDD),
                          c_rbl0=nm.CapTable.constant(c_rbl0, VDD), groups=groups,
-                         stages=[rail_stage(200e-6, 10e-15, v_trip),
-                                 rail_stage(500e-6, 20e-15, VDD / 2),
-                                 rail_stage(2e-3, 80e-15, VDD / 2)])
+                         stages=[rail_stage(2e-3, 80e-15, v_trip)] if one_stage else
+                         [rail_stage(200e-6, 10e-15, v_trip), rail_stage(500e-6, 20e-15, VDD / 2),
+                          rail_stage(2e-3, 80e-15, VDD / 2)])
 
 
-def test_chain_with_stiff_switches_follows_the_linear_relation():
+@pytest.mark.parametrize("one_stage", [True, False])
+def test_chain_with_stiff_switches_follows_the_linear_relation(one_stage):
     # t_SAE(code) - t_SAE(0) = dV_RBL C_LSB code / I_RBL: 0.9 V x 6 fF / 800 uA = 6.75 ps a code
     edge = nm.Edge.ramp(-2e-12, 2e-12, VDD)
-    ev = chain(g_switch=5e-3).events([0, 1, 8, 15], edge, VDD, edge.foot, 0.05e-12)
+    ev = chain(g_switch=5e-3, one_stage=one_stage).events([0, 1, 8, 15], edge, VDD, edge.foot,
+                                                          0.05e-12)
     for code in (1, 8, 15):
         assert ev[code] - ev[0] == pytest.approx(code * 6.75e-12, rel=0.03)
 
@@ -391,3 +393,29 @@ def test_a_failing_simulation_fails_the_bench(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr()
     assert out.out == ""                              # no figure printed
     assert "model_fit:" in out.err
+
+
+REPLICA_ONE = """.subckt nutick_replica VDD VSS PCH_N RDACC RWL RCR0 RCR1 RCR2 RCR3 RWLEN SAE
+XA0 RBL RWL q0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XS2N SAE RBL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XS2P SAE RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XID SAE VSS VSS VDD VDD DETN sky130_fd_sc_hd__inv_1
+.ends nutick_replica
+"""
+
+
+def test_stage_nodes_follow_the_netlist():
+    assert mf.stage_nodes(REPLICA_ONE) == ["SAE"]
+    three = REPLICA_ONE.replace("XS2N SAE RBL", "XDN DET RBL").replace("XS2P SAE RBL", "XDP DET RBL")
+    three = three.replace("XID", "XS1N SAEB DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                          "XS1P SAEB DET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+                          "XS3N SAE SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nXID", 1)
+    assert mf.stage_nodes(three) == ["DET", "SAEB", "SAE"]
+    assert mf.rest_levels(["DET", "SAEB", "SAE"], VDD) == [0.0, VDD, 0.0]
+    with pytest.raises(mf.FitError):                  # RBL drives two nodes
+        mf.stage_nodes(REPLICA_ONE.replace("XS2P SAE RBL", "XS2P OTHER RBL"))
+    with pytest.raises(mf.FitError):                  # no path to SAE
+        mf.stage_nodes(REPLICA_ONE.replace(" RBL VSS VSS", " RWL VSS VSS").replace(
+            " RBL VDD VDD", " RWL VDD VDD"))
+    with pytest.raises(mf.FitError):
+        mf.stage_nodes("* no replica here\n")
