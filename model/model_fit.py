@@ -12,6 +12,7 @@ cells that the decks add, and runs each in ngspice (one thread, one deck at a ti
   icell_mm  the read current of 32 bitcells with device mismatch (DC): its sigma
   irbl      I_RBL(V_RBL, V_RWL) of the replica cells, and the detector's DC threshold
   cbl       C_BL(V): charge of a bitline of 16 cells, column I/O and SA input over a staircase
+  cwl       C_WB(V_WL), C_WBB(V_WL): the read cell's wordline coupling into BL and BLB
   crbl      C_RBL(V) at code 0 and with each load group joined (codes 1, 2, 4, 8)
   itg       each group's transmission-gate current I_Gk(V_G, V_RBL) (DC)
   istage    each stage's output current from RBL to SAE (DC); the stages are found in the
@@ -19,6 +20,8 @@ cells that the decks add, and runs each in ngspice (one thread, one deck at a ti
   cstage    C(V) of each stage's node, SAE with its 16 sense amplifiers
   cmiller   the input-to-output coupling C_m of each stage
   slice     the sense path at codes 0, 8, 15 (transistors): t0, the wordline edges, the splits
+  kick      the sense amplifier's kickback into BL and BLB by SAE's 50 % rise, against BL's level,
+            on the slice's SAE edge at codes 0, 8, 15
   sa_noise  the sense amplifier's input-referred noise density (.noise), an estimate
 
 then evaluates the model (model/nutick_model.py) and prints `name = number`:
@@ -33,6 +36,10 @@ then evaluates the model (model/nutick_model.py) and prints `name = number`:
   t_int_ps                 slice: SAE 50 % to a zero-input amplifier's SN at 3/4 VDD [ps]
   c_bl_ff, c_rbl0_ff, c_lsb_ff   line capacitances over the swing VDD to VDD - 0.3 V [fF]
   c_sae_ff, c_m_sae_ff     the SAE net over its whole swing; the last stage's coupling [fF]
+  c_wb_ff, c_wbb_ff        the read cell's wordline coupling into BL and into BLB over WL's
+                           whole rise [fF]
+  kick_bl_codeC_fc         the kickback's charge by SAE's 50 % rise from BL, and from BLB
+  kick_blb_codeC_fc        (kick_blb_...), with BL at half VDD, at code C = 0, 8, 15 [fC]
   replica_stages           stages from RBL to SAE found in the replica column
   i_cell_ua, i_rbl_ua      read current of one cell, and of the NREP replica cells, at VDD [uA]
   v_trip_v                 detector threshold on RBL, DC [V]
@@ -71,6 +78,7 @@ KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_h
 SLICE_CODES = (0, 8, 15)
 GROUP_CODES = (1, 2, 4, 8)
 MM_CELLS = 32                 # bitcells in the mismatch bench
+KICK_LEVELS = 5               # levels of BL in the kickback bench (VDD down to 0) a slice code
 SWING_C = 0.3                 # the swing over which a printed capacitance is averaged [V]
 
 # The sense amplifier's input offset sigma: the sa_offset row's figure, typed in with the run that
@@ -350,9 +358,10 @@ def current_table(v_line, i_source, v_wl):
     return nm.CurrentTable(vv[0], np.array(levels), -i_source.reshape(len(levels), n))
 
 
-def charge_table(t, v, i, marks):
+def charge_table(t, v, i, marks, leak=True):
     """Q(V) from a staircase: each step's charge is the integral of the probe current from its
-    edge to the end of its hold, less the leak that flows at the end of the hold."""
+    edge to the end of its hold, less the leak that flows at the end of the hold (none taken off
+    with leak=False, for a current from which the caller has taken it)."""
     t, v, i = map(np.asarray, (t, v, i))
     levels, charge, q = [], [], 0.0
     for k, (level, t_edge, t_end) in enumerate(marks):
@@ -364,11 +373,55 @@ def charge_table(t, v, i, marks):
         if k > 0:
             sel = (t >= t_edge) & (t <= t_end)
             tt = np.concatenate([[t_edge], t[sel], [t_end]])
-            ii = np.interp(tt, t, i) - float(np.interp(t_end, t, i))
+            ii = np.interp(tt, t, i) - (float(np.interp(t_end, t, i)) if leak else 0.0)
             q += float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
         levels.append(level)
         charge.append(q)
     return nm.CapTable(levels, charge)
+
+
+def coupling_table(t, v, i, marks, v_dc, i_dc):
+    """The coupling C(V) = -dQ/dV between a staircase input and a held line: Q is the charge that
+    the line's probe gives it, each step's the integral from its edge to the end of its hold of the
+    probe current less the DC current at the input's level at that instant (i_dc against v_dc, a
+    DC sweep of the same deck). The probe gives the line charge while the input falls, so Q falls
+    with the input's voltage and C is positive."""
+    t, v, i, v_dc, i_dc = map(np.asarray, (t, v, i, v_dc, i_dc))
+    if v_dc.size < 2 or v_dc.shape != i_dc.shape or np.any(np.diff(v_dc) <= 0):
+        raise FitError("coupling: the DC sweep is not increasing or not of one length")
+    if v.min() < v_dc[0] - 1e-3 or v.max() > v_dc[-1] + 1e-3:
+        raise FitError("coupling: the staircase leaves the DC sweep's range")
+    return charge_table(t, v, -(i - np.interp(v, v_dc, i_dc)), marks, leak=False)
+
+
+def kick_runs(levels, tstop):
+    """The kickback bench's control lines: one transient a code and level of BL, to just past
+    that code's SAE rise (tstop by code), written to kick_C_K.txt."""
+    return "\n".join(f"alterparam code={c}\nalterparam vkbl={v:.6g}\nreset\n"
+                     f"tran 2p {tstop[c]:.6g} 0.5n 5p\n"
+                     f"wrdata kick_{c}_{k}.txt v(sae) i(VKB) i(VKBB)"
+                     for c in sorted(tstop) for k, v in enumerate(levels))
+
+
+def kick_charge(t, sae, i_bl, i_blb, vdd):
+    """The charge that each held input gives up to SAE's 50 % rise, from the waveform's start:
+    Q = -integral of the source's current (a source's current is negative while it supplies its
+    line). SAE must rise through VDD/2 once."""
+    t, sae, i_bl, i_blb = map(np.asarray, (t, sae, i_bl, i_blb))
+    up = np.nonzero((sae[:-1] < vdd / 2) & (sae[1:] >= vdd / 2))[0]
+    down = np.nonzero((sae[:-1] >= vdd / 2) & (sae[1:] < vdd / 2))[0]
+    if up.size != 1 or down.size != 0 or sae[0] >= vdd / 2:
+        raise FitError(f"kickback: SAE rises through VDD/2 {up.size} times and falls "
+                       f"{down.size} times")
+    k = up[0]
+    t_sae = t[k] + (vdd / 2 - sae[k]) * (t[k + 1] - t[k]) / (sae[k + 1] - sae[k])
+    sel = t <= t_sae
+    out = []
+    for i in (i_bl, i_blb):
+        tt = np.concatenate([t[sel], [t_sae]])
+        ii = np.concatenate([i[sel], [np.interp(t_sae, t, i)]])
+        out.append(-float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt))))
+    return tuple(out)
 
 
 def threshold(v, out, level):
@@ -433,6 +486,11 @@ def run(env):
                      TSTOP=f"{t_end + 0.05e-9:.6g}"), work, "cbl")
     d = read_wrdata(work / "cbl.txt", ["v(blp)", "i(vp)"])
     c_bl = charge_table(d["scale"], d["v(blp)"], d["i(vp)"], marks)
+    run_ngspice(deck("cwl", STAIRS=pwl, TSTOP=f"{t_end + 0.05e-9:.6g}"), work, "cwl")
+    d = read_wrdata(work / "cwl.txt", ["v(wl)", "i(vpb)", "i(vpbb)"])
+    d_dc = read_wrdata(work / "cwl_dc.txt", ["i(vpb)", "i(vpbb)"])
+    c_wb, c_wbb = (coupling_table(d["scale"], d["v(wl)"], d[p], marks, d_dc["scale"], d_dc[p])
+                   for p in ("i(vpb)", "i(vpbb)"))
     pwl, marks, t_end = staircase(vdd, 18, 0.6e-9)
     run_ngspice(deck("crbl", STAIRS=pwl, TSTOP=f"{t_end + 0.05e-9:.6g}",
                      HOLD=f"VHOLD {det_ref} 0 {rest[0]:g}"), work, "crbl")
@@ -515,6 +573,22 @@ def run(env):
                       work, "slice")
     sl = parse_slice(log)
     s0 = sl[0]
+
+    # the sense amplifier's kickback on the slice's SAE edge at each slice code
+    levels = [vdd * k / (KICK_LEVELS - 1) for k in range(KICK_LEVELS - 1, -1, -1)]
+    run_ngspice(deck("kick", KIT="kit.spice", C_WL_WIRE=f"{c_wl_wire:.6g}",
+                     C_SAE_WIRE=f"{c_sae_wire:.6g}",
+                     RUNS=kick_runs(levels, {c: sl[c]["tsae"] + 0.1e-9 for c in SLICE_CODES})),
+                work, "kick")
+    kick_tables = []
+    for c in SLICE_CODES:
+        q_kick = []
+        for k in range(KICK_LEVELS):
+            d = read_wrdata(work / f"kick_{c}_{k}.txt", ["v(sae)", "i(vkb)", "i(vkbb)"])
+            q_kick.append(kick_charge(d["scale"], d["v(sae)"], d["i(vkb)"], d["i(vkbb)"], vdd))
+        q_kick = np.array(q_kick)[::-1]
+        kick_tables.append(nm.Kickback(levels[::-1], q_kick[:, 0], q_kick[:, 1]))
+    kick = nm.CodeKickback(list(SLICE_CODES), kick_tables)
     t0 = s0["tsae"] - s0["wl50"]
     wl, rwl = edges(s0, vdd)
     t_int = s0["tint"] - s0["tsae"]
@@ -526,7 +600,8 @@ def run(env):
     sa_noise = nm.sa_noise_sigma(d["scale"], d["inoise_spectrum"], t_int)
 
     # the model
-    model = nm.SplitModel(vdd=vdd, i_cell=i_cell, c_bl=c_bl, replica=chain, t0=t0, wl=wl, rwl=rwl)
+    model = nm.SplitModel(vdd=vdd, i_cell=i_cell, c_bl=c_bl, replica=chain, t0=t0, wl=wl, rwl=rwl,
+                          c_wb=c_wb, c_wbb=c_wbb, kick=kick)
     all_codes = range(nm.MAX_CODE + 1)
     split = model.splits(all_codes)
     model_mv = {c: 1e3 * split[c] for c in all_codes}
@@ -560,6 +635,10 @@ def run(env):
         "c_lsb_ff": 1e15 * c_lsb,
         "c_sae_ff": 1e15 * c_stage[-1].average(0.0, vdd),
         "c_m_sae_ff": 1e15 * cm[-1].average(0.0, vdd),
+        "c_wb_ff": 1e15 * c_wb.average(0.0, vdd),
+        "c_wbb_ff": 1e15 * c_wbb.average(0.0, vdd),
+        **{f"kick_bl_code{c}_fc": 1e15 * kick(c, vdd / 2)[0] for c in SLICE_CODES},
+        **{f"kick_blb_code{c}_fc": 1e15 * kick(c, vdd / 2)[1] for c in SLICE_CODES},
         "replica_stages": n_st,
         "i_cell_ua": 1e6 * i_cell(vdd, vdd),
         "i_rbl_ua": 1e6 * i_rbl(vdd, vdd),

@@ -15,7 +15,14 @@ mV at high codes, where the access device leaves saturation:
                  wordline as measured at the same corner: their crossings of 10, 30, 50, 70, 90 and
                  97 % of VDD, linear between (the architecture's "One cycle" has them rise together
                  from identical drivers; the slice shows how far they do).
-  data bitline   dV_BL/dt  = -I_cell(V_BL, V_WL(t)) / C_BL(V_BL),          V_BL(start) = VDD
+  data bitline   C_BL(V_BL) dV_BL/dt   = -I_cell(V_BL, V_WL(t)) + C_WB(V_WL) dV_WL/dt
+                 C_BL(V_BLB) dV_BLB/dt = C_WBB(V_WL) dV_WL/dt,     V_BL(start) = V_BLB(start) = VDD
+                 C_WB and C_WBB are the read cell's wordline coupling into BL (the access device's
+                 gate over the channel that the cell's 0 opens) and into BLB (the other access
+                 device's overlap; QB is high and it stays off), each measured with its line held
+                 at VDD: while WL rises, it pushes both lines up, BL by more, and so takes from the
+                 split what the cell's current alone would give. Both lines start at VDD; the
+                 precharge's release lifts them alike and the split does not see it.
   replica        dV_RBL/dt = -I_RBL(V_RBL, V_RWL(t)) / C_RBL(code, V_RBL),  V_RBL(start) = VDD
                  C_RBL(code, V) = C_RBL0(V) + sum_i bit_i(code) C_group_i(V)
                  t_event(code): V_RBL reaches the detector's DC threshold V_trip
@@ -30,8 +37,18 @@ mV at high codes, where the access device leaves saturation:
                  the sense-path slice at the same corner, code 0; the detector and SAE buffer delay
                  t_d is inside it, and each code adds replica time only.
                  In the linear case each code adds dt_LSB = dV_RBL C_LSB / (NREP I_cell_rbl).
-  split          split(code) = VDD - V_BL(t_SAE(code))
-                 Linear case: step = dV_RBL C_LSB / (NREP C_BL), the architecture's step.
+  kickback       as SAE rises the sense amplifier's tail falls and its input pair pulls charge out of
+                 both lines; by SAE's 50 % rise it has taken Q_K(V_BL) from BL and Q_KB(V_BL) from
+                 BLB (one tail: BLB's share grows as BL falls), each measured with the lines held,
+                 BLB at VDD, on SAE's own edge at codes 0, 8 and 15 (SAE rises more slowly as the
+                 code grows, so the tail has fallen further by its 50 % rise), linear in the code
+                 between them:
+                 V_BL'  = V_BL(t_SAE)  - Q_K(V_BL(t_SAE)) / C_BL(V_BL(t_SAE))
+                 V_BLB' = V_BLB(t_SAE) - Q_KB(V_BL(t_SAE)) / C_BL(V_BLB(t_SAE))
+  split          split(code) = V_BLB' - V_BL', at t_SAE(code)
+                 Linear case (no coupling): step = dV_RBL C_LSB / (NREP C_BL), the architecture's
+                 step. With constant couplings the split is less by (C_WB - C_WBB) dV_WL / C_BL,
+                 dV_WL the wordline's rise by t_SAE.
 
 Noise and failure ("Nutick architecture", section "Budgets", the noise line; "Nutick design review
 of the plan", finding R7):
@@ -153,6 +170,14 @@ class CapTable:
         out = np.interp(v, self.vmid, self.c)
         return float(out) if np.ndim(out) == 0 else out
 
+    def charge_at(self, v):
+        """Q(V), linear between levels, continued with the end steps' C beyond them."""
+        v = np.asarray(v, dtype=float)
+        q = np.interp(v, self.levels, self.charge)
+        q = np.where(v < self.levels[0], self.charge[0] + self.c[0] * (v - self.levels[0]), q)
+        return np.where(v > self.levels[-1],
+                        self.charge[-1] + self.c[-1] * (v - self.levels[-1]), q)
+
     def average(self, v0, v1):
         """Charge between two levels over their difference (a step's capacitance)."""
         q = np.interp([v0, v1], self.levels, self.charge)
@@ -222,6 +247,49 @@ class Edge:
         """A straight rise from 0 V at t_foot to VDD at t_top (tests, hand checks)."""
         return cls([t_foot + 0.25 * (t_top - t_foot), t_foot + 0.75 * (t_top - t_foot)],
                    [0.25 * vdd, 0.75 * vdd], vdd)
+
+
+@dataclass
+class Kickback:
+    """The sense amplifier's kickback by SAE's 50 % rise against BL's level (BLB at VDD): v (n,)
+    increasing, q_bl and q_blb (n,) the charge in coulombs taken from BL and from BLB, positive
+    when it pulls the line down. Linear between levels, held beyond."""
+    v: np.ndarray
+    q_bl: np.ndarray
+    q_blb: np.ndarray
+
+    def __post_init__(self):
+        self.v, self.q_bl, self.q_blb = (np.asarray(a, dtype=float)
+                                         for a in (self.v, self.q_bl, self.q_blb))
+        _finite("kickback table", self.v, self.q_bl, self.q_blb)
+        if self.v.size < 2 or self.q_bl.shape != self.v.shape or self.q_blb.shape != self.v.shape:
+            raise ModelError("kickback table: needs two or more levels, each with both charges")
+        if np.any(np.diff(self.v) <= 0):
+            raise ModelError("kickback table: levels not increasing")
+
+    def __call__(self, v_bl):
+        """(Q_K, Q_KB) at BL's level."""
+        return float(np.interp(v_bl, self.v, self.q_bl)), float(np.interp(v_bl, self.v, self.q_blb))
+
+
+@dataclass
+class CodeKickback:
+    """Kickback tables measured at some codes (SAE's edge slows as the code grows): codes
+    increasing, one Kickback a code; linear in the code between them, held beyond."""
+    codes: list
+    tables: list
+
+    def __post_init__(self):
+        if not self.codes or len(self.codes) != len(self.tables):
+            raise ModelError("kickback: one table a code")
+        if any(b <= a for a, b in zip(self.codes, self.codes[1:])):
+            raise ModelError("kickback: codes not increasing")
+
+    def __call__(self, code, v_bl):
+        """(Q_K, Q_KB) at the code and BL's level."""
+        q = np.array([t(v_bl) for t in self.tables])
+        return (float(np.interp(code, self.codes, q[:, 0])),
+                float(np.interp(code, self.codes, q[:, 1])))
 
 
 @dataclass
@@ -377,6 +445,9 @@ class SplitModel:
     t0: float                   # slice: WL 50 % to SAE 50 % at code 0
     wl: Edge                    # slice: WL0's rise
     rwl: Edge                   # slice: RWL's rise
+    c_wb: CapTable = None       # wordline coupling into BL, cell holding 0 (none if not given)
+    c_wbb: CapTable = None      # wordline coupling into BLB, the same cell (none if not given)
+    kick: CodeKickback = None   # the sense amplifier's kickback by SAE's 50 % rise (none if not)
     dt: float = 0.05e-12        # integration step of the bitline
     dt_replica: float = 0.1e-12
 
@@ -390,18 +461,31 @@ class SplitModel:
         """The earlier foot of the two wordlines: no cell conducts before."""
         return min(self.wl.foot, self.rwl.foot)
 
-    def bitline(self, t_end, i_cell=None):
-        """V_BL on a time grid from the wordlines' foot to t_end: (t, v)."""
+    def bitlines(self, t_end, i_cell=None):
+        """V_BL and V_BLB on a time grid from the wordlines' foot to t_end: (t, v_bl, v_blb)."""
         table = i_cell or self.i_cell
         n = int(math.ceil((t_end - self.t_start) / self.dt)) + 1
         if n < 2 or n > 10_000_000:
             raise ModelError("bitline: time span out of range")
         t = self.t_start + self.dt * np.arange(n)
-        v = np.empty(n)
-        v[0] = self.vdd
+        y = np.empty((n, 2))
+        y[0] = self.vdd
+
+        # the cell's current by RK4; the wordline's push, C_WB(V_WL) dV_WL, as the step's change of
+        # the coupling charge Q_WB(V_WL(t)), exact across the edge's corners
         f = lambda tt, vv: -table(vv, self.wl(tt)) / self.c_bl(vv)  # noqa: E731
+        w = np.array([self.wl(tt) for tt in t])
+        dq = [np.zeros(n - 1) if c is None else np.diff(c.charge_at(w))
+              for c in (self.c_wb, self.c_wbb)]
         for k in range(1, n):
-            v[k] = rk4(f, t[k - 1], v[k - 1], self.dt)
+            v = rk4(f, t[k - 1], y[k - 1, 0], self.dt)
+            y[k, 0] = v + dq[0][k - 1] / self.c_bl(v)
+            y[k, 1] = y[k - 1, 1] + dq[1][k - 1] / self.c_bl(y[k - 1, 1])
+        return t, y[:, 0], y[:, 1]
+
+    def bitline(self, t_end, i_cell=None):
+        """V_BL on a time grid from the wordlines' foot to t_end: (t, v)."""
+        t, v, _ = self.bitlines(t_end, i_cell)
         return t, v
 
     def t_sae(self, codes):
@@ -415,8 +499,15 @@ class SplitModel:
         codes = list(codes)
         ts = self.t_sae(codes)
         table = self.i_cell if cell_factor == 1.0 else self.i_cell.scaled(cell_factor)
-        t, v = self.bitline(max(ts.values()) + 2 * self.dt, table)
-        return {c: self.vdd - float(np.interp(ts[c], t, v)) for c in codes}
+        t, v, vb = self.bitlines(max(ts.values()) + 2 * self.dt, table)
+        out = {}
+        for c in codes:
+            v_bl, v_blb = float(np.interp(ts[c], t, v)), float(np.interp(ts[c], t, vb))
+            if self.kick is not None:
+                q_bl, q_blb = self.kick(c, v_bl)
+                v_bl, v_blb = v_bl - q_bl / self.c_bl(v_bl), v_blb - q_blb / self.c_bl(v_blb)
+            out[c] = v_blb - v_bl
+        return out
 
 
 def code_capacitances(c_rbl0, groups):

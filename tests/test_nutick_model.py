@@ -90,6 +90,80 @@ def test_current_falls_with_bitline_voltage_and_slows_the_fall():
     assert m.splits([15])[15] < lin
 
 
+def coupled(c_wb=None, c_wbb=None, kick=None):
+    m = linear_model()
+    m.c_wb = None if c_wb is None else nm.CapTable.constant(c_wb, VDD)
+    m.c_wbb = None if c_wbb is None else nm.CapTable.constant(c_wbb, VDD)
+    m.kick = None if kick is None else nm.CodeKickback([0], [kick])
+    return m
+
+
+def test_equal_wordline_couplings_leave_the_split():
+    # the couplings push both lines alike: no differential term, the split of the cell alone
+    plain = linear_model().splits([0, 8, 15])
+    both = coupled(c_wb=0.5e-15, c_wbb=0.5e-15).splits([0, 8, 15])
+    for c in (0, 8, 15):
+        assert both[c] == pytest.approx(plain[c], abs=1e-6)
+
+
+def test_wordline_coupling_takes_c_wb_minus_c_wbb_over_c_bl_times_its_rise():
+    # constant current: the split is less by (C_WB - C_WBB) VDD / C_BL once WL is up (2 ps after
+    # WL 50 %, before t0): (1.0 - 0.25) fF x 1.8 V / 20 fF = 67.5 mV
+    plain = linear_model().splits([0, 15])
+    m = coupled(c_wb=1.0e-15, c_wbb=0.25e-15)
+    s = m.splits([0, 15])
+    for c in (0, 15):
+        assert plain[c] - s[c] == pytest.approx(0.0675, rel=1e-4)
+    # and it lifts each line: BL above the cell's own fall by 90 mV, BLB above VDD by 22.5 mV
+    t, v_bl, v_blb = m.bitlines(50e-12)
+    t0, v0 = linear_model().bitline(50e-12)
+    assert v_bl[-1] - v0[-1] == pytest.approx(0.090, rel=1e-4)
+    assert v_blb[-1] - VDD == pytest.approx(0.0225, rel=1e-4)
+
+
+def test_no_kickback_charge_leaves_the_split():
+    plain = linear_model().splits([0, 15])
+    zero = nm.Kickback([0.0, VDD], [0.0, 0.0], [0.0, 0.0])
+    s = coupled(kick=zero).splits([0, 15])
+    for c in (0, 15):
+        assert s[c] == pytest.approx(plain[c], abs=1e-9)
+
+
+def test_kickback_on_each_line_moves_the_split_its_own_way():
+    # 2 fC from BLB over 20 fF: the split is 100 mV less; 2 fC from BL: 100 mV more
+    plain = linear_model().splits([0])[0]
+    on_blb = nm.Kickback([0.0, VDD], [0.0, 0.0], [2e-15, 2e-15])
+    on_bl = nm.Kickback([0.0, VDD], [2e-15, 2e-15], [0.0, 0.0])
+    assert coupled(kick=on_blb).splits([0])[0] == pytest.approx(plain - 0.100, rel=1e-6)
+    assert coupled(kick=on_bl).splits([0])[0] == pytest.approx(plain + 0.100, rel=1e-6)
+
+
+def test_kickback_follows_bl_level():
+    k = nm.Kickback([0.0, 1.0, VDD], [0.0, 1e-15, 2e-15], [4e-15, 3e-15, 1e-15])
+    assert k(0.5) == pytest.approx((0.5e-15, 3.5e-15))
+    assert k(1.4) == pytest.approx((1.5e-15, 2e-15))
+
+
+def test_kickback_between_codes_is_linear_in_the_code():
+    a = nm.Kickback([0.0, VDD], [1e-15, 1e-15], [2e-15, 2e-15])
+    b = nm.Kickback([0.0, VDD], [3e-15, 3e-15], [6e-15, 6e-15])
+    k = nm.CodeKickback([0, 8], [a, b])
+    assert k(4, 1.0) == pytest.approx((2e-15, 4e-15))
+    assert k(15, 1.0) == pytest.approx((3e-15, 6e-15))          # held beyond the last code
+    with pytest.raises(nm.ModelError):
+        nm.CodeKickback([8, 0], [a, b])
+    with pytest.raises(nm.ModelError):
+        nm.CodeKickback([0, 8], [a])
+
+
+@pytest.mark.parametrize("args", [([0.0, VDD], [0.0, float("nan")], [0.0, 0.0]),
+                                  ([VDD, 0.0], [0.0, 0.0], [0.0, 0.0]),
+                                  ([0.0, VDD], [0.0, 0.0], [0.0])])
+def test_garbled_kickback_table_fails(args):
+    with pytest.raises(nm.ModelError):
+        nm.Kickback(*args)
+
+
 def rail_stage(i0, c, w_switch):
     """An inverting stage: it pulls its node down with a current i0 while its input is above
     w_switch, up while below, and stops at the rails."""
@@ -337,6 +411,55 @@ def test_charge_table_recovers_c_and_removes_the_leak():
     assert table.average(0.0, vdd) == pytest.approx(c, rel=1e-3)
     with pytest.raises(nm.ModelError):
         mf.charge_table(t, v, -i, marks)             # the probe's sign swapped
+
+
+def test_coupling_table_recovers_c_m_and_removes_the_cell_current():
+    # the probe carries C_m |dV_WL/dt| into the held line while WL falls, and the cell's DC
+    # current g V_WL all the time; the table gives C_m back, the DC current taken off
+    cm, g, vdd = 0.5e-15, 50e-6, 1.8
+    pwl, marks, t_end = mf.staircase(vdd, 6, 0.3e-9)
+    pts = np.array(pwl.split(), dtype=float).reshape(-1, 2)
+    t = np.linspace(0, t_end, 200001)
+    v = np.interp(t, pts[:, 0], pts[:, 1])
+    i = -cm * np.gradient(v, t) + g * v
+    v_dc = np.linspace(0, vdd, 37)
+    table = mf.coupling_table(t, v, i, marks, v_dc, g * v_dc)
+    assert table.average(0.0, vdd) == pytest.approx(cm, rel=1e-3)
+    with pytest.raises(nm.ModelError):
+        mf.coupling_table(t, v, -cm * np.gradient(v, t) * -1 + g * v, marks, v_dc, g * v_dc)
+    with pytest.raises(mf.FitError):
+        mf.coupling_table(t, v, i, marks, v_dc[::-1], g * v_dc[::-1])   # a garbled DC sweep
+
+
+def sae_waveform(t_rise=1e-9, vdd=1.8):
+    t = np.linspace(0, 2e-9, 20001)
+    return t, np.clip((t - t_rise) / 0.1e-9 + 0.5, 0.0, 1.0) * vdd
+
+
+def test_kick_charge_up_to_sae_half():
+    # BL's source gives 1 uA and BLB's 3 uA from 0.5 ns: by SAE's 50 % rise at 1 ns, 0.5 fC and
+    # 1.5 fC, each in its own place
+    t, sae = sae_waveform()
+    i_bl = np.where(t > 0.5e-9, -1e-6, 0.0)
+    i_blb = np.where(t > 0.5e-9, -3e-6, 0.0)
+    q_bl, q_blb = mf.kick_charge(t, sae, i_bl, i_blb, 1.8)
+    assert q_bl == pytest.approx(0.5e-15, rel=1e-3)
+    assert q_blb == pytest.approx(1.5e-15, rel=1e-3)
+    q_bl, q_blb = mf.kick_charge(t, sae, i_blb, i_bl, 1.8)
+    assert (q_bl, q_blb) == pytest.approx((1.5e-15, 0.5e-15), rel=1e-3)
+
+
+def test_kick_charge_without_one_sae_rise_fails():
+    t, sae = sae_waveform()
+    zero = np.zeros_like(t)
+    with pytest.raises(mf.FitError):
+        mf.kick_charge(t, np.zeros_like(t), zero, zero, 1.8)              # SAE never rises
+    with pytest.raises(mf.FitError):
+        mf.kick_charge(t, sae[::-1], zero, zero, 1.8)                     # SAE falls instead
+    twice = sae.copy()
+    twice[(t > 1.5e-9) & (t < 1.7e-9)] = 0.0
+    with pytest.raises(mf.FitError):
+        mf.kick_charge(t, twice, zero, zero, 1.8)                         # SAE rises twice
 
 
 def test_detector_threshold():
