@@ -12,8 +12,9 @@
 * Kit cells: sky130_fd_sc_hd at transistor level (pins A.. VGND VNB VPB VPWR Y/X/Q). First typed out
 * by a one-off script for its long register list; maintained by hand since.
 .subckt nutick_ctrl VDD VSS CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RC0 RC1 RC2 RC3 SAE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 RCR0 RCR1 RCR2 RCR3 PCH_N WLEN RDACC WEN
-* clock: one clkbuf_16 drives the 26 register clock pins (~26 x 1.8 fF) and the delay line
-XCK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_16
+* clock: one clkbuf_8 drives 6 flip-flop clock pins, the data registers' clock gate, the delay line
+* and the precharge OR (~40 fF with wire); a larger buffer only adds its own charge
+XCK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_8
 * input registers
 XRCE CLKB CE VSS VSS VDD VDD CER sky130_fd_sc_hd__dfxtp_1
 XRWE CLKB WE VSS VSS VDD VDD WER sky130_fd_sc_hd__dfxtp_1
@@ -21,22 +22,28 @@ XRA0 CLKB A0 VSS VSS VDD VDD AR0 sky130_fd_sc_hd__dfxtp_1
 XRA1 CLKB A1 VSS VSS VDD VDD AR1 sky130_fd_sc_hd__dfxtp_1
 XRA2 CLKB A2 VSS VSS VDD VDD AR2 sky130_fd_sc_hd__dfxtp_1
 XRA3 CLKB A3 VSS VSS VDD VDD AR3 sky130_fd_sc_hd__dfxtp_1
-XRD0 CLKB D0 VSS VSS VDD VDD DR0 sky130_fd_sc_hd__dfxtp_1
-XRD1 CLKB D1 VSS VSS VDD VDD DR1 sky130_fd_sc_hd__dfxtp_1
-XRD2 CLKB D2 VSS VSS VDD VDD DR2 sky130_fd_sc_hd__dfxtp_1
-XRD3 CLKB D3 VSS VSS VDD VDD DR3 sky130_fd_sc_hd__dfxtp_1
-XRD4 CLKB D4 VSS VSS VDD VDD DR4 sky130_fd_sc_hd__dfxtp_1
-XRD5 CLKB D5 VSS VSS VDD VDD DR5 sky130_fd_sc_hd__dfxtp_1
-XRD6 CLKB D6 VSS VSS VDD VDD DR6 sky130_fd_sc_hd__dfxtp_1
-XRD7 CLKB D7 VSS VSS VDD VDD DR7 sky130_fd_sc_hd__dfxtp_1
-XRD8 CLKB D8 VSS VSS VDD VDD DR8 sky130_fd_sc_hd__dfxtp_1
-XRD9 CLKB D9 VSS VSS VDD VDD DR9 sky130_fd_sc_hd__dfxtp_1
-XRD10 CLKB D10 VSS VSS VDD VDD DR10 sky130_fd_sc_hd__dfxtp_1
-XRD11 CLKB D11 VSS VSS VDD VDD DR11 sky130_fd_sc_hd__dfxtp_1
-XRD12 CLKB D12 VSS VSS VDD VDD DR12 sky130_fd_sc_hd__dfxtp_1
-XRD13 CLKB D13 VSS VSS VDD VDD DR13 sky130_fd_sc_hd__dfxtp_1
-XRD14 CLKB D14 VSS VSS VDD VDD DR14 sky130_fd_sc_hd__dfxtp_1
-XRD15 CLKB D15 VSS VSS VDD VDD DR15 sky130_fd_sc_hd__dfxtp_1
+* the data registers take a clock only when the request at the pins is a write (CE & WE, stable from
+* the CLK fall before): a kit clock gate spares their 16 clock pins and inner clock nodes the
+* charge of every read and idle cycle (~0.45 pJ a read at tt, from a bench with the blocks on
+* supplies of their own). A read leaves DR, and so the write drivers' inputs, as they were.
+XWQ CE WE VSS VSS VDD VDD WRQ sky130_fd_sc_hd__and2_1
+XCG CLKB WRQ VSS VSS VDD VDD CLKW sky130_fd_sc_hd__dlclkp_4
+XRD0 CLKW D0 VSS VSS VDD VDD DR0 sky130_fd_sc_hd__dfxtp_1
+XRD1 CLKW D1 VSS VSS VDD VDD DR1 sky130_fd_sc_hd__dfxtp_1
+XRD2 CLKW D2 VSS VSS VDD VDD DR2 sky130_fd_sc_hd__dfxtp_1
+XRD3 CLKW D3 VSS VSS VDD VDD DR3 sky130_fd_sc_hd__dfxtp_1
+XRD4 CLKW D4 VSS VSS VDD VDD DR4 sky130_fd_sc_hd__dfxtp_1
+XRD5 CLKW D5 VSS VSS VDD VDD DR5 sky130_fd_sc_hd__dfxtp_1
+XRD6 CLKW D6 VSS VSS VDD VDD DR6 sky130_fd_sc_hd__dfxtp_1
+XRD7 CLKW D7 VSS VSS VDD VDD DR7 sky130_fd_sc_hd__dfxtp_1
+XRD8 CLKW D8 VSS VSS VDD VDD DR8 sky130_fd_sc_hd__dfxtp_1
+XRD9 CLKW D9 VSS VSS VDD VDD DR9 sky130_fd_sc_hd__dfxtp_1
+XRD10 CLKW D10 VSS VSS VDD VDD DR10 sky130_fd_sc_hd__dfxtp_1
+XRD11 CLKW D11 VSS VSS VDD VDD DR11 sky130_fd_sc_hd__dfxtp_1
+XRD12 CLKW D12 VSS VSS VDD VDD DR12 sky130_fd_sc_hd__dfxtp_1
+XRD13 CLKW D13 VSS VSS VDD VDD DR13 sky130_fd_sc_hd__dfxtp_1
+XRD14 CLKW D14 VSS VSS VDD VDD DR14 sky130_fd_sc_hd__dfxtp_1
+XRD15 CLKW D15 VSS VSS VDD VDD DR15 sky130_fd_sc_hd__dfxtp_1
 * RC: latches open while the precharge is on (PCH_N low) and shut when it lets go, just after the
 * CLK rise, so the code is the one presented at the rise, as with the other registers, but the
 * bank's switches move while RBL and the groups are held at VDD. With flip-flops they moved after
@@ -70,9 +77,10 @@ XWL RDACC SAEN WRACC VSS VSS VDD VDD WLEN sky130_fd_sc_hd__a21o_1
 * write enable to 16 write drivers (2 gates each, ~50 fF with wire): buf_8
 XWE WRACC VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_8
 * precharge: PCH_N = CLK | CLKP, high (off) from the CLK rise until CLKP falls after the wordline;
-* buf_16 drives 16 columns' three PMOS gates (~100 fF with wire) and the replica's precharge devices
+* buf_8 drives 16 columns' three PMOS gates, the replica's precharge devices and the RC latches
+* (~100 fF with wire, a fan-out of about 5)
 XPO CLKB CLKP VSS VSS VDD VDD PCHO sky130_fd_sc_hd__or2_1
-XPB PCHO VSS VSS VDD VDD PCH_N sky130_fd_sc_hd__buf_16
+XPB PCHO VSS VSS VDD VDD PCH_N sky130_fd_sc_hd__buf_8
 * estimated wire loads: PCH_N and WEN run across 16 columns (~70 um, ~10 fF each)
 Cpch PCH_N VSS 10f
 Cwen WEN VSS 10f

@@ -51,32 +51,34 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as=1.305 pd=9.
 * NOR3: the pfet stack (2.5 each, three in series) raises X, the selecting edge, into the first
 * driver inverter (~4 fF) in 79 ps at ss_cold (1.5 gave 109 ps and a 313 ps WLEN->WL); EN_N,
 * the late input, is the pfet next to the output so that the stack above it is already charged
-* when EN_N falls. nfets 0.42 (min): the parallel pull-downs
-* only deselect. Driver inverter 1: nfet 1.5 pulls XB down fast (critical edge), pfet 1.0.
-* Driver inverter 2: pfet 6.0 raises ~25 fF of WL in ~45 ps at tt (10-90 %); nfet 2.0 lowers it
-* (the WL turn-off, timed by SAE; also holds unselected rows hard at 0 against coupling).
+* when EN_N falls. nfets 0.42 (min) on the address inputs, which only deselect; 1.0 on EN_N, whose
+* rise is the turn-off that SAE times. Driver inverter 1: nfet 1.5 pulls XB down fast (the WL
+* rise), pfet 3.0 raises it fast (the WL fall). Driver inverter 2: pfet 6.0 raises ~70 fF of WL
+* (16 cells of 0.42/0.5 access gates and wire); nfet 4.0 lowers it. With a 1.0 pfet, a 0.42 EN_N
+* nfet and a 2.0 nfet the WL fell 540 ps after SAE at tt, and the bitlines swung to 0 V on every
+* read (split_sweep, tt), which cost read energy.
 .subckt nutick_rowdec_wldrv VDD VSS A B EN_N WL
 XPA s1 A VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPB s2 B s1 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XPE X EN_N s2 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNA X A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB X B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNE X EN_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1 XB X VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNE X EN_N VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 XB X VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN1 XB X VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XP2 WL XB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN2 WL XB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 WL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends nutick_rowdec_wldrv
 
 
-* Matching load on RWLEN_N: the gates of 15 NOR3 enable inputs (nfet 0.42 with its drain and
+* Matching load on RWLEN_N: the gates of 15 NOR3 enable inputs (nfet 1.0 with its drain and
 * source at VSS, as in an unselected row whose output stays low; pfet 2.5 with its drain and
 * source on a node of their own, as in an unselected row whose stack above the enable pfet is
 * cut off) so that RWLEN_N sees the 16 NOR3 inputs that WLEN_N sees (its own NOR3 is the 16th).
 * With the pfet's ends at VDD instead, its channel charge made RWL lag WL by 11 ps; so, 2 ps.
 .subckt nutick_rowdec_enload VDD VSS EN_N
 XP s2 EN_N s2 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN VSS EN_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN VSS EN_N VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends nutick_rowdec_enload
 
 

@@ -24,10 +24,12 @@ XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.435 pd
 
 * Cross-coupled NMOS. Their threshold mismatch reaches the input at 1.1 to 1.5 times its size (the
 * StrongARM's integration gain is near 1 with the inputs at VDD): at 1 x 0.3 um (10.6 mV a device)
-* they set an offset sigma of 18 mV over 30 samples. 6 um x 0.3 um cuts a device to 3.1 mV at a
-* sensitivity of 1.2; a longer L raises the sensitivity (above 2 at L = 1 um), so width buys it.
-XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* they set an offset sigma of 18 mV over 30 samples; 6 um x 0.3 um cut a device to 3.1 mV at a
+* sensitivity of 1.2 (6.74 mV in all) but its gates and drains on SN and RN made the amplifiers
+* most of a read's energy (3.5 pJ of 7.5 at tt, the march). 2 um x 0.3 um (5.4 mV a device) trades
+* offset for that charge (7.55 mV sigma at 3 um, 30 samples); a longer L raises the sensitivity (above 2 at L = 1 um).
+XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cross-coupled PMOS. L = 0.3 um; their mismatch reaches the input at under 0.05 times its size,
 * so 1.0 um (10.7 mV a device) is enough to hold the losing side at VDD.

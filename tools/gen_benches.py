@@ -39,8 +39,12 @@ def deck(name, vvp, title, about, saves_extra, post_note):
         " ".join(f"d{i}_d" for i in reversed(range(N))) + " " + " ".join(f"a{i}_d" for i in reversed(range(4))) +
         " we_d ce_d] cal",
         f'.model cal d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/{vvp}"] delay=10p)',
-        "* commands to the core: dac_bridge (50 ps edges) into kit buffers, which give real edges and drive",
-        "Adac [" + " ".join(f"{n}_d" for n in NAMES_OUT) + "] [" + " ".join(f"{n}_a" for n in NAMES_OUT) + "] dac1",
+        "* commands to the core: dac_bridge (50 ps edges) into kit buffers, which give real edges and drive.",
+        "* Until the logic's reset synchroniser has acted (three CLK falls), its registers are unknown to",
+        "* Icarus; the bridge drives them low (no request), as one of the states real registers power up in.",
+        "Adac [" + " ".join(f"{n}_d" for n in NAMES_OUT) + "] [" + " ".join(f"{n}_a" for n in NAMES_OUT) + "] dac0",
+        ".model dac0 dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1e-15 t_rise=50p t_fall=50p)",
+        "* the tester's markers show an unknown as mid-supply",
         ".model dac1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=50p t_fall=50p)",
     ]
     L += [f"Xb{n} {n}_a 0 0 vddb vddb {n} sky130_fd_sc_hd__buf_2" for n in NAMES_OUT]

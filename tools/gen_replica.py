@@ -7,8 +7,10 @@ identical replica cells, held-off cells, wordline gate loads and load units."""
 NREP = 16         # replica cells on RWL: the whole column, so RBL falls 16 times faster than a bitline
 NCELLS = 16       # a full data column's length of cells on RBL
 WL_GATES = 32     # access gates on a data wordline (16 cells x 2); RWL carries as many
-UNIT_W = 5.0      # width of one load unit (um), sets C_LSB: ~35 mV a code at ss_cold and fs_cold
+UNIT_W = 6.5      # width of one load unit (um), sets C_LSB
 TG_W = 1.68       # transmission gate width (n and p) of one unit slice (um); 0.84 lagged (docs/failures.md)
+DRV_N = 0.84      # driver inverter nfet width of one unit slice (um)
+DRV_P = 1.68      # driver inverter pfet width of one unit slice (um)
 PRE_W = 0.42      # group precharge pfet width of one unit slice (um)
 DIFF = 0.29       # diffusion extension (um) for ad/as/pd/ps
 
@@ -72,17 +74,21 @@ def main():
     for k in range(extra):
         out.append(f"XG{k} VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 {PG} {areas(width(PG))}")
     out.append("")
-    out.append("* load bank: complements of the registered code for the transmission gates")
-    for g in range(4):
-        out.append(f"XIC{g} RCR{g} VSS VSS VDD VDD RCN{g} sky130_fd_sc_hd__inv_1")
-    out.append(f"* group g is 2^g identical slices of [one unit, a {TG_W:g} um transmission gate, a {PRE_W:g} um precharge")
-    out.append("* pfet]: switch, precharge and load all scale with the group, so no group carries an overhead of")
-    out.append("* its own and the steps stay binary; the switches' junctions on RBL are part of C_RBL0. Every group")
-    out.append("* is precharged in every low phase whatever the code.")
+    out.append(f"* load bank: group g is 2^g identical slices of [one unit, a {TG_W:g} um transmission gate, a")
+    out.append(f"* {PRE_W:g} um precharge pfet, and the two inverters ({DRV_N:g}/{DRV_P:g} um) that drive the gate's two gates]:")
+    out.append("* switch, drivers, precharge and load all scale with the group, so no group carries an overhead of")
+    out.append("* its own and the steps stay binary. The drivers scale too because RBL's fall couples through the")
+    out.append("* switch's channel into its gates: with one small inverter for every group the large groups'")
+    out.append("* gates sagged and joined late (split_sweep at ss_cold: -28 mV from code 7 to 8). The switches'")
+    out.append("* junctions on RBL are part of C_RBL0. Every group is precharged in every low phase whatever the code.")
     for g in range(4):
         n = 2 ** g
-        w_tg, w_pre = n * TG_W, n * PRE_W
-        out.append(f"XTN{g} RBL RCR{g} G{g} VSS sky130_fd_pr__nfet_01v8 w={w_tg:g} l=0.15 {areas(w_tg)}")
+        w_tg, w_pre, w_n, w_p = n * TG_W, n * PRE_W, n * DRV_N, n * DRV_P
+        out.append(f"XCN{g}n RCN{g} RCR{g} VSS VSS sky130_fd_pr__nfet_01v8 w={w_n:g} l=0.15 {areas(w_n)}")
+        out.append(f"XCN{g}p RCN{g} RCR{g} VDD VDD sky130_fd_pr__pfet_01v8 w={w_p:g} l=0.15 {areas(w_p)}")
+        out.append(f"XCT{g}n RCT{g} RCN{g} VSS VSS sky130_fd_pr__nfet_01v8 w={w_n:g} l=0.15 {areas(w_n)}")
+        out.append(f"XCT{g}p RCT{g} RCN{g} VDD VDD sky130_fd_pr__pfet_01v8 w={w_p:g} l=0.15 {areas(w_p)}")
+        out.append(f"XTN{g} RBL RCT{g} G{g} VSS sky130_fd_pr__nfet_01v8 w={w_tg:g} l=0.15 {areas(w_tg)}")
         out.append(f"XTP{g} RBL RCN{g} G{g} VDD sky130_fd_pr__pfet_01v8 w={w_tg:g} l=0.15 {areas(w_tg)}")
         out.append(f"XPG{g} G{g} PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w={w_pre:g} l=0.15 {areas(w_pre)}")
         for u in range(n):

@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Prints the README's table of results from a signoff run's spec/table.md and the locked limits:
+one line a row with its worst figure, the limit, the margin, where the worst lies and its status.
+`python3 tools/results_table.py build/signoff/nutick "run name"`. Rows the run did not reach are
+printed as not measured."""
+
+import sys
+import tomllib
+from pathlib import Path
+
+
+def main():
+    folder, run = Path(sys.argv[1]), sys.argv[2]
+    limits = tomllib.loads(Path("signoff/nutick.limits.toml").read_text())
+    table = {}
+    for line in (folder / "spec" / "table.md").read_text().split("\n")[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8:
+            table[cells[0]] = cells
+    print(f"From `{run}`. Every transistor figure is from the schematic: the replica column is not drawn yet.")
+    print()
+    print("| row | worst | limit | margin | at | status |")
+    print("|---|---|---|---|---|---|")
+    for row in limits["spec"]:
+        name, unit = row["name"], row.get("unit", "")
+        bound = " ".join(f"{word} {row[key]:g}" for key, word in (("min", ">="), ("max", "<=")) if key in row)
+        name += " (stretch)" * bool(row.get("stretch"))
+        cells = table.get(row["about"])
+        try:
+            value = float(cells[2])
+        except (TypeError, ValueError):
+            print(f"| {name} | not measured | {bound} {unit} | - | - | {cells[7] if cells else 'not run'} |")
+            continue
+        margins = ([value - row["min"]] if "min" in row else []) + ([row["max"] - value] if "max" in row else [])
+        print(f"| {name} | {value:.4g} {unit} | {bound} {unit} | {min(margins):+.4g} | {cells[4]} | {cells[7]} |")
+
+
+if __name__ == "__main__":
+    main()
