@@ -63,6 +63,24 @@ run that showed them; all are schematic simulations unless said otherwise.
   0.33 V while SAE rose, so the trip depended on RBL's tail, where the bank's switches (0.84 um a
   unit) lagged. Fix: a 0.84 um hold-down nfet and 1.68 um of switch a unit: steps 30-70 mV at
   ss_cold and 35-57 mV at fs_cold in the slice, smooth over all 16 codes.
+- **Steps still fell at code 7 to 8 (-28 mV at ss_cold, -19 mV at fs_cold) in the whole core** but
+  not in the sense-path slice. The slice drove the bank's switch gates from ideal sources; in the
+  core one kit inverter drove every group's gate, and RBL's fall coupled through the large groups'
+  switch channels into their gates, which sagged, so the large groups joined late. Latching RC
+  while the precharge is on (so that the switches move while RBL is held) did not change it. Fix:
+  each group's gates are driven by two inverters scaled with the group (0.84/1.68 um a unit):
+  split_sweep then gave steps of 21 to 71 mV, smooth over the codes, at ss_cold and fs_cold.
+- **The first whole run read 7.47 pJ a read at tt** (limit 6). A bench with each block on a supply
+  of its own put 3.1-3.5 pJ in the 16 sense amplifiers, 1.4-1.5 pJ in the control (clock tree and
+  26 registers clocked every cycle), 0.8 in the row decoder, 0.9-1.0 in the column periphery and
+  0.75 in the replica column. Fixes: the sense amplifier's latch pair 6 um -> 2 um (offset sigma
+  6.74 mV -> see the sa_offset row), a clock gate on the 16 data registers (which only writes need),
+  a clkbuf_8 and a buf_8 in place of the 16s, and a faster wordline turn-off (it fell 540 ps after
+  SAE at tt, and every read swung the bitlines to 0 V).
+- **The march counted one SAE pulse in a cycle before the calibration logic was out of reset.** The
+  logic's registers are unknown to Icarus until its reset synchroniser acts, and the bridges drove
+  them at mid-supply into the core, which made an access. Fix: the core-facing bridges drive an
+  unknown as 0 (no request), one of the states real registers power up in.
 - **The plan's R1 fault is not one this design shows.** An nfet-only bank (the pfets of the
   transmission gates removed) still gave 50 mV a code at ss_cold in the slice, because the detector
   trips only once RBL is below VDD - Vtn. The transmission gates stay; the planted fault for
