@@ -9,8 +9,9 @@
 *
 * Design loads: WLi and RWL each carry 16 bitcells (1.09 fF a cell at tt, two access gates of
 * 0.6/0.15) plus ~8 fF of wire, ~25 fF in all. WLEN_N drives 16 NOR3 inputs (~3 fF each) and
-* its wire; RWLEN_N carries the same load on purpose (see the matching load below) so that RWL
-* and the selected WL rise together from WLEN and RWLEN rising together.
+* its wire; RWLEN_N drives its own NOR3 input and one matching load (see below) from an enable
+* inverter scaled to match, so that each stage has the same RC and RWL and the selected WL rise
+* together from WLEN and RWLEN rising together, for 1/8 of the enable line's charge.
 *
 * Critical path, WLEN rise to WL rise: WLEN_N falls (the enable inverter's nfet), the NOR3's
 * pfet stack pulls up, the first driver inverter's nfet pulls down, the last inverter's pfet
@@ -37,14 +38,37 @@ XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 
 .ends nutick_rowdec_nand2
 
 
-* Enable inverter (WLEN -> WLEN_N, and the identical RWLEN -> RWLEN_N): drives 16 NOR3 enable
-* inputs (~4 fF each, ~70 fF with wire). Its nfet (4.5) sets the WLEN rise -> WLEN_N fall edge
-* on the critical path (72 ps at ss_cold); its pfet (4.5) the WL turn-off edge, also timed (SAE
-* cuts WL). Input load on WLEN ~12 fF, for nutick_ctrl's driver.
+* Enable inverter (WLEN -> WLEN_N): drives 16 NOR3 enable inputs (~4 fF each, ~70 fF with wire).
+* Its nfet (4.5) sets the WLEN rise -> WLEN_N fall edge on the critical path (72 ps at ss_cold);
+* its pfet (4.5) the WL turn-off edge, also timed (SAE cuts WL). Input load on WLEN ~12 fF, for
+* nutick_ctrl's driver.
 .subckt nutick_rowdec_einv VDD VSS A Y
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends nutick_rowdec_einv
+
+
+* Replica enable inverter (RWLEN -> RWLEN_N): the enable inverter scaled down (0.75 um each),
+* driving 1/8 of WLEN_N's load (its own NOR3 input, one matching load, 1/8 of the wire), so that
+* RWLEN_N's edges keep WLEN_N's. It is a little over 1/8 of 4.5 um because the selected row's
+* NOR3, whose pfet conducts, is a larger share of this line: with the input match below, RWL rose
+* 10 ps after WL at 0.6 um, within 2 ps of it at 0.75 um, 8 ps before it at 0.9 um (rowdec_check,
+* tt). A full-size copy with 15 matching loads cost 0.18 pJ a read at tt (0.97 -> 0.80 pJ in the
+* row decoder at code 8, in a one-off bench, not kept, that gave each block its own supply).
+.subckt nutick_rowdec_rinv VDD VSS A Y
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.75 L=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+.ends nutick_rowdec_rinv
+
+
+* Input match on RWLEN: the gates that the replica enable inverter lacks against the enable
+* inverter (4.5 - 0.75 = 3.75 um each, drains and sources at their rails), so that the a21o in
+* nutick_replica that drives RWLEN sees the load that the a21o in nutick_ctrl sees on WLEN
+* (~12 fF, 0.04 pJ a read) and both enables rise together.
+.subckt nutick_rowdec_inload VDD VSS A
+XP VDD A VDD VDD sky130_fd_pr__pfet_01v8 W=3.75 L=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
+XN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
+.ends nutick_rowdec_inload
 
 
 * Row gate NOR3(A, B, EN_N) and wordline driver, one per row and one for RWL.
@@ -71,11 +95,11 @@ XN2 WL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.5
 .ends nutick_rowdec_wldrv
 
 
-* Matching load on RWLEN_N: the gates of 15 NOR3 enable inputs (nfet 1.0 with its drain and
+* Matching load on RWLEN_N: the gates of one NOR3 enable input (nfet 1.0 with its drain and
 * source at VSS, as in an unselected row whose output stays low; pfet 2.5 with its drain and
 * source on a node of their own, as in an unselected row whose stack above the enable pfet is
-* cut off) so that RWLEN_N sees the 16 NOR3 inputs that WLEN_N sees (its own NOR3 is the 16th).
-* With the pfet's ends at VDD instead, its channel charge made RWL lag WL by 11 ps; so, 2 ps.
+* cut off), so that RWLEN_N sees 2 of the 16 NOR3 inputs that WLEN_N sees, with an inverter
+* scaled to match. With the pfet's ends at VDD instead, its channel charge made RWL lag WL.
 .subckt nutick_rowdec_enload VDD VSS EN_N
 XP s2 EN_N s2 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XN VSS EN_N VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -100,25 +124,12 @@ XPH2 VDD VSS A3 A2B PH2 nutick_rowdec_nand2
 XPH3 VDD VSS A3 A2 PH3 nutick_rowdec_nand2
 * enables
 XEW VDD VSS WLEN WLEN_N nutick_rowdec_einv
-XER VDD VSS RWLEN RWLEN_N nutick_rowdec_einv
-* estimated wire of each enable line along 16 rows (~50 um of metal 1/2), and its match on RWLEN_N
+XER VDD VSS RWLEN RWLEN_N nutick_rowdec_rinv
+XEI VDD VSS RWLEN nutick_rowdec_inload
+* estimated wire of the enable line along 16 rows (~50 um of metal 1/2), and 1/8 of it on RWLEN_N
 CEW WLEN_N VSS 5f
-CER RWLEN_N VSS 5f
+CER RWLEN_N VSS 0.6f
 XEL0 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL1 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL2 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL3 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL4 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL5 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL6 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL7 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL8 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL9 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL10 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL11 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL12 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL13 VDD VSS RWLEN_N nutick_rowdec_enload
-XEL14 VDD VSS RWLEN_N nutick_rowdec_enload
 * row gates and wordline drivers: row i = (A3..A0 == i)
 XR0 VDD VSS PL0 PH0 WLEN_N WL0 nutick_rowdec_wldrv
 XR1 VDD VSS PL1 PH0 WLEN_N WL1 nutick_rowdec_wldrv

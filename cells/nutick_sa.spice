@@ -15,19 +15,24 @@
 * columns (a smaller tail barely lowers the latch pair's share of the offset).
 XMN0  TAIL SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Input pair. 3 um x 0.5 um: the kit's threshold mismatch gives 3.3 mV sigma a device (4.3 mV at
-* 2 x 0.5 um). With the latch pair below, the input-referred sigma sums to ~7 mV (target 8 mV,
-* limit 12 mV); at 2 um the pair alone would take 6.1 mV of it. Each gate loads its bitline with
-* ~6 fF while SAE is low. Shared tail source.
-XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.435 pd=6.58 ps=3.29
-XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.435 pd=6.58 ps=3.29
+* Input pair. 2.5 um x 0.5 um: the kit's threshold mismatch gives 3.8 mV sigma a device; with the
+* latch pair below, whose mismatch the pair's gain divides, the input-referred sigma is 9.0 mV at
+* tt and 10.5 mV at ff_hot, the worst corner (sa_offset, 30 samples; limit 12 mV), far under the
+* 530-620 mV split at code 0 (split_sweep, fs_cold and ss_cold). 3 um gave 7.55 mV at tt but spent
+* 0.37 pJ a read more than 2 um in the 16 amplifiers' XB and XBB nodes (2.64 -> 2.27 pJ at tt,
+* code 8, in a one-off bench, not kept, that gave each block its own supply); 2 um gave 10.5 mV at
+* tt and 11.7 mV at ff_hot, too close to the limit. Each gate loads its bitline with ~5 fF while
+* SAE is low. Shared tail source.
+XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.3625 pd=5.58 ps=2.79
+XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.3625 pd=5.58 ps=2.79
 
 * Cross-coupled NMOS. Their threshold mismatch reaches the input at 1.1 to 1.5 times its size (the
 * StrongARM's integration gain is near 1 with the inputs at VDD): at 1 x 0.3 um (10.6 mV a device)
 * they set an offset sigma of 18 mV over 30 samples; 6 um x 0.3 um cut a device to 3.1 mV at a
 * sensitivity of 1.2 (6.74 mV in all) but its gates and drains on SN and RN made the amplifiers
 * most of a read's energy (3.5 pJ of 7.5 at tt, the march). 2 um x 0.3 um (5.4 mV a device) trades
-* offset for that charge (7.55 mV sigma at 3 um, 30 samples); a longer L raises the sensitivity (above 2 at L = 1 um).
+* offset for that charge (7.55 mV sigma with a 3 um input pair, 30 samples); a longer L raises
+* the sensitivity (above 2 at L = 1 um).
 XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
