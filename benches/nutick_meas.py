@@ -36,8 +36,11 @@ calibration) when V(RDCYC) > VDD/2 there.
   late_bits         = the number of (march-read cycle, c) with no crossing of V(Q_c) inside it
   read_energy_pj    = VDD x (sum over march-read cycles of the integral of -I(VDD) over the cycle,
                       trapezoidal over the raw file's time points) / march_read_cycles [pJ]
-  sae_bad_cycles    = the number of whole cycles whose count of SAE rises is not 1 for a read cycle
-                      or not 0 for any other cycle
+  sae_bad_cycles    = the number of whole powered cycles whose count of SAE rises is not 1 for a
+                      read cycle or not 0 for any other cycle; a cycle is powered when it starts
+                      once V(VDD), the core's supply node, has first reached 95 % of the run's VDD
+  sae_ramp_rises    = the number of SAE rises before the first powered cycle starts (the supply
+                      ramp: a floating RBL lags a rising supply and SAE follows it; not an access)
   sae_rises         = the number of SAE rises in the file
   march_read_cycles = the number of march-read cycles (the march makes 32; none is a failure)
 """
@@ -230,11 +233,19 @@ def march_figures(vectors, vdd):
     march_read = value_at(t, mwin, quarter) > half
     any_read = value_at(t, rdcyc, quarter) > half
 
+    up = np.flatnonzero(node(vectors, "vdd") >= 0.95 * vdd)
+    if len(up) == 0:
+        raise MeasError(f"V(VDD) never reaches 95 % of {vdd} V")
+    powered = starts >= t[up[0]]
+    if not powered.any():
+        raise MeasError("no whole cycle starts after V(VDD) reaches 95 % of VDD")
+
     sae_rises = crossings(t, sae, half, "rise")
     if len(sae_rises) == 0:
         raise MeasError("no SAE rise in the file")
     sae_count = count_in(sae_rises, starts, ends)
-    sae_bad = int(np.count_nonzero(sae_count != np.where(any_read, 1, 0)))
+    sae_bad = int(np.count_nonzero((sae_count != np.where(any_read, 1, 0)) & powered))
+    sae_ramp = int(np.count_nonzero(sae_rises < starts[np.flatnonzero(powered)[0]]))
 
     reads = np.flatnonzero(march_read)
     if len(reads) == 0:
@@ -264,6 +275,7 @@ def march_figures(vectors, vdd):
             ("late_bits", late),
             ("read_energy_pj", 1e12 * energy),
             ("sae_bad_cycles", sae_bad),
+            ("sae_ramp_rises", sae_ramp),
             ("sae_rises", len(sae_rises)),
             ("march_read_cycles", len(reads))]
 

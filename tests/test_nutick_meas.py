@@ -179,18 +179,19 @@ MARCH_SEQ = ["i", "i", "w", "w", "c", "c", "c", "c", "w", "w", "c", "c"] + \
 
 
 def march_waves(seq=MARCH_SEQ, vdd=1.8, access=None, split=None, extra_sae=(), no_sae=(),
-                i_base=-1e-3, i_nonread=-5e-3):
+                i_base=-1e-3, i_nonread=-5e-3, ramp_end=2 * NS):
     """Cycle k runs from 5 ns + 10 ns k; a read senses 1.2 ns into its cycle.
     access(k, c) / split(k, c): access time (s, None for a bit that does not change) and split (V)
     of read cycle k; defaults 1.7 ns and 150 mV on march reads, 4.0 ns and 50 mV on calibration
     reads (both outside the march and so to be left out). extra_sae: (k, offset) more SAE rises;
     no_sae: read cycles without one. The supply draws i_base throughout, plus i_nonread from 1 ns
-    to 8 ns into each cycle that is not a march read."""
+    to 8 ns into each cycle that is not a march read. V(VDD) ramps from 0 to vdd by ramp_end."""
     n = len(seq)
     starts = [5 * NS + PERIOD * k for k in range(n + 1)]  # rise n closes the last cycle
     t_end = starts[-1] + 8 * NS
     w = Waves(t_end)
     w.add("v(clk)", clock(starts, t_end, vdd))
+    w.add("v(vdd)", [(0.0, 0.0), (ramp_end, vdd), (t_end, vdd)])
     w.add("v(rdcyc)", level([(starts[k] + 200 * PS, starts[k + 1] + 200 * PS)
                              for k in range(n) if seq[k] in "cr"], t_end, vdd))
     w.add("v(mwin)", level([(starts[k] + 200 * PS, starts[k + 1] + 200 * PS)
@@ -357,6 +358,7 @@ def test_march_clean(tmp_path):
     assert f["late_bits"] == 0
     assert f["read_energy_pj"] == pytest.approx(18.0, abs=0.001)
     assert f["sae_bad_cycles"] == 0
+    assert f["sae_ramp_rises"] == 0
     assert f["sae_rises"] == SAE_BASE
 
 
@@ -432,6 +434,27 @@ def test_march_write_with_an_sae_pulse(tmp_path):
     assert f["sae_rises"] == SAE_BASE + 1
 
 
+def test_march_sae_during_the_supply_ramp(tmp_path):
+    # cycle 0 (idle) starts at 5 ns: with the supply up at 2 ns an SAE rise in it is a bad cycle;
+    # with the supply reaching 95 % at 14.25 ns it falls in the ramp and is counted apart
+    f = measure("march", march_file(tmp_path, extra_sae=[(0, 1.2 * NS)]))
+    assert (f["sae_bad_cycles"], f["sae_ramp_rises"]) == (1, 0)
+    f = measure("march", march_file(tmp_path, extra_sae=[(0, 1.2 * NS)], ramp_end=15 * NS))
+    assert (f["sae_bad_cycles"], f["sae_ramp_rises"]) == (0, 1)
+    # cycle 1 starts at 15 ns, after the ramp's 95 % point: a rise there still counts
+    f = measure("march", march_file(tmp_path, extra_sae=[(1, 1.2 * NS)], ramp_end=15 * NS))
+    assert (f["sae_bad_cycles"], f["sae_ramp_rises"]) == (1, 0)
+    assert f["sae_rises"] == SAE_BASE + 1
+
+
+def test_march_supply_that_never_comes_up_fails(tmp_path):
+    v = nutick_meas.read_raw(good_file(tmp_path, "march"))
+    v["v(vdd)"] = v["v(vdd)"] * 0.9
+    path = tmp_path / "low.raw"
+    write_raw(path, v)
+    assert "V(VDD)" in assert_fails("march", path)
+
+
 def test_march_read_without_sae(tmp_path):
     k = march_reads()[3]
     f = measure("march", march_file(tmp_path, no_sae=[k]))
@@ -441,7 +464,8 @@ def test_march_read_without_sae(tmp_path):
 
 
 def test_march_bare_vector_names(tmp_path):
-    names = {"v(clk)": "clk", "v(mwin)": "mwin", "v(rdcyc)": "rdcyc", "i(vdd)": "vdd#branch"}
+    names = {"v(clk)": "clk", "v(mwin)": "mwin", "v(rdcyc)": "rdcyc", "i(vdd)": "vdd#branch",
+             "v(vdd)": "vdd"}
     names.update({f"v(q{c})": f"q{c}" for c in COLS})
     names.update({f"v(xdut.blb{c})": f"xdut.blb{c}" for c in COLS})
     f = measure("march", march_file(tmp_path, names=names))
@@ -479,7 +503,7 @@ def test_missing_file_fails(tmp_path, mode):
 @pytest.mark.parametrize("mode, vector", [
     ("split_sweep", "v(xdut.blb7)"), ("split_sweep", "v(xdut.sae)"),
     ("march", "v(mwin)"), ("march", "v(rdcyc)"), ("march", "i(vdd)"), ("march", "v(q15)"),
-    ("march", "v(clk)"),
+    ("march", "v(clk)"), ("march", "v(vdd)"),
 ])
 def test_missing_vector_fails(tmp_path, mode, vector):
     v = nutick_meas.read_raw(good_file(tmp_path, mode))

@@ -56,7 +56,7 @@ def deck(name, vvp, title, about, saves_extra, post_note):
         "* 10 fF on each data output",
     ]
     L += [f"Cq{i} q{i} 0 10f" for i in range(N)]
-    saves = ["v(clk)", "v(xdut.sae)", "v(mwin)", "v(rdcyc)", "v(ready)", "v(done)", "i(vdd)"] + saves_extra
+    saves = ["v(clk)", "v(xdut.sae)", "v(mwin)", "v(rdcyc)", "v(ready)", "v(done)", "v(vdd)", "i(vdd)"] + saves_extra
     L += [
         "",
         ".control",
