@@ -84,9 +84,9 @@ SWING_C = 0.3                 # the swing over which a printed capacitance is av
 # The sense amplifier's input offset sigma: the sa_offset row's figure, typed in with the run that
 # made it (transistors, schematic; no corner runs it in the model_fit bench, whose runs have no
 # mismatch samples). Rerun and retype it when cells/nutick_sa.spice changes.
-SA_OFFSET_SIGMA_MV = 6.74
-SA_OFFSET_RUN = ("signoff sim signoff/nutick.toml sa_offset --corner tt: sigma of 30 fixed-seed "
-                 "samples, schematic of nutick_sa as of commit 4174a3a")
+SA_OFFSET_SIGMA_MV = 9.04
+SA_OFFSET_RUN = ("signoff run signoff/nutick.toml, sa_offset at tt: sigma of 30 fixed-seed samples, "
+                 "schematic of nutick_sa with the 2.5 um input pair and the 2 um latch pair")
 
 
 class FitError(Exception):

@@ -2,19 +2,42 @@
 """Prints the README's table of results from a signoff run's spec/table.md and the locked limits:
 one line a row with its worst figure, the limit, the margin, where the worst lies and its status.
 `python3 tools/results_table.py build/signoff/nutick "run name"`. Rows the run did not reach are
-printed as not measured."""
+printed as not measured. With --corners it prints instead the datasheet's table of each row's
+figure at each corner, from the run's spec/values.csv (a row that a corner does not run shows -)."""
 
+import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 
+def corner_table(folder, limits):
+    corners = [c["name"] for c in limits["corner"]]
+    values = {}
+    with open(folder / "spec" / "values.csv", newline="") as f:
+        for rec in csv.DictReader(f):
+            values[(rec["row"], rec["where"].split(",")[0])] = float(rec["value"])
+    print("| row | unit | " + " | ".join(corners) + " |")
+    print("|---|---|" + "---|" * len(corners))
+    for row in limits["spec"]:
+        figures = [values.get((row["name"], c)) for c in corners]
+        if any(v is not None for v in figures):
+            print(f"| {row['name']} | {row.get('unit', '')} | "
+                  + " | ".join("-" if v is None else f"{v:.4g}" for v in figures) + " |")
+
+
 def main():
     folder, run = Path(sys.argv[1]), sys.argv[2]
     limits = tomllib.loads(Path("signoff/nutick.limits.toml").read_text())
+    if "--corners" in sys.argv[3:]:
+        corner_table(folder, limits)
+        return
     table = {}
     for line in (folder / "spec" / "table.md").read_text().split("\n")[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # cells split at unescaped bars; a row's text may hold an escaped one (\|)
+        cells = [cell.strip().replace("\\|", "|")
+                 for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) == 8:
             table[cells[0]] = cells
     print(f"From `{run}`. Every transistor figure is from the schematic: the replica column is not drawn yet.")

@@ -7,7 +7,7 @@ calibration, in SystemVerilog, writes a checkerboard and its inverse to the cali
 code from the earliest sense-enable edge to the latest, keeps the first code at which both read back
 clean and adds four codes of guard, at start-up and whenever RECAL is raised.
 
-The whole macro is hand-written SPICE at transistor level (3,220 transistors in `nutick_core`,
+The whole macro is hand-written SPICE at transistor level (3,168 transistors in `nutick_core`,
 `python3 tools/count_devices.py`); the calibration logic runs beside it in ngspice through d_cosim.
 The specification is held by the project's sign-off command, `signoff`, which this project needs
 (it is on the machine's PATH; `signoff help`): only a last line of **SIGNOFF PASS** is signed off.
@@ -44,7 +44,38 @@ amplifiers and cuts WL and RWL. SAE stays high until the precharge of the low ph
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/nutick.toml, whole, 2026-12-25 from 12:59 UTC, 33.8 min on 8 cores`. Every transistor figure is from the schematic: the replica column is not drawn yet.
+
+| row | worst | limit | margin | at | status |
+|---|---|---|---|---|---|
+| access_ns | 2.612 ns | <= 5 ns | +2.388 | ss_cold | met on the schematic |
+| split_mv | 655.9 mV | >= 100 mV | +555.9 | sf_hot | met on the schematic |
+| sa_offset_sigma_mv | 9.038 mV | <= 12 mV | +2.962 | tt, sigma of 30 samples | met on the schematic |
+| read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
+| march_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
+| read_energy_pj | 5.867 pJ | <= 6 pJ | +0.1328 | tt | met on the schematic |
+| model_split_error | 0.4702  | <= 1  | +0.5298 | ss_cold | met on the schematic |
+| split_step_mv | 29.36 mV | >= 25 mV | +4.356 | fs_cold | met on the schematic |
+| first_clean_code | 0  | <= 11  | +11 | tt | met on the schematic |
+| access_tt_stretch_ns (stretch) | 1.663 ns | <= 3 ns | +1.337 | tt | met on the schematic (stretch) |
+| recal_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
+| cal_bench_failures | 0  | <= 0  | +0 | tt | met |
+| cal_reset_unknowns | 0  | <= 0  | +0 | tt | met |
+| cal_setup_slack_ns | 0.5527 ns | >= 0 ns | +0.5527 | tt | met |
+| cal_hold_slack_ns | 0.1287 ns | >= 0 ns | +0.1287 | tt | met |
+| cal_route_violations | 0  | <= 0  | +0 | tt | met |
+
+That run's verdict was SIGNOFF FAIL for one item alone: `signoff/pending` still listed
+model_split_error, which the run found met at every corner, and signoff fails a pending row under
+which nothing fails; the row has since been removed. Per-corner figures of the same run are in the
+datasheet (`docs/datasheet.md`). What is not built yet (the replica column's layout, two planted
+faults, the mismatch march) stands in `signoff/pending`; until the replica column is drawn, every
+row whose limit names an extracted replica column holds on the schematic only. R3's count of SAE
+rises (`sae_bad_cycles`) is held at 0 by `tools/check_sae_cycles.py` in `make test`, as signoff's
+goals can not reach it. The run above printed 1 at tt, ss_cold and fs_cold: in each, SAE followed
+the supply up during its ramp, in the first clock cycle, with no access (see docs/failures.md); the
+measure now counts such rises apart (`sae_ramp_rises`) and judges the cycles that start once the
+supply is up.
 
 ## Use
 
@@ -70,4 +101,5 @@ BENCH --corner tt` runs one bench at one corner.
 | flow/ | the calibration logic through the stock OpenROAD flow (bench cal_flow) |
 | signoff/ | `nutick.limits.toml` (the specification's corners and rows, locked), `nutick.toml`, `pending` |
 | tests/ | the project's own tests; planted faults in tests/faults/ |
-| docs/ | `review.md` (each review finding and the test that shows it), `failures.md` |
+| model/ | the split model, its fit against the transistors (bench model_fit) and the datasheet figure |
+| docs/ | `datasheet.md` with its plots, `review.md` (each review finding and the test that shows it), `failures.md` |

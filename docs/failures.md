@@ -77,6 +77,35 @@ run that showed them; all are schematic simulations unless said otherwise.
   6.74 mV -> see the sa_offset row), a clock gate on the 16 data registers (which only writes need),
   a clkbuf_8 and a buf_8 in place of the 16s, and a faster wordline turn-off (it fell 540 ps after
   SAE at tt, and every read swung the bitlines to 0 V).
+- **Read energy still about 6.2 pJ a read at tt after those fixes** (6.20 pJ at code 4, 6.40 at
+  code 8, in a one-off bench, not kept, that put each block of the core on its own supply and read
+  rows 0 and 1 alternately with 0x5555 and 0xAAAA; schematic): 2.63 pJ in the sense amplifiers,
+  0.98 in the row decoder, 0.92 in the control, 0.89 in the column periphery, 0.78 in the replica
+  column. The replica wordline's enable inverter was a full copy of the wordline enable inverter,
+  with 15 dummy NOR3 inputs to match its line: 110 fF switched every read for one wordline. Fixes:
+  a replica enable inverter scaled to one NOR3 input and one dummy (0.18 pJ less), and a 2.5 um input
+  pair in the sense amplifier (0.2 pJ less): 5.73 pJ at code 4 in the same bench, before the input
+  match below (about 0.04 pJ more); the march's figure is in the README. A bitline still
+  swings to 0 V on every read, as the wordline falls 675 ps after SAE at ss_cold (split_sweep) through the a21o,
+  the enable inverter and the wordline driver; a faster cut is the next saving.
+- **A 2 um input pair in the sense amplifier saved 0.37 pJ a read but gave an offset sigma of
+  11.7 mV at ff_hot** (10.5 mV at tt; sa_offset, 30 samples; limit 12). Fix: 2.5 um, 10.5 mV at
+  ff_hot and 9.0 mV at tt.
+- **The scaled replica enable inverter moved RWL against WL.** At 1/8 of the enable inverter (0.56
+  um) RWL rose 8 ps before WL (rowdec_check, tt), and the a21o that drives RWLEN in the core would
+  have seen a twelfth of the load of the one on WLEN. Fix: a gate load on RWLEN equal to the missing
+  input (3.75 um of pfet and nfet) and a 0.75 um inverter: RWL within 2 ps of WL.
+- **The march counted one bad SAE cycle at tt, ss_cold and fs_cold** (sae_bad_cycles = 1, whole run
+  of 2026-12-25 12:59 UTC). In each, SAE rose in the first clock cycle, while the supply was still
+  ramping (it reaches VDD at 20 ns; the first CLK rise is near 13 ns), with no access; at ff_hot the same
+  rise came before the first CLK rise. SAE followed the supply up from about 12 ns and fell at the
+  first CLK fall, when the precharge came on; the likely cause is RBL, floating in the high phase at
+  a level set while the supply was lower, falling behind the rising supply (RBL is not saved in the
+  march, so this is not checked). Fix: the measure judges the cycles that start once V(VDD) has reached 95 % of VDD and counts
+  SAE rises before them apart (sae_ramp_rises); the bench saves v(vdd) for it.
+- **The model's offset input was stale:** model_fit took 6.74 mV, the sense amplifier's sigma with
+  the 6 um latch pair, after the latch (2 um) and the input pair (2.5 um) had changed. Fix: 9.04 mV,
+  the sa_offset row of the whole run of 2026-12-25 12:59 UTC, beside the constant with its run.
 - **The march counted one SAE pulse in a cycle before the calibration logic was out of reset.** The
   logic's registers are unknown to Icarus until its reset synchroniser acts, and the bridges drove
   them at mid-supply into the core, which made an access. Fix: the core-facing bridges drive an

@@ -1,0 +1,125 @@
+# Nutick datasheet
+
+16 x 16 self-timed 6T SRAM macro on SKY130 (nfet_01v8, pfet_01v8): 15 user words of 16 bits and one
+calibration row, a replica-bitline sense-enable timed by a 4-bit code that the macro calibrates
+itself at power-on and on request. One supply of 1.62 to 1.98 V; -40 to 125 C; 100 MHz.
+
+Status: every figure below is from simulation of the schematic in ngspice 45 (the replica column is
+not drawn yet, so no figure is from an extracted layout) and names the run that made it. Only a
+`signoff` verdict of SIGNOFF PASS is signed off; the open items are in `signoff/pending`.
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| CLK | in | 100 MHz, 50 % duty: an access in the high phase, precharge in the low phase |
+| RST_N | in | reset, active low, asynchronous at the pin; synchronised inside, acts at a CLK fall; starts a calibration when released |
+| RECAL | in | a rising edge while READY is high starts a calibration |
+| CE, WE | in | request: CE = 1 reads (WE = 0) or writes (WE = 1) at the first CLK rise at which READY is high |
+| A[3:0] | in | word address; row 15 is the calibration row |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data, held until the next read; rated with 10 fF each |
+| READY | out | high once a calibration has ended; requests are taken only while it is high |
+| CAL_FAIL | out | no code read clean, or first clean + 4 > 15; CODE is then 15 |
+| CODE[3:0] | out | the replica code in use: first clean + 4 |
+| VDD, VSS | supply | one supply |
+
+The host holds a request (CE, WE, A, D) from the CLK fall before the rise that takes it to the CLK
+fall after (set-up and hold to the rise as in flow/nutick_cal.sdc). A calibration writes row 15:
+data kept there does not survive a reset or a RECAL; rows 0 to 14 are never touched by one.
+
+## Operation
+
+A CLK rise registers the request. On a read, the wordline and the replica wordline rise together
+from identical drivers; the replica bitline, loaded by 16 replica cells and a bank of 0 to 15 units
+that the code joins through transmission gates, falls to the detector's trip, which raises SAE. SAE
+fires the 16 StrongARM sense amplifiers, cuts both wordlines and stays high until the CLK fall,
+when the precharge restores the bitlines while the output latches hold Q. On a write, the column
+drivers pull one bitline of each column low while the wordline is high.
+
+Calibration: at reset or a RECAL edge READY falls; for code 0 to 15 the logic writes 0x5555 to row
+15, reads it, writes 0xAAAA, reads it; the first code at which both read clean is first clean, and
+CODE = first clean + 4 (four codes of guard). It takes at most 68 cycles.
+
+## Figures
+
+From the run `signoff run signoff/nutick.toml`, whole, 2026-12-25 from 12:59 UTC (schematic,
+ngspice 45, the five corners of the locked limits: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot 1.98 V 125 C; sf_hot 1.62 V 125 C; fs_cold 1.62 V -40 C).
+
+| row | worst | limit | margin | at | status |
+|---|---|---|---|---|---|
+| access_ns | 2.612 ns | <= 5 ns | +2.388 | ss_cold | met on the schematic |
+| split_mv | 655.9 mV | >= 100 mV | +555.9 | sf_hot | met on the schematic |
+| sa_offset_sigma_mv | 9.038 mV | <= 12 mV | +2.962 | tt, sigma of 30 samples | met on the schematic |
+| read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
+| march_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
+| read_energy_pj | 5.867 pJ | <= 6 pJ | +0.1328 | tt | met on the schematic |
+| model_split_error | 0.4702  | <= 1  | +0.5298 | ss_cold | met on the schematic |
+| split_step_mv | 29.36 mV | >= 25 mV | +4.356 | fs_cold | met on the schematic |
+| first_clean_code | 0  | <= 11  | +11 | tt | met on the schematic |
+| access_tt_stretch_ns (stretch) | 1.663 ns | <= 3 ns | +1.337 | tt | met on the schematic (stretch) |
+| recal_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
+| cal_bench_failures | 0  | <= 0  | +0 | tt | met |
+| cal_reset_unknowns | 0  | <= 0  | +0 | tt | met |
+| cal_setup_slack_ns | 0.5527 ns | >= 0 ns | +0.5527 | tt | met |
+| cal_hold_slack_ns | 0.1287 ns | >= 0 ns | +0.1287 | tt | met |
+| cal_route_violations | 0  | <= 0  | +0 | tt | met |
+
+(printed by `tools/results_table.py` from that run)
+
+Per corner, the same run:
+
+| row | unit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| access_ns | ns | 1.663 | 2.612 | 1.319 | 2.029 | 2.044 |
+| split_mv | mV | 789.7 | 882.6 | 681.2 | 655.9 | 773.6 |
+| sa_offset_sigma_mv | mV | 9.038 | - | - | - | - |
+| read_snm_mv | mV | 505.1 | 468.2 | 505.8 | 413.6 | 486 |
+| march_errors | bits | 0 | 0 | 0 | 0 | 0 |
+| read_energy_pj | pJ | 5.867 | - | - | - | - |
+| model_split_error |  | 0.1013 | 0.4702 | 0.2915 | 0.1461 | 0.4282 |
+| split_step_mv | mV | - | 31.21 | - | - | 29.36 |
+| first_clean_code |  | 0 | 0 | 0 | 0 | 0 |
+| access_tt_stretch_ns | ns | 1.663 | - | - | - | - |
+| recal_errors | bits | 0 | - | - | - | - |
+| cal_bench_failures |  | 0 | - | - | - | - |
+| cal_reset_unknowns |  | 0 | - | - | - | - |
+| cal_setup_slack_ns | ns | 0.5527 | - | - | - | - |
+| cal_hold_slack_ns | ns | 0.1287 | - | - | - | - |
+| cal_route_violations |  | 0 | - | - | - | - |
+
+(printed by `tools/results_table.py --corners` from that run). Read energy at the other corners, as
+the march printed it in the same run (the specification holds it at tt alone): ss_cold 4.61 pJ,
+ff_hot 8.12 pJ, sf_hot 4.72 pJ, fs_cold 4.70 pJ.
+
+## Curves
+
+Bitline split at SAE against the replica code, whole core (split_sweep, same run; the two corners at
+which the specification holds the step; `python3 tools/plot_split_sweep.py` on the run's folder):
+
+![split against code, transistors](split_sweep.png)
+
+The split model (lines) against the transistors of a sense-path slice (circles) at each corner
+(model_fit, the run named under the figure; model/plot_split.py). The model also gives the first
+clean code on a -3 sigma cell with the worst of 16 sense-amplifier offsets, and the read-failure
+probability at code 0 (model_fit.json):
+
+![split against code, model](split_vs_code.png)
+
+Model figures at each corner (model_fit, run as `make split-plot` runs it, with five corners at once:
+`signoff sim signoff/nutick.toml model_fit --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 5`, 2026-12-25
+from 13:25 UTC; the sense-amplifier offset sigma it takes is the sa_offset row's 9.04 mV):
+
+| corner | split error ratio | first clean (model) | first clean, -3 sigma cell and worst of 16 offsets | split on that cell at its calibrated code, less the worst offset (mV) | log10 P(fail), worst of 16 columns, code 0 | C_BL (fF) | I_cell (uA) | SA noise (uV rms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.101 | 0 | 0 | 764 | -825 | 15.2 | 80.2 | 2510 |
+| ss_cold | 0.470 | 0 | 0 | 772 | -978 | 15.8 | 63.1 | 1922 |
+| ff_hot | 0.291 | 0 | 0 | 674 | -637 | 14.7 | 91.4 | 3267 |
+| sf_hot | 0.146 | 0 | 0 | 642 | -585 | 14.8 | 54.0 | 2970 |
+| fs_cold | 0.428 | 0 | 0 | 678 | -785 | 15.9 | 66.3 | 1942 |
+
+Every corner calibrates to first clean 0 (CODE 4): the replica's fixed delay from the wordline to
+SAE already gives 490 to 620 mV of split at code 0 (model_fit's slice and split_sweep), because a
+16-cell bitline is light (about 15 fF) against a cell's 54 to 91 uA. The guard of four codes adds
+about 200 mV more, and the wordline falls late enough after SAE that the low bitline swings nearly
+to 0 V (split_sweep at ss_cold), which is most of the columns' read energy.
