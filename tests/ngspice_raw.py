@@ -1,7 +1,7 @@
 """Writes a binary raw file laid out as ngspice 45 writes one from a transient's `write` line.
 
-The layout (checked byte for byte against tests/cases/tiny.raw, which ngspice wrote from
-tests/cases/tiny.sp): text lines Title, Date, Command, Plotname, Flags, No. Variables, No. Points,
+The layout (checked byte for byte against the raw file that ngspice writes from
+tests/cases/tiny.sp when the tests run): text lines Title, Date, Command, Plotname, Flags, No. Variables, No. Points,
 Variables, one line `\\t<index>\\t<name>\\t<type>` a vector, then `Binary:` and the values as
 little-endian float64, point by point (all vectors of point 0, then of point 1, ...)."""
 

@@ -2,8 +2,8 @@
 
 The waveforms are piecewise linear and sampled at every one of their corners, so each crossing and
 each value at a crossing is exact and the known answers hold to rounding. The raw writer
-(tests/ngspice_raw.py) is checked byte for byte against tests/cases/tiny.raw, which ngspice wrote
-from tests/cases/tiny.sp."""
+(tests/ngspice_raw.py) is checked byte for byte against the raw file that ngspice writes from
+tests/cases/tiny.sp when the tests run."""
 
 import math
 import re
@@ -252,8 +252,20 @@ def march_file(tmp_path, name="march.raw", names=None, **kw):
 TINY_NAMES = ["time", "v(clk)", "v(xdut.sae)", "v(xdut.bl0)", "i(vdd)"]
 
 
-def test_tiny_raw_names_and_sign():
-    v = nutick_meas.read_raw(CASES / "tiny.raw")
+@pytest.fixture(scope="module")
+def tiny_raw(tmp_path_factory):
+    """tests/cases/tiny.sp run in ngspice now: the reference raw file, written fresh each time."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH: the reference raw file cannot be written"
+    folder = tmp_path_factory.mktemp("tiny")
+    shutil.copy(CASES / "tiny.sp", folder / "tiny.sp")
+    subprocess.run([ngspice, "-b", "tiny.sp"], cwd=folder, capture_output=True, timeout=120,
+                   check=True)
+    return folder / "tiny.raw"
+
+
+def test_tiny_raw_names_and_sign(tiny_raw):
+    v = nutick_meas.read_raw(tiny_raw)
     assert list(v) == TINY_NAMES
     assert len(v["time"]) == 73
     assert v["time"][-1] == pytest.approx(4 * NS)
@@ -261,26 +273,13 @@ def test_tiny_raw_names_and_sign():
     assert np.allclose(v["i(vdd)"], -1.8e-3)
 
 
-def test_writer_matches_ngspice_byte_for_byte():
-    data = (CASES / "tiny.raw").read_bytes()
+def test_writer_matches_ngspice_byte_for_byte(tiny_raw):
+    data = tiny_raw.read_bytes()
     head = data[:data.index(b"Binary:\n")].decode().split("\n")
     fields = dict(line.split(": ", 1) for line in head[:3])
-    v = nutick_meas.read_raw(CASES / "tiny.raw")
+    v = nutick_meas.read_raw(tiny_raw)
     assert raw_bytes(v, title=fields["Title"], date=fields["Date"],
                      command=fields["Command"]) == data
-
-
-def test_tiny_deck_still_writes_the_reference(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH: the reference raw file cannot be checked"
-    shutil.copy(CASES / "tiny.sp", tmp_path / "tiny.sp")
-    subprocess.run([ngspice, "-b", "tiny.sp"], cwd=tmp_path, capture_output=True, timeout=120,
-                   check=True)
-    fresh = nutick_meas.read_raw(tmp_path / "tiny.raw")
-    kept = nutick_meas.read_raw(CASES / "tiny.raw")
-    assert list(fresh) == list(kept)
-    for name in kept:
-        assert np.array_equal(fresh[name], kept[name]), name
 
 
 def test_crossings_interpolate_and_keep_direction():

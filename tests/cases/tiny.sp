@@ -1,9 +1,9 @@
 * tiny: the reference binary raw file of the raw reader in benches/nutick_meas.py
 *
-* Writes tiny.raw in the folder it runs in (`cd tests/cases && ngspice -b tiny.sp`): the vector
+* Writes tiny.raw in the folder it runs in (the tests copy it to a temporary folder): the vector
 * names and the layout that ngspice writes for the benches' kind of write line, a node at the top,
-* two nodes inside an instance named xdut and the current of a supply source. tiny.raw is kept with
-* this deck as a test input; an RC stands in for the core.
+* two nodes inside an instance named xdut and the current of a supply source. The tests run it
+* each time and keep no raw file; an RC stands in for the core.
 Vdd vdd 0 1.8
 Rl vdd 0 1k
 Vclk clk 0 PULSE(0 1.8 1n 100p 100p 1.9n 4n)
