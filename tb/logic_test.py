@@ -94,6 +94,7 @@ FAULTS = [
     ("fault_compare_at_capture", "tests/faults/cal_compare_at_capture.patch", "march_clean_3"),
     ("fault_tester_skips_bit_15", "tests/faults/tester_skips_bit_15.patch",
      "march_planted_bit_row15_msb"),
+    ("fault_recal_pin_unconnected", "tests/faults/recal_pin_unconnected.patch", "recal_lead_2"),
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")

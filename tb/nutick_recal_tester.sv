@@ -152,6 +152,9 @@ module nutick_recal_tester #(
         repeat (100) begin
             if (!recal_seen) @(posedge CLK);
         end
+        // stop watching here: the reset pulse below starts a calibration of its own, whose READY
+        // fall and rise must not count as the recalibration's
+        watch_recal <= 1'b0;
         @(negedge CLK);
         RECAL <= 1'b0;
         // 3. row 15 must hold a calibration word

@@ -120,6 +120,11 @@ run that showed them; all are schematic simulations unless said otherwise.
 - **The recal tester ran its row-15 read twice:** it waited for a rise before the reset step with CE
   still high (21 reads instead of 20). Fix: CE drops at the fall after the last request; the logic
   bench's known answer `recal_reads = 20` guards it.
+- **The recal tester counted a recalibration that never happened as seen.** It watched READY from
+  the RECAL edge to the end of the run, so the calibration that its own reset pulse starts later
+  set recal_seen too; with the RECAL pin tied low in the wrapper, only the row-15 check caught it
+  (16 errors). Fix: the watch ends before the reset step; the planted fault
+  `recal_pin_unconnected` (logic bench) now gives 32 errors and recal_seen = 0.
 - **The testers' figures did not start a line in the ngspice log**, which glues Icarus output onto
   its progress line. Fix: print an empty line first.
 - **The march order had a seam:** reading rows 0..15 in both passes puts pass 1's row 15 (0xAAAA)

@@ -21,4 +21,4 @@ the replica column is not drawn yet.
 | R11 | timed benches can't follow a calibration of varying length | the march and recal testers run inside d_cosim, wait for READY, alternate the pattern by row, count wrong bits and end the run at DONE | met: the march and recal end at DONE at every corner (whole run of 2026-12-25 12:59 UTC) |
 | S1 | a load group off during precharge would pull RBL down on the first read after a code change | every bank group has its own precharge device, on in every low phase; split_sweep reads at codes 0..15 in order, so the read at code 8 is the first read ever made with group 3 joined, and its split and sign are judged | met: split_sweep reads code 8 first with group 3 joined; its split and the 7 to 8 step are judged with the rest (whole run of 2026-12-25 12:59 UTC) |
 | S2 | two clock edges given for capturing a user request | user requests pass straight through the mux and are captured by the core at CLK rise (set-up and hold in flow/nutick_cal.sdc); only calibration commands, RC and the mux select change at CLK fall; cal_flow times it | met: cal_flow setup slack 0.553 ns and hold slack 0.129 ns over the slow and fast corners; march and recal errors 0 (whole run of 2026-12-25 12:59 UTC) |
-| S3 | the recal row passed with no recalibration | the recal tester writes 0x0FF0 to row 15 before RECAL and counts 16 errors unless READY falls and rises again before its reset and row 15 reads back a calibration word | met: recal_errors 0 at tt, which needs READY to fall and rise again and row 15 to read back a calibration word (whole run of 2026-12-25 12:59 UTC) |
+| S3 | the recal row passed with no recalibration | the recal tester writes 0x0FF0 to row 15 before RECAL and counts 16 errors unless READY falls and rises again before its reset, and 16 more unless row 15 reads back a calibration word; the logic bench's planted fault `recal_pin_unconnected` (RECAL tied low in the wrapper) must fail the recal case | met: recal_errors 0 at tt, which needs READY to fall and rise again and row 15 to read back a calibration word (whole run of 2026-12-25 12:59 UTC); the planted fault gives 32 errors (`make logic-test`), after a fix to the tester's watch (docs/failures.md) |
