@@ -5,9 +5,10 @@
 * assumed, so BL and WL loads are on the safe side).
 .subckt nutick_bitcell VDD VSS BL BLB WL
 * Sizes (W/L um) and why; figures from benches/snm.sp (signoff sim, schematic):
-*   PG 0.42/0.50  a long access device. The bitline is short (~22 fF), so read current is bitline
-*                 slew: 0.60/0.15 read 194 uA at tt (~8 mV/ps) and the split at sense enable
-*                 saturated past 1.4 V at every replica code (split_sweep, docs/failures.md).
+*   PG 0.42/0.50  a long access device. The bitline is short (15-16 fF, model_fit's C_BL), so
+*                 read current is bitline slew: 0.60/0.15 read 194 uA at tt (~8 mV/ps) and the
+*                 split at sense enable saturated past 1.4 V at every replica code (split_sweep,
+*                 docs/failures.md).
 *                 0.42/0.50 reads ~80 uA at tt and ~60 uA at ss_cold (~3 mV/ps), and its weak
 *                 pull on the 0 node raises the read SNM: 414 mV at sf_hot (target 140, limit 110).
 *   PD 0.90/0.15  pull-down; with the long access device the read bump on the 0 node stays low.

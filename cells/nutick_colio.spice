@@ -3,7 +3,9 @@
 *   PCH_N low (clock low phase, 5 ns at 100 MHz): BL and BLB pulled to VDD and shorted together.
 *   WEN high: DIN=1 pulls BLB to VSS (writes Q=1 into a cell whose Q sits on BL), DIN=0 pulls BL.
 *   WEN low: the write stacks are off; each bitline sees only one off NMOS drain.
-* Bitline: ~25 fF (16 cells, the sense amplifier's input gate, wire).
+* Bitline: ~25 fF estimated (16 cells, the sense amplifier's input gate, wire) when these devices
+* were sized; model_fit's bench measures 14.7 to 15.9 fF over the corners, so the sizes below have
+* margin.
 * Geometry: ad/as = w x 0.29 um, pd/ps = 2 (w + 0.29) um on unshared sides; a side shared in a
 * stack gets half.
 .subckt nutick_colio VDD VSS BL BLB PCH_N WEN DIN

@@ -9,12 +9,17 @@ check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(check)
 
 
-def run_with(tmp_path, logs):
+def run_with(tmp_path, logs, expected=None):
     for corner, text in logs.items():
         folder = tmp_path / "spec" / "march" / corner
         folder.mkdir(parents=True)
-        (folder / "post.log").write_text(text)
-    return check.main(["check_sae_cycles.py", str(tmp_path)])
+        if text is not None:
+            (folder / "post.log").write_text(text)
+    return check.main(["check_sae_cycles.py", str(tmp_path)], expected=expected or sorted(logs))
+
+
+def test_corners_are_the_locked_five():
+    assert check.corners() == ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
 
 
 def test_all_zero_passes(tmp_path):
@@ -34,3 +39,12 @@ def test_missing_garbled_or_doubled_figure_fails(tmp_path):
 
 def test_no_runs_fails(tmp_path):
     assert check.main(["check_sae_cycles.py", str(tmp_path)]) == 1
+
+
+def test_a_corner_without_its_run_or_post_log_fails(tmp_path):
+    # four clean corners and one whose run is absent, or ran and left no post.log
+    clean = {c: "sae_bad_cycles = 0\n" for c in ["tt", "ss_cold", "ff_hot", "sf_hot"]}
+    assert run_with(tmp_path / "a", clean, expected=check.corners()) == 1
+    assert run_with(tmp_path / "b", {**clean, "fs_cold": None}, expected=check.corners()) == 1
+    assert run_with(tmp_path / "c", {**clean, "fs_cold": "sae_bad_cycles = 0\n"},
+                    expected=check.corners()) == 0

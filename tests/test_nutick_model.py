@@ -400,12 +400,17 @@ def test_current_table_sign_and_shape():
         mf.current_table(v[:-1], i_src[:-1], w[:-1])
 
 
-def test_charge_table_recovers_c_and_removes_the_leak():
-    c, leak, vdd = 25e-15, 50e-9, 1.8
+def staircase_wave(vdd):
+    """model_fit's six-step staircase to vdd, sampled finely: (t, v, marks)."""
     pwl, marks, t_end = mf.staircase(vdd, 6, 0.3e-9)
     pts = np.array(pwl.split(), dtype=float).reshape(-1, 2)
     t = np.linspace(0, t_end, 200001)
-    v = np.interp(t, pts[:, 0], pts[:, 1])
+    return t, np.interp(t, pts[:, 0], pts[:, 1]), marks
+
+
+def test_charge_table_recovers_c_and_removes_the_leak():
+    c, leak, vdd = 25e-15, 50e-9, 1.8
+    t, v, marks = staircase_wave(vdd)
     i = c * np.gradient(v, t) - leak                 # into the line; a leak drains it
     table = mf.charge_table(t, v, i, marks)
     assert table.average(0.0, vdd) == pytest.approx(c, rel=1e-3)
@@ -417,10 +422,7 @@ def test_coupling_table_recovers_c_m_and_removes_the_cell_current():
     # the probe carries C_m |dV_WL/dt| into the held line while WL falls, and the cell's DC
     # current g V_WL all the time; the table gives C_m back, the DC current taken off
     cm, g, vdd = 0.5e-15, 50e-6, 1.8
-    pwl, marks, t_end = mf.staircase(vdd, 6, 0.3e-9)
-    pts = np.array(pwl.split(), dtype=float).reshape(-1, 2)
-    t = np.linspace(0, t_end, 200001)
-    v = np.interp(t, pts[:, 0], pts[:, 1])
+    t, v, marks = staircase_wave(vdd)
     i = -cm * np.gradient(v, t) + g * v
     v_dc = np.linspace(0, vdd, 37)
     table = mf.coupling_table(t, v, i, marks, v_dc, g * v_dc)

@@ -2,12 +2,21 @@
 """Stand-in check for plan review R3 (one access per CLK rise): signoff's [[goal]] bounds only the
 figures of its spec rows, so the march's sae_bad_cycles can not be bound there. This reads every
 march run of a signoff run, `python3 tools/check_sae_cycles.py build/signoff/nutick`, prints each
-corner's count and fails unless there is at least one run and every run printed
-`sae_bad_cycles = 0` exactly once (a missing or garbled figure fails)."""
+corner's count and fails unless every corner of signoff/nutick.limits.toml has a march run and
+every run printed `sae_bad_cycles = 0` exactly once (a missing run, post.log or figure fails, as
+does a garbled one)."""
 
 import re
 import sys
+import tomllib
 from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "nutick.limits.toml"
+
+
+def corners(limits=LIMITS):
+    """The corners at which the march runs: every corner of the locked limits."""
+    return [c["name"] for c in tomllib.loads(Path(limits).read_text())["corner"]]
 
 
 def count(post_log):
@@ -18,23 +27,25 @@ def count(post_log):
     return int(found[0])
 
 
-def main(argv):
+def main(argv, expected=None):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    runs = sorted(Path(argv[1]).glob("spec/march/*/post.log"))
-    if not runs:
-        print(f"check_sae_cycles: no march runs under {argv[1]}", file=sys.stderr)
-        return 1
+    folder = Path(argv[1]) / "spec" / "march"
     status = 0
-    for run in runs:
+    for corner in corners() if expected is None else expected:
+        run = folder / corner / "post.log"
+        if not run.is_file():
+            print(f"check_sae_cycles: no march run at {corner} ({run} is missing)", file=sys.stderr)
+            status = 1
+            continue
         try:
             n = count(run)
         except ValueError as e:
             print(f"check_sae_cycles: {e}", file=sys.stderr)
             status = 1
             continue
-        print(f"sae_bad_cycles at {run.parent.name}: {n}")
+        print(f"sae_bad_cycles at {corner}: {n}")
         status |= n != 0
     print("sae_bad_cycles: " + ("every march run 0" if status == 0 else "FAILED"))
     return int(status)
