@@ -38,13 +38,11 @@ unit: cosim
 	$(MAKE) logic-test
 	$(MAKE) cosim-smoke
 
-# Every configuration in signoff/ (the *.limits.toml files are included by them, not run alone),
-# then the stand-in check for R3 on the march runs (signoff/pending, goal.sae_bad_cycles).
+# Every configuration in signoff/ (the *.limits.toml files are included by them, not run alone).
 # The list of open items is printed whatever the verdict; the verdict's exit status is kept.
 signoff: cosim
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; done; \
-	$(PYTHON) tools/check_sae_cycles.py $(BUILD)/signoff/nutick || status=1; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
 
 test: unit signoff

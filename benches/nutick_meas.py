@@ -11,10 +11,12 @@ is printed: a figure that could not be computed is never printed.
 Vectors (as ngspice writes them into a binary raw file, `v(node)` and `i(source)`; the bare forms
 `node` and `source#branch` are accepted too): time, v(clk), v(xdut.sae), v(xdut.bl{c}),
 v(xdut.blb{c}), v(q{c}) for the 16 columns c = 0..15, i(vdd) (the core's supply source; negative
-while the supply delivers power), and in march mode v(mwin), v(rdcyc).
+while the supply delivers power), and in march mode v(mwin), v(rdcyc) and v(vdd) (the core's
+supply node).
 
-Every crossing is at VDD/2, its time linearly interpolated between the two time points around it; a
-value at a crossing's time is linearly interpolated in the same way.
+Every crossing is at VDD/2: a time point is high at VDD/2 or above and low below it, and a crossing
+is a change between neighbouring points, its time linearly interpolated between them; a value at a
+crossing's time is linearly interpolated in the same way.
 
 MODE split_sweep: 16 reads, read j = 0..15 made at replica code j; read j reads row j % 2, which
 holds 0x5555 for even j and 0xAAAA for odd j; column c holds bit (data >> c) & 1, and a bit of 1
@@ -28,12 +30,30 @@ keeps BL high and pulls BLB low. Read j is the j-th rising crossing of SAE; exac
 MODE march: a cycle runs from one CLK rising crossing to the next; only whole cycles count. A cycle
 is a march read when V(MWIN) > VDD/2 at a quarter of the cycle, and a read of any kind (march or
 calibration) when V(RDCYC) > VDD/2 there.
+The expected data. The vectors hold no address or data, so the expected word of each march read is
+told from its place in the march, as the tester (tb/nutick_march_tester.sv) makes it: pass 1 writes
+0x5555 to the even rows and 0xAAAA to the odd rows and reads rows 0..15; pass 2 writes the inverse
+and reads rows 15..0. The m-th march-read cycle (m = 0..31, in time order) thus reads row m for
+m < 16 and row 31 - m for m >= 16, and expects 0x5555 for an even m and 0xAAAA for an odd m (pass
+2's row 31 - m has the other parity from m, and holds its pass-1 word inverted). Column c expects
+bit (word >> c) & 1; a bit of 1 keeps BL high and pulls BLB low. Exactly 32 march-read cycles are
+expected: any other count fails, as the order would then not tell the data.
+Every march read changes every bit of Q: Q holds between reads (the output latch moves only on
+SAE, which fires on reads alone), consecutive march reads expect complementary words, and the
+first (0x5555) follows the calibration's last read, 0xAAAA from row 15 at the first clean code
+(the calibration ends only once that read compared clean; after a calibration that fails, the
+bits it read wrong may not cross in the first march read, and count below). So each
+(march-read cycle, c) expects exactly one crossing of V(Q_c) inside the cycle.
   split_mv          = min over every SAE rise inside a march-read cycle and over c of
-                      |V(BL_c) - V(BLB_c)| at that rise [mV]
+                      (V(BL_c) - V(BLB_c)) x (+1 if the expected bit is 1, else -1) at that rise
+                      [mV]; a read sensed the wrong way gives a negative split
   access_ns         = max over march-read cycles and c of the time from the cycle's CLK rise to the
-                      first crossing of V(Q_c) inside the cycle; a bit with no crossing inside the
-                      cycle counts as the whole cycle [ns]
+                      last crossing of V(Q_c) inside the cycle, so that a glitch through VDD/2
+                      before Q settles does not stand for the access; a bit with no crossing inside
+                      the cycle counts as the whole cycle [ns]
   late_bits         = the number of (march-read cycle, c) with no crossing of V(Q_c) inside it
+  q_bad_reads       = the number of (march-read cycle, c) whose V(Q_c) crosses VDD/2 more than
+                      once, or never, inside the cycle (late_bits are among them)
   read_energy_pj    = VDD x (sum over march-read cycles of the integral of -I(VDD) over the cycle,
                       trapezoidal over the raw file's time points) / march_read_cycles [pJ]
   sae_bad_cycles    = the number of whole powered cycles whose count of SAE rises is not 1 for a
@@ -42,7 +62,7 @@ calibration) when V(RDCYC) > VDD/2 there.
   sae_ramp_rises    = the number of SAE rises before the first powered cycle starts (the supply
                       ramp: a floating RBL lags a rising supply and SAE follows it; not an access)
   sae_rises         = the number of SAE rises in the file
-  march_read_cycles = the number of march-read cycles (the march makes 32; none is a failure)
+  march_read_cycles = the number of march-read cycles (32)
 """
 
 import argparse
@@ -53,6 +73,8 @@ import numpy as np
 COLUMNS = 16
 SWEEP_READS = 16
 SWEEP_DATA = (0x5555, 0xAAAA)  # rows 0 and 1; read j reads row j % 2
+MARCH_READS = 32
+MARCH_DATA = (0x5555, 0xAAAA)  # march read m expects MARCH_DATA[m % 2] (see the docstring)
 
 
 class MeasError(Exception):
@@ -152,10 +174,13 @@ def branch(vectors, source):
 
 def crossings(t, v, level, edge):
     """Times at which v crosses level: edge 'rise', 'fall' or 'any'; linear between points.
-    A rise is a step from below level to level or above, a fall from above to level or below."""
-    a, b = v[:-1], v[1:]
-    rise = (a < level) & (b >= level)
-    fall = (a > level) & (b <= level)
+    A point is high at level or above, low below it; a rise is a step from low to high, a fall
+    from high to low. So a wave that touches level and turns back crosses twice from below and
+    not at all from above."""
+    high = v >= level
+    a, b = high[:-1], high[1:]
+    rise = ~a & b
+    fall = a & ~b
     k = np.flatnonzero({"rise": rise, "fall": fall, "any": rise | fall}[edge])
     return t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
 
@@ -173,10 +198,9 @@ def integral(t, y, t0, t1):
     return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2)
 
 
-def first_in(times, t0, t1):
-    """The first of the sorted times in [t0, t1), or None."""
-    k = np.searchsorted(times, t0, side="left")
-    return times[k] if k < len(times) and times[k] < t1 else None
+def in_range(times, t0, t1):
+    """The sorted times that fall in [t0, t1)."""
+    return times[np.searchsorted(times, t0, side="left"):np.searchsorted(times, t1, side="left")]
 
 
 def count_in(times, starts, ends):
@@ -250,29 +274,44 @@ def march_figures(vectors, vdd):
     reads = np.flatnonzero(march_read)
     if len(reads) == 0:
         raise MeasError("no march-read cycle (MWIN never high at a quarter of a cycle)")
+    if len(reads) != MARCH_READS:
+        raise MeasError(f"{len(reads)} march-read cycles; the march makes {MARCH_READS}, and the "
+                        "expected data is told from their order")
 
-    senses = np.concatenate([sae_rises[(sae_rises >= starts[k]) & (sae_rises < ends[k])]
-                             for k in reads])
-    if len(senses) == 0:
+    # sign[m, c]: +1 where march read m expects a 1 in column c, -1 where it expects a 0
+    sign = np.array([[1 if (MARCH_DATA[m % 2] >> c) & 1 else -1 for c in range(COLUMNS)]
+                     for m in range(MARCH_READS)])
+    split, sensed = np.inf, 0
+    for m, k in enumerate(reads):
+        senses = sae_rises[(sae_rises >= starts[k]) & (sae_rises < ends[k])]
+        if len(senses) == 0:
+            continue  # no access: counted in sae_bad_cycles (and its Q in q_bad_reads)
+        sensed += len(senses)
+        for c in range(COLUMNS):
+            diff = value_at(t, bl[c], senses) - value_at(t, blb[c], senses)
+            split = min(split, float(np.min(diff * sign[m, c])))
+    if sensed == 0:
         raise MeasError("no SAE rise inside any march-read cycle: the split is undefined")
-    split = min(np.min(np.abs(value_at(t, bl[c], senses) - value_at(t, blb[c], senses)))
-                for c in range(COLUMNS))
 
     q_crossings = [crossings(t, q[c], half, "any") for c in range(COLUMNS)]
-    access, late = 0.0, 0
+    access, late, q_bad = 0.0, 0, 0
     for k in reads:
         for c in range(COLUMNS):
-            x = first_in(q_crossings[c], starts[k], ends[k])
-            if x is None:
+            x = in_range(q_crossings[c], starts[k], ends[k])
+            if len(x) == 0:
                 late += 1
-                x = ends[k]
-            access = max(access, x - starts[k])
+                last = ends[k]
+            else:
+                last = x[-1]
+            q_bad += len(x) != 1
+            access = max(access, last - starts[k])
 
     energy = vdd * sum(integral(t, -ivdd, starts[k], ends[k]) for k in reads) / len(reads)
 
     return [("split_mv", 1e3 * split),
             ("access_ns", 1e9 * access),
             ("late_bits", late),
+            ("q_bad_reads", q_bad),
             ("read_energy_pj", 1e12 * energy),
             ("sae_bad_cycles", sae_bad),
             ("sae_ramp_rises", sae_ramp),

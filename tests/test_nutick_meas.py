@@ -112,9 +112,12 @@ def level(intervals, t_end, vdd):
 
 def bitline_pair(reads, t_end, vdd):
     """reads: [(sense time, split in V, bit)]; the low side of the pair (BLB for a bit of 1, BL for
-    a bit of 0) sits at vdd - split from 2 ns before the sense time to 1 ns after it."""
+    a bit of 0) sits at vdd - split from 2 ns before the sense time to 1 ns after it. A negative
+    split is a read sensed the wrong way: the other side falls, by -split."""
     bl, blb = [(0.0, vdd)], [(0.0, vdd)]
     for ts, split, bit in reads:
+        if split < 0:
+            split, bit = -split, 1 - bit
         low = blb if bit else bl
         high = bl if bit else blb
         low += [(ts - 3 * NS, vdd), (ts - 2 * NS, vdd - split), (ts + 1 * NS, vdd - split),
@@ -178,14 +181,28 @@ MARCH_SEQ = ["i", "i", "w", "w", "c", "c", "c", "c", "w", "w", "c", "c"] + \
             ["w"] * 16 + ["r"] * 16 + ["w"] * 16 + ["r"] * 16 + ["i", "i"]
 
 
+MARCH_WORDS = (0x5555, 0xAAAA)  # march read m expects MARCH_WORDS[m % 2] (the tester's order)
+
+
+def expected_bit(m, c, first=0):
+    """The bit that read m (counted from the first march read) expects in column c; first = 1
+    shifts the words by one read, as a march that started with 0xAAAA would."""
+    return (MARCH_WORDS[(m + first) % 2] >> c) & 1
+
+
 def march_waves(seq=MARCH_SEQ, vdd=1.8, access=None, split=None, extra_sae=(), no_sae=(),
-                i_base=-1e-3, i_nonread=-5e-3, ramp_end=2 * NS):
+                i_base=-1e-3, i_nonread=-5e-3, ramp_end=2 * NS, first=0):
     """Cycle k runs from 5 ns + 10 ns k; a read senses 1.2 ns into its cycle.
-    access(k, c) / split(k, c): access time (s, None for a bit that does not change) and split (V)
-    of read cycle k; defaults 1.7 ns and 150 mV on march reads, 4.0 ns and 50 mV on calibration
-    reads (both outside the march and so to be left out). extra_sae: (k, offset) more SAE rises;
-    no_sae: read cycles without one. The supply draws i_base throughout, plus i_nonread from 1 ns
-    to 8 ns into each cycle that is not a march read. V(VDD) ramps from 0 to vdd by ramp_end."""
+    access(k, c): the time (s) at which Q of column c crosses VDD/2 in read cycle k, a tuple of
+    such times (a glitching Q: each is a crossing), or None for a bit that does not change.
+    split(k, c): the split (V) of read cycle k, signed against its bit. Defaults: 1.7 ns and 150 mV
+    on march reads, 4.0 ns and 50 mV on calibration reads (both outside the march and so to be
+    left out). Read r (in time order, calibration reads too) holds the word of march read
+    r - (calibration reads before the march), so the calibration's last read holds 0xAAAA; Q starts
+    at the complement of the first read's bit and toggles at each crossing, so that it holds each
+    read's bit. extra_sae: (k, offset) more SAE rises; no_sae: read cycles without one. The supply
+    draws i_base throughout, plus i_nonread from 1 ns to 8 ns into each cycle that is not a march
+    read. V(VDD) ramps from 0 to vdd by ramp_end."""
     n = len(seq)
     starts = [5 * NS + PERIOD * k for k in range(n + 1)]  # rise n closes the last cycle
     t_end = starts[-1] + 8 * NS
@@ -207,22 +224,24 @@ def march_waves(seq=MARCH_SEQ, vdd=1.8, access=None, split=None, extra_sae=(), n
     access = access or default_access
     split = split or default_split
     reads = [k for k in range(n) if seq[k] in "cr"]
+    n_cal = next((r for r, k in enumerate(reads) if seq[k] == "r"), 0)
     sense = [starts[k] + 1.2 * NS for k in reads if k not in no_sae]
     sense += [starts[k] + off for k, off in extra_sae]
     w.add("v(xdut.sae)", pulses(sense, t_end, vdd))
     for c in COLS:
-        pairs = [(starts[k] + 1.2 * NS, split(k, c), (r % 2 + c) % 2) for r, k in enumerate(reads)]
+        pairs = [(starts[k] + 1.2 * NS, split(k, c), expected_bit(r - n_cal, c, first))
+                 for r, k in enumerate(reads)]
         bl, blb = bitline_pair(pairs, t_end, vdd)
         w.add(f"v(xdut.bl{c})", bl)
         w.add(f"v(xdut.blb{c})", blb)
-        q, pts = 0.0, [(0.0, 0.0)]
+        q = vdd * (1 - expected_bit(-n_cal, c, first))
+        pts = [(0.0, q)]
         for k in reads:
             a = access(k, c)
-            if a is None:
-                continue
-            new = vdd - q
-            pts += [(starts[k] + a - 50 * PS, q), (starts[k] + a + 50 * PS, new)]
-            q = new
+            for x in (() if a is None else a if isinstance(a, tuple) else (a,)):
+                new = vdd - q
+                pts += [(starts[k] + x - 50 * PS, q), (starts[k] + x + 50 * PS, new)]
+                q = new
         w.add(f"v(q{c})", pts + [(t_end, q)])
     cur = [(0.0, i_base)]
     for k in range(n):
@@ -290,6 +309,16 @@ def test_crossings_interpolate_and_keep_direction():
     assert nutick_meas.crossings(t, v, 0.9, "any") == pytest.approx([1.25, 3.0])
 
 
+def test_crossings_of_a_wave_that_touches_the_level():
+    # a point at the level is high: touching it from below and turning back is a rise and a fall
+    # (a Q that glitches up to VDD/2 counts twice), touching it from above is no crossing
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 0.9, 0.0, 1.8, 0.9, 1.8])
+    assert nutick_meas.crossings(t, v, 0.9, "rise") == pytest.approx([1.0, 2.5])
+    assert nutick_meas.crossings(t, v, 0.9, "fall") == pytest.approx([1.0])
+    assert len(nutick_meas.crossings(t, v, 0.9, "any")) == 3
+
+
 # --- split_sweep --------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("weak, other", [
@@ -355,6 +384,7 @@ def test_march_clean(tmp_path):
     assert f["split_mv"] == pytest.approx(150.0, abs=0.01)
     assert f["access_ns"] == pytest.approx(1.7, abs=0.001)
     assert f["late_bits"] == 0
+    assert f["q_bad_reads"] == 0
     assert f["read_energy_pj"] == pytest.approx(18.0, abs=0.001)
     assert f["sae_bad_cycles"] == 0
     assert f["sae_ramp_rises"] == 0
@@ -388,6 +418,54 @@ def test_march_bit_that_never_changes(tmp_path):
     f = measure("march", march_file(tmp_path, access=access))
     assert f["access_ns"] == pytest.approx(10.0, abs=0.001)
     assert f["late_bits"] == 1
+    assert f["q_bad_reads"] == 1
+
+
+@pytest.mark.parametrize("glitch, single", [
+    ((12, 5), (20, 9)),
+    ((20, 9), (12, 5)),
+    ((0, 0), (31, 15)),
+    ((31, 15), (0, 0)),
+])
+def test_march_glitching_q(tmp_path, glitch, single):
+    # one bit crosses early (0.9 ns), goes back (1.3 ns) and crosses again late (2.8 ns): its
+    # access is the late crossing; another bit, with one crossing at 2.3 ns, is less late
+    reads = march_reads()
+    times = {(reads[glitch[0]], glitch[1]): (0.9 * NS, 1.3 * NS, 2.8 * NS),
+             (reads[single[0]], single[1]): 2.3 * NS}
+
+    def access(k, c):
+        return times.get((k, c), 1.7 * NS if MARCH_SEQ[k] == "r" else 4.0 * NS)
+    f = measure("march", march_file(tmp_path, access=access))
+    assert f["access_ns"] == pytest.approx(2.8, abs=0.001)
+    assert f["q_bad_reads"] == 1
+    assert f["late_bits"] == 0
+
+
+def test_march_q_that_goes_out_and_back(tmp_path):
+    # two crossings and no change, in one read; three crossings in another: both are bad reads
+    reads = march_reads()
+    times = {(reads[4], 2): (0.9 * NS, 1.3 * NS), (reads[25], 13): (1.0 * NS, 1.2 * NS, 1.6 * NS)}
+
+    def access(k, c):
+        return times.get((k, c), 1.7 * NS if MARCH_SEQ[k] == "r" else 4.0 * NS)
+    f = measure("march", march_file(tmp_path, access=access))
+    assert f["q_bad_reads"] == 2
+    assert f["late_bits"] == 0
+    assert f["access_ns"] == pytest.approx(1.7, abs=0.001)
+
+
+def test_march_calibration_reads_are_not_judged(tmp_path):
+    # a calibration read whose Q glitches and whose access is late counts in none of the figures
+    cal = MARCH_SEQ.index("c")
+
+    def access(k, c):
+        if k == cal:
+            return (0.9 * NS, 1.3 * NS, 6.0 * NS)
+        return 1.7 * NS if MARCH_SEQ[k] == "r" else 4.0 * NS
+    f = measure("march", march_file(tmp_path, access=access))
+    assert (f["q_bad_reads"], f["late_bits"]) == (0, 0)
+    assert f["access_ns"] == pytest.approx(1.7, abs=0.001)
 
 
 @pytest.mark.parametrize("worst, second", [
@@ -404,6 +482,39 @@ def test_march_split_worst(tmp_path, worst, second):
         return values.get((k, c), 0.150 if MARCH_SEQ[k] == "r" else 0.050)
     f = measure("march", march_file(tmp_path, split=split))
     assert f["split_mv"] == pytest.approx(120.0, abs=0.01)
+
+
+@pytest.mark.parametrize("worst, second", [
+    ((7, 4), (25, 11)),   # a bit of 1 read as 0 (even column, even read) ...
+    ((25, 11), (7, 4)),   # ... and a bit of 0 read as 1 (odd column, odd read), in both orders
+    ((0, 1), (31, 14)),
+    ((31, 14), (0, 1)),
+])
+def test_march_wrong_sign_split(tmp_path, worst, second):
+    # reads sensed the wrong way: the line that should stay high falls; the split is negative
+    reads = march_reads()
+    values = {(reads[worst[0]], worst[1]): -0.040, (reads[second[0]], second[1]): -0.020}
+
+    def split(k, c):
+        return values.get((k, c), 0.150 if MARCH_SEQ[k] == "r" else 0.050)
+    f = measure("march", march_file(tmp_path, split=split))
+    assert f["split_mv"] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_march_split_signed_by_the_march_order(tmp_path):
+    # data one read out of step with the tester's order (the march starting with 0xAAAA): every
+    # read is sensed against its expected bit the wrong way
+    f = measure("march", march_file(tmp_path, first=1))
+    assert f["split_mv"] == pytest.approx(-150.0, abs=0.01)
+
+
+@pytest.mark.parametrize("change", [("r", "w"), ("w", "r")])
+def test_march_wrong_count_of_march_reads_fails(tmp_path, change):
+    # 31 or 33 march reads: the expected data can not be told from the order
+    k = MARCH_SEQ.index(change[0], 30)
+    seq = MARCH_SEQ[:k] + [change[1]] + MARCH_SEQ[k + 1:]
+    assert sum(s == "r" for s in seq) in (31, 33)
+    assert "march-read" in assert_fails("march", march_file(tmp_path, seq=seq))
 
 
 def test_march_energy_counts_march_reads_only(tmp_path):

@@ -70,12 +70,16 @@ model_split_error, which the run found met at every corner, and signoff fails a 
 which nothing fails; the row has since been removed. Per-corner figures of the same run are in the
 datasheet (`docs/datasheet.md`). What is not built yet (the replica column's layout, two planted
 faults, the mismatch march) stands in `signoff/pending`; until the replica column is drawn, every
-row whose limit names an extracted replica column holds on the schematic only. R3's count of SAE
-rises (`sae_bad_cycles`) is held at 0 by `tools/check_sae_cycles.py` in `make test`, as signoff's
-goals can not reach it. The run above printed 1 at tt, ss_cold and fs_cold: in each, SAE followed
-the supply up during its ramp, in the first clock cycle, with no access (see docs/failures.md); the
-measure now counts such rises apart (`sae_ramp_rises`) and judges the cycles that start once the
-supply is up.
+row whose limit names an extracted replica column holds on the schematic only. Three counts that
+the march prints are held at 0 at every corner by rows of the project's own configuration
+(`signoff/nutick.toml`): `sae_bad_cycles` (R3: one SAE rise in each read cycle, none in any other),
+`late_bits` and `q_bad_reads` (a bit whose Q does not cross VDD/2 exactly once in its read cycle);
+the run above predates those rows. It printed `sae_bad_cycles` = 1 at tt, ss_cold and fs_cold: in
+each, SAE followed the supply up during its ramp, in the first clock cycle, with no access (see
+docs/failures.md); the measure now counts such rises apart (`sae_ramp_rises`) and judges the cycles
+that start once the supply is up. That run also measured access from the first crossing of Q and
+the split as |BL - BLB|; the measure now takes the last crossing and signs the split against the
+bit that the march expects.
 
 ## Use
 
