@@ -66,6 +66,18 @@ MARCH = [
      {"errors": 32, "first_clean_code": 3, "march_reads": 32}),
     ("march_dropped_last_read", {"CLEAN_FROM": 3, "DROP_READ": 8 + 32},
      {"errors": 16, "first_clean_code": 3, "march_reads": 32}),
+    # the weak-column bench's short march: rows 0..3 only, 8 reads; row 2 is read twice
+    ("march_rows_4", {"CLEAN_FROM": 3, "ROWS": 4},
+     {"errors": 0, "first_clean_code": 3, "cal_fail": 0, "code": 7, "march_reads": 8}),
+    ("march_rows_4_planted_bit_row2", {"CLEAN_FROM": 3, "ROWS": 4, "PLANT_ROW": 2, "PLANT_BIT": 5},
+     {"errors": 2, "first_clean_code": 3, "march_reads": 8}),
+    # a row outside the march is never read: the planted bit in row 6 counts nothing
+    ("march_rows_4_planted_bit_row6", {"CLEAN_FROM": 3, "ROWS": 4, "PLANT_ROW": 6, "PLANT_BIT": 5},
+     {"errors": 0, "first_clean_code": 3, "march_reads": 8}),
+    # the seam of the short march: pass 2's first read is row 3 again; dropping it leaves Q at
+    # pass 1's row 3 word, 16 wrong bits, and the next read 16 more
+    ("march_rows_4_dropped_seam_read", {"CLEAN_FROM": 3, "ROWS": 4, "DROP_READ": 8 + 4 + 1},
+     {"errors": 32, "first_clean_code": 3, "march_reads": 8}),
 ]
 
 # Recal: 20 compared reads (row 5 across RECAL, row 15, rows 3, 5, 7 across the reset, rows 0..14).

@@ -19,6 +19,7 @@ module nutick_cal_tb;
     parameter integer PLANT_BIT  = 0;
     parameter integer DROP_READ  = 0;
     parameter integer RECAL_LEAD = 2;
+    parameter integer ROWS       = 16;    // rows the march tester marches
     parameter real    MAX_NS     = 20000.0;
 
     reg clk = 1'b0;
@@ -32,7 +33,7 @@ module nutick_cal_tb;
 
     generate
         if (BENCH == 0) begin : g_march
-            nutick_march_cosim dut (.din(din), .dout(dout));
+            nutick_march_cosim #(.ROWS(ROWS)) dut (.din(din), .dout(dout));
         end else begin : g_recal
             nutick_recal_cosim dut (.din(din), .dout(dout));
             defparam dut.u_tester.RECAL_LEAD = RECAL_LEAD;

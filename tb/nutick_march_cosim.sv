@@ -5,7 +5,9 @@
 //   dout[0] = CE, dout[1] = WE, dout[5:2] = A, dout[21:6] = D, dout[25:22] = RC,
 //   dout[26] = READY, dout[27] = RDCYC, dout[28] = MWIN, dout[29] = DONE
 
-module nutick_march_cosim (
+module nutick_march_cosim #(
+    parameter integer ROWS = 16     // rows the tester marches (the weak-column bench sets fewer)
+) (
     input  wire [17:0] din,
     output wire [29:0] dout
 );
@@ -27,7 +29,7 @@ module nutick_march_cosim (
         .READY(ready), .CAL_FAIL(cal_fail), .CODE(code), .FIRST_CLEAN(first_clean)
     );
 
-    nutick_march_tester u_tester (
+    nutick_march_tester #(.ROWS(ROWS)) u_tester (
         .CLK(clk), .READY(ready), .Q(q), .CE(ce), .WE(we),
         .FIRST_CLEAN(first_clean), .CAL_FAIL(cal_fail), .CODE(code),
         .HCE(hce), .HWE(hwe), .HA(ha), .HD(hd),

@@ -2,13 +2,14 @@
 // nutick_march_tester: the host of the march bench (bench code; its counting is product code and
 // has its own tests in the logic bench).
 //
-// It waits for READY, then
-//   pass 1: writes rows 0..15 (0x5555 on even rows, 0xAAAA on odd rows), reads rows 0..15;
-//   pass 2: writes the inverse to rows 0..15, reads rows 15..0.
-// Pass 2 reads downwards so that every read expects the complement of the read before it (row 15
-// of pass 1 and row 15 of pass 2 differ, where rows 15 and 0 would not), and the first read
-// (0x5555) differs from the calibration's last read (0xAAAA): a read that never fires leaves Q
-// unchanged and shows as wrong.
+// It waits for READY, then, over rows 0..ROWS-1 (ROWS = 16, the whole array, unless a bench sets
+// fewer: the weak-column bench marches a few rows only, to stay short),
+//   pass 1: writes rows 0..ROWS-1 (0x5555 on even rows, 0xAAAA on odd rows), reads rows 0..ROWS-1;
+//   pass 2: writes the inverse to rows 0..ROWS-1, reads rows ROWS-1..0.
+// Pass 2 reads downwards so that every read expects the complement of the read before it (the
+// last row of pass 1 and the same row of pass 2 differ, where rows ROWS-1 and 0 would not, for an
+// even ROWS), and the first read (0x5555) differs from the calibration's last read (0xAAAA): a
+// read that never fires leaves Q unchanged and shows as wrong.
 //
 // Requests change at a CLK fall (half a cycle of set-up to the rise) and are held until a rise at
 // which READY is high executes them. Each read executed at rise k is compared at rise k+1: its
@@ -18,7 +19,9 @@
 // RDCYC is high for the cycle (rise to rise) in which the core executes any read, calibration or
 // march: one SAE pulse is expected in it. MWIN is high for the cycles of march reads.
 
-module nutick_march_tester (
+module nutick_march_tester #(
+    parameter integer ROWS = 16     // rows marched, 1..16, from row 0 up
+) (
     input  wire        CLK,
     input  wire        READY,
     input  wire [15:0] Q,
@@ -46,6 +49,11 @@ module nutick_march_tester (
     integer    wrong, b;
 
     initial begin
+        if (ROWS < 1 || ROWS > 16) begin
+            $display("");
+            $display("nutick_march_tester: ROWS = %0d is not 1..16", ROWS);
+            $finish;
+        end
         HCE = 1'b0; HWE = 1'b0; HA = 4'd0; HD = 16'h0000;
         RDCYC = 1'b0; MWIN = 1'b0; DONE = 1'b0; ERRORS = 16'd0;
         exp_cur = 16'h0000; pend = 1'b0; pend_exp = 16'h0000; q_before = 16'h0000;
@@ -89,11 +97,11 @@ module nutick_march_tester (
         @(posedge CLK);
         while (READY !== 1'b1) @(posedge CLK);
         for (pass = 0; pass < 2; pass = pass + 1) begin
-            for (r = 0; r < 16; r = r + 1)
+            for (r = 0; r < ROWS; r = r + 1)
                 request(1'b1, r[3:0], pattern(r, pass), 16'h0000);
-            for (r = 0; r < 16; r = r + 1) begin
+            for (r = 0; r < ROWS; r = r + 1) begin
                 if (pass == 0) request(1'b0, r[3:0], 16'h0000, pattern(r, 0));
-                else           request(1'b0, 4'd15 - r[3:0], 16'h0000, pattern(15 - r, 1));
+                else           request(1'b0, ROWS - 1 - r, 16'h0000, pattern(ROWS - 1 - r, 1));
             end
         end
         @(negedge CLK);
