@@ -11,6 +11,13 @@
 #                    (NUM_CORES=2 make cal-flow to spare a shared machine)
 #   make split-plot  the model_fit bench at the five corners (two at a time), then the datasheet
 #                    figure docs/split_vs_code.png from their model_fit.json (needs matplotlib)
+#   make march-mismatch  the march on fixed mismatch samples: MM_SAMPLES (3) samples from seed
+#                    MM_SEED (1) at each of MM_CORNERS (tt,ss_cold), MM_JOBS (3) at a time, then
+#                    model_fit at the same corners; prints each run's figures and the model's
+#                    first clean code on a -3 sigma cell with the worst of 16 offsets
+#   make weak        the weak-column case, a planted test fault: its core and offset deck in
+#                    build/weak/ (tools/gen_weak.py) and its tester in build/cosim/nutick_weak.vvp
+#   make weak-column the weak_column bench at tt (signoff sim)
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
@@ -25,9 +32,10 @@ CAL_SRC   := rtl/nutick_cal.sv rtl/nutick_cal_cosim.sv
 MARCH_SRC := $(CAL_SRC) tb/nutick_march_tester.sv tb/nutick_march_cosim.sv
 RECAL_SRC := $(CAL_SRC) tb/nutick_recal_tester.sv tb/nutick_recal_cosim.sv
 
-.PHONY: all march test unit signoff cosim logic-test cosim-smoke cal-logic cal-flow split-plot clean
+.PHONY: all march test unit signoff cosim weak weak-column logic-test cosim-smoke cal-logic cal-flow \
+        split-plot march-mismatch clean
 
-all: cosim
+all: cosim weak
 
 march: cosim
 	signoff sim signoff/nutick.toml march --corner tt
@@ -40,7 +48,7 @@ unit: cosim
 
 # Every configuration in signoff/ (the *.limits.toml files are included by them, not run alone).
 # The list of open items is printed whatever the verdict; the verdict's exit status is kept.
-signoff: cosim
+signoff: cosim weak
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; done; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
@@ -58,6 +66,24 @@ $(COSIM)/nutick_recal.vvp: $(RECAL_SRC) | $(COSIM)
 
 $(COSIM):
 	mkdir -p $@
+
+# The weak-column case (a planted test fault): the core with one column's weak sense amplifier and
+# the offset deck of that amplifier, typed from the product files as they stand; the march tester
+# built for the rows that the bench marches.
+WEAK      := $(BUILD)/weak
+WEAK_ROWS  = $(shell $(PYTHON) tools/gen_weak.py --rows)
+
+weak: $(WEAK)/nutick_core_weak.spice $(COSIM)/nutick_weak.vvp
+
+$(WEAK)/nutick_core_weak.spice: tools/gen_weak.py cells/nutick_core.spice benches/sa_offset.sp \
+                                tests/cases/nutick_sa_weak.spice
+	$(PYTHON) tools/gen_weak.py --out $(WEAK)
+
+$(COSIM)/nutick_weak.vvp: $(MARCH_SRC) tools/gen_weak.py | $(COSIM)
+	$(IVERILOG) $(IVFLAGS) -s nutick_march_cosim -Pnutick_march_cosim.ROWS=$(WEAK_ROWS) -o $@ $(MARCH_SRC)
+
+weak-column: cosim weak
+	signoff sim signoff/nutick.toml weak_column --corner tt
 
 logic-test:
 	$(PYTHON) tb/logic_test.py --build $(BUILD)/logic
@@ -82,6 +108,24 @@ split-plot:
 	  -j 2 --out $(SPLIT_OUT) || status=1; \
 	$(PYTHON) model/plot_split.py $(SPLIT_OUT)/spec/model_fit/*/model_fit.json \
 	  -o docs/split_vs_code.png || status=1; exit $$status
+
+# The march on fixed mismatch samples (the kit's statistical models through signoff's samples; the
+# sample seeds are MM_SEED x 10000 + 1 .. MM_SAMPLES, and signoff sim takes 2 samples or more).
+# Every run and the model are printed, failures too; a run that failed or could not be read keeps
+# the exit status.
+MM_CORNERS ?= tt,ss_cold
+MM_SAMPLES ?= 3
+MM_SEED    ?= 1
+MM_JOBS    ?= 3
+MM_OUT     := $(BUILD)/signoff/march_mismatch
+MM_MODEL   := $(BUILD)/signoff/march_mismatch_model
+march-mismatch: cosim
+	@status=0; signoff sim signoff/nutick.toml march_mm --corner $(MM_CORNERS) --samples $(MM_SAMPLES) \
+	  --seed $(MM_SEED) -j $(MM_JOBS) --out $(MM_OUT) || status=1; \
+	signoff sim signoff/nutick.toml model_fit --corner $(MM_CORNERS) -j $(MM_JOBS) --out $(MM_MODEL) \
+	  || status=1; \
+	echo "== march on mismatch samples, seeds $(MM_SEED)0001.. ($(MM_OUT)) =="; \
+	$(PYTHON) tools/mm_report.py $(MM_OUT) --model $(MM_MODEL) || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)

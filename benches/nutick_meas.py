@@ -63,6 +63,19 @@ bits it read wrong may not cross in the first march read, and count below). So e
                       ramp: a floating RBL lags a rising supply and SAE follows it; not an access)
   sae_rises         = the number of SAE rises in the file
   march_read_cycles = the number of march-read cycles (32)
+
+MODE weak_column (--column C --reads R): the weak-column bench, a march of ROWS = R / 2 rows
+(pass 1 reads rows 0..ROWS-1, pass 2 rows ROWS-1..0), which saves v(clk), v(xdut.sae), v(mwin) and
+column C's v(xdut.bl{C}) and v(xdut.blb{C}) alone. Cycles and march reads as in march mode; the
+m-th march read (m = 0..R-1) expects 0x5555 for an even m and 0xAAAA for an odd m, as in the
+march (pass 2's row ROWS-1-(m-ROWS) has the other parity from m for any ROWS, and holds its pass-1
+word inverted). Exactly R march-read cycles are expected.
+  weak_split_mv     = min over every SAE rise inside a march-read cycle of column C's
+                      (V(BL_C) - V(BLB_C)) x (+1 if the expected bit is 1, else -1) at that rise
+                      [mV]; a read sensed the wrong way gives a negative split
+  weak_split_one_mv = the same, over the reads whose expected bit in column C is 1 alone
+  weak_split_zero_mv = the same, over the reads whose expected bit in column C is 0 alone
+  weak_reads        = the number of march-read cycles (R)
 """
 
 import argparse
@@ -319,7 +332,45 @@ def march_figures(vectors, vdd):
             ("march_read_cycles", len(reads))]
 
 
-MODES = {"split_sweep": split_sweep_figures, "march": march_figures}
+def weak_column_figures(vectors, vdd, column, reads_expected):
+    if not 0 <= column < COLUMNS:
+        raise MeasError(f"column {column} is not 0..{COLUMNS - 1}")
+    if reads_expected < 2 or reads_expected % 2:
+        raise MeasError(f"{reads_expected} reads: the march makes two passes over its rows")
+    t = vectors["time"]
+    half = vdd / 2
+    clk, sae, mwin = node(vectors, "clk"), node(vectors, "xdut.sae"), node(vectors, "mwin")
+    bl, blb = node(vectors, f"xdut.bl{column}"), node(vectors, f"xdut.blb{column}")
+
+    rises = crossings(t, clk, half, "rise")
+    if len(rises) < 2:
+        raise MeasError(f"{len(rises)} CLK rises: no whole cycle")
+    starts, ends = rises[:-1], rises[1:]
+    quarter = starts + (ends - starts) / 4
+    reads = np.flatnonzero(value_at(t, mwin, quarter) > half)
+    if len(reads) != reads_expected:
+        raise MeasError(f"{len(reads)} march-read cycles; the bench makes {reads_expected}, and the "
+                        "expected data is told from their order")
+    sae_rises = crossings(t, sae, half, "rise")
+
+    split = {0: np.inf, 1: np.inf}
+    for m, k in enumerate(reads):
+        senses = sae_rises[(sae_rises >= starts[k]) & (sae_rises < ends[k])]
+        if len(senses) == 0:
+            continue  # no access: the tester's errors count its bits
+        bit = (MARCH_DATA[m % 2] >> column) & 1
+        diff = value_at(t, bl, senses) - value_at(t, blb, senses)
+        split[bit] = min(split[bit], float(np.min(diff * (1 if bit else -1))))
+    if np.isinf(split[0]) or np.isinf(split[1]):
+        raise MeasError(f"no SAE rise inside a march read of a {0 if np.isinf(split[0]) else 1} in "
+                        f"column {column}: its split is undefined")
+    return [("weak_split_mv", 1e3 * min(split.values())),
+            ("weak_split_one_mv", 1e3 * split[1]),
+            ("weak_split_zero_mv", 1e3 * split[0]),
+            ("weak_reads", len(reads))]
+
+
+MODES = {"split_sweep": split_sweep_figures, "march": march_figures, "weak_column": weak_column_figures}
 
 
 def main(argv=None):
@@ -327,11 +378,20 @@ def main(argv=None):
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("raw", help="binary raw file written by the bench's deck")
     parser.add_argument("--vdd", type=float, required=True, help="the run's supply, V")
+    parser.add_argument("--column", type=int, help="weak_column: the weak column")
+    parser.add_argument("--reads", type=int, help="weak_column: the march reads the bench makes")
     args = parser.parse_args(argv)
     try:
         if not (np.isfinite(args.vdd) and args.vdd > 0):
             raise MeasError(f"--vdd {args.vdd}: not a positive supply")
-        figures = MODES[args.mode](read_raw(args.raw), args.vdd)
+        extra = ()
+        if args.mode == "weak_column":
+            if args.column is None or args.reads is None:
+                raise MeasError("mode weak_column needs --column and --reads")
+            extra = (args.column, args.reads)
+        elif args.column is not None or args.reads is not None:
+            raise MeasError(f"mode {args.mode} takes no --column or --reads")
+        figures = MODES[args.mode](read_raw(args.raw), args.vdd, *extra)
         for name, value in figures:
             if not np.isfinite(value):
                 raise MeasError(f"{name} came out {value}")
