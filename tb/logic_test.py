@@ -107,6 +107,8 @@ FAULTS = [
     ("fault_tester_skips_bit_15", "tests/faults/tester_skips_bit_15.patch",
      "march_planted_bit_row15_msb"),
     ("fault_recal_pin_unconnected", "tests/faults/recal_pin_unconnected.patch", "recal_lead_2"),
+    # the weak-column case's code held at 0 (a test input of that bench, checked here to apply and act)
+    ("fault_rc_held_at_zero", "tests/cases/weak_column_code0.patch", "march_clean_3"),
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")

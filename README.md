@@ -92,7 +92,9 @@ project's root:
 `make test` is what CI runs (`.ci/run`). It builds the d_cosim programs from source, runs the
 project's own tests (pytest, the logic self-check, the d_cosim smoke deck), then `signoff run` on
 each configuration in `signoff/`, and prints `signoff/pending`. `signoff sim signoff/nutick.toml
-BENCH --corner tt` runs one bench at one corner.
+BENCH --corner tt` runs one bench at one corner. `make weak-column` runs the weak-column case (a
+planted weak sense amplifier in one column, a test input) at typical, and `make march-mismatch`
+the march on fixed mismatch samples at tt and ss_cold beside the model; the datasheet records both.
 
 ## Files
 
@@ -104,6 +106,6 @@ BENCH --corner tt` runs one bench at one corner.
 | benches/ | ngspice decks of the signoff benches and `nutick_meas.py`, which measures the whole-macro runs |
 | flow/ | the calibration logic through the stock OpenROAD flow (bench cal_flow) |
 | signoff/ | `nutick.limits.toml` (the specification's corners and rows, locked), `nutick.toml`, `pending` |
-| tests/ | the project's own tests; planted faults in tests/faults/ |
+| tests/ | the project's own tests; planted faults in tests/faults/, test inputs in tests/cases/ (among them the weak-column case's amplifier and its code-0 patch) |
 | model/ | the split model, its fit against the transistors (bench model_fit) and the datasheet figure |
 | docs/ | `datasheet.md` with its plots, `review.md` (each review finding and the test that shows it), `failures.md` |

@@ -123,3 +123,50 @@ SAE already gives 490 to 620 mV of split at code 0 (model_fit's slice and split_
 16-cell bitline is light (about 15 fF) against a cell's 54 to 91 uA. The guard of four codes adds
 about 200 mV more, and the wordline falls late enough after SAE that the low bitline swings nearly
 to 0 V (split_sweep at ss_cold), which is most of the columns' read energy.
+
+## Weak column (a planted test fault)
+
+The weak-column case puts a sense amplifier with a planted input offset in column 5 of the whole
+macro: tests/cases/nutick_sa_weak.spice, the product amplifier with its BL input device 1.25 um wide
+in place of 2.5 um (a deliberate test bug, not part of the product; make writes the core with it
+into build/weak/ with tools/gen_weak.py). The macro then calibrates through the logic and marches
+rows 0 to 3 (bench weak_column; rows weak_column_first_clean_code at least 1 and weak_column_errors
+at most 0, at tt). Every figure here is from the schematic in ngspice, 2026-12-25:
+
+| run | command, corner | figures |
+|---|---|---|
+| offset of the planted amplifier | `signoff sim signoff/nutick.toml sa_offset_weak --corner tt`; the same with `--corner tt,ss_cold,ff_hot` | +156.6 mV at tt (about 17 times the product amplifier's 9.04 mV sigma); +124.2 mV at ss_cold, +224.1 mV at ff_hot. Positive: a read of a 1 in that column needs BL above BLB by that much |
+| weak column, calibrated | `signoff sim signoff/nutick.toml weak_column --corner tt` | first_clean_code 0, code 4, errors 0; the weak column's least split at SAE, signed against the expected bit: 809.2 mV on its reads of a 1, 887.4 mV on its reads of a 0 |
+| weak column, code held at 0 | the same command in a copy of the project with `patch -p1 < tests/cases/weak_column_code0.patch` (RC to the core held at 0) and `make weak` | errors 0; the weak column's least split at SAE 557.7 mV on its reads of a 1, 611.2 mV on its reads of a 0 (the logic, unaware, reports first_clean_code 0 and code 4) |
+
+With the replica column as it stands, code 0 leaves the weak column 558 mV of split, over three
+times its planted offset: the weak column reads right at code 0, so the calibration stays at code 0
+and the row weak_column_first_clean_code is unmet (signoff/pending). The run that shows the weak
+column's reads going wrong at code 0 waits for a replica column whose code-0 split lies below the
+planted offset; the code-0 patch is kept for it.
+
+## March on mismatch samples
+
+`make march-mismatch` runs the march's deck (as the bench march_mm, which no row names, so that
+only the samples run) on the kit's statistical models through signoff's samples: MM_SAMPLES
+samples (3) from seed MM_SEED (1; sample seeds 10001, 10002, 10003) at each of MM_CORNERS
+(tt,ss_cold), MM_JOBS (3) at a time, then model_fit at the same corners. tools/mm_report.py prints
+each run's first_clean_code, cal_fail, code, errors, split_mv (the least split at SAE over the
+march's reads and columns, signed against the expected bit), access_ns (the slowest read),
+q_bad_reads and sae_bad_cycles, failed runs too, and beside them the model's first clean code on a
+-3 sigma cell with the worst of 16 offsets (first_clean_mm_model) and the split left on that cell
+at its calibrated code (split_cal_mm_mv). signoff sim takes two samples or more.
+
+Run so far (schematic, 2026-12-25): `make march-mismatch MM_CORNERS=tt MM_SAMPLES=2 MM_JOBS=2`, two
+samples at tt only; the six runs at tt and ss_cold are not made yet (signoff/pending,
+march.mismatch):
+
+| corner | seed | first_clean_code | cal_fail | code | errors | split_mv | access_ns | q_bad_reads | sae_bad_cycles |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10001 | 0 | 0 | 4 | 0 | 757.4 | 1.686 | 0 | 0 |
+| tt | 10002 | 0 | 0 | 4 | 0 | 766.3 | 1.689 | 0 | 0 |
+
+Model at tt, same run: first_clean_mm_model 0, split_cal_mm_mv 764.2 mV. Read energy in the two
+samples: 5.873 and 5.876 pJ a read (the same runs). With the replica column as it stands (over
+550 mV of split at code 0, weak-column run above), mismatch does not move the first clean code off
+0, in these samples or in the model.

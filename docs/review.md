@@ -14,7 +14,7 @@ the replica column is not drawn yet.
 | R4 | SAE timed its own evaluation | SAE stays high until the precharge in the low phase restores RBL (nutick_replica, nutick_ctrl); sa_offset runs the amplifier with SAE held high for the high phase; march first_clean_code | met: SAE held through the high phase in sa_offset (9.04 mV sigma at tt) and in every march (first clean code 0 at every corner, whole run of 2026-12-25 12:59 UTC) |
 | R5 | same-edge launch and capture; RC not aligned; asynchronous reset into the core | nutick_cal launches calibration commands, RC and the mux select at CLK fall, synchronises RST_N to a fall; cal_logic checks every calibration command against the plan (RC with its command) and the compare latency; recal applies a reset off the clock grid | met: cal_bench_failures 0, cal_reset_unknowns 0, setup slack 0.553 ns, hold slack 0.129 ns; recal_errors 0 with the off-grid reset (whole run of 2026-12-25 12:59 UTC) |
 | R6 | RECAL could drop a user request | recal: a write and a read presented on every edge across the RECAL edge and across the reset; lost writes count 16 errors each (row recal_errors) | met: recal_errors 0 at tt (whole run of 2026-12-25 12:59 UTC) |
-| R7 | no run calibrates with mismatch | the model's first_clean and split over offset and cell mismatch; a make target running the march on fixed mismatch samples | partly: the model's first clean code on a -3 sigma cell with the worst of 16 offsets is 0 at every corner, with 642 to 772 mV left at the calibrated code (model_fit at five corners, datasheet); the mismatch march is pending (signoff/pending, march.mismatch) |
+| R7 | no run calibrates with mismatch | the model's first_clean and split over offset and cell mismatch; a make target running the march on fixed mismatch samples | partly: the model's first clean code on a -3 sigma cell with the worst of 16 offsets is 0 at every corner, with 642 to 772 mV left at the calibrated code (model_fit at five corners, datasheet); the make target `make march-mismatch` is built and has run two samples at tt (first clean code 0, errors 0, least split 757 mV; model 0 beside them; datasheet); the six runs at tt and ss_cold are pending (signoff/pending, march.mismatch) |
 | R8 | code 0 on the wordline's rising edge | split_sweep step 0 to 1 at ss_cold and fs_cold; RWL from a driver identical to a wordline driver, no lead (rowdec_check: RWL within 4 ps of WL) | met: RWL within 2 ps of WL (rowdec_check at tt, `signoff sim signoff/nutick.toml rowdec_check --corner tt`); step 0 to 1 is 51 mV at ss_cold and 30 mV at fs_cold (split_sweep, whole run of 2026-12-25 12:59 UTC); at tt, which the row does not hold, it was 17 mV (split_sweep at tt with an earlier sizing of the replica enable inverter) |
 | R9 | the model's code-0 term is a difference of long delays | model_fit takes t0 from one sense-path slice at the same corner | met: model_split_error 0.101 to 0.470 over the five corners, worst at ss_cold (whole run of 2026-12-25 12:59 UTC) |
 | R10 | read energy lines understated | march read_energy_pj at tt (row read_energy_pj) | met: 5.87 pJ a read at tt (limit 6; whole run of 2026-12-25 12:59 UTC); the plan's line budget is not met line by line (sense amplifiers about 2.4 pJ, bitlines about 0.8 pJ, in a one-off bench that gave each block its own supply) |
