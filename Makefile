@@ -73,11 +73,15 @@ $(COSIM):
 WEAK      := $(BUILD)/weak
 WEAK_ROWS  = $(shell $(PYTHON) tools/gen_weak.py --rows)
 
-weak: $(WEAK)/nutick_core_weak.spice $(COSIM)/nutick_weak.vvp
+weak: $(WEAK)/nutick_core_weak.spice $(WEAK)/sa_offset_weak.sp $(COSIM)/nutick_weak.vvp
 
+# one run of the script writes both files
 $(WEAK)/nutick_core_weak.spice: tools/gen_weak.py cells/nutick_core.spice benches/sa_offset.sp \
                                 tests/cases/nutick_sa_weak.spice
 	$(PYTHON) tools/gen_weak.py --out $(WEAK)
+
+$(WEAK)/sa_offset_weak.sp: $(WEAK)/nutick_core_weak.spice
+	@test -f $@ || $(PYTHON) tools/gen_weak.py --out $(WEAK)
 
 $(COSIM)/nutick_weak.vvp: $(MARCH_SRC) tools/gen_weak.py | $(COSIM)
 	$(IVERILOG) $(IVFLAGS) -s nutick_march_cosim -Pnutick_march_cosim.ROWS=$(WEAK_ROWS) -o $@ $(MARCH_SRC)
