@@ -5,18 +5,26 @@
 *   A0..A3 -> inverters (complements) -> NAND2 predecoders, active low:
 *     PL<k> low when (A1,A0) == k, PH<k> low when (A3,A2) == k
 *   WLEN -> inverter -> WLEN_N; each row: NOR3(PL<i%4>, PH<i/4>, WLEN_N) -> two inverters -> WLi
-*   RWLEN -> identical inverter -> RWLEN_N; NOR3(VSS, VSS, RWLEN_N) -> the same two inverters -> RWL
+*   RWLEN -> the same two inverters as a wordline driver's last two -> RWL
 *
-* Design loads: WLi and RWL each carry 16 bitcells (1.09 fF a cell at tt, two access gates of
-* 0.6/0.15) plus ~8 fF of wire, ~25 fF in all. WLEN_N drives 16 NOR3 inputs (~3 fF each) and
-* its wire; RWLEN_N drives its own NOR3 input and one matching load (see below) from an enable
-* inverter scaled to match, so that each stage has the same RC and RWL and the selected WL rise
-* together from WLEN and RWLEN rising together, for 1/8 of the enable line's charge.
+* Design loads: WLi and RWL each carry 16 bitcells (two access gates of 0.42/0.50 each, the
+* bitcell's) plus ~8-10 fF of wire.
 *
 * Critical path, WLEN rise to WL rise: WLEN_N falls (the enable inverter's nfet), the NOR3's
 * pfet stack pulls up, the first driver inverter's nfet pulls down, the last inverter's pfet
 * pulls WL up. The addresses settle before WLEN rises (they are registered in nutick_ctrl),
 * so the address path is sized small.
+*
+* Replica wordline lead. RWLEN rises with WLEN (the same a21o gate and the same input load), but
+* RWL skips the enable inverter and the NOR3, so RWL leads the selected WL by their two delays
+* (~130 ps at tt, ~210 ps at ss_cold, ~100 ps at ff_hot: rowdec_check's rwl_lead_min_ps and the
+* model_fit slice). The lead takes away the time from the replica's trip to SAE (the detector
+* and the SAE wire, ~80 ps at tt), which otherwise gave 490-620 mV of split at code 0 (a logic
+* delay that the replica cells can not track; docs/failures.md). Being logic too, the lead
+* follows that delay across corners; what is left of code 0's timing is set by the replica
+* cells against C_RBL0 (nutick_replica). An RWL matched to WL (the earlier driver, a NOR3 and a
+* scaled enable inverter) and a lead through a weaker first inverter (nfet 0.7: 95 ps at tt,
+* 161 ps at ss_cold, a steeper corner ratio) were tried on the same slice; see docs/failures.md.
 
 
 * ---- leaf gates ------------------------------------------------------------------------------
@@ -48,29 +56,6 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as=1.305 pd=9.
 .ends nutick_rowdec_einv
 
 
-* Replica enable inverter (RWLEN -> RWLEN_N): the enable inverter scaled down (0.75 um each),
-* driving 1/8 of WLEN_N's load (its own NOR3 input, one matching load, 1/8 of the wire), so that
-* RWLEN_N's edges keep WLEN_N's. It is a little over 1/8 of 4.5 um because the selected row's
-* NOR3, whose pfet conducts, is a larger share of this line: with the input match below, RWL rose
-* 10 ps after WL at 0.6 um, within 2 ps of it at 0.75 um, 8 ps before it at 0.9 um (rowdec_check,
-* tt). A full-size copy with 15 matching loads cost 0.18 pJ a read at tt (0.97 -> 0.80 pJ in the
-* row decoder at code 8, in a one-off bench, not kept, that gave each block its own supply).
-.subckt nutick_rowdec_rinv VDD VSS A Y
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.75 L=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-.ends nutick_rowdec_rinv
-
-
-* Input match on RWLEN: the gates that the replica enable inverter lacks against the enable
-* inverter (4.5 - 0.75 = 3.75 um each, drains and sources at their rails), so that the a21o in
-* nutick_replica that drives RWLEN sees the load that the a21o in nutick_ctrl sees on WLEN
-* (~12 fF, 0.04 pJ a read) and both enables rise together.
-.subckt nutick_rowdec_inload VDD VSS A
-XP VDD A VDD VDD sky130_fd_pr__pfet_01v8 W=3.75 L=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
-XN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=3.75 L=0.15 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
-.ends nutick_rowdec_inload
-
-
 * Row gate NOR3(A, B, EN_N) and wordline driver, one per row and one for RWL.
 * NOR3: the pfet stack (2.5 each, three in series) raises X, the selecting edge, into the first
 * driver inverter (~4 fF) in 79 ps at ss_cold (1.5 gave 109 ps and a 313 ps WLEN->WL); EN_N,
@@ -95,15 +80,26 @@ XN2 WL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.5
 .ends nutick_rowdec_wldrv
 
 
-* Matching load on RWLEN_N: the gates of one NOR3 enable input (nfet 1.0 with its drain and
-* source at VSS, as in an unselected row whose output stays low; pfet 2.5 with its drain and
-* source on a node of their own, as in an unselected row whose stack above the enable pfet is
-* cut off), so that RWLEN_N sees 2 of the 16 NOR3 inputs that WLEN_N sees, with an inverter
-* scaled to match. With the pfet's ends at VDD instead, its channel charge made RWL lag WL.
-.subckt nutick_rowdec_enload VDD VSS EN_N
-XP s2 EN_N s2 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XN VSS EN_N VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends nutick_rowdec_enload
+* Replica wordline driver: the wordline driver's two inverters (XP1/XN1, XP2/XN2 of
+* nutick_rowdec_wldrv, the same sizes) driven from RWLEN directly, so that RWL's edges have a
+* wordline's shape (the same driver on the same load: 16 cells' access gates and ~10 fF of wire in
+* nutick_replica) and only their start moves. The first inverter's nfet (1.5) sets the lead's end.
+.subckt nutick_rowdec_rwdrv VDD VSS A RWL
+XP1 XB A VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN1 XB A VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP2 RWL XB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN2 RWL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends nutick_rowdec_rwdrv
+
+
+* Input match on RWLEN: the gates that the replica driver's first inverter (3.0/1.5) lacks against
+* the enable inverter on WLEN (4.5/4.5), drains and sources at their rails, so that the a21o in
+* nutick_replica that drives RWLEN sees the load that the a21o in nutick_ctrl sees on WLEN
+* (~12 fF) and both enables rise together: the lead is then the enable inverter and the NOR3 alone.
+.subckt nutick_rowdec_inload VDD VSS A
+XP VDD A VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends nutick_rowdec_inload
 
 
 * ---- the block ------------------------------------------------------------------------------
@@ -124,12 +120,9 @@ XPH2 VDD VSS A3 A2B PH2 nutick_rowdec_nand2
 XPH3 VDD VSS A3 A2 PH3 nutick_rowdec_nand2
 * enables
 XEW VDD VSS WLEN WLEN_N nutick_rowdec_einv
-XER VDD VSS RWLEN RWLEN_N nutick_rowdec_rinv
 XEI VDD VSS RWLEN nutick_rowdec_inload
-* estimated wire of the enable line along 16 rows (~50 um of metal 1/2), and 1/8 of it on RWLEN_N
+* estimated wire of the enable line along 16 rows (~50 um of metal 1/2)
 CEW WLEN_N VSS 5f
-CER RWLEN_N VSS 0.6f
-XEL0 VDD VSS RWLEN_N nutick_rowdec_enload
 * row gates and wordline drivers: row i = (A3..A0 == i)
 XR0 VDD VSS PL0 PH0 WLEN_N WL0 nutick_rowdec_wldrv
 XR1 VDD VSS PL1 PH0 WLEN_N WL1 nutick_rowdec_wldrv
@@ -147,6 +140,6 @@ XR12 VDD VSS PL0 PH3 WLEN_N WL12 nutick_rowdec_wldrv
 XR13 VDD VSS PL1 PH3 WLEN_N WL13 nutick_rowdec_wldrv
 XR14 VDD VSS PL2 PH3 WLEN_N WL14 nutick_rowdec_wldrv
 XR15 VDD VSS PL3 PH3 WLEN_N WL15 nutick_rowdec_wldrv
-* replica wordline: the same NOR3 with its address inputs tied to VSS, the same driver
-XRR VDD VSS VSS VSS RWLEN_N RWL nutick_rowdec_wldrv
+* replica wordline: the driver's two inverters from RWLEN (the lead above)
+XRR VDD VSS RWLEN RWL nutick_rowdec_rwdrv
 .ends nutick_rowdec

@@ -12,7 +12,7 @@ NAMES_OUT = ["ce", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range
 
 
 def deck(name, vvp, title, about, saves_extra, post_note, core="nutick_core",
-         include="$ROOT/cells/nutick_core.spice", tran="tran 100p 2.4u", saves_base=None):
+         include="$ROOT/cells/nutick_core.spice", tran="tran 100p 2.4u 0 1n", saves_base=None):
     q = " ".join(f"q{i}" for i in range(N))
     ports = "vdd 0 clk ce we " + " ".join(f"a{i}" for i in range(4)) + " " + " ".join(f"d{i}" for i in range(N)) + \
             " " + " ".join(f"rc{i}" for i in range(4)) + " " + q

@@ -115,6 +115,39 @@ run that showed them; all are schematic simulations unless said otherwise.
   trips only once RBL is below VDD - Vtn. The transmission gates stay; the planted fault for
   split_step_mv is a reversed code bus at the bank instead.
 
+## Code 0 moved early (replica rework)
+
+Figures here are from a sense-path slice (model_fit's deck: the row decoder, one data column, the
+replica column, 16 sense amplifiers; schematic), run by hand at each corner for codes 0 to 15,
+unless they name split_sweep.
+
+- **The calibration never acted: code 0 gave 490-620 mV of split.** From WL's 50 % rise, RBL
+  reached the detector's trip in ~75 ps at tt, and the detector and the SAE net took ~80 ps more
+  (tt; ~120 ps at ss_cold): a logic delay at 4-6 mV/ps of bitline, which no replica load tracks.
+  Fix: RWL leads WL by the enable inverter and the NOR3 (nutick_rowdec's replica driver, ~130 ps
+  at tt), and the replica's cell count sets code 0 against C_RBL0 (10 of 16 cells).
+- **A lead on its own put code 0 at the wordline's foot.** With the full 16-cell replica and the
+  old bank the lead gave -6 to 27 mV at code 0 over the five corners, and step 0 to 1 was 12 mV at
+  ss_cold and 18 mV at fs_cold (the cells barely on). Fix: fewer replica cells (RBL falls slower,
+  so code 0 moves up on every corner alike), a bank whose step is larger at the foot.
+- **A smaller lead tracked worse.** A weaker first inverter in the replica driver (nfet 0.7 um)
+  cut the lead to 95 ps at tt but kept 161 ps at ss_cold (ratio 1.70 against 1.57 for the two
+  gates it replaces): code 0 spread from 57 mV (ss_cold) to 150 mV (ff_hot).
+- **A three-stage detector added its stages to code 0.** Stages of 2/0.42, 1/2 and 12/2 um (less
+  gate on RBL) put code 0 at 276 mV at tt with 8 replica cells, against 150 mV for one stage of
+  12 um: each stage's delay is bitline time. A 6 um one-stage detector gave 279 mV (a slow SAE
+  edge); 18 um gave 131 mV and 24 um 137 mV. Fix: one stage of 18 um.
+- **A narrow bank switch lagged its group.** 24 access devices a unit behind a 0.42 um
+  transmission gate gave steps of 38-53 mV at tt over codes 0 to 4, against 72-84 mV behind
+  0.84 um (8 replica cells). Fix: the gate scales with the unit (1.05 um for 30 devices).
+- **A PMOS-only bank switch gave too little step for its junction.** A 0.84 um pfet a unit of 24
+  devices gave 26 and 29 mV for steps 0 to 1 and 1 to 2 at ss_cold; 1.26 um gave 33 and 36 mV,
+  with code 0 already at 167 mV at tt. Kept: the transmission gate.
+- **The firing of sa_offset from the replica's own detector was too slow for the bench's 30
+  samples.** The deck with nutick_replica and the row decoder driving SAE took 42 s of wall time (ngspice by hand, one sample) for 100 ns of
+  its 1.66 us (a 20 ps largest step over ~800 more devices): ~700 s a sample, ~350 CPU-minutes for
+  30. Kept: the buffer-driven SAE; see signoff/pending.
+
 ## Calibration logic, testers and flow
 
 - **The recal tester ran its row-15 read twice:** it waited for a rise before the reset step with CE
