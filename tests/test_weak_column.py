@@ -106,10 +106,10 @@ def test_gen_weak_on_the_product_files(tmp_path):
         assert (tmp_path / inc).resolve().is_file(), inc
     deck = (tmp_path / "sa_offset_weak.sp").read_text()
     assert re.search(r"(?m)^XDUT .* nutick_sa_weak$", deck)
-    assert "PWL(0 -0.08 1.6u 0.32 1.6055u 0.32 " in deck
-    assert "'1000*(-0.08+0.25e6*(tsae1+kflip*10n))-1.25'" in deck
+    assert "PWL(0 -0.08 1.6u 0.72 1.6055u 0.72 " in deck
+    assert "'1000*(-0.08+0.5e6*(tsae1+kflip*10n))-2.5'" in deck
     # the offset's step is the ramp's slope over one 10 ns cycle, and half of it comes off
-    assert 0.25e6 * 10e-9 == pytest.approx(2.5e-3) and (0.32 + 0.08) / 1.6e-6 == pytest.approx(0.25e6)
+    assert 0.5e6 * 10e-9 == pytest.approx(5e-3) and (0.72 + 0.08) / 1.6e-6 == pytest.approx(0.5e6)
 
 
 def test_weak_offset_deck_fails_on_another_ramp():

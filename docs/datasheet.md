@@ -30,12 +30,15 @@ data kept there does not survive a reset or a RECAL; rows 0 to 14 are never touc
 
 ## Operation
 
-A CLK rise registers the request. On a read, the wordline and the replica wordline rise together
-from identical drivers; the replica bitline, loaded by 16 replica cells and a bank of 0 to 15 units
-that the code joins through transmission gates, falls to the detector's trip, which raises SAE. SAE
-fires the 16 StrongARM sense amplifiers, cuts both wordlines and stays high until the CLK fall,
-when the precharge restores the bitlines while the output latches hold Q. On a write, the column
-drivers pull one bitline of each column low while the wordline is high.
+A CLK rise registers the request. On a read, the wordline and the replica wordline enables rise
+together; the replica wordline skips the enable inverter and the NOR3 of a row, so it leads the
+wordline (by about 130 ps at tt, rowdec_check), which takes away the detector's own delay. The
+replica bitline, a data column's length with 12 replica cells on it and a bank of 0 to 15 identical
+slices (each 44 of the bitcell's access devices behind a transmission gate) that the code joins,
+falls to the detector's trip, which raises SAE. SAE fires the 16 StrongARM sense amplifiers, cuts
+both wordlines and stays high until the CLK fall, when the precharge restores the bitlines while the
+output latches hold Q. On a write, the column drivers pull one bitline of each column low while the
+wordline is high.
 
 Calibration: at reset or a RECAL edge READY falls; for code 0 to 15 the logic writes 0x5555 to row
 15, reads it, writes 0xAAAA, reads it; the first code at which both read clean is first clean, and

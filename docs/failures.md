@@ -148,6 +148,14 @@ unless they name split_sweep.
   its 1.66 us (a 20 ps largest step over ~800 more devices): ~700 s a sample, ~350 CPU-minutes for
   30. Kept: the buffer-driven SAE; see signoff/pending.
 
+- **The weak column read clean at code 0 with a 157 mV planted offset.** With the BL input device
+  at 1.25 um (+156.6 mV on sa_offset_weak at tt) the weak_column bench at tt calibrated to first
+  clean 0 and read clean, although code 0 gives 58 mV at SAE (split_sweep at tt). Not measured
+  here, but the likely cause: the wordline stays up after SAE, so the bitlines go on splitting
+  at ~5 mV/ps while the StrongARM decides, and its static offset (a slow ramp, inputs held)
+  overstates what a read needs. Fix: the planted device at 0.84 um (+308.3 mV at tt); first clean
+  1, errors 0 (weak_column at tt).
+
 ## Calibration logic, testers and flow
 
 - **The recal tester ran its row-15 read twice:** it waited for a rise before the reset step with CE
