@@ -89,6 +89,11 @@ project's root:
     bash tools/setup.sh && make march     # main job: the whole macro's march at typical
     bash tools/setup.sh && make test      # tests: build, own tests, signoff run, open items
 
+`make energy-split` gives each block's energy per read at tt (bench energy_split, two copies of
+the macro side by side, one with a supply for each block); `make crossings` runs the blocks' short
+benches and split_sweep once, outside CI, at the crossings of `benches/crossings.corners.toml`.
+Both are recorded in the datasheet.
+
 `make test` is what CI runs (`.ci/run`). It builds the d_cosim programs from source, runs the
 project's own tests (pytest, the logic self-check, the d_cosim smoke deck), then `signoff run` on
 each configuration in `signoff/`, and prints `signoff/pending`. `signoff sim signoff/nutick.toml

@@ -123,3 +123,98 @@ SAE already gives 490 to 620 mV of split at code 0 (model_fit's slice and split_
 16-cell bitline is light (about 15 fF) against a cell's 54 to 91 uA. The guard of four codes adds
 about 200 mV more, and the wordline falls late enough after SAE that the low bitline swings nearly
 to 0 V (split_sweep at ss_cold), which is most of the columns' read energy.
+
+## Read energy by block
+
+From `signoff sim signoff/nutick.toml energy_split --corner tt` (`make energy-split`; bench
+energy_split, schematic, tt 1.8 V 27 C, 2026-12-25 from 17:53 UTC): two copies of the whole macro
+make the same six reads side by side at replica code 4, the code that the calibration sets at tt
+(first clean 0 plus 4 guard, march at tt), one copy on a single supply and one with each block on
+a supply of its own. A block's figure is VDD times the charge its own supply gave over the read
+cycle (CLK rise to CLK rise, precharge included), the mean of the six reads. A net's charge counts
+in the block that drives it.
+
+| block | what its supply charges | pJ a read | share |
+|---|---|---|---|
+| sense amplifiers (16) | StrongARM nodes reset every cycle, output inverters, SR latch, Q and its 10 fF | 2.462 | 42 % |
+| control | clock buffer, registers, access and precharge timing, PCH_N across 16 columns | 0.936 | 16 % |
+| column I/O (16) | the bitlines' restore by precharge and equaliser | 0.860 | 15 % |
+| row decoder and wordline drivers | predecode, enable lines, the selected wordline and RWL | 0.803 | 14 % |
+| replica column | RBL and the bank at code 4, the detector, SAE (16 sense-amplifier tails and wire) | 0.783 | 13 % |
+| array | the cells' own supply | -0.0001 | 0 % |
+| sum of the blocks | | 5.844 | |
+| the single-supply copy, same reads | | 5.844 | sum off by 0.01 % |
+
+The same run also gave these figures from the single-supply copy, as means over the six reads and
+16 columns. The bitline that a read pulls low swings 1821 mV, from VDD to about 20 mV below ground.
+The other bitline dips 438 mV under the sense amplifiers' kickback. The last wordline falls 438 ps
+after SAE rises. The march measured 5.867 pJ at tt over its 32 reads of all 16 rows (whole run of
+2026-12-25 12:59 UTC).
+
+The sense amplifiers use the most energy. Their sizes, though, come from the offset row: 9.0 mV
+sigma at tt against a 12 mV limit. Making them smaller means giving up offset margin, and V1's
+smaller split at the calibrated code will need that margin. The quickest way to the 5.4 pJ target
+(0.44 pJ below this run) is the bitlines. The wordline is still up 438 ps after SAE, so the low
+bitline runs from its split at SAE (790 mV at tt in the march) down to ground. The column I/O's
+0.86 pJ restores that swing and the kickback dip. 16 x C_BL (15.2 fF at tt, model_fit) x (1.82 +
+0.44) V x 1.8 V gives 0.99 pJ; the equaliser shares part of it between the two lines. If the low
+line stopped at its level at SAE, the same arithmetic gives about 16 x 15.2 fF x 1.03 V x 1.8 V =
+0.45 pJ less. A calibrated split near the plan's 130 mV (V1) would take roughly another 0.3 pJ off
+the column I/O. These two savings are estimates from the measured swing, not runs. Both need a
+wordline cut nearer SAE: the cut now takes four stages, SAE through nutick_ctrl's a21o to the row
+gate and the two driver inverters.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at four crossings. Each crossing is a locked
+corner with one axis moved to the other end of the specification's range (benches/crossings.corners.toml):
+
+| crossing | process | VDD | temperature | res, cap |
+|---|---|---|---|---|
+| x_ss_cold_hv | ss | 1.98 V | -40 C | high |
+| x_ff_hot_lv | ff | 1.62 V | 125 C | low |
+| x_ss_cold_rc_low | ss | 1.62 V | -40 C | low |
+| x_ff_hot_rc_high | ff | 1.98 V | 125 C | high |
+
+The run was `signoff sim build/crossings.toml snm sa_offset rowdec_check --corner
+x_ss_cold_hv,x_ff_hot_lv,x_ss_cold_rc_low,x_ff_hot_rc_high,ss_cold,ff_hot --samples 0 -j 2`
+(2026-12-25 from 17:22 UTC, schematic). Its build/crossings.toml is the one `make crossings` writes:
+signoff/nutick.toml, so every row is judged at these corners too, plus the crossings. The run added
+ss_cold and ff_hot for comparison. sa_offset ran with `--samples 0`: one amplifier, no mismatch draw.
+
+| bench | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_cold_rc_low | x_ff_hot_rc_high | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| snm | read_snm_mv (row, >= 110) | 570.1 | 444.6 | 468.2 | 505.8 | 468.2 | 505.8 |
+| snm | hold_snm_mv | 757.8 | 606.1 | 637.6 | 676.4 | 637.6 | 676.4 |
+| snm | write_margin_mv | 637.2 | 415.7 | 498.8 | 492.5 | 498.8 | 492.5 |
+| sa_offset | offset_mv, no mismatch | -0.17 | -0.17 | 0.33 | -0.17 | 0.33 | -0.17 |
+| sa_offset | resolve_ps_10 (10 mV in) | 110.3 | 176.6 | 182.1 | 121.6 | 182.1 | 121.6 |
+| sa_offset | resolve_ps_100 | 93.8 | 147.2 | 136.6 | 106.9 | 136.6 | 106.9 |
+| sa_offset | sae_rise_ps | 72.1 | 85.8 | 102.7 | 70.6 | 102.7 | 70.6 |
+| sa_offset | cin_bl_ff | 5.38 | 5.95 | 4.97 | 5.18 | 4.97 | 5.18 |
+| rowdec_check | wlen_to_wl_ps | 225.6 | 244.7 | 360.9 | 186.8 | 360.9 | 186.8 |
+| rowdec_check | wlen_to_wl_off_ps | 217.1 | 231.3 | 342.3 | 177.0 | 342.3 | 177.0 |
+| rowdec_check | wl_rise_ps / wl_fall_ps | 83.6 / 42.2 | 89.6 / 53.3 | 121.6 / 53.9 | 73.9 / 45.7 | 121.6 / 53.9 | 73.9 / 45.7 |
+| rowdec_check | rwl_skew_ps | 1.37 | 4.18 | 2.28 | 4.92 | 2.28 | 4.92 |
+| rowdec_check | wrong_rows / missed_rows | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| rowdec_check | unselected_max_mv | 0.47 | 0.44 | 0.36 | 0.63 | 0.36 | 0.63 |
+
+Every block works at every crossing. read_snm_mv is the only row of these three benches that a run
+without samples judges, and it is met everywhere. Its least value here is 444.6 mV at x_ff_hot_lv,
+above sf_hot's 413.6 mV. The lowest write margin is also at x_ff_hot_lv: the low supply weakens
+the access device against the pull-up. The sense amplifier resolves 10 mV in 177 ps there, against
+122 ps at ff_hot and 182 ps at ss_cold. The decoder raises only the addressed row at every crossing,
+and RWL stays within 5 ps of WL.
+
+The offset row's 30-sample sigma, which the specification holds at tt alone, was run at the two
+supply crossings as well: 10.24 mV at x_ff_hot_lv and 10.36 mV at x_ss_cold_hv, within the 12 mV
+limit. The commands were `signoff sim build/crossings.toml sa_offset --corner x_ff_hot_lv -j 1` and
+the same with `--corner x_ss_cold_hv` (2026-12-25 from 18:08 and 18:20 UTC).
+
+The res and cap crossings give exactly their base corners' figures, to every printed digit. In
+this kit those corners move only the resistor and capacitor models, and no netlist of the macro
+uses one: its wire loads are fixed estimates in the schematics. So on the present netlists the
+"passives against transistors" crossing shows nothing, and it stands in `signoff/pending`
+(crossings.passives). split_sweep at the four crossings (`make crossings` runs it after the short
+benches) has not been run; it waits for the replica column's rework, and stands in
+`signoff/pending` (crossings.split_sweep).
