@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Counts the transistors of a subcircuit, its hierarchy expanded, from the project's cells and the
-kit's standard-cell netlists: `python3 tools/count_devices.py nutick_core`."""
+kit's standard-cell netlists: `python3 tools/count_devices.py nutick_core`. A transistor line with
+m = N (N devices in parallel, as the replica's load units are written) counts N."""
 
 import glob
 import os
@@ -23,18 +24,19 @@ def subcircuits(paths):
                 name = None
             elif name and words[0][0] in "xXmM":
                 model = [w for w in words[1:] if "=" not in w][-1].lower()
-                found[name].append(model)
+                mult = [int(w.split("=")[1]) for w in words[1:] if w.lower().startswith("m=")]
+                found[name].append((model, mult[0] if mult else 1))
     return found
 
 
 def count(found, name, memo={}):
     if name not in memo:
         total = 0
-        for model in found[name]:
+        for model, mult in found[name]:
             if re.match(r"sky130_fd_pr__(special_)?[np]fet", model):
-                total += 1
+                total += mult
             elif model in found:
-                total += count(found, model)
+                total += mult * count(found, model)
             else:
                 raise SystemExit(f"unknown subcircuit {model} in {name}")
         memo[name] = total

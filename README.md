@@ -7,7 +7,7 @@ calibration, in SystemVerilog, writes a checkerboard and its inverse to the cali
 code from the earliest sense-enable edge to the latest, keeps the first code at which both read back
 clean and adds four codes of guard, at start-up and whenever RECAL is raised.
 
-The whole macro is hand-written SPICE at transistor level (3,168 transistors in `nutick_core`,
+The whole macro is hand-written SPICE at transistor level (3,880 transistors in `nutick_core`,
 `python3 tools/count_devices.py`); the calibration logic runs beside it in ngspice through d_cosim.
 The specification is held by the project's sign-off command, `signoff`, which this project needs
 (it is on the machine's PATH; `signoff help`): only a last line of **SIGNOFF PASS** is signed off.
@@ -28,18 +28,20 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
  +--v--------------------------------------------------------------------------+--+
  | nutick_core (cells/, transistors)                                              |
  |  nutick_ctrl     registers (kit flip-flops), access gating, precharge, WEN      |
- |  nutick_rowdec   NAND-NOR decoder, 16 wordline drivers, identical RWL driver    |
+ |  nutick_rowdec   NAND-NOR decoder, 16 wordline drivers, RWL driver with a lead  |
  |  nutick_array    16 x 16 nutick_bitcell (row 15 = calibration row)              |
  |  nutick_colio    x16 precharge, equalise, write driver                          |
  |  nutick_sa       x16 StrongARM latch, output latch, Q driver                    |
- |  nutick_replica  16 replica cells on RBL, 4-bit bank (1, 2, 4, 8 units through  |
- |                  transmission gates, each group precharged), detector = SAE drv |
+ |  nutick_replica  12 replica cells on a 16-cell RBL, 4-bit bank (1, 2, 4, 8      |
+ |                  identical slices: 44 access devices behind a transmission      |
+ |                  gate, each group precharged), detector = SAE driver            |
  +--------------------------------------------------------------------------------+
 ```
 
 One cycle at 100 MHz: a CLK rise registers the request; the access opens after the registers
-settle; on a read, WL and RWL rise from identical drivers, RBL falls sixteen times faster than a
-bitline, and when it is a threshold below VDD the detector raises SAE, which fires the sense
+settle; on a read, RWL rises about 130 ps before WL (it skips a row's enable inverter and NOR3,
+which takes away the detector's own delay), RBL falls with 12 replica cells against its code's
+load, and when it is a threshold below VDD the detector raises SAE, which fires the sense
 amplifiers and cuts WL and RWL. SAE stays high until the precharge of the low phase restores RBL.
 
 ## Results

@@ -264,6 +264,24 @@ The res and cap crossings give exactly their base corners' figures, to every pri
 this kit those corners move only the resistor and capacitor models, and no netlist of the macro
 uses one: its wire loads are fixed estimates in the schematics. So on the present netlists the
 "passives against transistors" crossing shows nothing, and it stands in `signoff/pending`
-(crossings.passives). split_sweep at the four crossings (`make crossings` runs it after the short
-benches) has not been run; it waits for the replica column's rework, and stands in
-`signoff/pending` (crossings.split_sweep).
+(crossings.passives).
+
+The row decoder figures above were taken before the replica wordline lead: rowdec_check now prints
+rwl_lead_min_ps and rwl_lead_max_ps in place of rwl_skew_ps (131 and 133 ps at tt, `signoff sim
+signoff/nutick.toml rowdec_check --corner tt`, 2026-12-25 from 18:46 UTC); it was not rerun at the
+crossings.
+
+split_sweep at the four crossings, after the replica rework (`signoff sim build/crossings.toml
+split_sweep --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_cold_rc_low,x_ff_hot_rc_high -j 2`, 2026-12-25
+from 19:53 UTC, schematic; build/crossings.toml as `make crossings` writes it):
+
+| crossing | split at code 0 (mV) | at code 15 (mV) | least step (mV) | at step |
+|---|---|---|---|---|
+| x_ss_cold_hv | 42.5 | 1501.0 | 48.7 | 0 to 1 |
+| x_ff_hot_lv | 61.5 | 850.3 | 29.7 | 0 to 1 |
+| x_ss_cold_rc_low | 16.0 | 1356.1 | 41.6 | 0 to 1 |
+| x_ff_hot_rc_high | 78.9 | 975.5 | 36.4 | 0 to 1 |
+
+Code 0 stays under 90 mV and every step above the 25 mV limit at every crossing; the least step,
+29.7 mV, is at ff with the low supply, a crossing at which no row holds the step (the step rows
+are held at ss_cold and fs_cold). The res and cap crossings again repeat ss_cold and ff_hot.
