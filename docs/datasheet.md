@@ -139,14 +139,14 @@ replica column:
 
 | run | command, corner | figures |
 |---|---|---|
-| offset of the planted amplifier | `signoff sim signoff/nutick.toml sa_offset_weak --corner tt`; the same with `--corner ss_cold,ff_hot` (19:57 UTC) | +308.3 mV at tt (about 34 times the product amplifier's 9.04 mV sigma); +248.3 mV at ss_cold, +423.3 mV at ff_hot. Positive: a read of a 1 in that column needs BL above BLB by that much |
-| weak column, calibrated | `signoff sim signoff/nutick.toml weak_column --corner tt` (from 19:48 UTC) | first_clean_code 1, code 5, errors 0; the weak column's least split at SAE, signed against the expected bit: 437.2 mV on its reads of a 1, 464.2 mV on its reads of a 0 |
-| weak column, code held at 0 | the same command in a copy of the project with `patch -p1 < tests/cases/weak_column_code0.patch` (RC to the core held at 0) and `make weak` (from 19:51 UTC) | errors 4 (the four reads of a 1 in the weak column, of its eight reads); the calibration found no clean code (first_clean_code 16, cal_fail 1, code 15, which the patch keeps from the core); the weak column's least split at SAE 67.5 mV on its reads of a 1, 50.6 mV on its reads of a 0 |
+| offset of the planted amplifier | `signoff sim signoff/nutick.toml sa_offset_weak --corner tt`; the same with `--corner ss_cold,ff_hot` | +308.3 mV at tt (about 34 times the product amplifier's 9.04 mV sigma); +248.3 mV at ss_cold, +423.3 mV at ff_hot. Positive: a read of a 1 in that column needs BL above BLB by that much |
+| weak column, calibrated | `signoff sim signoff/nutick.toml weak_column --corner tt` | first_clean_code 1, code 5, errors 0; the weak column's least split at SAE, signed against the expected bit: 437.2 mV on its reads of a 1, 464.2 mV on its reads of a 0 |
+| weak column, code held at 0 | the same command in a copy of the project with `patch -p1 < tests/cases/weak_column_code0.patch` (RC to the core held at 0) and `make weak` | errors 4 (the four reads of a 1 in the weak column, of its eight reads); the calibration found no clean code (first_clean_code 16, cal_fail 1, code 15, which the patch keeps from the core); the weak column's least split at SAE 67.5 mV on its reads of a 1, 50.6 mV on its reads of a 0 |
 
 So the calibration engages: at code 0 the weak column reads its 1s wrong, and the logic steps to
 the first code that reads it clean (1) and adds the guard. An earlier planted device of 1.25 um
-(+156.6 mV at tt) still read clean at code 0 (first_clean_code 0, weak_column at tt, 19:28 UTC;
-docs/failures.md). At ss_cold (`signoff sim signoff/nutick.toml weak_column --corner ss_cold`, from 20:25 UTC, outside CI,
+(+156.6 mV at tt) still read clean at code 0 (first_clean_code 0, weak_column at tt;
+docs/failures.md). At ss_cold (`signoff sim signoff/nutick.toml weak_column --corner ss_cold`, outside CI,
 whose rows hold the bench at tt alone): first_clean_code 1, code 5, errors 0; the weak column's
 least split at SAE 448.4 mV on its reads of a 1, 505.8 mV on its reads of a 0.
 
