@@ -156,6 +156,17 @@ unless they name split_sweep.
   overstates what a read needs. Fix: the planted device at 0.84 um (+308.3 mV at tt); first clean
   1, errors 0 (weak_column at tt).
 
+- **The model ran 17-19 % fast on the replica at ss_cold: model_split_error 1.28 there.** model_fit
+  at ss_cold after the rework (signoff sim model_fit --corner tt,ss_cold) put SAE 198 ps after
+  code 0's at code 8 and 361 ps at code 15, against 239 and 445 ps on the transistors of its
+  slice; the bitline part agrees (the model's bitline at the transistors' SAE time gives their
+  split within 1 %). On the slice at ss_cold, SAE takes 52 ps from 10 % to 50 % at code 0 but
+  170 ps at code 8 and 257 ps at code 15: RBL falls ~2.5 times slower than on the first replica
+  (12 cells against C_RBL0 plus up to 15 units of 18 fF), and the one-stage detector's 18 um pfet
+  lets SAE crawl while RBL passes its threshold. RWL is not cut early (1.61 V of 1.62 V at SAE's
+  50 %, same slice). Not fixed: a sharper detector (or a model stage that follows this crawl) is
+  the next step; the row stands missed at ss_cold.
+
 ## Calibration logic, testers and flow
 
 - **The recal tester ran its row-15 read twice:** it waited for a rise before the reset step with CE
