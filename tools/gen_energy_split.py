@@ -12,10 +12,11 @@ one-supply core's energy per read.
 
 Commands (columns CE WE A0..A3 D0..D15 MWIN): a command for the CLK rise at 15 ns + k x 10 ns is
 presented at the CLK fall before it (10 ns + k x 10 ns), as the calibration logic presents them.
-Rises: k = 0 idle; k = 1..4 write 0x5555, 0xAAAA, 0x5555, 0xAAAA to rows 0..3; k = 5, 6 read rows 0
-and 1 (each Q is then known, and the read path has run once); k = 7..12 read rows 2, 3, 0, 1, 2, 3,
-the measured reads (MWIN high), each word the inverse of the one before, so every Q moves on every
-read as in the march; k = 13 idle, whose rise ends the last measured cycle. The replica code is the
+The supplies ramp from 0 to VDD in the first 10 ns. Rises: k = 0 idle; k = 1..4 write 0x5555,
+0xAAAA, 0x5555, 0xAAAA to rows 0..3; k = 5, 6 read rows 0 and 1 (each Q is then known, and the
+read path has run once); k = 7..12 read rows 2, 3, 0, 1, 2, 3, the measured reads (MWIN high),
+each word the inverse of the one before, so every Q moves on every read as in the march; k = 13
+idle, whose rise ends the last measured cycle. The replica code is the
 deck's parameter `code` (RC held for the whole run)."""
 
 N = 16
@@ -55,6 +56,11 @@ def rc_bit(i):
     return f"{{vdd*(floor(code/{2**i}) - 2*floor(code/{2**(i + 1)}))}}"
 
 
+def rc_source(i):
+    """The source of bit i: it ramps with the supplies, so that no buffer input leads its supply."""
+    return f"Vrc{i} rc{i}_a 0 PWL(0 0 10n {rc_bit(i)})"
+
+
 def deck():
     q = [f"q{i}" for i in range(N)]
     qs = [f"qs{i}" for i in range(N)]
@@ -89,16 +95,19 @@ def deck():
         ".options klu",
         ".param code = 4",
         "",
-        "* supplies: each copy's own, through 0.5 ohm of package and grid; the split copy's six block",
-        "* sources are zero-volt ammeters from its one node; the bench's buffers apart",
-        "Vdd vdd_src 0 {vdd}",
+        "* supplies: each copy's own, ramped from 0 in 10 ns through 0.5 ohm of package and grid; the",
+        "* split copy's six block sources are zero-volt ammeters from its one node; the bench's buffers",
+        "* apart, with the same ramp, as in the march. From a DC operating point (the 512 cells at their",
+        "* metastable point) the run at codes 2 and 8 crawled: 10 ns in over 8 minutes of CPU, where",
+        "* code 4 made 30 ns in 2 (docs/failures.md)",
+        "Vdd vdd_src 0 PWL(0 0 10n {vdd})",
         "Rdd vdd_src vdd 0.5",
-        "Vdds vdds_src 0 {vdd}",
+        "Vdds vdds_src 0 PWL(0 0 10n {vdd})",
         "Rdds vdds_src vdds 0.5",
     ]
     L += [f"V{b} vdd_{b} vdds 0" for b in BLOCKS]
     L += [
-        "Vddb vddb 0 {vdd}",
+        "Vddb vddb 0 PWL(0 0 10n {vdd})",
         "* clock: 100 MHz, 100 ps edges, first rise at 15 ns, through 50 ohm into a kit clock buffer",
         "* for each copy",
         "Vclk clk_src 0 PULSE(0 {vdd} 15n 100p 100p 4.9n 10n)",
@@ -112,9 +121,9 @@ def deck():
         ".model dac1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p)",
         "* the marker of the measured reads, for the measurement only",
         "Amark [mwin_d] [mwin] dac1",
-        "* the replica code: bit i of the parameter code, held for the whole run",
+        "* the replica code: bit i of the parameter code, held for the whole run once the supplies are up",
     ]
-    L += [f"Vrc{i} rc{i}_a 0 {rc_bit(i)}" for i in range(4)]
+    L += [rc_source(i) for i in range(4)]
     for suffix in ("", "s"):
         L += [f"Xb{n}{suffix} {n}_a 0 0 vddb vddb {n}{suffix} sky130_fd_sc_hd__buf_2" for n in CMD + rc]
     L += [

@@ -127,8 +127,8 @@ to 0 V (split_sweep at ss_cold), which is most of the columns' read energy.
 ## Read energy by block
 
 From `signoff sim signoff/nutick.toml energy_split --corner tt` (`make energy-split`; bench
-energy_split, schematic, tt 1.8 V 27 C, 2026-12-25 from 17:53 UTC): two copies of the whole macro
-make the same six reads side by side at replica code 4, the code that the calibration sets at tt
+energy_split, schematic, tt 1.8 V 27 C, 2026-12-25 from 19:51 UTC, 1007 s of CPU): two copies of
+the whole macro make the same six reads side by side at replica code 4, the code that the calibration sets at tt
 (first clean 0 plus 4 guard, march at tt), one copy on a single supply and one with each block on
 a supply of its own. A block's figure is VDD times the charge its own supply gave over the read
 cycle (CLK rise to CLK rise, precharge included), the mean of the six reads. A net's charge counts
@@ -136,20 +136,28 @@ in the block that drives it.
 
 | block | what its supply charges | pJ a read | share |
 |---|---|---|---|
-| sense amplifiers (16) | StrongARM nodes reset every cycle, output inverters, SR latch, Q and its 10 fF | 2.462 | 42 % |
-| control | clock buffer, registers, access and precharge timing, PCH_N across 16 columns | 0.936 | 16 % |
+| sense amplifiers (16) | StrongARM nodes reset every cycle, output inverters, SR latch, Q and its 10 fF | 2.461 | 42 % |
+| control | clock buffer, registers, access and precharge timing, PCH_N across 16 columns | 0.937 | 16 % |
 | column I/O (16) | the bitlines' restore by precharge and equaliser | 0.860 | 15 % |
 | row decoder and wordline drivers | predecode, enable lines, the selected wordline and RWL | 0.803 | 14 % |
 | replica column | RBL and the bank at code 4, the detector, SAE (16 sense-amplifier tails and wire) | 0.783 | 13 % |
 | array | the cells' own supply | -0.0001 | 0 % |
-| sum of the blocks | | 5.844 | |
-| the single-supply copy, same reads | | 5.844 | sum off by 0.01 % |
+| sum of the blocks | | 5.843 | |
+| the single-supply copy, same reads | | 5.843 | sum off by 0.003 % |
 
 The same run also gave these figures from the single-supply copy, as means over the six reads and
-16 columns. The bitline that a read pulls low swings 1821 mV, from VDD to about 20 mV below ground.
+16 columns. The bitline that a read pulls low swings 1820 mV, from VDD to about 20 mV below ground.
 The other bitline dips 438 mV under the sense amplifiers' kickback. The last wordline falls 438 ps
 after SAE rises. The march measured 5.867 pJ at tt over its 32 reads of all 16 rows (whole run of
 2026-12-25 12:59 UTC).
+
+The same bench at code 8 (`--at code=8`, 2026-12-25 from 20:08 UTC) gave 6.046 pJ for the sum of
+the blocks and 6.043 pJ from one supply: that is over the 6 pJ limit. The rise from code 4 is 0.20
+pJ, about 0.05 pJ a code, and nearly all of it is in the replica column (0.783 to 0.968 pJ: RBL's
+bank charges with its load). The other blocks move by under 0.02 pJ. So the read energy row at tt
+also depends on the calibrated code. A replica change that moves code 0 earlier must keep the
+calibrated code at tt no higher than today's, or charge less bank per code, or take the bitline
+saving below.
 
 The sense amplifiers use the most energy. Their sizes, though, come from the offset row: 9.0 mV
 sigma at tt against a 12 mV limit. Making them smaller means giving up offset margin, and V1's

@@ -135,3 +135,17 @@ run that showed them; all are schematic simulations unless said otherwise.
   evidence (DONE rises, the testers print their figures) and the paths are lower case.
 - **The routed calibration logic broke npc.2 beside a conb_1 cell.** Fix: one site of padding each
   side of conb_1 before each legalisation (flow/conb_padding.tcl).
+
+## Energy split bench
+
+- **energy_split crawled from a DC operating point at codes other than 4.** The first version
+  started from an operating point with the supplies already up, as split_sweep does. The
+  operating point put all 512 cells of the two copies at their metastable point. At code 4 the run
+  made 30 ns in 2 minutes of CPU. At codes 2 and 8 the same deck took over 8 minutes for the first
+  10 ns; the whole run at code 8 was stopped at the bench's 40 minutes after 39 minutes of CPU. The
+  cause inside the solver was not found. Fix: the supplies, the bench's buffers and the RC inputs
+  ramp from 0 in 10 ns, as in the march, so every cell and latch powers up into a definite state.
+  The run at code 4 then took 17 minutes of CPU and the one at code 8 27 minutes, with the same
+  figures at code 4 within 0.03 % (`signoff sim signoff/nutick.toml energy_split --corner tt`, with
+  `--at code=8` for code 8).
+

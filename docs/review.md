@@ -17,7 +17,7 @@ the replica column is not drawn yet.
 | R7 | no run calibrates with mismatch | the model's first_clean and split over offset and cell mismatch; a make target running the march on fixed mismatch samples | partly: the model's first clean code on a -3 sigma cell with the worst of 16 offsets is 0 at every corner, with 642 to 772 mV left at the calibrated code (model_fit at five corners, datasheet); the mismatch march is pending (signoff/pending, march.mismatch) |
 | R8 | code 0 on the wordline's rising edge | split_sweep step 0 to 1 at ss_cold and fs_cold; RWL from a driver identical to a wordline driver, no lead (rowdec_check: RWL within 4 ps of WL) | met: RWL within 2 ps of WL (rowdec_check at tt, `signoff sim signoff/nutick.toml rowdec_check --corner tt`); step 0 to 1 is 51 mV at ss_cold and 30 mV at fs_cold (split_sweep, whole run of 2026-12-25 12:59 UTC); at tt, which the row does not hold, it was 17 mV (split_sweep at tt with an earlier sizing of the replica enable inverter) |
 | R9 | the model's code-0 term is a difference of long delays | model_fit takes t0 from one sense-path slice at the same corner | met: model_split_error 0.101 to 0.470 over the five corners, worst at ss_cold (whole run of 2026-12-25 12:59 UTC) |
-| R10 | read energy lines understated | march read_energy_pj at tt (row read_energy_pj) | met: 5.87 pJ a read at tt (limit 6; whole run of 2026-12-25 12:59 UTC); the plan's line budget is not met line by line: the bench energy_split, kept, gives each block its own supply (sense amplifiers 2.46 pJ, control 0.94, column I/O 0.86, row decoder 0.80, replica column 0.78 at code 4; sum 5.844 pJ against 5.844 pJ from one supply; `signoff sim signoff/nutick.toml energy_split --corner tt`, 2026-12-25 17:53 UTC, datasheet, Read energy by block) |
+| R10 | read energy lines understated | march read_energy_pj at tt (row read_energy_pj) | met: 5.87 pJ a read at tt (limit 6; whole run of 2026-12-25 12:59 UTC); the plan's line budget is not met line by line: the bench energy_split, kept, gives each block its own supply (sense amplifiers 2.46 pJ, control 0.94, column I/O 0.86, row decoder 0.80, replica column 0.78 at code 4; sum 5.843 pJ against 5.843 pJ from one supply; `signoff sim signoff/nutick.toml energy_split --corner tt`, 2026-12-25 19:51 UTC, datasheet, Read energy by block) |
 | R11 | timed benches can't follow a calibration of varying length | the march and recal testers run inside d_cosim, wait for READY, alternate the pattern by row, count wrong bits and end the run at DONE | met: the march and recal end at DONE at every corner (whole run of 2026-12-25 12:59 UTC) |
 | S1 | a load group off during precharge would pull RBL down on the first read after a code change | every bank group has its own precharge device, on in every low phase; split_sweep reads at codes 0..15 in order, so the read at code 8 is the first read ever made with group 3 joined, and its split and sign are judged | met: split_sweep reads code 8 first with group 3 joined; its split and the 7 to 8 step are judged with the rest (whole run of 2026-12-25 12:59 UTC) |
 | S2 | two clock edges given for capturing a user request | user requests pass straight through the mux and are captured by the core at CLK rise (set-up and hold in flow/nutick_cal.sdc); only calibration commands, RC and the mux select change at CLK fall; cal_flow times it | met: cal_flow setup slack 0.553 ns and hold slack 0.129 ns over the slow and fast corners; march and recal errors 0 (whole run of 2026-12-25 12:59 UTC) |
