@@ -162,19 +162,32 @@ q_bad_reads and sae_bad_cycles, failed runs too, and beside them the model's fir
 -3 sigma cell with the worst of 16 offsets (first_clean_mm_model) and the split left on that cell
 at its calibrated code (split_cal_mm_mv). signoff sim takes two samples or more.
 
-Run so far (schematic, 2026-12-25): `make march-mismatch MM_CORNERS=tt MM_SAMPLES=2 MM_JOBS=2`, two
-samples at tt only; the six runs at tt and ss_cold are not made yet (signoff/pending,
-march.mismatch):
+Run (schematic, on the reworked replica column, 2026-12-25): `make march-mismatch` with its
+defaults, six runs, three at a time. Sample tt 10003 stopped without output in that run (its log
+ends mid-simulation; cause not found, while other benches on the machine were short of memory); it
+was rerun by hand from the deck that signoff wrote for it, as its run.log.cmd gives, then measured
+with the bench's post command. The model step of the target failed on a configuration file that
+was being edited at that moment and was rerun as `signoff sim signoff/nutick.toml model_fit
+--corner tt,ss_cold -j 2 --out build/signoff/march_mismatch_model`; `tools/mm_report.py` then
+printed:
 
-| corner | seed | first_clean_code | cal_fail | code | errors | split_mv | access_ns | q_bad_reads | sae_bad_cycles |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 10001 | 0 | 0 | 4 | 0 | 757.4 | 1.686 | 0 | 0 |
-| tt | 10002 | 0 | 0 | 4 | 0 | 766.3 | 1.689 | 0 | 0 |
+| corner | seed | first_clean_code | cal_fail | code | errors | split_mv | access_ns | q_bad_reads | sae_bad_cycles | read energy (pJ) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10001 | 0 | 0 | 4 | 0 | 250.1 | 1.585 | 0 | 0 | 5.829 |
+| tt | 10002 | 0 | 0 | 4 | 0 | 291.2 | 1.577 | 0 | 0 | 5.839 |
+| tt | 10003 | 0 | 0 | 4 | 0 | 278.8 | 1.594 | 0 | 0 | 5.835 |
+| ss_cold | 10001 | 0 | 0 | 4 | 0 | 230.3 | 2.482 | 0 | 0 | 4.614 |
+| ss_cold | 10002 | 0 | 0 | 4 | 0 | 296.8 | 2.475 | 0 | 0 | 4.621 |
+| ss_cold | 10003 | 0 | 0 | 4 | 0 | 321.3 | 2.498 | 0 | 0 | 4.623 |
 
-Model at tt, same run: first_clean_mm_model 0, split_cal_mm_mv 764.2 mV. Read energy in the two
-samples: 5.873 and 5.876 pJ a read (the same runs). With the replica column as it stands (over
-550 mV of split at code 0, weak-column run above), mismatch does not move the first clean code off
-0, in these samples or in the model.
+Beside them, the model (same model_fit runs): first clean code on a -3 sigma cell with the worst of
+16 offsets 0 at tt and 1 at ss_cold, with 294.6 and 324.2 mV left on that cell at its calibrated
+code, less the worst offset. No sample failed; every sample calibrated to first clean 0 (code 4),
+as the nominal march does: code 0's split (58 mV at tt, 16 mV at ss_cold, split_sweep) is enough for
+these samples' offsets, because the bitlines go on splitting while the amplifiers decide (see the
+weak column). At ss_cold the model's split is low at codes 8 and 15 (model_split_error 1.28 there,
+docs/failures.md), so its ss_cold figures err on the safe side.
+
 ## Read energy by block
 
 From `signoff sim signoff/nutick.toml energy_split --corner tt` (`make energy-split`; bench

@@ -14,7 +14,7 @@ the replica column is not drawn yet.
 | R4 | SAE timed its own evaluation | SAE stays high until the precharge in the low phase restores RBL (nutick_replica, nutick_ctrl); sa_offset runs the amplifier with SAE held high for the high phase; march first_clean_code | met: SAE held through the high phase in sa_offset (9.04 mV sigma at tt) and in every march (first clean code 0 at every corner, whole run of 2026-12-25 12:59 UTC) |
 | R5 | same-edge launch and capture; RC not aligned; asynchronous reset into the core | nutick_cal launches calibration commands, RC and the mux select at CLK fall, synchronises RST_N to a fall; cal_logic checks every calibration command against the plan (RC with its command) and the compare latency; recal applies a reset off the clock grid | met: cal_bench_failures 0, cal_reset_unknowns 0, setup slack 0.553 ns, hold slack 0.129 ns; recal_errors 0 with the off-grid reset (whole run of 2026-12-25 12:59 UTC) |
 | R6 | RECAL could drop a user request | recal: a write and a read presented on every edge across the RECAL edge and across the reset; lost writes count 16 errors each (row recal_errors) | met: recal_errors 0 at tt (whole run of 2026-12-25 12:59 UTC) |
-| R7 | no run calibrates with mismatch | the model's first_clean and split over offset and cell mismatch; `make march-mismatch`, the march on three fixed mismatch samples at tt and at ss_cold | MM_R7 |
+| R7 | no run calibrates with mismatch | the model's first_clean and split over offset and cell mismatch; `make march-mismatch`, the march on three fixed mismatch samples at tt and at ss_cold | met: `make march-mismatch` ran three samples at tt and three at ss_cold on the reworked replica: first clean code 0, errors 0 in all six, least split 230.3 mV (ss_cold, seed 10001); the model beside them gives first clean 0 at tt and 1 at ss_cold on a -3 sigma cell with the worst of 16 offsets (datasheet, March on mismatch samples) |
 | R8 | code 0 on the wordline's rising edge | split_sweep step 0 to 1 at ss_cold and fs_cold (row split_step_mv). The plan's answer (no lead, code 0 after WL is up) gave 490-620 mV at code 0 (V1); RWL now leads WL by design (rowdec_check prints the lead), and the concern is held by the step rows from code 0 | CI_R8 |
 | R9 | the model's code-0 term is a difference of long delays | model_fit takes t0 from one sense-path slice at the same corner | met: model_split_error 0.101 to 0.470 over the five corners, worst at ss_cold (whole run of 2026-12-25 12:59 UTC) |
 | R10 | read energy lines understated | march read_energy_pj at tt (row read_energy_pj) | met: 5.87 pJ a read at tt (limit 6; whole run of 2026-12-25 12:59 UTC); the plan's line budget is not met line by line: the bench energy_split, kept, gives each block its own supply (sense amplifiers 2.46 pJ, control 0.94, column I/O 0.86, row decoder 0.80, replica column 0.78 at code 4; sum 5.843 pJ against 5.843 pJ from one supply; `signoff sim signoff/nutick.toml energy_split --corner tt`, 2026-12-25 19:51 UTC, datasheet, Read energy by block) |
