@@ -184,7 +184,7 @@ Beside them, the model (same model_fit runs): first clean code on a -3 sigma cel
 16 offsets 0 at tt and 1 at ss_cold, with 294.6 and 324.2 mV left on that cell at its calibrated
 code, less the worst offset. No sample failed; every sample calibrated to first clean 0 (code 4),
 as the nominal march does: code 0's split (58 mV at tt, 16 mV at ss_cold, split_sweep) is enough for
-these samples' offsets, because the bitlines go on splitting while the amplifiers decide (see the
+these samples' offsets, likely because the bitlines go on splitting while the amplifiers decide (see the
 weak column). At ss_cold the model's split is low at codes 8 and 15 (model_split_error 1.28 there,
 docs/failures.md), so its ss_cold figures err on the safe side.
 
