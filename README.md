@@ -46,20 +46,22 @@ amplifiers and cuts WL and RWL. SAE stays high until the precharge of the low ph
 
 ## Results
 
-From `signoff run signoff/nutick.toml, whole, 2026-12-25 from 12:59 UTC, 33.8 min on 8 cores`. Every transistor figure is from the schematic: the replica column is not drawn yet.
+From `signoff run signoff/nutick.toml` in CI (`.ci/run` on a clean clone with an empty HOME,
+2026-12-25 from 20:40 UTC, 33.7 min on 8 cores, about 180 CPU-minutes of simulation). Every
+transistor figure is from the schematic: the replica column is not drawn yet.
 
 | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|
-| access_ns | 2.612 ns | <= 5 ns | +2.388 | ss_cold | met on the schematic |
-| split_mv | 655.9 mV | >= 100 mV | +555.9 | sf_hot | met on the schematic |
+| access_ns | 2.466 ns | <= 5 ns | +2.534 | ss_cold | met on the schematic |
+| split_mv | 274.1 mV | >= 100 mV | +174.1 | fs_cold | met on the schematic |
 | sa_offset_sigma_mv | 9.038 mV | <= 12 mV | +2.962 | tt, sigma of 30 samples | met on the schematic |
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
-| read_energy_pj | 5.867 pJ | <= 6 pJ | +0.1328 | tt | met on the schematic |
-| model_split_error | 0.4702  | <= 1  | +0.5298 | ss_cold | met on the schematic |
-| split_step_mv | 29.36 mV | >= 25 mV | +4.356 | fs_cold | met on the schematic |
+| read_energy_pj | 5.832 pJ | <= 6 pJ | +0.1675 | tt | met on the schematic |
+| model_split_error | 1.279  | <= 1  | -0.2793 | ss_cold | missed on the schematic |
+| split_step_mv | 40.32 mV | >= 25 mV | +15.32 | fs_cold | met on the schematic |
 | first_clean_code | 0  | <= 11  | +11 | tt | met on the schematic |
-| access_tt_stretch_ns (stretch) | 1.663 ns | <= 3 ns | +1.337 | tt | met on the schematic (stretch) |
+| access_tt_stretch_ns (stretch) | 1.568 ns | <= 3 ns | +1.432 | tt | met on the schematic (stretch) |
 | recal_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
 | cal_bench_failures | 0  | <= 0  | +0 | tt | met |
 | cal_reset_unknowns | 0  | <= 0  | +0 | tt | met |
@@ -67,21 +69,19 @@ From `signoff run signoff/nutick.toml, whole, 2026-12-25 from 12:59 UTC, 33.8 mi
 | cal_hold_slack_ns | 0.1287 ns | >= 0 ns | +0.1287 | tt | met |
 | cal_route_violations | 0  | <= 0  | +0 | tt | met |
 
-That run's verdict was SIGNOFF FAIL for one item alone: `signoff/pending` still listed
-model_split_error, which the run found met at every corner, and signoff fails a pending row under
-which nothing fails; the row has since been removed. Per-corner figures of the same run are in the
-datasheet (`docs/datasheet.md`). What is not built yet (the replica column's layout, two planted
-faults, the mismatch march) stands in `signoff/pending`; until the replica column is drawn, every
-row whose limit names an extracted replica column holds on the schematic only. Three counts that
-the march prints are held at 0 at every corner by rows of the project's own configuration
-(`signoff/nutick.toml`): `sae_bad_cycles` (R3: one SAE rise in each read cycle, none in any other),
-`late_bits` and `q_bad_reads` (a bit whose Q does not cross VDD/2 exactly once in its read cycle);
-the run above predates those rows. It printed `sae_bad_cycles` = 1 at tt, ss_cold and fs_cold: in
-each, SAE followed the supply up during its ramp, in the first clock cycle, with no access (see
-docs/failures.md); the measure now counts such rises apart (`sae_ramp_rises`) and judges the cycles
-that start once the supply is up. That run also measured access from the first crossing of Q and
-the split as |BL - BLB|; the measure now takes the last crossing and signs the split against the
-bit that the march expects.
+That run's verdict was **SIGNOFF FAIL**, for one row: model_split_error at ss_cold, 1.279 against
+at most 1. On the reworked replica column the model's replica runs 17-19 % fast at ss_cold at codes
+8 and 15 (the transistors' SAE crawls there; docs/failures.md); every other row was met at every
+corner. Rows of the project's own configuration (`signoff/nutick.toml`), all met in that run: the
+split at replica code 0 at most 90 mV at every corner (16.0 mV at ss_cold to 78.9 mV at ff_hot,
+split_sweep); `sae_bad_cycles`, `late_bits` and `q_bad_reads` 0 at every corner (march); the weak
+column at tt, a planted amplifier with a 308 mV offset in one column, calibrates to first clean
+code 1 and reads clean. Per-corner figures, the weak column, the mismatch march, the crossings and
+read energy by block are in the datasheet (`docs/datasheet.md`). What is not met or not built yet
+(the replica column's layout and configuration, two planted faults, sa_offset's SAE from the
+replica's own detector, the read-energy margin at tt, the res and cap crossings) stands in
+`signoff/pending`; until the replica column is drawn, every row whose limit names an extracted
+replica column holds on the schematic only.
 
 ## Use
 

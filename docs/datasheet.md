@@ -46,21 +46,23 @@ CODE = first clean + 4 (four codes of guard). It takes at most 68 cycles.
 
 ## Figures
 
-From the run `signoff run signoff/nutick.toml`, whole, 2026-12-25 from 12:59 UTC (schematic,
-ngspice 45, the five corners of the locked limits: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot 1.98 V 125 C; sf_hot 1.62 V 125 C; fs_cold 1.62 V -40 C).
+From `signoff run signoff/nutick.toml` in CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-25 from 20:40 UTC, 33.7 min on 8 cores): schematic, ngspice 45, the five corners of the locked limits (tt 1.8 V 27 C; ss_cold
+1.62 V -40 C; ff_hot 1.98 V 125 C; sf_hot 1.62 V 125 C; fs_cold 1.62 V -40 C). Its verdict was
+SIGNOFF FAIL, for one row: model_split_error at ss_cold (1.279 against at most 1; the model's
+replica runs 17-19 % fast there, docs/failures.md). Every other row was met at every corner.
 
 | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|
-| access_ns | 2.612 ns | <= 5 ns | +2.388 | ss_cold | met on the schematic |
-| split_mv | 655.9 mV | >= 100 mV | +555.9 | sf_hot | met on the schematic |
+| access_ns | 2.466 ns | <= 5 ns | +2.534 | ss_cold | met on the schematic |
+| split_mv | 274.1 mV | >= 100 mV | +174.1 | fs_cold | met on the schematic |
 | sa_offset_sigma_mv | 9.038 mV | <= 12 mV | +2.962 | tt, sigma of 30 samples | met on the schematic |
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
-| read_energy_pj | 5.867 pJ | <= 6 pJ | +0.1328 | tt | met on the schematic |
-| model_split_error | 0.4702  | <= 1  | +0.5298 | ss_cold | met on the schematic |
-| split_step_mv | 29.36 mV | >= 25 mV | +4.356 | fs_cold | met on the schematic |
+| read_energy_pj | 5.832 pJ | <= 6 pJ | +0.1675 | tt | met on the schematic |
+| model_split_error | 1.279  | <= 1  | -0.2793 | ss_cold | missed on the schematic |
+| split_step_mv | 40.32 mV | >= 25 mV | +15.32 | fs_cold | met on the schematic |
 | first_clean_code | 0  | <= 11  | +11 | tt | met on the schematic |
-| access_tt_stretch_ns (stretch) | 1.663 ns | <= 3 ns | +1.337 | tt | met on the schematic (stretch) |
+| access_tt_stretch_ns (stretch) | 1.568 ns | <= 3 ns | +1.432 | tt | met on the schematic (stretch) |
 | recal_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
 | cal_bench_failures | 0  | <= 0  | +0 | tt | met |
 | cal_reset_unknowns | 0  | <= 0  | +0 | tt | met |
@@ -74,16 +76,16 @@ Per corner, the same run:
 
 | row | unit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| access_ns | ns | 1.663 | 2.612 | 1.319 | 2.029 | 2.044 |
-| split_mv | mV | 789.7 | 882.6 | 681.2 | 655.9 | 773.6 |
+| access_ns | ns | 1.568 | 2.466 | 1.243 | 1.92 | 1.92 |
+| split_mv | mV | 318.5 | 323.4 | 282.8 | 292.1 | 274.1 |
 | sa_offset_sigma_mv | mV | 9.038 | - | - | - | - |
 | read_snm_mv | mV | 505.1 | 468.2 | 505.8 | 413.6 | 486 |
 | march_errors | bits | 0 | 0 | 0 | 0 | 0 |
-| read_energy_pj | pJ | 5.867 | - | - | - | - |
-| model_split_error |  | 0.1013 | 0.4702 | 0.2915 | 0.1461 | 0.4282 |
-| split_step_mv | mV | - | 31.21 | - | - | 29.36 |
+| read_energy_pj | pJ | 5.832 | - | - | - | - |
+| model_split_error |  | 0.2993 | 1.279 | 0.2465 | 0.2683 | 0.6944 |
+| split_step_mv | mV | - | 41.59 | - | - | 40.32 |
 | first_clean_code |  | 0 | 0 | 0 | 0 | 0 |
-| access_tt_stretch_ns | ns | 1.663 | - | - | - | - |
+| access_tt_stretch_ns | ns | 1.568 | - | - | - | - |
 | recal_errors | bits | 0 | - | - | - | - |
 | cal_bench_failures |  | 0 | - | - | - | - |
 | cal_reset_unknowns |  | 0 | - | - | - | - |
@@ -91,14 +93,26 @@ Per corner, the same run:
 | cal_hold_slack_ns | ns | 0.1287 | - | - | - | - |
 | cal_route_violations |  | 0 | - | - | - | - |
 
-(printed by `tools/results_table.py --corners` from that run). Read energy at the other corners, as
-the march printed it in the same run (the specification holds it at tt alone): ss_cold 4.61 pJ,
-ff_hot 8.12 pJ, sf_hot 4.72 pJ, fs_cold 4.70 pJ.
+(printed by `tools/results_table.py --corners` from that run). The same run, figures that the
+specification does not hold at every corner or that rows of the project's own configuration hold:
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| split at code 0, mV (split_sweep; row code0_split_mv, at most 90) | 58.4 | 16.0 | 78.9 | 69.4 | 30.7 |
+| least step over codes 0 to 15, mV (split_sweep; the row holds ss_cold and fs_cold) | 43.5 | 41.6 | 36.4 | 42.7 | 40.3 |
+| split at code 15, mV (split_sweep) | 1196.7 | 1356.1 | 975.5 | 1006.2 | 1092.2 |
+| calibrated code (march) | 4 | 4 | 4 | 4 | 4 |
+| read energy, pJ (march; the row holds tt) | 5.832 | 4.620 | 8.099 | 4.686 | 4.697 |
+| sae_bad_cycles, late_bits, q_bad_reads (march; rows, at most 0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+
+weak_column at tt (rows at tt): first_clean_code 1, errors 0; planted offset 308.3 mV
+(sa_offset_weak). Every step's least value is from code 0 to 1. Read energy at tt, 5.83 pJ, is
+inside the 6 pJ limit but not under the 5.4 pJ that a 10 % margin would leave (signoff/pending).
 
 ## Curves
 
-Bitline split at SAE against the replica code, whole core (split_sweep, same run; the two corners at
-which the specification holds the step; `python3 tools/plot_split_sweep.py` on the run's folder):
+Bitline split at SAE against the replica code, whole core (split_sweep, the CI run above, at the
+five corners; `python3 tools/plot_split_sweep.py` on the run's folder):
 
 ![split against code, transistors](split_sweep.png)
 
@@ -109,23 +123,25 @@ probability at code 0 (model_fit.json):
 
 ![split against code, model](split_vs_code.png)
 
-Model figures at each corner (model_fit, run as `make split-plot` runs it, with five corners at once:
-`signoff sim signoff/nutick.toml model_fit --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 5`, 2026-12-25
-from 13:25 UTC; the sense-amplifier offset sigma it takes is the sa_offset row's 9.04 mV):
+Model figures at each corner (model_fit in the CI run above; the figure above is drawn from the
+same run's model_fit.json files with `python3 model/plot_split.py`; the sense-amplifier offset sigma
+the model takes is the sa_offset row's 9.04 mV):
 
-| corner | split error ratio | first clean (model) | first clean, -3 sigma cell and worst of 16 offsets | split on that cell at its calibrated code, less the worst offset (mV) | log10 P(fail), worst of 16 columns, code 0 | C_BL (fF) | I_cell (uA) | SA noise (uV rms) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.101 | 0 | 0 | 764 | -825 | 15.2 | 80.2 | 2510 |
-| ss_cold | 0.470 | 0 | 0 | 772 | -978 | 15.8 | 63.1 | 1922 |
-| ff_hot | 0.291 | 0 | 0 | 674 | -637 | 14.7 | 91.4 | 3267 |
-| sf_hot | 0.146 | 0 | 0 | 642 | -585 | 14.8 | 54.0 | 2970 |
-| fs_cold | 0.428 | 0 | 0 | 678 | -785 | 15.9 | 66.3 | 1942 |
+| corner | split error ratio (worst code) | model / transistors at code 0, 8, 15 (mV) | first clean (model) | first clean, -3 sigma cell and worst of 16 offsets | split on that cell at its calibrated code, less the worst offset (mV) | log10 P(fail), worst of 16 columns, code 0 | RWL lead (ps) | C_RBL0 / C_LSB (fF) | I_cell / I_RBL (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.299 (15) | 50 / 52 ; 685 / 717 ; 1203 / 1260 | 0 | 0 | 295 | -6.0 | 131 | 54.0 / 16.9 | 80.2 / 962 |
+| ss_cold | 1.279 (8) | 10 / 11 ; 661 / 818 ; 1210 / 1417 | 0 | 1 | 324 | -0.0 | 207 | 55.3 / 18.0 | 63.1 / 757 |
+| ff_hot | 0.247 (0) | 68 / 66 ; 550 / 554 ; 966 / 993 | 0 | 0 | 259 | -10.9 | 100 | 57.1 / 15.7 | 91.4 / 1097 |
+| sf_hot | 0.268 (15) | 63 / 65 ; 591 / 612 ; 1010 / 1052 | 0 | 0 | 267 | -9.5 | 158 | 55.2 / 15.5 | 54.0 / 648 |
+| fs_cold | 0.694 (8) | 24 / 26 ; 554 / 618 ; 1015 / 1129 | 0 | 1 | 280 | -1.1 | 160 | 54.6 / 18.8 | 66.3 / 796 |
 
-Every corner calibrates to first clean 0 (CODE 4): the replica's fixed delay from the wordline to
-SAE already gives 490 to 620 mV of split at code 0 (model_fit's slice and split_sweep), because a
-16-cell bitline is light (about 15 fF) against a cell's 54 to 91 uA. The guard of four codes adds
-about 200 mV more, and the wordline falls late enough after SAE that the low bitline swings nearly
-to 0 V (split_sweep at ss_cold), which is most of the columns' read energy.
+On the reworked replica column code 0 sits at 16 to 79 mV over the corners (split_sweep), so the
+model is now held near the 100 mV row at code 0 and within its bar at tt, ff_hot, sf_hot and
+fs_cold; at ss_cold its replica runs fast at codes 8 and 15 and it misses (docs/failures.md). Every
+corner still calibrates to first clean 0 (CODE 4) without mismatch: 16 mV at code 0 reads clean at
+ss_cold on the nominal amplifiers. The guard of four codes now adds about 260 mV at tt (split_sweep
+code 4 against code 0), against about 200 mV on the first replica column, whose code 0 already
+gave 490 to 620 mV.
 
 ## Weak column (a planted test fault)
 
@@ -197,6 +213,10 @@ the whole macro make the same six reads side by side at replica code 4, the code
 a supply of its own. A block's figure is VDD times the charge its own supply gave over the read
 cycle (CLK rise to CLK rise, precharge included), the mean of the six reads. A net's charge counts
 in the block that drives it.
+
+These runs were made on the first replica column (16 replica cells, first clean 0 at 490-620 mV of
+code-0 split), before its rework; energy_split was not rerun on the reworked column, whose march at
+tt gives 5.83 pJ a read (CI run, Figures) at code 4.
 
 | block | what its supply charges | pJ a read | share |
 |---|---|---|---|
