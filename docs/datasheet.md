@@ -328,3 +328,14 @@ from 19:53 UTC, schematic; build/crossings.toml as `make crossings` writes it):
 Code 0 stays under 90 mV and every step above the 25 mV limit at every crossing; the least step,
 29.7 mV, is at ff with the low supply, a crossing at which no row holds the step (the step rows
 are held at ss_cold and fs_cold). The res and cap crossings again repeat ss_cold and ff_hot.
+
+## Simulation settings
+
+The march and recal decks take a largest time step of 1 ns (`tran 100p 2.4u 0 1n`, written by
+tools/gen_benches.py). Judged side by side at tt on the replica column as it stood during its
+rework (10 replica cells, 30 devices a unit), both runs at once on one machine: 1234 s of CPU with
+the 1 ns step against 1440 s with the default (the 100 ps print step), with the same errors (0),
+first clean code (0) and code (4), split 279.9 against 278.7 mV, access 1.5581 against 1.5593 ns
+and read energy 5.7250 against 5.7242 pJ. The same trial on split_sweep at tt (358 s against
+403 s of CPU) moved single codes' splits by up to 5.7 mV and the least step by 1.1 mV, so
+split_sweep keeps the default step.
