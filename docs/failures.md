@@ -164,8 +164,11 @@ unless they name split_sweep.
   170 ps at code 8 and 257 ps at code 15: RBL falls ~2.5 times slower than on the first replica
   (12 cells against C_RBL0 plus up to 15 units of 18 fF), and the one-stage detector's 18 um pfet
   lets SAE crawl while RBL passes its threshold. RWL is not cut early (1.61 V of 1.62 V at SAE's
-  50 %, same slice). Not fixed: a sharper detector (or a model stage that follows this crawl) is
-  the next step; the row stands missed at ss_cold.
+  50 %, same slice). The cause of the gap is not found: a five times finer input grid of the
+  stage's DC table gave 1.271, a 30 um detector pfet 1.286 and a 0.42 um detector nfet 1.279
+  (model_fit at ss_cold on copies of the project, not kept), so the detector's sizing is not it;
+  the groups' switches and their drivers under a fast RBL are the next suspects. Not fixed: the
+  row stands missed at ss_cold.
 
 ## Calibration logic, testers and flow
 
