@@ -15,9 +15,10 @@ Nutick row decoder check: WL and RWL timing and decoding, 16 bitcells on every w
 *   wlen_to_wl_ps    WLEN pin 50 % rise to addressed WL 50 % rise
 *   wlen_to_wl_off_ps WLEN 50 % fall to WL 50 % fall
 *   rwlen_to_rwl_ps  RWLEN 50 % rise to RWL 50 % rise
-*   rwl_lead_min_ps  least lead of RWL's 50 % rise over the addressed WL's 50 % rise when both
-*                    enables rise together (RWL is meant to lead: nutick_rowdec's replica driver)
-*   rwl_lead_max_ps  greatest such lead
+*   rwl_advance_min_ps  least advance of RWL's 50 % rise over the addressed WL's 50 % rise when
+*                    both enables rise together (RWL is meant to rise first: nutick_rowdec's
+*                    replica driver)
+*   rwl_advance_max_ps  greatest such advance
 *   wrong_rows       count of (access, wordline) where a WL not addressed, or RWL without
 *                    RWLEN, rises above vdd/2; must be 0
 *   missed_rows      count of accesses where the addressed WL (or RWL) stays below vdd/2; must be 0
@@ -617,8 +618,8 @@ let wl_fall = 0
 let d_on = 0
 let d_off = 0
 let rd_on = 0
-let lead_min = 1
-let lead_max = -1
+let adv_min = 1
+let adv_max = -1
 let wrong = 0
 let missed = 0
 let unsel = 0
@@ -683,8 +684,8 @@ while k < 18
     meas tran m_rd trig v(rwlen) val=$vhs rise=1 td=$ts targ v(rwl) val=$vhs rise=1 td=$ts
     let rd_on = max(rd_on, m_rd)
     if wlon = 1
-      let lead_min = min(lead_min, m_d - m_rd)
-      let lead_max = max(lead_max, m_d - m_rd)
+      let adv_min = min(adv_min, m_d - m_rd)
+      let adv_max = max(adv_max, m_d - m_rd)
     end
   end
   let k = k + 1
@@ -694,8 +695,8 @@ let wl_fall_ps = wl_fall*1e12
 let wlen_to_wl_ps = d_on*1e12
 let wlen_to_wl_off_ps = d_off*1e12
 let rwlen_to_rwl_ps = rd_on*1e12
-let rwl_lead_min_ps = lead_min*1e12
-let rwl_lead_max_ps = lead_max*1e12
+let rwl_advance_min_ps = adv_min*1e12
+let rwl_advance_max_ps = adv_max*1e12
 let wrong_rows = wrong
 let missed_rows = missed
 let unselected_max_mv = unsel*1000
@@ -704,8 +705,8 @@ echo wl_fall_ps = $&wl_fall_ps
 echo wlen_to_wl_ps = $&wlen_to_wl_ps
 echo wlen_to_wl_off_ps = $&wlen_to_wl_off_ps
 echo rwlen_to_rwl_ps = $&rwlen_to_rwl_ps
-echo rwl_lead_min_ps = $&rwl_lead_min_ps
-echo rwl_lead_max_ps = $&rwl_lead_max_ps
+echo rwl_advance_min_ps = $&rwl_advance_min_ps
+echo rwl_advance_max_ps = $&rwl_advance_max_ps
 echo wrong_rows = $&wrong_rows
 echo missed_rows = $&missed_rows
 echo unselected_max_mv = $&unselected_max_mv

@@ -15,15 +15,15 @@
 * pulls WL up. The addresses settle before WLEN rises (they are registered in nutick_ctrl),
 * so the address path is sized small.
 *
-* Replica wordline lead. RWLEN rises with WLEN (the same a21o gate and the same input load), but
-* RWL skips the enable inverter and the NOR3, so RWL leads the selected WL by their two delays
-* (~130 ps at tt, ~210 ps at ss_cold, ~100 ps at ff_hot: rowdec_check's rwl_lead_min_ps and the
-* model_fit slice). The lead takes away the time from the replica's trip to SAE (the detector
+* Replica wordline advance. RWLEN rises with WLEN (the same a21o gate and the same input load), but
+* RWL skips the enable inverter and the NOR3, so RWL rises ahead of the selected WL by their two delays
+* (~130 ps at tt, ~210 ps at ss_cold, ~100 ps at ff_hot: rowdec_check's rwl_advance_min_ps and the
+* model_fit slice). The advance takes away the time from the replica's trip to SAE (the detector
 * and the SAE wire, ~80 ps at tt), which otherwise gave 490-620 mV of split at code 0 (a logic
-* delay that the replica cells can not track; docs/failures.md). Being logic too, the lead
+* delay that the replica cells can not track; docs/failures.md). Being logic too, the advance
 * follows that delay across corners; what is left of code 0's timing is set by the replica
 * cells against C_RBL0 (nutick_replica). An RWL matched to WL (the earlier driver, a NOR3 and a
-* scaled enable inverter) and a lead through a weaker first inverter (nfet 0.7: 95 ps at tt,
+* scaled enable inverter) and an advance through a weaker first inverter (nfet 0.7: 95 ps at tt,
 * 161 ps at ss_cold, a steeper corner ratio) were tried on the same slice; see docs/failures.md.
 
 
@@ -83,7 +83,7 @@ XN2 WL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.5
 * Replica wordline driver: the wordline driver's two inverters (XP1/XN1, XP2/XN2 of
 * nutick_rowdec_wldrv, the same sizes) driven from RWLEN directly, so that RWL's edges have a
 * wordline's shape (the same driver on the same load: 16 cells' access gates and ~10 fF of wire in
-* nutick_replica) and only their start moves. The first inverter's nfet (1.5) sets the lead's end.
+* nutick_replica) and only their start moves. The first inverter's nfet (1.5) sets the advance's end.
 .subckt nutick_rowdec_rwdrv VDD VSS A RWL
 XP1 XB A VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN1 XB A VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -95,7 +95,7 @@ XN2 RWL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 * Input match on RWLEN: the gates that the replica driver's first inverter (3.0/1.5) lacks against
 * the enable inverter on WLEN (4.5/4.5), drains and sources at their rails, so that the a21o in
 * nutick_replica that drives RWLEN sees the load that the a21o in nutick_ctrl sees on WLEN
-* (~12 fF) and both enables rise together: the lead is then the enable inverter and the NOR3 alone.
+* (~12 fF) and both enables rise together: the advance is then the enable inverter and the NOR3 alone.
 .subckt nutick_rowdec_inload VDD VSS A
 XP VDD A VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -140,6 +140,6 @@ XR12 VDD VSS PL0 PH3 WLEN_N WL12 nutick_rowdec_wldrv
 XR13 VDD VSS PL1 PH3 WLEN_N WL13 nutick_rowdec_wldrv
 XR14 VDD VSS PL2 PH3 WLEN_N WL14 nutick_rowdec_wldrv
 XR15 VDD VSS PL3 PH3 WLEN_N WL15 nutick_rowdec_wldrv
-* replica wordline: the driver's two inverters from RWLEN (the lead above)
+* replica wordline: the driver's two inverters from RWLEN (the advance above)
 XRR VDD VSS RWLEN RWL nutick_rowdec_rwdrv
 .ends nutick_rowdec

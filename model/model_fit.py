@@ -32,7 +32,7 @@ then evaluates the model (model/nutick_model.py) and prints `name = number`:
   model_split_codeC_mv     the model's split at code C = 0, 8, 15 [mV]
   tran_split_codeC_mv      the slice's split at code C (transistors) [mV]
   t0_ps                    slice, code 0: WL 50 % rise to SAE 50 % rise [ps]
-  wl_rise_ps, rwl_lead_ps  slice: WL's 10-90 % rise; how far RWL's 50 % leads WL's [ps]
+  wl_rise_ps, rwl_advance_ps  slice: WL's 10-90 % rise; how far RWL's 50 % comes before WL's [ps]
   t_int_ps                 slice: SAE 50 % to a zero-input amplifier's SN at 3/4 VDD [ps]
   c_bl_ff, c_rbl0_ff, c_lsb_ff   line capacitances over the swing VDD to VDD - 0.3 V [fF]
   c_sae_ff, c_m_sae_ff     the SAE net over its whole swing; the last stage's coupling [fF]
@@ -628,7 +628,7 @@ def run(env):
         **{f"tran_split_code{c}_mv": tran_mv[c] for c in SLICE_CODES},
         "t0_ps": 1e12 * t0,
         "wl_rise_ps": 1e12 * (s0["wl90"] - s0["wl10"]),
-        "rwl_lead_ps": 1e12 * (s0["wl50"] - s0["rwl50"]),
+        "rwl_advance_ps": 1e12 * (s0["wl50"] - s0["rwl50"]),
         "t_int_ps": 1e12 * t_int,
         "c_bl_ff": 1e15 * c_bl.average(vdd - SWING_C, vdd),
         "c_rbl0_ff": 1e15 * c_rbl0,

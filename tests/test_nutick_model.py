@@ -332,7 +332,7 @@ def test_slice_log_parses():
     assert 1e3 * (r["vblb"] - r["vbl"]) == pytest.approx(296.69, abs=0.01)
     wl, rwl = mf.edges(r, VDD)
     assert wl(0.0) == pytest.approx(0.9)
-    assert rwl.foot < wl.foot                       # RWL leads WL in this run
+    assert rwl.foot < wl.foot                       # RWL rises before WL in this run
 
 
 def test_slice_log_with_a_code_missing_fails():

@@ -57,7 +57,7 @@ def rc_bit(i):
 
 
 def rc_source(i):
-    """The source of bit i: it ramps with the supplies, so that no buffer input leads its supply."""
+    """The source of bit i: it ramps with the supplies, so that no buffer input runs ahead of its supply."""
     return f"Vrc{i} rc{i}_a 0 PWL(0 0 10n {rc_bit(i)})"
 
 

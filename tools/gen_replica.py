@@ -27,7 +27,7 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 * RBL is a full {NCELLS}-cell bitline: NREP = {NREP} replica cells, each the read path of a data cell
 * holding 0 (access device on RWL, pull-down with its gate at VDD), {NCELLS - NREP} cells held off. RWL carries a
 * wordline's load and comes from the wordline driver's last two inverters in nutick_rowdec, so it
-* leads the selected WL by the enable inverter and the NOR3 (~130 ps at tt): the lead takes away
+* rises ahead of the selected WL by the enable inverter and the NOR3 (~130 ps at tt): the advance takes away
 * the detector's and the SAE wire's delay, a logic delay that no replica load can track. When
 * RBL is a threshold below VDD the detector (one inverter, which is the SAE driver) raises SAE,
 * which also cuts RWL through RWLEN (the a21o below). RBL, and with it SAE, stay put until the
@@ -43,8 +43,8 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 * units, so no group carries an overhead of its own and the steps stay binary.
 *
 * Tracking (architecture, the tracking relation): split(code) = dV_RBL (C_RBL0 + code C_LSB) /
-* (NREP C_BL) + (I_cell / C_BL) (t_d - t_lead). Code 0 is set by NREP against C_RBL0 (16 access
-* drains, the {SW_W:g} um gates' RBL junctions of 15 slices, the detector's gate, 6 fF of wire) with the lead
+* (NREP C_BL) + (I_cell / C_BL) (t_d - t_adv). Code 0 is set by NREP against C_RBL0 (16 access
+* drains, the {SW_W:g} um gates' RBL junctions of 15 slices, the detector's gate, 6 fF of wire) with the advance
 * in place. split_sweep (schematic) with 11 cells and 40 devices a unit: code 0 at 97 mV at ff_hot
 * and 27 mV at ss_cold, least step 32 mV at ss_cold (code 14 to 15); with 12 cells and 44 devices:
 * code 0 at 79 mV at ff_hot, 31 mV at fs_cold, 16 mV at ss_cold, least step 40 mV at fs_cold and
@@ -60,7 +60,7 @@ DETECTOR = f"""* detector and SAE driver in one stage: an {DET_P} um pfet pulls 
 * clock gates and the SAE wire) once RBL is a threshold below VDD; a {DET_N} um nfet holds SAE low
 * while RBL is precharged (small, so it gives way early: 2 um held SAE until RBL was near 0.35 V).
 * One stage: a three-stage detector (2/0.42, 1/2, 12/2 um) put code 0 at 276 mV at tt (model_fit
-* slice), each stage's delay being bitline time; with the lead in place, a wider pfet here gives
+* slice), each stage's delay being bitline time; with the advance in place, a wider pfet here gives
 * a sharper SAE and less code-0 split (6 um: 279 mV, 12 um: 150 mV, 18 um: 131 mV with 8 replica
 * cells, tt), and little more past 18 um (24 um: 137 mV). Its gate is part of C_RBL0.
 XS2N SAE RBL VSS VSS sky130_fd_pr__nfet_01v8 w={DET_N} l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

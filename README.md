@@ -28,7 +28,7 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
  +--v--------------------------------------------------------------------------+--+
  | nutick_core (cells/, transistors)                                              |
  |  nutick_ctrl     registers (kit flip-flops), access gating, precharge, WEN      |
- |  nutick_rowdec   NAND-NOR decoder, 16 wordline drivers, RWL driver with a lead  |
+ |  nutick_rowdec   NAND-NOR decoder, 16 wordline drivers, early RWL driver        |
  |  nutick_array    16 x 16 nutick_bitcell (row 15 = calibration row)              |
  |  nutick_colio    x16 precharge, equalise, write driver                          |
  |  nutick_sa       x16 StrongARM latch, output latch, Q driver                    |

@@ -31,7 +31,7 @@ data kept there does not survive a reset or a RECAL; rows 0 to 14 are never touc
 ## Operation
 
 A CLK rise registers the request. On a read, the wordline and the replica wordline enables rise
-together; the replica wordline skips the enable inverter and the NOR3 of a row, so it leads the
+together; the replica wordline skips the enable inverter and the NOR3 of a row, so it rises ahead of the
 wordline (by about 130 ps at tt, rowdec_check), which takes away the detector's own delay. The
 replica bitline, a data column's length with 12 replica cells on it and a bank of 0 to 15 identical
 slices (each 44 of the bitcell's access devices behind a transmission gate) that the code joins,
@@ -127,7 +127,7 @@ Model figures at each corner (model_fit in the CI run above; the figure above is
 same run's model_fit.json files with `python3 model/plot_split.py`; the sense-amplifier offset sigma
 the model takes is the sa_offset row's 9.04 mV):
 
-| corner | split error ratio (worst code) | model / transistors at code 0, 8, 15 (mV) | first clean (model) | first clean, -3 sigma cell and worst of 16 offsets | split on that cell at its calibrated code, less the worst offset (mV) | log10 P(fail), worst of 16 columns, code 0 | RWL lead (ps) | C_RBL0 / C_LSB (fF) | I_cell / I_RBL (uA) |
+| corner | split error ratio (worst code) | model / transistors at code 0, 8, 15 (mV) | first clean (model) | first clean, -3 sigma cell and worst of 16 offsets | split on that cell at its calibrated code, less the worst offset (mV) | log10 P(fail), worst of 16 columns, code 0 | RWL advance (ps) | C_RBL0 / C_LSB (fF) | I_cell / I_RBL (uA) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.299 (15) | 50 / 52 ; 685 / 717 ; 1203 / 1260 | 0 | 0 | 295 | -6.0 | 131 | 54.0 / 16.9 | 80.2 / 962 |
 | ss_cold | 1.279 (8) | 10 / 11 ; 661 / 818 ; 1210 / 1417 | 0 | 1 | 324 | -0.0 | 207 | 55.3 / 18.0 | 63.1 / 757 |
@@ -309,8 +309,8 @@ uses one: its wire loads are fixed estimates in the schematics. So on the presen
 "passives against transistors" crossing shows nothing, and it stands in `signoff/pending`
 (crossings.passives).
 
-The row decoder figures above were taken before the replica wordline lead: rowdec_check now prints
-rwl_lead_min_ps and rwl_lead_max_ps in place of rwl_skew_ps (131 and 133 ps at tt, `signoff sim
+The row decoder figures above were taken before the replica wordline's advance: rowdec_check now prints
+rwl_advance_min_ps and rwl_advance_max_ps in place of rwl_skew_ps (131 and 133 ps at tt, `signoff sim
 signoff/nutick.toml rowdec_check --corner tt`, 2026-12-25 from 18:46 UTC); it was not rerun at the
 crossings.
 

@@ -124,14 +124,14 @@ unless they name split_sweep.
 - **The calibration never acted: code 0 gave 490-620 mV of split.** From WL's 50 % rise, RBL
   reached the detector's trip in ~75 ps at tt, and the detector and the SAE net took ~80 ps more
   (tt; ~120 ps at ss_cold): a logic delay at 4-6 mV/ps of bitline, which no replica load tracks.
-  Fix: RWL leads WL by the enable inverter and the NOR3 (nutick_rowdec's replica driver, ~130 ps
+  Fix: RWL rises ahead of WL by the enable inverter and the NOR3 (nutick_rowdec's replica driver, ~130 ps
   at tt), and the replica's cell count sets code 0 against C_RBL0 (10 of 16 cells).
-- **A lead on its own put code 0 at the wordline's foot.** With the full 16-cell replica and the
-  old bank the lead gave -6 to 27 mV at code 0 over the five corners, and step 0 to 1 was 12 mV at
+- **An advance on its own put code 0 at the wordline's foot.** With the full 16-cell replica and the
+  old bank the advance gave -6 to 27 mV at code 0 over the five corners, and step 0 to 1 was 12 mV at
   ss_cold and 18 mV at fs_cold (the cells barely on). Fix: fewer replica cells (RBL falls slower,
   so code 0 moves up on every corner alike), a bank whose step is larger at the foot.
-- **A smaller lead tracked worse.** A weaker first inverter in the replica driver (nfet 0.7 um)
-  cut the lead to 95 ps at tt but kept 161 ps at ss_cold (ratio 1.70 against 1.57 for the two
+- **A smaller advance tracked worse.** A weaker first inverter in the replica driver (nfet 0.7 um)
+  cut the advance to 95 ps at tt but kept 161 ps at ss_cold (ratio 1.70 against 1.57 for the two
   gates it replaces): code 0 spread from 57 mV (ss_cold) to 150 mV (ff_hot).
 - **A three-stage detector added its stages to code 0.** Stages of 2/0.42, 1/2 and 12/2 um (less
   gate on RBL) put code 0 at 276 mV at tt with 8 replica cells, against 150 mV for one stage of

@@ -15,7 +15,7 @@ the replica column is not drawn yet.
 | R5 | same-edge launch and capture; RC not aligned; asynchronous reset into the core | nutick_cal launches calibration commands, RC and the mux select at CLK fall, synchronises RST_N to a fall; cal_logic checks every calibration command against the plan (RC with its command) and the compare latency; recal applies a reset off the clock grid | met: cal_bench_failures 0, cal_reset_unknowns 0, setup slack 0.553 ns, hold slack 0.129 ns; recal_errors 0 with the off-grid reset (whole run of 2026-12-25 12:59 UTC) |
 | R6 | RECAL could drop a user request | recal: a write and a read presented on every edge across the RECAL edge and across the reset; lost writes count 16 errors each (row recal_errors) | met: recal_errors 0 at tt (whole run of 2026-12-25 12:59 UTC) |
 | R7 | no run calibrates with mismatch | the model's first_clean and split over offset and cell mismatch; `make march-mismatch`, the march on three fixed mismatch samples at tt and at ss_cold | met: `make march-mismatch` ran three samples at tt and three at ss_cold on the reworked replica: first clean code 0, errors 0 in all six, least split 230.3 mV (ss_cold, seed 10001); the model beside them gives first clean 0 at tt and 1 at ss_cold on a -3 sigma cell with the worst of 16 offsets (datasheet, March on mismatch samples) |
-| R8 | code 0 on the wordline's rising edge | split_sweep step 0 to 1 at ss_cold and fs_cold (row split_step_mv). The plan's answer (no lead, code 0 after WL is up) gave 490-620 mV at code 0 (V1); RWL now leads WL by design (rowdec_check prints the lead), and the concern is held by the step rows from code 0 | met on the schematic: RWL leads WL by 131 ps at tt (rowdec_check at tt); step 0 to 1 is the least step at every corner, 41.6 mV at ss_cold and 40.3 mV at fs_cold, 36.4 mV at ff_hot (the CI run of 2026-12-25 from 20:40 UTC, split_sweep at five corners) |
+| R8 | code 0 on the wordline's rising edge | split_sweep step 0 to 1 at ss_cold and fs_cold (row split_step_mv). The plan's answer (RWL not ahead of WL, code 0 after WL is up) gave 490-620 mV at code 0 (V1); RWL now rises ahead of WL by design (rowdec_check prints the advance), and the concern is held by the step rows from code 0 | met on the schematic: RWL rises 131 ps ahead of WL at tt (rowdec_check at tt); step 0 to 1 is the least step at every corner, 41.6 mV at ss_cold and 40.3 mV at fs_cold, 36.4 mV at ff_hot (the CI run of 2026-12-25 from 20:40 UTC, split_sweep at five corners) |
 | R9 | the model's code-0 term is a difference of long delays | model_fit takes t0 from one sense-path slice at the same corner | partly: model_split_error 0.25 to 0.69 at four corners, 1.28 at ss_cold (the CI run of 2026-12-25 from 20:40 UTC; see V2) |
 | R10 | read energy lines understated | march read_energy_pj at tt (row read_energy_pj) | met: 5.83 pJ a read at tt on the reworked replica (limit 6; the CI run of 2026-12-25 from 20:40 UTC), not under the 5.4 pJ of a 10 % margin (signoff/pending); the plan's line budget is not met line by line: the bench energy_split, kept, gives each block its own supply (sense amplifiers 2.46 pJ, control 0.94, column I/O 0.86, row decoder 0.80, replica column 0.78 at code 4; sum 5.843 pJ against 5.843 pJ from one supply; `signoff sim signoff/nutick.toml energy_split --corner tt`, 2026-12-25 19:51 UTC, on the first replica column, not rerun on the reworked one; datasheet, Read energy by block) |
 | R11 | timed benches can't follow a calibration of varying length | the march and recal testers run inside d_cosim, wait for READY, alternate the pattern by row, count wrong bits and end the run at DONE | met: the march and recal end at DONE at every corner (whole run of 2026-12-25 12:59 UTC) |
