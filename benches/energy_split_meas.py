@@ -44,7 +44,8 @@ import sys
 
 import numpy as np
 
-from nutick_meas import MeasError, branch, count_in, crossings, integral, node, read_raw, value_at
+from nutick_meas import (MeasError, branch, count_in, crossings, integral, node, read_raw, report,
+                         value_at)
 
 COLUMNS = 16
 BLOCKS = ("ctrl", "rowdec", "array", "colio", "sa", "replica")
@@ -129,19 +130,8 @@ def main(argv=None):
     parser.add_argument("raw", help="binary raw file written by the energy_split deck")
     parser.add_argument("--vdd", type=float, required=True, help="the run's supply, V")
     args = parser.parse_args(argv)
-    try:
-        if not (np.isfinite(args.vdd) and args.vdd > 0):
-            raise MeasError(f"--vdd {args.vdd}: not a positive supply")
-        figures = energy_split_figures(read_raw(args.raw), args.vdd)
-        for name, value in figures:
-            if not np.isfinite(value):
-                raise MeasError(f"{name} came out {value}")
-    except MeasError as e:
-        print(f"energy_split_meas: {e}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return report("energy_split_meas", args.vdd,
+                  lambda: energy_split_figures(read_raw(args.raw), args.vdd))
 
 
 if __name__ == "__main__":

@@ -373,6 +373,25 @@ def weak_column_figures(vectors, vdd, column, reads_expected):
 MODES = {"split_sweep": split_sweep_figures, "march": march_figures, "weak_column": weak_column_figures}
 
 
+def report(prog, vdd, compute):
+    """Checks the supply, runs compute() for the figures and prints them as `name = value`, exit
+    status 0; or, on a MeasError or a figure that is not finite, prints the reason to stderr under
+    prog and returns 1, printing no figure."""
+    try:
+        if not (np.isfinite(vdd) and vdd > 0):
+            raise MeasError(f"--vdd {vdd}: not a positive supply")
+        figures = compute()
+        for name, value in figures:
+            if not np.isfinite(value):
+                raise MeasError(f"{name} came out {value}")
+    except MeasError as e:
+        print(f"{prog}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("mode", choices=sorted(MODES))
@@ -381,9 +400,8 @@ def main(argv=None):
     parser.add_argument("--column", type=int, help="weak_column: the weak column")
     parser.add_argument("--reads", type=int, help="weak_column: the march reads the bench makes")
     args = parser.parse_args(argv)
-    try:
-        if not (np.isfinite(args.vdd) and args.vdd > 0):
-            raise MeasError(f"--vdd {args.vdd}: not a positive supply")
+
+    def compute():
         extra = ()
         if args.mode == "weak_column":
             if args.column is None or args.reads is None:
@@ -391,16 +409,9 @@ def main(argv=None):
             extra = (args.column, args.reads)
         elif args.column is not None or args.reads is not None:
             raise MeasError(f"mode {args.mode} takes no --column or --reads")
-        figures = MODES[args.mode](read_raw(args.raw), args.vdd, *extra)
-        for name, value in figures:
-            if not np.isfinite(value):
-                raise MeasError(f"{name} came out {value}")
-    except MeasError as e:
-        print(f"nutick_meas {args.mode}: {e}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+        return MODES[args.mode](read_raw(args.raw), args.vdd, *extra)
+
+    return report(f"nutick_meas {args.mode}", args.vdd, compute)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,10 @@ tests/cases/tiny.sp when the tests run): text lines Title, Date, Command, Plotna
 Variables, one line `\\t<index>\\t<name>\\t<type>` a vector, then `Binary:` and the values as
 little-endian float64, point by point (all vectors of point 0, then of point 1, ...)."""
 
+import re
+import subprocess
+import sys
+
 import numpy as np
 
 TITLE = "* synthetic waveforms"
@@ -35,3 +39,16 @@ def raw_bytes(vectors, title=TITLE, date=DATE, command=COMMAND):
 def write_raw(path, vectors, **header):
     with open(path, "wb") as f:
         f.write(raw_bytes(vectors, **header))
+
+
+def run_script(script, *args):
+    """Runs a measurement script with args; returns its exit status, the figures it printed as
+    `name = value` (every stdout line must be one) and its stderr."""
+    p = subprocess.run([sys.executable, str(script), *map(str, args)],
+                       capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in p.stdout.splitlines():
+        m = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert m, f"unparsed output line {line!r}"
+        figures[m.group(1)] = float(m.group(2))
+    return p.returncode, figures, p.stderr

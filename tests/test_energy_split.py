@@ -6,15 +6,13 @@ of a charge that differs from block to block and from the measured reads to the 
 so a block read from another's vector, a cycle counted that should not be (or missed), a factor of
 2 or a sign all move a figure far outside the tolerance."""
 
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ngspice_raw import write_raw
+from ngspice_raw import run_script, write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "energy_split_meas.py"
@@ -189,14 +187,7 @@ def waves(q_read=None, total_scale=1.0, split_sign=1.0, sae_counts=None, blk_wor
 
 
 def run(path, vdd=VDD):
-    p = subprocess.run([sys.executable, str(SCRIPT), str(path), "--vdd", str(vdd)],
-                       capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in p.stdout.splitlines():
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert m, f"unparsed output line {line!r}"
-        figures[m.group(1)] = float(m.group(2))
-    return p.returncode, figures, p.stderr
+    return run_script(SCRIPT, path, "--vdd", vdd)
 
 
 def measure(tmp_path, **kw):

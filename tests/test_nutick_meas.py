@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ngspice_raw import raw_bytes, write_raw
+from ngspice_raw import raw_bytes, run_script, write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "nutick_meas.py"
@@ -30,14 +30,7 @@ import nutick_meas  # noqa: E402
 # --- running the script -------------------------------------------------------------------------
 
 def run(mode, path, vdd=1.8):
-    p = subprocess.run([sys.executable, str(SCRIPT), mode, str(path), "--vdd", str(vdd)],
-                       capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in p.stdout.splitlines():
-        m = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert m, f"unparsed output line {line!r}"
-        figures[m.group(1)] = float(m.group(2))
-    return p.returncode, figures, p.stderr
+    return run_script(SCRIPT, mode, path, "--vdd", vdd)
 
 
 def measure(mode, path, vdd=1.8):
