@@ -23,6 +23,7 @@ holds 0x5555 for even j and 0xAAAA for odd j; column c holds bit (data >> c) & 1
 keeps BL high and pulls BLB low. Read j is the j-th rising crossing of SAE; exactly 16 are expected.
   split_c(j)        = (V(BL_c) - V(BLB_c)) x (+1 if the bit is 1, else -1) at read j's SAE rise [mV]
   split_code{j}_mv  = min over c of split_c(j)
+  split_code0_max_mv = max over c of split_c(0): the most split that code 0 gives any column
   min_step_mv       = min over c and j = 0..14 of split_c(j + 1) - split_c(j)
   worst_step_code   = the j of that least step (the first such j on a tie)
   sae_rises         = the number of SAE rises (16)
@@ -247,6 +248,7 @@ def split_sweep_figures(vectors, vdd):
     step = split[1:, :] - split[:-1, :]  # step[j, c] = split_c(j + 1) - split_c(j)
     worst_j, worst_c = np.unravel_index(np.argmin(step), step.shape)
     figures = [(f"split_code{j}_mv", split[j].min()) for j in range(SWEEP_READS)]
+    figures += [("split_code0_max_mv", split[0].max())]
     figures += [("min_step_mv", step[worst_j, worst_c]),
                 ("worst_step_code", int(worst_j)),
                 ("sae_rises", len(reads))]

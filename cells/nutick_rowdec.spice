@@ -15,16 +15,16 @@
 * pulls WL up. The addresses settle before WLEN rises (they are registered in nutick_ctrl),
 * so the address path is sized small.
 *
-* Replica wordline advance. RWLEN rises with WLEN (the same a21o gate and the same input load), but
-* RWL skips the enable inverter and the NOR3, so RWL rises ahead of the selected WL by their two delays
-* (~130 ps at tt, ~210 ps at ss_cold, ~100 ps at ff_hot: rowdec_check's rwl_advance_min_ps and the
-* model_fit slice). The advance takes away the time from the replica's trip to SAE (the detector
-* and the SAE wire, ~80 ps at tt), which otherwise gave 490-620 mV of split at code 0 (a logic
-* delay that the replica cells can not track; docs/failures.md). Being logic too, the advance
-* follows that delay across corners; what is left of code 0's timing is set by the replica
-* cells against C_RBL0 (nutick_replica). An RWL matched to WL (the earlier driver, a NOR3 and a
-* scaled enable inverter) and an advance through a weaker first inverter (nfet 0.7: 95 ps at tt,
-* 161 ps at ss_cold, a steeper corner ratio) were tried on the same slice; see docs/failures.md.
+* Replica wordline advance. RWLEN rises with WLEN (the same a21o gate and the same input load),
+* but RWL skips the enable inverter and the NOR3, so RWL rises ahead of the selected WL by their two
+* delays (~130 ps at tt, ~210 ps at ss_cold, ~100 ps at ff_hot: rowdec_check's rwl_advance_min_ps
+* and the model_fit slice). The advance takes away the time from the replica's trip to SAE (the
+* detector and the SAE wire, ~80 ps at tt), which otherwise gave 490-620 mV of split at code 0 (a
+* logic delay that the replica cells can not track; docs/failures.md). Being logic too, the advance
+* follows that delay across corners; what is left of code 0's timing is set by the replica cells
+* against C_RBL0 (nutick_replica). An RWL matched to WL (the earlier driver, a NOR3 and a scaled
+* enable inverter) and an advance through a weaker first inverter (nfet 0.7: 95 ps at tt, 161 ps at
+* ss_cold, a steeper corner ratio) were tried on the same slice; see docs/failures.md.
 
 
 * ---- leaf gates ------------------------------------------------------------------------------
@@ -73,23 +73,20 @@ XPE X EN_N s2 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd
 XNA X A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB X B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNE X EN_N VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1 XB X VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN1 XB X VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP2 WL XB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN2 WL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD X WL VDD VSS nutick_rowdec_drv
 .ends nutick_rowdec_wldrv
 
 
-* Replica wordline driver: the wordline driver's two inverters (XP1/XN1, XP2/XN2 of
-* nutick_rowdec_wldrv, the same sizes) driven from RWLEN directly, so that RWL's edges have a
-* wordline's shape (the same driver on the same load: 16 cells' access gates and ~10 fF of wire in
-* nutick_replica) and only their start moves. The first inverter's nfet (1.5) sets the advance's end.
-.subckt nutick_rowdec_rwdrv VDD VSS A RWL
+* Wordline driver, two inverters: the one every row gate drives (nutick_rowdec_wldrv) and the one
+* that RWLEN drives directly for RWL, so that RWL's edges have a wordline's shape (the same driver on
+* the same load: 16 cells' access gates and ~10 fF of wire in nutick_replica) and only their start
+* moves. Sizes: see nutick_rowdec_wldrv; the first inverter's nfet (1.5) also ends RWL's advance.
+.subckt nutick_rowdec_drv A WL VDD VSS
 XP1 XB A VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN1 XB A VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP2 RWL XB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN2 RWL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends nutick_rowdec_rwdrv
+XP2 WL XB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN2 WL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends nutick_rowdec_drv
 
 
 * Input match on RWLEN: the gates that the replica driver's first inverter (3.0/1.5) lacks against
@@ -141,5 +138,5 @@ XR13 VDD VSS PL1 PH3 WLEN_N WL13 nutick_rowdec_wldrv
 XR14 VDD VSS PL2 PH3 WLEN_N WL14 nutick_rowdec_wldrv
 XR15 VDD VSS PL3 PH3 WLEN_N WL15 nutick_rowdec_wldrv
 * replica wordline: the driver's two inverters from RWLEN (the advance above)
-XRR VDD VSS RWLEN RWL nutick_rowdec_rwdrv
+XRR RWLEN RWL VDD VSS nutick_rowdec_drv
 .ends nutick_rowdec

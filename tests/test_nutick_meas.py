@@ -342,6 +342,19 @@ def test_split_sweep_least_step_at_another_code(tmp_path):
     assert f["worst_step_code"] == 14
 
 
+@pytest.mark.parametrize("high, low", [(2, 13), (13, 2)])
+def test_split_sweep_code0_largest_column(tmp_path, high, low):
+    # code 0 gives column `high` 85 mV and column `low` 20 mV, the rest 50 mV: the code-0 row
+    # needs the largest (85), the worst-column figure stays the least (20); both column orders
+    def split(c, j):
+        if j == 0:
+            return {high: 85.0, low: 20.0}.get(c, 50.0)
+        return 100.0 + 40.0 * j
+    f = measure("split_sweep", sweep_file(tmp_path, split))
+    assert f["split_code0_max_mv"] == pytest.approx(85.0, abs=0.01)
+    assert f["split_code0_mv"] == pytest.approx(20.0, abs=0.01)
+
+
 def test_split_sweep_signed_split_and_supply(tmp_path):
     # a column that reads wrong at one code shows a negative split there; at 1.62 V
     def split(c, j):

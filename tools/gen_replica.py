@@ -9,10 +9,12 @@ NREP = 12         # replica cells on RWL (of a column's 16): sets code 0 against
 NCELLS = 16       # a full data column's length of cells on RBL
 WL_GATES = 32     # access gates on a data wordline (16 cells x 2); RWL carries as many
 UNIT_K = 44       # access devices a load unit: sets C_LSB, so the step
-SW_W = 1.54       # transmission gate width (n and p) a slice (um)
-DRV_N = 1.54      # switch driver nfet width a slice (um)
-DRV_P = 3.08      # switch driver pfet width a slice (um)
-PRE_W = 0.42      # group precharge pfet width a slice (um)
+SW_W = 1.54       # transmission gate width (n and p) a slice (um): ~1/29 um a device, or the group lags RBL
+DRV_N = 1.54      # switch driver nfet width a slice (um): as wide as the gate it drives, so the gate's
+                  # node holds while RBL's fall couples through the switch's channel (docs/failures.md)
+DRV_P = 3.08      # switch driver pfet width a slice (um): twice the nfet, for equal edges
+PRE_W = 0.42      # group precharge pfet width a slice (um): the least; a group has the 5 ns low phase
+                  # to return from its swing
 DET_P = 18        # detector and SAE driver pfet (um)
 DET_N = 0.84      # its nfet (um)
 DIFF = 0.29       # diffusion extension (um) for ad/as/pd/ps

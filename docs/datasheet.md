@@ -98,14 +98,18 @@ specification does not hold at every corner or that rows of the project's own co
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| split at code 0, mV (split_sweep; row code0_split_mv, at most 90) | 58.4 | 16.0 | 78.9 | 69.4 | 30.7 |
+| split at code 0, least column, mV (split_sweep) | 58.4 | 16.0 | 78.9 | 69.4 | 30.7 |
+| split at code 0, largest column, mV (row code0_split_mv, at most 90; see below) | 58.5 | 16.1 | 79.0 | 70.5 | 30.7 |
 | least step over codes 0 to 15, mV (split_sweep; the row holds ss_cold and fs_cold) | 43.5 | 41.6 | 36.4 | 42.7 | 40.3 |
 | split at code 15, mV (split_sweep) | 1196.7 | 1356.1 | 975.5 | 1006.2 | 1092.2 |
 | calibrated code (march) | 4 | 4 | 4 | 4 | 4 |
 | read energy, pJ (march; the row holds tt) | 5.832 | 4.620 | 8.099 | 4.686 | 4.697 |
 | sae_bad_cycles, late_bits, q_bad_reads (march; rows, at most 0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 
-weak_column at tt (rows at tt): first_clean_code 1, errors 0; planted offset 308.3 mV
+The row code0_split_mv judged the least column in that run; it now judges the largest
+(split_code0_max_mv). The largest-column figures above were printed by the bench's own measure,
+`python3 benches/nutick_meas.py split_sweep` on that run's split_sweep.raw at each corner, not by a
+signoff run. weak_column at tt (rows at tt): first_clean_code 1, errors 0; planted offset 308.3 mV
 (sa_offset_weak). Every step's least value is from code 0 to 1. Read energy at tt, 5.83 pJ, is
 inside the 6 pJ limit but not under the 5.4 pJ that a 10 % margin would leave (signoff/pending).
 
@@ -333,9 +337,10 @@ are held at ss_cold and fs_cold). The res and cap crossings again repeat ss_cold
 
 The march and recal decks take a largest time step of 1 ns (`tran 100p 2.4u 0 1n`, written by
 tools/gen_benches.py). Judged side by side at tt on the replica column as it stood during its
-rework (10 replica cells, 30 devices a unit), both runs at once on one machine: 1234 s of CPU with
+rework (10 replica cells, 30 devices a unit): `signoff sim signoff/nutick.toml march --corner tt`
+in two copies of the project, one with each deck, both at once on one machine, 2026-12-25: 1234 s of CPU with
 the 1 ns step against 1440 s with the default (the 100 ps print step), with the same errors (0),
 first clean code (0) and code (4), split 279.9 against 278.7 mV, access 1.5581 against 1.5593 ns
-and read energy 5.7250 against 5.7242 pJ. The same trial on split_sweep at tt (358 s against
-403 s of CPU) moved single codes' splits by up to 5.7 mV and the least step by 1.1 mV, so
+and read energy 5.7250 against 5.7242 pJ. The same trial on split_sweep at tt on the final replica column (`signoff sim
+signoff/nutick.toml split_sweep --corner tt`, two copies, 2026-12-25; 358 s against 403 s of CPU) moved single codes' splits by up to 5.7 mV and the least step by 1.1 mV, so
 split_sweep keeps the default step.
