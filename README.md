@@ -73,7 +73,7 @@ That run's verdict was **SIGNOFF FAIL**, for one row: model_split_error at ss_co
 at most 1. On the reworked replica column the model's replica runs 17-19 % fast at ss_cold at codes
 8 and 15 (the transistors' SAE crawls there; docs/failures.md); every other row was met at every
 corner. Rows of the project's own configuration (`signoff/nutick.toml`), all met in that run: the
-split at replica code 0 at most 90 mV at every corner (16.0 mV at ss_cold to 78.9 mV at ff_hot,
+split at replica code 0 at most 90 mV at every corner (least column in that run: 16.0 mV at ss_cold to 78.9 mV at ff_hot; the row now judges the largest column, 16.1 to 79.0 mV from the same run's raw files,
 split_sweep); `sae_bad_cycles`, `late_bits` and `q_bad_reads` 0 at every corner (march); the weak
 column at tt, a planted amplifier with a 308 mV offset in one column, calibrates to first clean
 code 1 and reads clean. Per-corner figures, the weak column, the mismatch march, the crossings and
