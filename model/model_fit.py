@@ -13,7 +13,8 @@ cells that the decks add, and runs each in ngspice (one thread, one deck at a ti
   irbl      I_RBL(V_RBL, V_RWL) of the replica cells, and the detector's DC threshold
   cbl       C_BL(V): charge of a bitline of 16 cells, column I/O and SA input over a staircase
   cwl       C_WB(V_WL), C_WBB(V_WL): the read cell's wordline coupling into BL and BLB
-  crbl      C_RBL(V) at code 0 and with each load group joined (codes 1, 2, 4, 8)
+  crbl      C_RBL(V) at code 0 and with each load group joined (codes 1, 2, 4, 8), RBL and the
+            group nodes driven together: C_RBL0, each group node's C_Gk and its switch's C_Jk
   itg       each group's transmission-gate current I_Gk(V_G, V_RBL) (DC)
   istage    each stage's output current from RBL to SAE (DC); the stages are found in the
             replica column's netlist
@@ -494,12 +495,21 @@ def run(env):
     pwl, marks, t_end = staircase(vdd, 18, 0.6e-9)
     run_ngspice(deck("crbl", STAIRS=pwl, TSTOP=f"{t_end + 0.05e-9:.6g}",
                      HOLD=f"VHOLD {det_ref} 0 {rest[0]:g}"), work, "crbl")
-    tables = {}
+    # RBL and the group nodes are driven together: RBL's probe gives C_RBL0 at code 0 and, with
+    # group k's switch on (code 2^k), C_RBL0 plus C_Jk; group k's probe gives C_Gk
+    probes = ["v(xrep.rbl)", "i(vp)"] + [f"i(vpg{k})" for k in range(4)]
+    tables, c_groups = {}, []
     for code in (0,) + GROUP_CODES:
-        d = read_wrdata(work / f"crbl_{code}.txt", ["v(xrep.rbl)", "i(vp)"])
+        d = read_wrdata(work / f"crbl_{code}.txt", probes)
         tables[code] = charge_table(d["scale"], d["v(xrep.rbl)"], d["i(vp)"], marks)
-    groups = [tables[c] for c in GROUP_CODES]
-    c_groups = [nm.CapTable(tables[0].levels, g.charge - tables[0].charge) for g in groups]
+        if code:
+            k = GROUP_CODES.index(code)
+            c_groups.append(charge_table(d["scale"], d["v(xrep.rbl)"], d[f"i(vpg{k})"], marks))
+    levels = tables[0].levels
+    joins = [nm.ChargeDifference(levels, tables[c].charge - tables[0].charge) for c in GROUP_CODES]
+    # the line's whole charge with group k joined (RBL, its share of the switch and the group)
+    groups = [nm.CapTable(levels, tables[c].charge + g.charge)
+              for c, g in zip(GROUP_CODES, c_groups)]
 
     # the replica column's switches, detector and SAE buffer
     run_ngspice(deck("itg"), work, "itg")
@@ -563,7 +573,8 @@ def run(env):
     cm = [charge_table(d["scale"], d["v(st)"], -d[f"i(vp{j})"], marks) for j in range(n_st)]
     chain = nm.SenseChain(i_rbl=i_rbl, c_rbl0=tables[0],
                           groups=[nm.Stage(i_tg[k], c_groups[k]) for k in range(4)],
-                          stages=[nm.Stage(stage_i[j], c_stage[j], cm[j]) for j in range(n_st)])
+                          stages=[nm.Stage(stage_i[j], c_stage[j], cm[j]) for j in range(n_st)],
+                          joins=joins)
 
     # the sense-path slice (transistors)
     log = run_ngspice(deck("slice", KIT="kit.spice", C_BL_WIRE=f"{c_bl_wire:.6g}",

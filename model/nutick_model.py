@@ -196,10 +196,10 @@ class CapTable:
     def minus(self, other):
         if self.levels.shape != other.levels.shape or not np.allclose(self.levels, other.levels):
             raise ModelError("capacitance tables on different levels")
-        return _Difference(self.levels, self.charge - other.charge)
+        return ChargeDifference(self.levels, self.charge - other.charge)
 
 
-class _Difference:
+class ChargeDifference:
     """A group's added charge: the difference of two line tables (may be near zero somewhere)."""
 
     def __init__(self, levels, charge):
@@ -209,6 +209,14 @@ class _Difference:
     def average(self, v0, v1):
         q = np.interp([v0, v1], self.levels, self.charge)
         return float((q[1] - q[0]) / (v1 - v0))
+
+    def __call__(self, v):
+        """dQ/dV between adjacent levels, placed at their middle, linear between, held beyond
+        (as CapTable, but of either sign)."""
+        order = np.argsort(self.levels)
+        lv, q = self.levels[order], self.charge[order]
+        out = np.interp(v, 0.5 * (lv[1:] + lv[:-1]), np.diff(q) / np.diff(lv))
+        return float(out) if np.ndim(out) == 0 else out
 
 
 # --- the model -----------------------------------------------------------------------------------
@@ -338,7 +346,9 @@ class ThresholdReplica:
 class SenseChain:
     """The replica column from RWL to SAE, node by node (the replica column's schematic):
 
-        RBL       dV_R/dt  = -(I_RBL(V_R, V_RWL) - sum_k b_k(code) I_Gk(V_Gk, V_R)) / C_RBL0(V_R)
+        RBL       dV_R/dt  = -(I_RBL(V_R, V_RWL) - sum_k b_k(code) I_Gk(V_Gk, V_R)) / C_RBL(code, V_R)
+                  C_RBL(code, V) = C_RBL0(V) + sum_k b_k(code) C_Jk(V), C_Jk the share of group k's
+                  switched-on channel that sits on RBL
         group k   dV_Gk/dt = -I_Gk(V_Gk, V_R) / C_Gk(V_Gk)  (joined: b_k = 1; else it stays at VDD)
         stage j   C_j dV_j/dt = -I_j(V_j, V_in) + C_mj(V_in) dV_in/dt + C_m(j+1) dV_(j+1)/dt,
                   V_in the node before it (RBL for the detector); the last stage's node is SAE;
@@ -347,13 +357,16 @@ class SenseChain:
     I_Gk is the current that leaves group k through its transmission gate into RBL; each current
     comes from a DC sweep, each C from a charge staircase with the stage's input held, and each
     coupling C_m (the stage's gate-drain capacitance, which the moving input drives into its
-    output) from a charge staircase on the input with the output held. The event is SAE's 50 %
+    output) from a charge staircase on the input with the output held; C_Gk and C_Jk from a
+    staircase that drives RBL and every group node together, so that no node lags behind a switch
+    while it is measured. The event is SAE's 50 %
     rise. A group behind its switch joins RBL with a lag, and a detector slows when RBL stays
     above 0 V; the DC-threshold picture (ThresholdReplica) misses both."""
     i_rbl: CurrentTable
     c_rbl0: CapTable
     groups: list                # Stage a group (i: I_Gk(V_Gk, V_R)), groups 0..3
     stages: list                # Stage a node from the detector's output to SAE
+    joins: list = None          # C_Jk(V_R) a group (callable, either sign); none if not given
     t_max: float = 50e-9
 
     def derivatives(self, t, y, bits, rwl):
@@ -374,6 +387,9 @@ class SenseChain:
         a = np.zeros((n, m, m))
         b = np.zeros((n, m))
         a[:, 0, 0] = self.c_rbl0(vr)
+        if self.joins is not None:
+            for k in range(4):
+                a[:, 0, 0] += bits[:, k] * self.joins[k](vr)
         b[:, 0] = -(self.i_rbl(vr, v_rwl) - i_g.sum(axis=1))
         for j, st in enumerate(self.stages, start=1):
             v, v_in = volts[j], volts[j - 1]

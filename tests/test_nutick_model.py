@@ -226,6 +226,31 @@ def test_chain_coupling_moves_the_output_with_its_input():
     assert dy[0, 6] == 0.0                            # no coupling given: none
 
 
+def test_chain_switch_share_on_rbl_slows_only_the_joined_codes():
+    # with stiff switches each joined unit adds its 6 fF and, through C_J, 2 fF more on RBL's own
+    # side: t_SAE(code) - t_SAE(0) = 0.9 V x 8 fF code / 800 uA = 9 ps a code (6.75 without C_J)
+    edge = nm.Edge.ramp(-2e-12, 2e-12, VDD)
+    c = chain(g_switch=5e-3, one_stage=True)
+    c.joins = [nm.ChargeDifference([0.0, VDD], [0.0, 2e-15 * 2 ** k * VDD]) for k in range(4)]
+    ev = c.events([0, 1, 8, 15], edge, VDD, edge.foot, 0.05e-12)
+    for code in (1, 8, 15):
+        assert ev[code] - ev[0] == pytest.approx(code * 9e-12, rel=0.03)
+    # RBL's capacitance at a state: C_RBL0 plus the joined groups' C_J, nothing for the others
+    y = np.array([[1.2, 1.2, 1.2, 1.2, 1.2, 0.0]] * 2)      # groups at RBL: no switch current
+    bits = np.array([[0, 0, 0, 0], [1, 0, 1, 0]], dtype=float)
+    c.stages[0] = nm.Stage(nm.CurrentTable.constant(0.0, VDD), nm.CapTable.constant(80e-15, VDD))
+    dy = c.derivatives(10e-12, y, bits, edge)
+    assert dy[0, 0] == pytest.approx(-800e-6 / 40e-15)
+    assert dy[1, 0] == pytest.approx(-800e-6 / 50e-15)
+
+
+def test_charge_difference_keeps_its_sign():
+    d = nm.ChargeDifference([1.8, 0.0, 0.9], [-9e-15, 0.0, 0.9e-15])
+    assert d(0.45) == pytest.approx(1e-15)
+    assert d(1.35) == pytest.approx(-11e-15)
+    assert d.average(0.0, 1.8) == pytest.approx(-5e-15)
+
+
 def test_edge_crossings_must_be_in_order():
     with pytest.raises(nm.ModelError):
         nm.Edge([1e-12, 0.5e-12], [0.2, 1.0], VDD)

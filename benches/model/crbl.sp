@@ -4,12 +4,17 @@ model_fit block bench: capacitance of the replica bitline at code 0 and with eac
 *
 * One nutick_replica with its replica cells off (RWL low) and its precharge off (PCH_N at VDD). Its
 * replica bitline RBL, an inner node, is stepped from VDD down to 0 by the source VST through the
-* probe VP, as in the bitline's capacitance bench; the code, set by alterparam and reset in one
-* session, joins one group at a time: code 0 (C_RBL0), then 1, 2, 4, 8 (groups 0 to 3 of 1, 2, 4 and
-* 8 units). The joined group follows RBL through its transmission gate within each step's hold.
-* The detector's output is held at its level before a read (a source typed by model/model_fit.py), so
-* its gate-drain coupling counts as a load on RBL and the chain's own coupling term adds the rest.
-* Written to crbl_CODE.txt (time, V(RBL), I(VP)).
+* probe VP, as in the bitline's capacitance bench, and each group node G0..G3 by the same source
+* through its own probe VPG0..VPG3, so no group lags RBL and no current crosses a switch: each
+* probe gives its own node's charge. (Left to follow RBL through its switch, a group node did not
+* settle within a hold at ss_cold, where the switch's two devices both barely conduct with both
+* ends near mid-rail, and its C(V) came out wrong: docs/failures.md.) The code, set by alterparam
+* and reset in one session, turns on one group's switch at a time: code 0 (C_RBL0), then 1, 2, 4, 8
+* (groups 0 to 3 of 1, 2, 4 and 8 units): VPGk gives group k's node with its switch on, and VP the
+* share of the switch's channel that sits on RBL. The detector's output is held at its level before
+* a read (a source typed by model/model_fit.py), so its gate-drain coupling counts as a load on RBL
+* and the chain's own coupling term adds the rest.
+* Written to crbl_CODE.txt (time, V(RBL), I(VP), I(VPG0) .. I(VPG3)).
 .include @HEADER@
 .include @NETLIST@
 .param code=0
@@ -24,6 +29,10 @@ VRC2 rc2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 VRC3 rc3 0 {vdd*floor(code/8)}
 VST rbls 0 PWL(@STAIRS@)
 VP rbls xrep.rbl 0
+VPG0 rbls xrep.g0 0
+VPG1 rbls xrep.g1 0
+VPG2 rbls xrep.g2 0
+VPG3 rbls xrep.g3 0
 Xrep vdd 0 pch_n rdacc rwl rc0 rc1 rc2 rc3 rwlen sae nutick_replica
 @HOLD@
 
@@ -31,26 +40,26 @@ Xrep vdd 0 pch_n rdacc rwl rc0 rc1 rc2 rc3 rwlen sae nutick_replica
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xrep.rbl) i(VP)
+save v(xrep.rbl) i(VP) i(VPG0) i(VPG1) i(VPG2) i(VPG3)
 alterparam code=0
 reset
 tran 1p @TSTOP@ 0 2p
-wrdata crbl_0.txt v(xrep.rbl) i(VP)
+wrdata crbl_0.txt v(xrep.rbl) i(VP) i(VPG0) i(VPG1) i(VPG2) i(VPG3)
 alterparam code=1
 reset
 tran 1p @TSTOP@ 0 2p
-wrdata crbl_1.txt v(xrep.rbl) i(VP)
+wrdata crbl_1.txt v(xrep.rbl) i(VP) i(VPG0) i(VPG1) i(VPG2) i(VPG3)
 alterparam code=2
 reset
 tran 1p @TSTOP@ 0 2p
-wrdata crbl_2.txt v(xrep.rbl) i(VP)
+wrdata crbl_2.txt v(xrep.rbl) i(VP) i(VPG0) i(VPG1) i(VPG2) i(VPG3)
 alterparam code=4
 reset
 tran 1p @TSTOP@ 0 2p
-wrdata crbl_4.txt v(xrep.rbl) i(VP)
+wrdata crbl_4.txt v(xrep.rbl) i(VP) i(VPG0) i(VPG1) i(VPG2) i(VPG3)
 alterparam code=8
 reset
 tran 1p @TSTOP@ 0 2p
-wrdata crbl_8.txt v(xrep.rbl) i(VP)
+wrdata crbl_8.txt v(xrep.rbl) i(VP) i(VPG0) i(VPG1) i(VPG2) i(VPG3)
 .endc
 .end

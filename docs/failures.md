@@ -166,9 +166,24 @@ unless they name split_sweep.
   lets SAE crawl while RBL passes its threshold. RWL is not cut early (1.61 V of 1.62 V at SAE's
   50 %, same slice). The cause of the gap is not found: a five times finer input grid of the
   stage's DC table gave 1.271, a 30 um detector pfet 1.286 and a 0.42 um detector nfet 1.279
-  (model_fit at ss_cold on copies of the project, not kept), so the detector's sizing is not it;
-  the groups' switches and their drivers under a fast RBL are the next suspects. Not fixed: the
-  row stands missed at ss_cold.
+  (model_fit at ss_cold on copies of the project, not kept), so the detector's sizing is not it.
+  Cause: the group nodes' C(V). The crbl deck stepped RBL alone and let each joined group follow
+  through its transmission gate within a 0.6 ns hold. At ss_cold (1.62 V, -40 C) the gate has a
+  dead band near mid-rail: with both ends at 0.8-1.0 V the nfet's source is too high for its gate
+  at VDD and the pfet's too low for its gate at 0 V, so it passes 7 uA at 0.2 V across (group 3,
+  DC sweep). The group node did not settle within the hold, and group 3's C(V) came out as 411 fF
+  in one step and 9-20 fF in the next three, against about 145-185 fF elsewhere. The model then
+  let the group drop 0.43 V in 50 ps where the transistors' group node fell 0.1 V (RBL and the
+  group nodes traced on the slice at code 15, and the model's chain integrated beside them). Driven
+  by the slice's own RBL waveform, the model's detector stage put SAE's 50 % within 10 ps of the
+  slice's at every code, with the same offset at all three codes. Fix: the crbl deck drives RBL and
+  every group node with one staircase, each through its own probe. Each group node's C(V) is then
+  read with no switch in the way. RBL's probe gives the share of the switched-on channel that
+  sits on RBL (C_J); the chain now carries it when a group is joined. model_split_error after the fix
+  (signoff sim model_fit, one corner at a time, 2026-12-25 about 23:10 UTC): 0.256 tt, 0.133
+  ss_cold, 0.247 ff_hot, 0.197 sf_hot, 0.236 fs_cold. The transistors' slow join at ss_cold is
+  the design's, and the model now follows it: group 3's node is still 0.5 V above RBL 150 ps after
+  WL's 50 % at code 15.
 
 ## Calibration logic, testers and flow
 
