@@ -77,6 +77,21 @@ word inverted). Exactly R march-read cycles are expected.
   weak_split_one_mv = the same, over the reads whose expected bit in column C is 1 alone
   weak_split_zero_mv = the same, over the reads whose expected bit in column C is 0 alone
   weak_reads        = the number of march-read cycles (R)
+
+MODE replica_codes: the replica column alone (benches/replica_codes.sp), 16 reads, read j made at
+replica code j; vectors v(rdacc) and v(sae). Read j starts at the j-th rising crossing of RDACC;
+exactly 16 are expected. Read j's window runs from its RDACC rise to the next read's (the last to
+the end of the file), read 0's from the start of the file, so that an SAE rise before the first
+read counts against code 0.
+  delay_code{j}_ps  = the time from read j's RDACC rise to the SAE rise in its window [ps], for each
+                      code whose window holds exactly one SAE rise, after its RDACC rise
+  bad_codes         = the number of codes j whose window holds other than one SAE rise, or whose
+                      rise comes before its RDACC rise, or (j >= 1) whose delay is no more than
+                      code j - 1's (a code counts once, whatever its reasons)
+  min_step_ps       = min over j = 1..15 of delay_code{j} - delay_code{j-1}, over the codes where
+                      both are timed (not printed when no two neighbours are)
+  timed_codes       = the number of codes with a delay
+  sae_rises         = the number of SAE rises in the file
 """
 
 import argparse
@@ -89,6 +104,7 @@ SWEEP_READS = 16
 SWEEP_DATA = (0x5555, 0xAAAA)  # rows 0 and 1; read j reads row j % 2
 MARCH_READS = 32
 MARCH_DATA = (0x5555, 0xAAAA)  # march read m expects MARCH_DATA[m % 2] (see the docstring)
+REPLICA_CODES = 16
 
 
 class MeasError(Exception):
@@ -372,7 +388,37 @@ def weak_column_figures(vectors, vdd, column, reads_expected):
             ("weak_reads", len(reads))]
 
 
-MODES = {"split_sweep": split_sweep_figures, "march": march_figures, "weak_column": weak_column_figures}
+def replica_codes_figures(vectors, vdd):
+    t = vectors["time"]
+    half = vdd / 2
+    starts = crossings(t, node(vectors, "rdacc"), half, "rise")
+    if len(starts) != REPLICA_CODES:
+        raise MeasError(f"{len(starts)} RDACC rises; the bench makes {REPLICA_CODES} reads")
+    sae = crossings(t, node(vectors, "sae"), half, "rise")
+    lo = np.concatenate(([t[0]], starts[1:]))
+    hi = np.concatenate((starts[1:], [t[-1] + 1.0]))
+    delay, bad = {}, set()
+    for j in range(REPLICA_CODES):
+        rises = in_range(sae, lo[j], hi[j])
+        if len(rises) != 1 or rises[0] < starts[j]:
+            bad.add(j)
+        else:
+            delay[j] = float(rises[0] - starts[j])
+    steps = [delay[j] - delay[j - 1] for j in range(1, REPLICA_CODES)
+             if j in delay and j - 1 in delay]
+    for j in range(1, REPLICA_CODES):
+        if j in delay and j - 1 in delay and delay[j] <= delay[j - 1]:
+            bad.add(j)
+    figures = [(f"delay_code{j}_ps", 1e12 * delay[j]) for j in sorted(delay)]
+    figures += [("bad_codes", len(bad))]
+    if steps:
+        figures += [("min_step_ps", 1e12 * min(steps))]
+    figures += [("timed_codes", len(delay)), ("sae_rises", len(sae))]
+    return figures
+
+
+MODES = {"split_sweep": split_sweep_figures, "march": march_figures, "weak_column": weak_column_figures,
+         "replica_codes": replica_codes_figures}
 
 
 def report(prog, vdd, compute):

@@ -676,3 +676,110 @@ def test_garbled_header_fails(tmp_path, mode):
 @pytest.mark.parametrize("vdd", [0.0, -1.8, math.nan])
 def test_bad_supply_fails(tmp_path, vdd):
     assert_fails("march", good_file(tmp_path, "march"), vdd=vdd)
+
+
+# --- replica_codes ------------------------------------------------------------------------------
+
+RC_START = 5.4 * NS             # read j's RDACC rise: RC_START + j x 10 ns, as the bench makes it
+
+
+def replica_waves(delays_ps, vdd=1.8, extra_sae=(), no_sae=(), reads=16):
+    """RDACC high for 4.6 ns from each read's start; SAE a pulse at start + delay, save in the
+    reads of no_sae; extra SAE rises at the times extra_sae."""
+    t_end = RC_START + reads * 10 * NS
+    starts = [RC_START + j * 10 * NS for j in range(reads)]
+    w = Waves(t_end)
+    w.add("v(rdacc)", level([(s, s + 4.6 * NS) for s in starts], t_end, vdd))
+    sae = [s + d * PS for j, (s, d) in enumerate(zip(starts, delays_ps)) if j not in no_sae]
+    w.add("v(sae)", pulses(sae + list(extra_sae), t_end, vdd))
+    return w.vectors()
+
+
+def replica_file(tmp_path, delays_ps, name="replica.raw", **kw):
+    path = tmp_path / name
+    write_raw(path, replica_waves(delays_ps, **kw))
+    return path
+
+
+# The pulse helper centres SAE's 100 ps edge on the time given, and the level helper starts
+# RDACC's 100 ps edge at the read's start, so RDACC crosses half VDD 50 ps in: each measured delay
+# is the given one less 50 ps.
+EDGE_PS = 50.0
+RAMP = [400.0 + 20.0 * j for j in range(16)]
+
+
+def test_replica_codes_known_delays(tmp_path):
+    f = measure("replica_codes", replica_file(tmp_path, RAMP))
+    assert f["delay_code0_ps"] == pytest.approx(400.0 - EDGE_PS, abs=0.01)
+    assert f["delay_code5_ps"] == pytest.approx(500.0 - EDGE_PS, abs=0.01)
+    assert f["delay_code15_ps"] == pytest.approx(700.0 - EDGE_PS, abs=0.01)
+    assert f["min_step_ps"] == pytest.approx(20.0, abs=0.01)
+    assert f["bad_codes"] == 0
+    assert f["timed_codes"] == 16
+    assert f["sae_rises"] == 16
+
+
+@pytest.mark.parametrize("worst, second", [(3, 12), (12, 3)])
+def test_replica_codes_backward_steps_counted_and_worst_kept(tmp_path, worst, second):
+    d = list(RAMP)
+    d[worst] = d[worst - 1] - 30.0          # SAE 30 ps earlier than at the code before
+    d[second] = d[second - 1] - 5.0
+    f = measure("replica_codes", replica_file(tmp_path, d))
+    assert f["bad_codes"] == 2
+    assert f["min_step_ps"] == pytest.approx(-30.0, abs=0.01)
+
+
+def test_replica_codes_equal_delay_is_bad(tmp_path):
+    d = list(RAMP)
+    d[9] = d[8]
+    f = measure("replica_codes", replica_file(tmp_path, d))
+    assert f["bad_codes"] == 1
+    assert f["min_step_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_replica_codes_read_without_sae(tmp_path):
+    f = measure("replica_codes", replica_file(tmp_path, RAMP, no_sae={7}))
+    assert f["bad_codes"] == 1
+    assert f["timed_codes"] == 15
+    assert "delay_code7_ps" not in f
+    assert f["min_step_ps"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_replica_codes_read_with_two_rises(tmp_path):
+    extra = [RC_START + 4 * 10 * NS + 2 * NS]
+    f = measure("replica_codes", replica_file(tmp_path, RAMP, extra_sae=extra))
+    assert f["bad_codes"] == 1
+    assert "delay_code4_ps" not in f
+    assert f["sae_rises"] == 17
+
+
+def test_replica_codes_rise_before_the_first_read(tmp_path):
+    f = measure("replica_codes", replica_file(tmp_path, RAMP, extra_sae=[2 * NS]))
+    assert f["bad_codes"] == 1
+    assert "delay_code0_ps" not in f
+
+
+@pytest.mark.parametrize("reads", [15, 17])
+def test_replica_codes_wrong_read_count_fails(tmp_path, reads):
+    path = replica_file(tmp_path, RAMP + [720.0], reads=reads)
+    assert "RDACC" in assert_fails("replica_codes", path)
+
+
+@pytest.mark.parametrize("vector", ["v(rdacc)", "v(sae)"])
+def test_replica_codes_missing_vector_fails(tmp_path, vector):
+    v = replica_waves(RAMP)
+    del v[vector]
+    path = tmp_path / "less.raw"
+    write_raw(path, v)
+    assert vector[2:-1] in assert_fails("replica_codes", path)
+
+
+def test_replica_codes_garbled_and_short_files_fail(tmp_path):
+    data = replica_file(tmp_path, RAMP).read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[:len(data) // 2])
+    assert_fails("replica_codes", cut)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(re.sub(rb"No\. Points: \d+", b"No. Points: 7x", data, count=1))
+    assert_fails("replica_codes", garbled)
+    assert_fails("replica_codes", tmp_path / "absent.raw")

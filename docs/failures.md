@@ -185,6 +185,15 @@ unless they name split_sweep.
   the design's, and the model now follows it: group 3's node is still 0.5 V above RBL 150 ps after
   WL's 50 % at code 15.
 
+- **replica_codes on a 200 ps largest step put code 2 only 6 ps after code 1 at ss_cold.** The
+  bench's first deck (`tran 10p 164n 0 200p`, 16 reads of 10 ns) gave steps of 5.9 to 45.8 ps at
+  ss_cold, where a 10 ps largest step gave 27.3 to 30.6 ps: each delay was off by up to 29 ps,
+  because the local error control let the step grow through the slow fall of RBL. A 50 ps step
+  was still off by up to 11 ps; 20 ps was within 1.2 ps in 82 s of CPU (signoff sim
+  replica_codes --corner ss_cold, each step on a copy). Fix: the deck's largest step is 20 ps.
+  The first deck also ran one read too many: RDACC's pulse train rose a 17th time before the end
+  of the run, and the measure failed on the count, as it should.
+
 ## Calibration logic, testers and flow
 
 - **The recal tester ran its row-15 read twice:** it waited for a rise before the reset step with CE

@@ -8,7 +8,7 @@ the replica column is not drawn yet.
 
 | # | finding | test or run that shows it | state now |
 |---|---|---|---|
-| R1 | an nfet-switched load bank joins RBL too late, so a code adds almost no split | split_sweep at ss_cold and fs_cold: every step 0..15 >= 25 mV (row split_step_mv); the bank joins through transmission gates. A slice run with the pfets of the switches removed still gave ~50 mV a code at ss_cold, because this detector trips only once RBL is below VDD - Vtn, so R1's nfet-only slip is not a fault this design shows; the planted fault `bank_bits_swapped` (code bits reversed at the bank) must fail the row instead | met: least step 40.3 mV at fs_cold, 41.6 mV at ss_cold (the CI run of 2026-12-25 from 20:40 UTC); the fault bank_bits_swapped fails the row (faults check, same run) |
+| R1 | an nfet-switched load bank joins RBL too late, so a code adds almost no split | split_sweep at ss_cold and fs_cold: every step 0..15 >= 25 mV (row split_step_mv); the bank joins through transmission gates. A slice run with the pfets of the switches removed still gave ~50 mV a code at ss_cold, because this detector trips only once RBL is below VDD - Vtn, so R1's nfet-only slip is not a fault this design shows. The bank's order is held by replica_codes too (the replica column alone, codes 0..15: one SAE rise a read, each later than the code before; row replica_code_order at every corner), and the planted fault `bank_bits_reversed` (the generator wires group g's switch to code bit 3 - g) must fail that row | met: least step 40.3 mV at fs_cold, 41.6 mV at ss_cold (the CI run of 2026-12-25 from 20:40 UTC); replica_code_order met at tt and ss_cold (signoff sim, one corner each; least step 26.9 ps at ss_cold), and with bank_bits_reversed applied by hand at tt it counted 7 bad codes |
 | R2 | skewed corners named backwards | corners sf_hot (read stability) and fs_cold (write) in the locked limits; snm at sf_hot (row read_snm_mv), march at fs_cold (row march_errors) | met: read SNM 413.6 mV at sf_hot, the worst corner; march errors 0 at fs_cold and every other corner (whole run of 2026-12-25 12:59 UTC) |
 | R3 | the access latch re-arms within one high phase | march: `sae_bad_cycles` counts the powered cycles whose SAE rises are not exactly one in a read cycle and none in any other; a [[spec]] row of the project's configuration (sae_bad_cycles, max 0) holds it at every corner | met: sae_bad_cycles 0 at every corner (the CI run of 2026-12-25 from 20:40 UTC), judged by a row of the project's configuration; the stand-in script is removed (V5) |
 | R4 | SAE timed its own evaluation | SAE stays high until the precharge in the low phase restores RBL (nutick_replica, nutick_ctrl); sa_offset runs the amplifier with SAE held high for the high phase; march first_clean_code | met: SAE held through the high phase in sa_offset (9.04 mV sigma at tt) and in every march (first clean code 0 at every corner, whole run of 2026-12-25 12:59 UTC) |
