@@ -20,7 +20,8 @@
 #   make weak-column the weak_column bench at tt (signoff sim)
 #   make energy-split the energy_split bench at tt: each block's energy per read
 #   make crossings   outside CI, once: each block's shortest bench (snm, sa_offset without mismatch,
-#                    rowdec_check) and split_sweep at the crossings of benches/crossings.corners.toml
+#                    rowdec_check, replica_codes) and split_sweep at the crossings of
+#                    benches/crossings.corners.toml
 #                    (two at a time), through the scratch configuration build/crossings.toml
 
 IVERILOG ?= iverilog
@@ -148,7 +149,7 @@ crossings:
 	  echo 'include = "signoff/nutick.toml"'; echo; cat benches/crossings.corners.toml; } > $(CROSS_CONFIG)
 	@test -n "$(CROSS_CORNERS)" || { echo "no corner in benches/crossings.corners.toml"; exit 1; }
 	@status=0; \
-	signoff sim $(CROSS_CONFIG) snm sa_offset rowdec_check --corner $(CROSS_CORNERS) --samples 0 \
+	signoff sim $(CROSS_CONFIG) snm sa_offset rowdec_check replica_codes --corner $(CROSS_CORNERS) --samples 0 \
 	  -j 2 --out $(BUILD)/signoff/crossings || status=1; \
 	signoff sim $(CROSS_CONFIG) split_sweep --corner $(CROSS_CORNERS) \
 	  -j 2 --out $(BUILD)/signoff/crossings_split_sweep || status=1; \
