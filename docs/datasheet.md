@@ -313,10 +313,21 @@ uses one: its wire loads are fixed estimates in the schematics. So on the presen
 "passives against transistors" crossing shows nothing, and it stands in `signoff/pending`
 (crossings.passives).
 
-The row decoder figures above were taken before the replica wordline's advance: rowdec_check now prints
-rwl_advance_min_ps and rwl_advance_max_ps in place of rwl_skew_ps (131 and 133 ps at tt, `signoff sim
-signoff/nutick.toml rowdec_check --corner tt`, 2026-12-25 from 18:46 UTC); it was not rerun at the
-crossings.
+The row decoder figures in the table above were taken before the replica wordline's advance (then
+rwl_skew_ps, RWL against WL). rowdec_check and the new replica_codes bench were run at the four
+crossings after the rework (`signoff sim build/crossings.toml rowdec_check replica_codes --corner
+x_ss_cold_hv,x_ff_hot_lv,x_ss_cold_rc_low,x_ff_hot_rc_high -j 2`, 2026-12-25 from 23:25 UTC,
+schematic; build/crossings.toml as `make crossings` writes it, which now runs replica_codes too).
+The decoder's WL figures repeat the table's to the digit; RWL leads WL at every crossing, by as
+much as its base corner's advance, and the replica column alone raises SAE once a read and later at
+each code:
+
+| crossing | rwl_advance_min_ps / _max_ps | replica_codes: RDACC to SAE at code 0 / 15 (ps) | least step (ps) | bad_codes |
+|---|---|---|---|---|
+| x_ss_cold_hv | 127.1 / 128.6 | 420.0 / 691.1 | 16.1 | 0 |
+| x_ff_hot_lv | 134.5 / 137.1 | 474.9 / 720.6 | 15.3 | 0 |
+| x_ss_cold_rc_low | 206.6 / 207.8 | 663.0 / 1107.8 | 26.9 | 0 |
+| x_ff_hot_rc_high | 101.2 / 104.1 | 368.6 / 556.8 | 11.8 | 0 |
 
 split_sweep at the four crossings, after the replica rework (`signoff sim build/crossings.toml
 split_sweep --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_cold_rc_low,x_ff_hot_rc_high -j 2`, 2026-12-25
