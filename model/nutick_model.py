@@ -205,6 +205,9 @@ class ChargeDifference:
     def __init__(self, levels, charge):
         self.levels = np.asarray(levels, dtype=float)
         self.charge = np.asarray(charge, dtype=float)
+        order = np.argsort(self.levels)
+        lv, q = self.levels[order], self.charge[order]
+        self._vmid, self._c = 0.5 * (lv[1:] + lv[:-1]), np.diff(q) / np.diff(lv)
 
     def average(self, v0, v1):
         q = np.interp([v0, v1], self.levels, self.charge)
@@ -213,9 +216,7 @@ class ChargeDifference:
     def __call__(self, v):
         """dQ/dV between adjacent levels, placed at their middle, linear between, held beyond
         (as CapTable, but of either sign)."""
-        order = np.argsort(self.levels)
-        lv, q = self.levels[order], self.charge[order]
-        out = np.interp(v, 0.5 * (lv[1:] + lv[:-1]), np.diff(q) / np.diff(lv))
+        out = np.interp(v, self._vmid, self._c)
         return float(out) if np.ndim(out) == 0 else out
 
 
@@ -505,9 +506,14 @@ class SplitModel:
         return t, v
 
     def t_sae(self, codes):
-        """t_SAE(code) = t0 + t_event(code) - t_event(0)."""
-        codes = sorted(set(codes) | {0})
-        ev = self.replica.events(codes, self.rwl, self.vdd, self.t_start, self.dt_replica)
+        """t_SAE(code) = t0 + t_event(code) - t_event(0). The replica's events do not depend on
+        the data cell, so they are integrated once for a set of codes and kept."""
+        codes = tuple(sorted(set(codes) | {0}))
+        cache = self.__dict__.setdefault("_events", {})
+        if codes not in cache:
+            cache[codes] = self.replica.events(codes, self.rwl, self.vdd, self.t_start,
+                                               self.dt_replica)
+        ev = cache[codes]
         return {c: self.t0 + ev[c] - ev[0] for c in codes}
 
     def splits(self, codes=range(MAX_CODE + 1), cell_factor=1.0):
