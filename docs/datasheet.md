@@ -210,55 +210,85 @@ docs/failures.md), so its ss_cold figures err on the safe side.
 
 ## Read energy by block
 
-From `signoff sim signoff/nutick.toml energy_split --corner tt` (`make energy-split`; bench
-energy_split, schematic, tt 1.8 V 27 C, 2026-12-25 from 19:51 UTC, 1007 s of CPU): two copies of
-the whole macro make the same six reads side by side at replica code 4, the code that the calibration sets at tt
+Bench energy_split (`make energy-split`, schematic, tt 1.8 V 27 C): two copies of the whole macro
+make the same six reads side by side at replica code 4, the code that the calibration sets at tt
 (first clean 0 plus 4 guard, march at tt), one copy on a single supply and one with each block on
 a supply of its own. A block's figure is VDD times the charge its own supply gave over the read
 cycle (CLK rise to CLK rise, precharge included), the mean of the six reads. A net's charge counts
-in the block that drives it.
+in the block that drives it. Both runs below are `signoff sim signoff/nutick.toml energy_split
+--corner tt` on the reworked replica column (12 replica cells), 2026-12-25: the first on the macro as it
+is (from 22:47 UTC, 898 s of CPU), the second on a copy with a wordline cut assist that was tried
+and not kept (a 2 um nfet in nutick_ctrl, XCA, pulling WLEN down from SAE through two small
+inverters beside the a21o, and the same junction on RWLEN in nutick_rowdec_inload; from 23:11 UTC,
+1002 s of CPU).
 
-These runs were made on the first replica column (16 replica cells, first clean 0 at 490-620 mV of
-code-0 split), before its rework; energy_split was not rerun on the reworked column, whose march at
-tt gives 5.83 pJ a read (CI run, Figures) at code 4.
-
-| block | what its supply charges | pJ a read | share |
+| block | what its supply charges | pJ a read, before | pJ a read, with the assist |
 |---|---|---|---|
-| sense amplifiers (16) | StrongARM nodes reset every cycle, output inverters, SR latch, Q and its 10 fF | 2.461 | 42 % |
-| control | clock buffer, registers, access and precharge timing, PCH_N across 16 columns | 0.937 | 16 % |
-| column I/O (16) | the bitlines' restore by precharge and equaliser | 0.860 | 15 % |
-| row decoder and wordline drivers | predecode, enable lines, the selected wordline and RWL | 0.803 | 14 % |
-| replica column | RBL and the bank at code 4, the detector, SAE (16 sense-amplifier tails and wire) | 0.783 | 13 % |
-| array | the cells' own supply | -0.0001 | 0 % |
-| sum of the blocks | | 5.843 | |
-| the single-supply copy, same reads | | 5.843 | sum off by 0.003 % |
+| sense amplifiers (16) | StrongARM nodes reset every cycle, output inverters, SR latch, Q and its 10 fF | 2.454 | 2.454 |
+| control | clock buffer, registers, access and precharge timing, PCH_N across 16 columns, the cut assist | 0.936 | 0.967 |
+| replica column | RBL and the bank at code 4, the detector, SAE (16 sense-amplifier tails and wire) | 0.854 | 0.861 |
+| column I/O (16) | the bitlines' restore by precharge and equaliser | 0.815 | 0.742 |
+| row decoder and wordline drivers | predecode, enable lines, the selected wordline and RWL | 0.747 | 0.744 |
+| array | the cells' own supply | 0.0000 | 0.0000 |
+| sum of the blocks | | 5.807 | 5.767 |
+| the single-supply copy, same reads (e_total_pj) | | 5.808 | 5.767 |
+| low bitline's swing (bl_swing_mv) | | 1766 mV | 1624 mV |
+| high bitline's dip (bl_high_dip_mv) | | 438 mV | 438 mV |
+| last wordline's 50 % fall after SAE's 50 % rise (wl_off_after_sae_ps) | | 439 ps | 328 ps |
 
-The same run also gave these figures from the single-supply copy, as means over the six reads and
-16 columns. The bitline that a read pulls low swings 1820 mV, from VDD to about 20 mV below ground.
-The other bitline dips 438 mV under the sense amplifiers' kickback. The last wordline falls 438 ps
-after SAE rises. The march measured 5.867 pJ at tt over its 32 reads of all 16 rows (whole run of
-2026-12-25 12:59 UTC).
+The assist takes 0.041 pJ off a read (0.7 %): the column I/O saves 0.073 pJ and the control spends
+0.031 pJ more, most of it the ~90 ps in which XCA pulls WLEN down against the a21o's output pfet.
+The project's aim of at most 5.4 pJ at tt (5.30 on this bench, for the march's own margin) is not
+met by it, and it was not kept: 0.7 % of a read's energy did not pay for 16 ps more access at tt, a
+ratioed fight on WLEN and 2.7 mV less room under the code-0 row at ff_hot (below). The macro's cut
+stays the a21o path, 439 ps after SAE at tt; energy.read_tt_margin stays in signoff/pending.
 
-The same bench at code 8 (`--at code=8`, 2026-12-25 from 20:08 UTC) gave 6.046 pJ for the sum of
-the blocks and 6.043 pJ from one supply: that is over the 6 pJ limit. The rise from code 4 is 0.20
-pJ, about 0.05 pJ a code, and nearly all of it is in the replica column (0.783 to 0.968 pJ: RBL's
-bank charges with its load). The other blocks move by under 0.02 pJ. So the read energy row at tt
-also depends on the calibrated code. A replica change that moves code 0 earlier must keep the
-calibrated code at tt no higher than today's, or charge less bank per code, or take the bitline
-saving below.
+Runs of the copy with the assist (schematic, 2026-12-25, each `signoff sim signoff/nutick.toml
+BENCH --corner C`):
 
-The sense amplifiers use the most energy. Their sizes, though, come from the offset row: 9.0 mV
-sigma at tt against a 12 mV limit. Making them smaller means giving up offset margin, and V1's
-smaller split at the calibrated code will need that margin. The quickest way to the 5.4 pJ target
-(0.44 pJ below this run) is the bitlines. The wordline is still up 438 ps after SAE, so the low
-bitline runs from its split at SAE (790 mV at tt in the march) down to ground. The column I/O's
-0.86 pJ restores that swing and the kickback dip. 16 x C_BL (15.2 fF at tt, model_fit) x (1.82 +
-0.44) V x 1.8 V gives 0.99 pJ; the equaliser shares part of it between the two lines. If the low
-line stopped at its level at SAE, the same arithmetic gives about 16 x 15.2 fF x 1.03 V x 1.8 V =
-0.45 pJ less. A calibrated split near the plan's 130 mV (V1) would take roughly another 0.3 pJ off
-the column I/O. These two savings are estimates from the measured swing, not runs. Both need a
-wordline cut nearer SAE: the cut now takes four stages, SAE through nutick_ctrl's a21o to the row
-gate and the two driver inverters.
+| bench, corner | figures | before the assist | CPU |
+|---|---|---|---|
+| march, tt | read_energy_pj 5.787, errors 0, first clean 0 (code 4), access_ns 1.584, q_bad_reads 0, late_bits 0, sae_bad_cycles 0 | 5.832 pJ, access 1.568 ns (CI run, Figures) | 1144 s |
+| rowdec_check, tt | rwl_advance_min_ps 128.8, _max_ps 130.6, wlen_to_wl_ps 233.7, wrong_rows 0, missed_rows 0 | 130.9, 132.7, 233.7 (same day, 22:47 UTC) | 270 s |
+| split_sweep, tt | split_code0_max_mv 58.3, min_step_mv 43.9 | 58.5 (CI run) | 373 s |
+| split_sweep, ss_cold | split_code0_max_mv 14.4, min_step_mv 41.5 | 16.1 (CI run) | 390 s |
+| split_sweep, ff_hot | split_code0_max_mv 81.7, min_step_mv 35.3 | 79.0 (CI run) | 389 s |
+| split_sweep, fs_cold | split_code0_max_mv 32.8, min_step_mv 39.6 | 40.3 mV least step (CI run, split_step_mv) | 365 s |
+| weak_column, tt | first clean 1 (code 5), errors 0 | first clean 1, errors 0 | 478 s |
+
+WL and RWL both rise ~15 ps later (the a21o's extra load, matched on RWLEN), hence the 16 ps of
+access. rowdec_check drives the enables from buffers, without nutick_ctrl, so it shows RWLEN's added
+junction alone (2 ps off the advance). Code 0 moved by -1.7 mV at ss_cold and +2.7 mV at ff_hot,
+where 8.3 mV of the 90 mV row is left.
+
+What the cut can give at most. In the first run, the mean low bitline over the 16 columns and six
+reads stood at 1.525 V at SAE's 50 % rise, 1.137 V 50 ps later, 0.885 V at 100 ps, 0.696 V at 150
+ps, 0.530 V at 200 ps and 0.275 V at 300 ps (read from the run's saved bitlines). The first 50 ps
+fall is mostly the sense amplifiers' kickback, which the high bitline shows alone (438 mV): a
+wordline cut does not act on it. The column I/O drew 0.815 pJ for 1.766 V + 0.438 V of swing a
+column pair, about 12.9 fF of effective capacitance a line at 1.8 V. A wordline that fell at once
+at SAE's 50 % rise would leave the low line near its level at SAE less the kickback, a swing of
+about 0.72 V, 1.05 V less than now: 16 x 12.9 fF x 1.05 V x 1.8 V = 0.39 pJ, so 5.42 pJ at best.
+By the same arithmetic a cut 150 ps after SAE is worth about 0.2 pJ; these are estimates from the
+measured swing, not runs. Measured: 0.073 pJ less in the column I/O for a cut at 328 ps (the assist)
+and 0.137 pJ less for one at 272 ps (the gated driver below). The rest of the way to 5.30 pJ has to come from elsewhere: the sense
+amplifiers' kickback (about 0.44 V on each line of all 16 columns, from the input pair's
+gate-source charge as the tail turns on), the sense amplifiers themselves (2.45 pJ, sized for the
+offset row), or lines that switch on every read (WLEN_N across 16 row gates, WL and RWL, about 0.25
+pJ each).
+
+Faster cuts that were tried cost more than they gave (docs/failures.md). A gated wordline driver
+in every row (SAE, buffered, entering each row's first driver stage) cut the wordline 272 ps after
+SAE and took 0.137 pJ off the column I/O, but its cut line across the 16 rows' gates added 0.49 pJ
+to the row decoder: 6.175 pJ a read (energy_split at tt on a copy of the project, 2026-12-25 from
+23:11 UTC, 1334 s of CPU).
+
+The first replica column (16 replica cells, first clean 0 at 490-620 mV of code-0 split) gave
+5.843 pJ on the same bench at code 4 and 6.046 pJ at code 8 (`--at code=8`, 2026-12-25 from 20:08
+UTC): about 0.05 pJ a code, nearly all of it in the replica column (RBL's bank charges with its
+load). So the read energy row at tt also depends on the calibrated code: a replica change that moves
+code 0 earlier must keep the calibrated code at tt no higher than today's, or charge less bank per
+code.
 
 ## Crossings
 

@@ -180,7 +180,7 @@ unless they name split_sweep.
   every group node with one staircase, each through its own probe. Each group node's C(V) is then
   read with no switch in the way. RBL's probe gives the share of the switched-on channel that
   sits on RBL (C_J); the chain now carries it when a group is joined. model_split_error after the fix
-  (signoff sim model_fit, one corner at a time, 2026-12-25 about 23:10 UTC): 0.256 tt, 0.133
+  (signoff sim model_fit, one run a corner, 2026-12-25 from about 22:40 UTC): 0.256 tt, 0.133
   ss_cold, 0.247 ff_hot, 0.197 sf_hot, 0.236 fs_cold. The transistors' slow join at ss_cold is
   the design's, and the model now follows it: group 3's node is still 0.5 V above RBL 150 ps after
   WL's 50 % at code 15.
@@ -193,6 +193,39 @@ unless they name split_sweep.
   replica_codes --corner ss_cold, each step on a copy). Fix: the deck's largest step is 20 ps.
   The first deck also ran one read too many: RDACC's pulse train rose a 17th time before the end
   of the run, and the measure failed on the count, as it should.
+
+## Read energy: the wordline cut
+
+Slice figures here are from model_fit's sense-path slice deck (the row decoder, one data column, the
+replica column, 16 sense amplifiers; schematic) run by hand at code 4 and tt, one read, with the
+variant in place; energy_split figures are `signoff sim signoff/nutick.toml energy_split --corner
+tt` (schematic, code 4). Before any change the wordline fell 439 ps after SAE (energy_split, 5.808
+pJ a read).
+
+- **A gated driver in every row cost more than it saved: 6.175 pJ a read.** Each row's first driver
+  inverter became a NAND of the row gate and WLOK (SAE through nutick_ctrl's inverter and two more,
+  a 3 um pfet on XB and a 3 um nfet in series with the 1.5 um one in every row); the wordline fell
+  272 ps after SAE and the column I/O drew 0.137 pJ less, but WLOK runs to 32 gates across the 16
+  rows and switches on every read: the row decoder drew 1.237 pJ against 0.747 (energy_split on a
+  copy of the project, 2026-12-25 from 23:11 UTC). In the slice the series nfet also made WL and RWL
+  rise 15-28 ps later. Cause: the bitline saving of a cut is at most ~0.4 pJ (datasheet, read energy
+  by block) and falls fast with the cut's delay, while any line that reaches every row's driver
+  carries some 100-200 fF. Fix: not kept.
+- **A cut nfet on each row gate's output moved the advance.** A 1 um nfet from SAE's buffered copy on
+  each NOR3 output (fighting its pfet stack until WLEN_N rises) cut WL 289 ps after SAE, but its
+  drain slowed the NOR3's rise, which RWL skips: the advance went from 122 to 129 ps (132 ps with
+  1.5 um), and code 4's split at SAE fell by 36 mV (slice). Fix: not kept.
+- **A wider enable inverter pfet slowed the wordline's rise by 73 ps.** 9 um in place of 4.5 (with
+  the same gate added on RWLEN) sped the WLEN_N rise of the cut, but the a21o_1 driving WLEN is too
+  weak for the extra gate (slice). Fix: not kept; the enable inverter stays at 4.5 um.
+- **The WL cut assist alone lengthened the advance by 15 ps.** A 2 um nfet on WLEN (nutick_ctrl's
+  XCA) adds its drain to the a21o's load, so WLEN rose ~15 ps later than RWLEN and the advance went
+  from 122 to 137 ps (slice). Fix: the same junction on RWLEN (nutick_rowdec_inload's XJ): 122 ps,
+  both wordlines 15 ps later. With it the wordline falls 328 ps after SAE and a read takes 5.767 pJ
+  (energy_split, 2026-12-25 from 23:11 UTC), 0.041 pJ less, and the march at tt 5.787 pJ (was
+  5.832) with access 1.584 ns (was 1.568): short of the 5.30 pJ aimed at on this bench, which no
+  wordline cut reaches (datasheet, read energy by block). Not kept: 0.7 % of a read's energy for
+  16 ps of access, a ratioed fight on WLEN and code 0 2.7 mV nearer its row at ff_hot.
 
 ## Calibration logic, testers and flow
 
