@@ -58,7 +58,10 @@ signoff: cosim weak
 	  signoff run $$config || status=1; done; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
 
-test: unit signoff
+# The project's own tests (one core, about 1.5 minutes) run beside signoff's runs, which wait on
+# nothing of theirs; each target's output is printed whole when it ends. Either failing fails.
+test: cosim weak
+	$(MAKE) -j2 --output-sync=target unit signoff
 
 cosim: $(COSIM)/nutick_march.vvp $(COSIM)/nutick_recal.vvp
 

@@ -1,9 +1,9 @@
 Nutick replica_codes: the replica column alone, driven as in the macro, one read at each code 0..15
-* signoff supplies the models, .temp, .param vdd, the cells (nutick_replica, nutick_rowdec, nutick_sa) and the kit's sky130_fd_sc_hd cells used here.
+* signoff supplies the models, .temp, .param vdd, the cells (nutick_replica, nutick_rwldrv, nutick_wldrv, nutick_sa) and the kit's sky130_fd_sc_hd cells used here.
 *
 * The replica column as nutick_core wires it, with what drives and loads it there:
-* - RWL from nutick_rowdec itself: its replica driver (the wordline driver's two inverters) on
-*   RWLEN, with its input match; WLEN and the addresses are held low, so no wordline rises;
+* - RWL from nutick_rwldrv, the row decoder's replica wordline driver (its wordline driver on
+*   RWLEN, with RWLEN's input match), as nutick_rowdec has it;
 * - the code through kit latches (dlxtn_1) that are open while PCH_N is low, as nutick_ctrl's RC
 *   latches, each fed by a buf_2; PCH_N from a buf_8 and RDACC from a buf_2, as kit gates;
 * - SAE loaded by the sixteen sense amplifiers (inputs at VDD, as precharged columns; 10 fF on each
@@ -41,10 +41,9 @@ XL1 rc1 pch_n vss vss vdd vdd rcr1 sky130_fd_sc_hd__dlxtn_1
 XL2 rc2 pch_n vss vss vdd vdd rcr2 sky130_fd_sc_hd__dlxtn_1
 XL3 rc3 pch_n vss vss vdd vdd rcr3 sky130_fd_sc_hd__dlxtn_1
 
-* the replica column, and the row decoder for RWL (WLEN and the addresses low)
+* the replica column, and RWL from nutick_rowdec's replica wordline driver
 Xrep vdd vss pch_n rdacc rwl rcr0 rcr1 rcr2 rcr3 rwlen sae nutick_replica
-Xrd vdd vss vss vss vss vss vss rwlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
-+ wl14 wl15 rwl nutick_rowdec
+Xrwl vdd vss rwlen rwl nutick_rwldrv
 
 * SAE's load: the wire, nutick_ctrl's inverter and a21o, and sixteen sense amplifiers
 Csae sae vss 10f

@@ -73,30 +73,13 @@ XPE X EN_N s2 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd
 XNA X A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB X B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNE X EN_N VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD X WL VDD VSS nutick_rowdec_drv
+XD X WL VDD VSS nutick_wldrv
 .ends nutick_rowdec_wldrv
 
 
-* Wordline driver, two inverters: the one every row gate drives (nutick_rowdec_wldrv) and the one
-* that RWLEN drives directly for RWL, so that RWL's edges have a wordline's shape (the same driver on
-* the same load: 16 cells' access gates and ~10 fF of wire in nutick_replica) and only their start
-* moves. Sizes: see nutick_rowdec_wldrv; the first inverter's nfet (1.5) also ends RWL's advance.
-.subckt nutick_rowdec_drv A WL VDD VSS
-XP1 XB A VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN1 XB A VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP2 WL XB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN2 WL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends nutick_rowdec_drv
-
-
-* Input match on RWLEN: the gates that the replica driver's first inverter (3.0/1.5) lacks against
-* the enable inverter on WLEN (4.5/4.5), drains and sources at their rails, so that the a21o in
-* nutick_replica that drives RWLEN sees the load that the a21o in nutick_ctrl sees on WLEN
-* (~12 fF) and both enables rise together: the advance is then the enable inverter and the NOR3 alone.
-.subckt nutick_rowdec_inload VDD VSS A
-XP VDD A VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends nutick_rowdec_inload
+* The wordline driver (two inverters) is cells/nutick_wldrv.spice; RWL's driver, the same driver
+* with RWLEN's input match, is cells/nutick_rwldrv.spice, so that a bench can drive a replica
+* wordline as the row decoder does without the decoder.
 
 
 * ---- the block ------------------------------------------------------------------------------
@@ -117,7 +100,6 @@ XPH2 VDD VSS A3 A2B PH2 nutick_rowdec_nand2
 XPH3 VDD VSS A3 A2 PH3 nutick_rowdec_nand2
 * enables
 XEW VDD VSS WLEN WLEN_N nutick_rowdec_einv
-XEI VDD VSS RWLEN nutick_rowdec_inload
 * estimated wire of the enable line along 16 rows (~50 um of metal 1/2)
 CEW WLEN_N VSS 5f
 * row gates and wordline drivers: row i = (A3..A0 == i)
@@ -138,5 +120,5 @@ XR13 VDD VSS PL1 PH3 WLEN_N WL13 nutick_rowdec_wldrv
 XR14 VDD VSS PL2 PH3 WLEN_N WL14 nutick_rowdec_wldrv
 XR15 VDD VSS PL3 PH3 WLEN_N WL15 nutick_rowdec_wldrv
 * replica wordline: the driver's two inverters from RWLEN (the advance above)
-XRR RWLEN RWL VDD VSS nutick_rowdec_drv
+XRR VDD VSS RWLEN RWL nutick_rwldrv
 .ends nutick_rowdec

@@ -576,10 +576,12 @@ def run(env):
                           stages=[nm.Stage(stage_i[j], c_stage[j], cm[j]) for j in range(n_st)],
                           joins=joins)
 
-    # the sense-path slice (transistors)
+    # the sense-path slice (transistors), to 3 ns: SAE's rise and the integration's end come by
+    # 2.04 ns at the slowest corner (ss_cold, code 15); a run to 4 ns gave the same figures to
+    # every printed digit (slice at ss_cold, by hand), and a measure that is not reached fails
     log = run_ngspice(deck("slice", KIT="kit.spice", C_BL_WIRE=f"{c_bl_wire:.6g}",
                            C_WL_WIRE=f"{c_wl_wire:.6g}", C_SAE_WIRE=f"{c_sae_wire:.6g}",
-                           TSTOP="4n", VDD_75=f"{0.75 * vdd:.6g}",
+                           TSTOP="3n", VDD_75=f"{0.75 * vdd:.6g}",
                            **{f"VDD_{l}": f"{vdd * l / 100:.6g}" for l in EDGE_LEVELS}),
                       work, "slice")
     sl = parse_slice(log)

@@ -1,0 +1,16 @@
+* nutick_rwldrv: the replica wordline's driver in nutick_rowdec: RWLEN -> the wordline driver
+* (nutick_wldrv) -> RWL, with an input match on RWLEN.
+* SKY130 nfet_01v8 / pfet_01v8, W and L in um; diffusions ad/as = W x 0.29 um, pd/ps = 2 (W + 0.29).
+* A cell of its own so that the replica_codes bench drives the replica column's RWL as the row
+* decoder does, without the decoder.
+.subckt nutick_rwldrv VDD VSS RWLEN RWL
+* Input match on RWLEN: the gates that the replica driver's first inverter (3.0/1.5) lacks against
+* the enable inverter on WLEN (4.5/4.5), drains and sources at their rails, so that the a21o in
+* nutick_replica that drives RWLEN sees the load that the a21o in nutick_ctrl sees on WLEN
+* (~12 fF) and both enables rise together: the advance is then the enable inverter and the NOR3 alone.
+XMP VDD RWLEN VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN VSS RWLEN VSS VSS sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* the wordline driver, as on every row: RWL's edges have a wordline's shape and only their start
+* moves (the advance: nutick_rowdec)
+XD RWLEN RWL VDD VSS nutick_wldrv
+.ends nutick_rwldrv

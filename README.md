@@ -96,9 +96,9 @@ the macro side by side, one with a supply for each block); `make crossings` runs
 benches and split_sweep once, outside CI, at the crossings of `benches/crossings.corners.toml`.
 Both are recorded in the datasheet.
 
-`make test` is what CI runs (`.ci/run`). It builds the d_cosim programs from source, runs the
-project's own tests (pytest, the logic self-check, the d_cosim smoke deck), then `signoff run` on
-each configuration in `signoff/`, and prints `signoff/pending`. `signoff sim signoff/nutick.toml
+`make test` is what CI runs (`.ci/run`). It builds the d_cosim programs from source, then runs
+the project's own tests (pytest, the logic self-check, the d_cosim smoke deck) beside `signoff run`
+on each configuration in `signoff/`, and prints `signoff/pending`; either failing fails it. `signoff sim signoff/nutick.toml
 BENCH --corner tt` runs one bench at one corner. `make weak-column` runs the weak-column case (a
 planted weak sense amplifier in one column, a test input) at typical, and `make march-mismatch`
 the march on fixed mismatch samples at tt and ss_cold beside the model; the datasheet records both.

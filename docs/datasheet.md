@@ -219,7 +219,7 @@ in the block that drives it. Both runs below are `signoff sim signoff/nutick.tom
 --corner tt` on the reworked replica column (12 replica cells), 2026-12-25: the first on the macro as it
 is (from 22:47 UTC, 898 s of CPU), the second on a copy with a wordline cut assist that was tried
 and not kept (a 2 um nfet in nutick_ctrl, XCA, pulling WLEN down from SAE through two small
-inverters beside the a21o, and the same junction on RWLEN in nutick_rowdec_inload; from 23:11 UTC,
+inverters beside the a21o, and the same junction on RWLEN in its input match, then in nutick_rowdec; from 23:11 UTC,
 1002 s of CPU).
 
 | block | what its supply charges | pJ a read, before | pJ a read, with the assist |

@@ -220,7 +220,7 @@ pJ a read).
   weak for the extra gate (slice). Fix: not kept; the enable inverter stays at 4.5 um.
 - **The WL cut assist alone lengthened the advance by 15 ps.** A 2 um nfet on WLEN (nutick_ctrl's
   XCA) adds its drain to the a21o's load, so WLEN rose ~15 ps later than RWLEN and the advance went
-  from 122 to 137 ps (slice). Fix: the same junction on RWLEN (nutick_rowdec_inload's XJ): 122 ps,
+  from 122 to 137 ps (slice). Fix: the same junction on RWLEN (XJ in its input match, then in nutick_rowdec): 122 ps,
   both wordlines 15 ps later. With it the wordline falls 328 ps after SAE and a read takes 5.767 pJ
   (energy_split, 2026-12-25 from 23:11 UTC), 0.041 pJ less, and the march at tt 5.787 pJ (was
   5.832) with access 1.584 ns (was 1.568): short of the 5.30 pJ aimed at on this bench, which no
