@@ -17,6 +17,10 @@ FAST_LIB=$LIB/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 rm -rf "$BUILD"
 mkdir -p "$BUILD"
+# The stock flow runs its steps in order: it must not take a job server or -j from a make that
+# called this script (make test runs the tests beside signoff with -j2; the flow then stopped on a
+# missing floorplan SDC).
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -C "$BUILD" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" \
         WORK_HOME="$BUILD" NUTICK_ROOT="$ROOT" finish > "$BUILD/flow.log" 2>&1; then
     tail -n 40 "$BUILD/flow.log" >&2

@@ -229,6 +229,13 @@ pJ a read).
 
 ## Calibration logic, testers and flow
 
+- **The stock flow failed when `make test` ran the tests beside signoff.** With `make -j2
+  --output-sync=target unit signoff`, signoff's cal_flow command inherited MAKEFLAGS (-j2 and the
+  job server), and the flow's own make stopped on a missing floorplan SDC, so the three flow rows
+  gave no value (CI on a clean clone, 2026-12-26 from 01:00 UTC). The same failure came back by
+  hand with MAKEFLAGS="-j2 -Otarget" set. Fix: flow/run_flow.sh unsets MAKEFLAGS, MFLAGS and
+  MAKELEVEL before it calls the flow; with that variable set by hand, the flow ran and gave setup
+  slack 0.5527 ns, hold 0.1287 ns and 0 route violations, as before.
 - **The recal tester ran its row-15 read twice:** it waited for a rise before the reset step with CE
   still high (21 reads instead of 20). Fix: CE drops at the fall after the last request; the logic
   bench's known answer `recal_reads = 20` guards it.
