@@ -28,7 +28,8 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
  +--v--------------------------------------------------------------------------+--+
  | nutick_core (cells/, transistors)                                              |
  |  nutick_ctrl     registers (kit flip-flops), access gating, precharge, WEN      |
- |  nutick_rowdec   NAND-NOR decoder, 16 wordline drivers, early RWL driver        |
+ |  nutick_rowdec   NAND-NOR decoder, 16 wordline drivers (nutick_wldrv), early    |
+ |                  RWL driver (nutick_rwldrv)                                     |
  |  nutick_array    16 x 16 nutick_bitcell (row 15 = calibration row)              |
  |  nutick_colio    x16 precharge, equalise, write driver                          |
  |  nutick_sa       x16 StrongARM latch, output latch, Q driver                    |
@@ -46,8 +47,8 @@ amplifiers and cuts WL and RWL. SAE stays high until the precharge of the low ph
 
 ## Results
 
-From `signoff run signoff/nutick.toml` in CI (`.ci/run` on a clean clone with an empty HOME,
-2026-12-25 from 20:40 UTC, 33.7 min on 8 cores, about 180 CPU-minutes of simulation). Every
+From `signoff run signoff/nutick.toml` in CI (`.ci/run` on a clean clone of commit 50d87b2 with an
+empty HOME, 2026-12-26 from 01:33 UTC, 28.4 min on 8 cores, 189.6 CPU-minutes of ngspice). Every
 transistor figure is from the schematic: the replica column is not drawn yet.
 
 | row | worst | limit | margin | at | status |
@@ -58,8 +59,8 @@ transistor figure is from the schematic: the replica column is not drawn yet.
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
 | read_energy_pj | 5.832 pJ | <= 6 pJ | +0.1675 | tt | met on the schematic |
-| model_split_error | 1.279  | <= 1  | -0.2793 | ss_cold | missed on the schematic |
-| split_step_mv | 40.32 mV | >= 25 mV | +15.32 | fs_cold | met on the schematic |
+| model_split_error | 0.256  | <= 1  | +0.744 | tt | met on the schematic |
+| split_step_mv | 38.77 mV | >= 25 mV | +13.77 | fs_cold | met on the schematic |
 | first_clean_code | 0  | <= 11  | +11 | tt | met on the schematic |
 | access_tt_stretch_ns (stretch) | 1.568 ns | <= 3 ns | +1.432 | tt | met on the schematic (stretch) |
 | recal_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
@@ -69,19 +70,19 @@ transistor figure is from the schematic: the replica column is not drawn yet.
 | cal_hold_slack_ns | 0.1287 ns | >= 0 ns | +0.1287 | tt | met |
 | cal_route_violations | 0  | <= 0  | +0 | tt | met |
 
-That run's verdict was **SIGNOFF FAIL**, for one row: model_split_error at ss_cold, 1.279 against
-at most 1. On the reworked replica column the model's replica runs 17-19 % fast at ss_cold at codes
-8 and 15 (the transistors' SAE crawls there; docs/failures.md); every other row was met at every
-corner. Rows of the project's own configuration (`signoff/nutick.toml`), all met in that run: the
-split at replica code 0 at most 90 mV at every corner (least column in that run: 16.0 mV at ss_cold to 78.9 mV at ff_hot; the row now judges the largest column, 16.1 to 79.0 mV from the same run's raw files,
-split_sweep); `sae_bad_cycles`, `late_bits` and `q_bad_reads` 0 at every corner (march); the weak
-column at tt, a planted amplifier with a 308 mV offset in one column, calibrates to first clean
-code 1 and reads clean. Per-corner figures, the weak column, the mismatch march, the crossings and
-read energy by block are in the datasheet (`docs/datasheet.md`). What is not met or not built yet
-(the replica column's layout and configuration, two planted faults, sa_offset's SAE from the
-replica's own detector, the read-energy margin at tt, the res and cap crossings) stands in
-`signoff/pending`; until the replica column is drawn, every row whose limit names an extracted
-replica column holds on the schematic only.
+That run's verdict was **SIGNOFF PASS**: every row met at every corner, and both planted faults
+caught. Rows of the project's own configuration (`signoff/nutick.toml`), all met in that run: the
+split at replica code 0 at most 90 mV at every corner (largest column 16.1 mV at ss_cold to 79.4 mV
+at ff_hot, split_sweep); `sae_bad_cycles`, `late_bits` and `q_bad_reads` 0 at every corner (march);
+the replica column alone raises SAE once a read and later at each code 0 to 15 at every corner
+(replica_codes, row `replica_code_order`); the weak column at tt, a planted amplifier with a 308 mV
+offset in one column, calibrates to first clean code 1 and reads clean. Per-corner figures, the
+weak column, the mismatch march, the crossings and read energy by block are in the datasheet
+(`docs/datasheet.md`). What is not met or not built yet (the replica column's layout and its
+configuration, two planted faults, sa_offset's SAE from the replica's own detector, the
+read-energy margin at tt, the res and cap crossings) stands in `signoff/pending`; until the replica
+column is drawn, every row whose limit names an extracted replica column holds on the schematic
+only.
 
 ## Use
 

@@ -46,10 +46,11 @@ CODE = first clean + 4 (four codes of guard). It takes at most 68 cycles.
 
 ## Figures
 
-From `signoff run signoff/nutick.toml` in CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-25 from 20:40 UTC, 33.7 min on 8 cores): schematic, ngspice 45, the five corners of the locked limits (tt 1.8 V 27 C; ss_cold
-1.62 V -40 C; ff_hot 1.98 V 125 C; sf_hot 1.62 V 125 C; fs_cold 1.62 V -40 C). Its verdict was
-SIGNOFF FAIL, for one row: model_split_error at ss_cold (1.279 against at most 1; the model's
-replica runs 17-19 % fast there, docs/failures.md). Every other row was met at every corner.
+From `signoff run signoff/nutick.toml` in CI (`.ci/run` on a clean clone of commit 50d87b2 with an
+empty HOME, 2026-12-26 from 01:33 UTC, 28.4 min on 8 cores, 189.6 CPU-minutes of ngspice):
+schematic, ngspice 45, the five corners of the locked limits (tt 1.8 V 27 C; ss_cold 1.62 V -40 C;
+ff_hot 1.98 V 125 C; sf_hot 1.62 V 125 C; fs_cold 1.62 V -40 C). Its verdict was **SIGNOFF PASS**:
+every row met at every corner, and both planted faults caught.
 
 | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|
@@ -59,8 +60,8 @@ replica runs 17-19 % fast there, docs/failures.md). Every other row was met at e
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
 | read_energy_pj | 5.832 pJ | <= 6 pJ | +0.1675 | tt | met on the schematic |
-| model_split_error | 1.279  | <= 1  | -0.2793 | ss_cold | missed on the schematic |
-| split_step_mv | 40.32 mV | >= 25 mV | +15.32 | fs_cold | met on the schematic |
+| model_split_error | 0.256  | <= 1  | +0.744 | tt | met on the schematic |
+| split_step_mv | 38.77 mV | >= 25 mV | +13.77 | fs_cold | met on the schematic |
 | first_clean_code | 0  | <= 11  | +11 | tt | met on the schematic |
 | access_tt_stretch_ns (stretch) | 1.568 ns | <= 3 ns | +1.432 | tt | met on the schematic (stretch) |
 | recal_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
@@ -82,8 +83,8 @@ Per corner, the same run:
 | read_snm_mv | mV | 505.1 | 468.2 | 505.8 | 413.6 | 486 |
 | march_errors | bits | 0 | 0 | 0 | 0 | 0 |
 | read_energy_pj | pJ | 5.832 | - | - | - | - |
-| model_split_error |  | 0.2993 | 1.279 | 0.2465 | 0.2683 | 0.6944 |
-| split_step_mv | mV | - | 41.59 | - | - | 40.32 |
+| model_split_error |  | 0.256 | 0.1327 | 0.2465 | 0.1969 | 0.2363 |
+| split_step_mv | mV | - | 41.51 | - | - | 38.77 |
 | first_clean_code |  | 0 | 0 | 0 | 0 | 0 |
 | access_tt_stretch_ns | ns | 1.568 | - | - | - | - |
 | recal_errors | bits | 0 | - | - | - | - |
@@ -94,24 +95,34 @@ Per corner, the same run:
 | cal_route_violations |  | 0 | - | - | - | - |
 
 (printed by `tools/results_table.py --corners` from that run). The same run, figures that the
-specification does not hold at every corner or that rows of the project's own configuration hold:
+specification does not hold at every corner or that rows of the project's own configuration hold
+(printed by the benches in that run):
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| split at code 0, least column, mV (split_sweep) | 58.4 | 16.0 | 78.9 | 69.4 | 30.7 |
-| split at code 0, largest column, mV (row code0_split_mv, at most 90; see below) | 58.5 | 16.1 | 79.0 | 70.5 | 30.7 |
-| least step over codes 0 to 15, mV (split_sweep; the row holds ss_cold and fs_cold) | 43.5 | 41.6 | 36.4 | 42.7 | 40.3 |
-| split at code 15, mV (split_sweep) | 1196.7 | 1356.1 | 975.5 | 1006.2 | 1092.2 |
-| calibrated code (march) | 4 | 4 | 4 | 4 | 4 |
+| split at code 0, least column, mV (split_sweep) | 58.4 | 16.1 | 78.9 | 69.4 | 32.2 |
+| split at code 0, largest column, mV (row code0_split_mv, at most 90) | 58.5 | 16.1 | 79.4 | 70.5 | 32.3 |
+| least step over codes 0 to 15, mV (split_sweep; the locked row holds ss_cold and fs_cold) | 43.5 | 41.5 | 35.9 | 42.7 | 38.8 |
+| split at code 15, mV (split_sweep) | 1196.7 | 1360.0 | 968.6 | 1006.1 | 1092.3 |
+| first clean code / calibrated code (march) | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 |
 | read energy, pJ (march; the row holds tt) | 5.832 | 4.620 | 8.099 | 4.686 | 4.697 |
 | sae_bad_cycles, late_bits, q_bad_reads (march; rows, at most 0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| RDACC to SAE at code 0 / 15, ps (replica_codes: the replica column alone) | 439.3 / 707.6 | 663.0 / 1107.8 | 368.6 / 556.8 | 544.8 / 865.3 | 511.0 / 811.7 |
+| least increase of that delay from a code to the next, ps; bad_codes (row replica_code_order, at most 0) | 16.4; 0 | 26.9; 0 | 11.8; 0 | 20.3; 0 | 18.7; 0 |
 
-The row code0_split_mv judged the least column in that run; it now judges the largest
-(split_code0_max_mv). The largest-column figures above were printed by the bench's own measure,
-`python3 benches/nutick_meas.py split_sweep` on that run's split_sweep.raw at each corner, not by a
-signoff run. weak_column at tt (rows at tt): first_clean_code 1, errors 0; planted offset 308.3 mV
-(sa_offset_weak). Every step's least value is from code 0 to 1. Read energy at tt, 5.83 pJ, is
-inside the 6 pJ limit but not under the 5.4 pJ that a 10 % margin would leave (signoff/pending).
+Every least step of the split is from code 0 to 1. weak_column at tt (rows at tt): first clean
+code 1, code 5, errors 0, with the planted amplifier's offset at 308.3 mV (sa_offset_weak). Read
+energy at tt, 5.83 pJ, is inside the 6 pJ limit but not under the 5.4 pJ that a 10 % margin would
+leave (signoff/pending; Read energy by block). Faults: `bank_bits_reversed` (the replica generator
+wires group g's switch to code bit 3 - g) fails replica_code_order at every corner, and
+`cal_guard_three` fails cal_bench_failures (faults check, same run).
+
+Against the CI run of 2026-12-25 from 20:40 UTC (the same transistors, before the wordline drivers
+became cells of their own), every march, snm, sa_offset, recal and weak-column figure repeats to the
+printed digit. split_sweep moved by up to 1.6 mV (fs_cold: code 0 30.7 to 32.3 mV, least step 40.3
+to 38.8 mV; ff_hot code 0 79.0 to 79.4 mV): the netlist's devices are the same, but their order in
+it, and so ngspice's solution path, is not; split_sweep, on its default 100 ps largest step, is the
+bench that shows it (a 1 ns step moved single codes by up to 5.7 mV, Simulation settings).
 
 ## Curves
 
@@ -133,19 +144,23 @@ the model takes is the sa_offset row's 9.04 mV):
 
 | corner | split error ratio (worst code) | model / transistors at code 0, 8, 15 (mV) | first clean (model) | first clean, -3 sigma cell and worst of 16 offsets | split on that cell at its calibrated code, less the worst offset (mV) | log10 P(fail), worst of 16 columns, code 0 | RWL advance (ps) | C_RBL0 / C_LSB (fF) | I_cell / I_RBL (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.299 (15) | 50 / 52 ; 685 / 717 ; 1203 / 1260 | 0 | 0 | 295 | -6.0 | 131 | 54.0 / 16.9 | 80.2 / 962 |
-| ss_cold | 1.279 (8) | 10 / 11 ; 661 / 818 ; 1210 / 1417 | 0 | 1 | 324 | -0.0 | 207 | 55.3 / 18.0 | 63.1 / 757 |
-| ff_hot | 0.247 (0) | 68 / 66 ; 550 / 554 ; 966 / 993 | 0 | 0 | 259 | -10.9 | 100 | 57.1 / 15.7 | 91.4 / 1097 |
-| sf_hot | 0.268 (15) | 63 / 65 ; 591 / 612 ; 1010 / 1052 | 0 | 0 | 267 | -9.5 | 158 | 55.2 / 15.5 | 54.0 / 648 |
-| fs_cold | 0.694 (8) | 24 / 26 ; 554 / 618 ; 1015 / 1129 | 0 | 1 | 280 | -1.1 | 160 | 54.6 / 18.8 | 66.3 / 796 |
+| tt | 0.256 (0) | 50 / 52 ; 718 / 717 ; 1245 / 1260 | 0 | 0 | 312 | -6.0 | 131 | 54.0 / 16.9 | 80.2 / 962 |
+| ss_cold | 0.133 (15) | 10 / 11 ; 809 / 818 ; 1388 / 1417 | 0 | 1 | 409 | -0.0 | 207 | 55.3 / 18.2 | 63.1 / 757 |
+| ff_hot | 0.247 (0) | 68 / 66 ; 571 / 554 ; 991 / 993 | 0 | 0 | 270 | -10.9 | 100 | 57.8 / 15.6 | 91.4 / 1097 |
+| sf_hot | 0.197 (0) | 63 / 65 ; 618 / 612 ; 1045 / 1052 | 0 | 0 | 282 | -9.5 | 158 | 55.0 / 15.5 | 54.0 / 648 |
+| fs_cold | 0.236 (0) | 24 / 26 ; 611 / 618 ; 1105 / 1129 | 0 | 1 | 313 | -1.1 | 160 | 54.6 / 18.8 | 66.3 / 796 |
 
-On the reworked replica column code 0 sits at 16 to 79 mV over the corners (split_sweep), so the
-model is now held near the 100 mV row at code 0 and within its bar at tt, ff_hot, sf_hot and
-fs_cold; at ss_cold its replica runs fast at codes 8 and 15 and it misses (docs/failures.md). Every
-corner still calibrates to first clean 0 (CODE 4) without mismatch: 16 mV at code 0 reads clean at
-ss_cold on the nominal amplifiers. The guard of four codes now adds about 260 mV at tt (split_sweep
-code 4 against code 0), against about 200 mV on the first replica column, whose code 0 already
-gave 490 to 620 mV.
+The model's error is at most 0.26 of its bar at every corner; at four corners code 0 sets it, where
+the bar is the 10 mV floor. Before the model read the load groups' capacitance with RBL and every
+group node driven together (docs/failures.md), it ran 17-19 % fast on the replica at ss_cold
+(1.279 there, the CI run of 2026-12-25 from 20:40 UTC): at ss_cold a group's transmission gate
+barely conducts with both ends near mid-rail, so group 3's node stays 0.5 V above RBL 150 ps after
+WL's 50 % at code 15 on the transistors, and the model now follows that. Every corner still
+calibrates to first clean 0 (CODE 4) without mismatch: 16 mV at code 0 reads clean at ss_cold on
+the nominal amplifiers. On a -3 sigma cell with the worst of 16 offsets the model gives first clean
+1 at ss_cold and fs_cold. The guard of four codes now adds about 260 mV at tt (split_sweep code 4
+against code 0), against about 200 mV on the first replica column, whose code 0 already gave 490
+to 620 mV.
 
 ## Weak column (a planted test fault)
 
@@ -205,8 +220,8 @@ Beside them, the model (same model_fit runs): first clean code on a -3 sigma cel
 code, less the worst offset. No sample failed; every sample calibrated to first clean 0 (code 4),
 as the nominal march does: code 0's split (58 mV at tt, 16 mV at ss_cold, split_sweep) is enough for
 these samples' offsets, likely because the bitlines go on splitting while the amplifiers decide (see the
-weak column). At ss_cold the model's split is low at codes 8 and 15 (model_split_error 1.28 there,
-docs/failures.md), so its ss_cold figures err on the safe side.
+weak column). The model's figures in that section came from model_fit before its fix at ss_cold (model_split_error
+1.28 there then, docs/failures.md), when its split at codes 8 and 15 ran low at ss_cold.
 
 ## Read energy by block
 
@@ -252,8 +267,8 @@ BENCH --corner C`):
 | rowdec_check, tt | rwl_advance_min_ps 128.8, _max_ps 130.6, wlen_to_wl_ps 233.7, wrong_rows 0, missed_rows 0 | 130.9, 132.7, 233.7 (same day, 22:47 UTC) | 270 s |
 | split_sweep, tt | split_code0_max_mv 58.3, min_step_mv 43.9 | 58.5 (CI run) | 373 s |
 | split_sweep, ss_cold | split_code0_max_mv 14.4, min_step_mv 41.5 | 16.1 (CI run) | 390 s |
-| split_sweep, ff_hot | split_code0_max_mv 81.7, min_step_mv 35.3 | 79.0 (CI run) | 389 s |
-| split_sweep, fs_cold | split_code0_max_mv 32.8, min_step_mv 39.6 | 40.3 mV least step (CI run, split_step_mv) | 365 s |
+| split_sweep, ff_hot | split_code0_max_mv 81.7, min_step_mv 35.3 | 79.0 (CI run of 2026-12-25 from 20:40 UTC; 79.4 in that of 2026-12-26 from 01:33 UTC) | 389 s |
+| split_sweep, fs_cold | split_code0_max_mv 32.8, min_step_mv 39.6 | 40.3 mV least step (CI run of 2026-12-25 from 20:40 UTC; 38.8 in that of 2026-12-26 from 01:33 UTC) | 365 s |
 | weak_column, tt | first clean 1 (code 5), errors 0 | first clean 1, errors 0 | 478 s |
 
 WL and RWL both rise ~15 ps later (the a21o's extra load, matched on RWLEN), hence the 16 ps of
@@ -385,3 +400,39 @@ first clean code (0) and code (4), split 279.9 against 278.7 mV, access 1.5581 a
 and read energy 5.7250 against 5.7242 pJ. The same trial on split_sweep at tt on the final replica column (`signoff sim
 signoff/nutick.toml split_sweep --corner tt`, two copies, 2026-12-25; 358 s against 403 s of CPU) moved single codes' splits by up to 5.7 mV and the least step by 1.1 mV, so
 split_sweep keeps the default step.
+
+replica_codes takes a largest step of 20 ps (`tran 10p 164n 0 20p`): at ss_cold it gave each
+code's delay within 1.2 ps of a 10 ps step in 82 s of CPU against 142 s, where 50 ps moved delays by
+up to 11 ps and 200 ps by up to 29 ps (`signoff sim signoff/nutick.toml replica_codes --corner
+ss_cold`, one copy of the project a step, 2026-12-25). Tighter step control at 50 ps did not pay
+(trtol 1: within 3.4 ps, 80 s). model_fit's sense-path slice runs to 3 ns in place of 4: its last
+event comes by 2.04 ns (ss_cold, code 15), and the slice printed the same figures to every digit
+(slice deck at ss_cold, by hand). Tried and not taken: sa_offset with a 40 ps or 100 ps largest
+step (in place of 20 ps) moved single samples' offsets by 0.5 to 2 mV and the sigma from 9.04 to
+8.71 mV (100 ps); model_fit's kickback deck with a 10 ps step saved 7 % and moved splits by 0.02 mV,
+and the KLU solver on four of its decks (the slice, the kickback and two capacitance decks) saved
+under 10 % and moved code 0's model split by 0.4 mV at ss_cold.
+
+CI's run time. The CI run of 2026-12-26 from 01:33 UTC took 28.4 min on 8 cores, of which signoff's
+spec check 1573 s and its faults check 126 s, and ngspice used 189.6 CPU-minutes (each run's ngspice
+sampled every 2 s):
+
+| bench | CPU-min | runs |
+|---|---|---|
+| march | 99.0 | 5 |
+| split_sweep | 32.1 | 5 |
+| recal | 17.2 | 1 |
+| model_fit | 13.5 | 5 corners (47 ngspice runs) |
+| weak_column | 8.8 | 1 |
+| replica_codes | 6.8 | 5 |
+| fault bank_bits_reversed (replica_codes) | 5.8 | 5 |
+| sa_offset | 5.1 | 30 |
+| the rest (tests, smoke deck, sa_offset_weak, snm) | 1.2 | |
+
+The run before it (CI of 2026-12-25 from 20:40 UTC) took 33.7 min: signoff started each bench's runs
+in the order of the first row that needs it, so recal (about 16 min) and the weak column (about 8)
+started late, and the planted bank fault reran split_sweep at ss_cold and fs_cold (about 6 min after
+the spec check). Since then the weak column's rows come first among the project's own, the bank fault
+is a slip in the replica generator that replica_codes catches (about 2 min), replica_codes drives
+RWL from nutick_rwldrv without the row decoder, model_fit's replica events are integrated once for
+both its cells, and `make test` runs the project's own tests beside signoff.

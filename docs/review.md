@@ -8,22 +8,22 @@ the replica column is not drawn yet.
 
 | # | finding | test or run that shows it | state now |
 |---|---|---|---|
-| R1 | an nfet-switched load bank joins RBL too late, so a code adds almost no split | split_sweep at ss_cold and fs_cold: every step 0..15 >= 25 mV (row split_step_mv); the bank joins through transmission gates. A slice run with the pfets of the switches removed still gave ~50 mV a code at ss_cold, because this detector trips only once RBL is below VDD - Vtn, so R1's nfet-only slip is not a fault this design shows. The bank's order is held by replica_codes too (the replica column alone, codes 0..15: one SAE rise a read, each later than the code before; row replica_code_order at every corner), and the planted fault `bank_bits_reversed` (the generator wires group g's switch to code bit 3 - g) must fail that row | met: least step 40.3 mV at fs_cold, 41.6 mV at ss_cold (the CI run of 2026-12-25 from 20:40 UTC); replica_code_order met at tt and ss_cold (signoff sim, one corner each; least step 26.9 ps at ss_cold), and with bank_bits_reversed applied by hand at tt it counted 7 bad codes |
+| R1 | an nfet-switched load bank joins RBL too late, so a code adds almost no split | split_sweep at ss_cold and fs_cold: every step 0..15 >= 25 mV (row split_step_mv); the bank joins through transmission gates. A slice run with the pfets of the switches removed still gave ~50 mV a code at ss_cold, because this detector trips only once RBL is below VDD - Vtn, so R1's nfet-only slip is not a fault this design shows. The bank's order is held by replica_codes too (the replica column alone, codes 0..15: one SAE rise a read, each later than the code before; row replica_code_order at every corner), and the planted fault `bank_bits_reversed` (the generator wires group g's switch to code bit 3 - g) must fail that row | met: least step 41.5 mV at ss_cold and 38.8 mV at fs_cold; replica_code_order met at every corner (least increase of the RDACC-to-SAE delay 11.8 ps at ff_hot, 26.9 ps at ss_cold); the planted fault bank_bits_reversed fails replica_code_order at every corner (faults check) (the CI run of 2026-12-26 from 01:33 UTC) |
 | R2 | skewed corners named backwards | corners sf_hot (read stability) and fs_cold (write) in the locked limits; snm at sf_hot (row read_snm_mv), march at fs_cold (row march_errors) | met: read SNM 413.6 mV at sf_hot, the worst corner; march errors 0 at fs_cold and every other corner (whole run of 2026-12-25 12:59 UTC) |
-| R3 | the access latch re-arms within one high phase | march: `sae_bad_cycles` counts the powered cycles whose SAE rises are not exactly one in a read cycle and none in any other; a [[spec]] row of the project's configuration (sae_bad_cycles, max 0) holds it at every corner | met: sae_bad_cycles 0 at every corner (the CI run of 2026-12-25 from 20:40 UTC), judged by a row of the project's configuration; the stand-in script is removed (V5) |
+| R3 | the access latch re-arms within one high phase | march: `sae_bad_cycles` counts the powered cycles whose SAE rises are not exactly one in a read cycle and none in any other; a [[spec]] row of the project's configuration (sae_bad_cycles, max 0) holds it at every corner | met: sae_bad_cycles 0 at every corner (the CI run of 2026-12-26 from 01:33 UTC), judged by a row of the project's configuration; the stand-in script is removed (V5) |
 | R4 | SAE timed its own evaluation | SAE stays high until the precharge in the low phase restores RBL (nutick_replica, nutick_ctrl); sa_offset runs the amplifier with SAE held high for the high phase; march first_clean_code | met: SAE held through the high phase in sa_offset (9.04 mV sigma at tt) and in every march (first clean code 0 at every corner, whole run of 2026-12-25 12:59 UTC) |
 | R5 | same-edge launch and capture; RC not aligned; asynchronous reset into the core | nutick_cal launches calibration commands, RC and the mux select at CLK fall, synchronises RST_N to a fall; cal_logic checks every calibration command against the plan (RC with its command) and the compare latency; recal applies a reset off the clock grid | met: cal_bench_failures 0, cal_reset_unknowns 0, setup slack 0.553 ns, hold slack 0.129 ns; recal_errors 0 with the off-grid reset (whole run of 2026-12-25 12:59 UTC) |
 | R6 | RECAL could drop a user request | recal: a write and a read presented on every edge across the RECAL edge and across the reset; lost writes count 16 errors each (row recal_errors) | met: recal_errors 0 at tt (whole run of 2026-12-25 12:59 UTC) |
 | R7 | no run calibrates with mismatch | the model's first_clean and split over offset and cell mismatch; `make march-mismatch`, the march on three fixed mismatch samples at tt and at ss_cold | met: `make march-mismatch` ran three samples at tt and three at ss_cold on the reworked replica: first clean code 0, errors 0 in all six, least split 230.3 mV (ss_cold, seed 10001); the model beside them gives first clean 0 at tt and 1 at ss_cold on a -3 sigma cell with the worst of 16 offsets (datasheet, March on mismatch samples) |
-| R8 | code 0 on the wordline's rising edge | split_sweep step 0 to 1 at ss_cold and fs_cold (row split_step_mv). The plan's answer (RWL not ahead of WL, code 0 after WL is up) gave 490-620 mV at code 0 (V1); RWL now rises ahead of WL by design (rowdec_check prints the advance), and the concern is held by the step rows from code 0 | met on the schematic: RWL rises 131 ps ahead of WL at tt (rowdec_check at tt); step 0 to 1 is the least step at every corner, 41.6 mV at ss_cold and 40.3 mV at fs_cold, 36.4 mV at ff_hot (the CI run of 2026-12-25 from 20:40 UTC, split_sweep at five corners) |
-| R9 | the model's code-0 term is a difference of long delays | model_fit takes t0 from one sense-path slice at the same corner | partly: model_split_error 0.25 to 0.69 at four corners, 1.28 at ss_cold (the CI run of 2026-12-25 from 20:40 UTC; see V2) |
-| R10 | read energy lines understated | march read_energy_pj at tt (row read_energy_pj) | met: 5.83 pJ a read at tt on the reworked replica (limit 6; the CI run of 2026-12-25 from 20:40 UTC), not under the 5.4 pJ of a 10 % margin (signoff/pending); the plan's line budget is not met line by line: the bench energy_split, kept, gives each block its own supply (sense amplifiers 2.46 pJ, control 0.94, column I/O 0.86, row decoder 0.80, replica column 0.78 at code 4; sum 5.843 pJ against 5.843 pJ from one supply; `signoff sim signoff/nutick.toml energy_split --corner tt`, 2026-12-25 19:51 UTC, on the first replica column, not rerun on the reworked one; datasheet, Read energy by block) |
+| R8 | code 0 on the wordline's rising edge | split_sweep step 0 to 1 at ss_cold and fs_cold (row split_step_mv). The plan's answer (RWL not ahead of WL, code 0 after WL is up) gave 490-620 mV at code 0 (V1); RWL now rises ahead of WL by design (rowdec_check prints the advance), and the concern is held by the step rows from code 0 | met on the schematic: RWL rises 131 ps ahead of WL at tt (rowdec_check at tt; 207 ps at ss_cold and 100 ps at ff_hot, model_fit's slice); step 0 to 1 is the least step at every corner, 41.5 mV at ss_cold, 38.8 mV at fs_cold, 35.9 mV at ff_hot (split_sweep at five corners, the CI run of 2026-12-26 from 01:33 UTC) |
+| R9 | the model's code-0 term is a difference of long delays | model_fit takes t0 from one sense-path slice at the same corner | met: model_split_error 0.256 (tt), 0.133 (ss_cold), 0.247 (ff_hot), 0.197 (sf_hot), 0.236 (fs_cold) (the CI run of 2026-12-26 from 01:33 UTC); code 0's 10 mV floor sets it at four corners (see V2) |
+| R10 | read energy lines understated | march read_energy_pj at tt (row read_energy_pj) | met: 5.83 pJ a read at tt on the reworked replica (limit 6; the CI run of 2026-12-26 from 01:33 UTC), not under the 5.4 pJ of a 10 % margin (signoff/pending); the plan's line budget is not met line by line: the bench energy_split, kept, gives each block its own supply (on the reworked replica at code 4: sense amplifiers 2.45 pJ, control 0.94, replica column 0.85, column I/O 0.82, row decoder 0.75; 5.808 pJ from one supply; `signoff sim signoff/nutick.toml energy_split --corner tt`, 2026-12-25 from 22:47 UTC); three faster wordline cuts were tried and not kept, and even an instant cut would leave about 5.42 pJ (datasheet, Read energy by block) |
 | R11 | timed benches can't follow a calibration of varying length | the march and recal testers run inside d_cosim, wait for READY, alternate the pattern by row, count wrong bits and end the run at DONE | met: the march and recal end at DONE at every corner (whole run of 2026-12-25 12:59 UTC) |
 | S1 | a load group off during precharge would pull RBL down on the first read after a code change | every bank group has its own precharge device, on in every low phase; split_sweep reads at codes 0..15 in order, so the read at code 8 is the first read ever made with group 3 joined, and its split and sign are judged | met: split_sweep reads code 8 first with group 3 joined; its split and the 7 to 8 step are judged with the rest (whole run of 2026-12-25 12:59 UTC) |
 | S2 | two clock edges given for capturing a user request | user requests pass straight through the mux and are captured by the core at CLK rise (set-up and hold in flow/nutick_cal.sdc); only calibration commands, RC and the mux select change at CLK fall; cal_flow times it | met: cal_flow setup slack 0.553 ns and hold slack 0.129 ns over the slow and fast corners; march and recal errors 0 (whole run of 2026-12-25 12:59 UTC) |
 | S3 | the recal row passed with no recalibration | the recal tester writes 0x0FF0 to row 15 before RECAL and counts 16 errors unless READY falls and rises again before its reset, and 16 more unless row 15 reads back a calibration word; the logic bench's planted fault `recal_pin_unconnected` (RECAL tied low in the wrapper) must fail the recal case | met: recal_errors 0 at tt, which needs READY to fall and rise again and row 15 to read back a calibration word (whole run of 2026-12-25 12:59 UTC); the planted fault gives 32 errors (`make logic-test`), after a fix to the tester's watch (docs/failures.md) |
-| V1 | the calibration never engaged: code 0 gave 490-620 mV | split_sweep at every corner prints the split at code 0 (row code0_split_mv, max 90, project's configuration); the weak_column bench: a planted weak amplifier in column 5 must move first clean above 0 and read clean (rows weak_column_first_clean_code and weak_column_errors at tt), and with the code held at 0 its reads go wrong (tests/cases/weak_column_code0.patch, one recorded run) | met on the schematic: code 0 at 58.4 mV (tt), 16.0 (ss_cold), 78.9 (ff_hot), 69.4 (sf_hot), 30.7 (fs_cold) (the CI run of 2026-12-25 from 20:40 UTC); weak_column at tt first clean 1, errors 0 (same run) and at ss_cold first clean 1, errors 0 (one run outside CI); with the code held at 0 the weak column reads its four 1s wrong (one run at tt, datasheet). Without mismatch the nominal march still calibrates to first clean 0 at every corner |
-| V2 | the model was checked only far from the limit | model_fit at every corner (row model_split_error), now with code 0 at 16-79 mV; the mismatch march (R7) | partly: model_split_error 0.30 (tt), 0.25 (ff_hot), 0.27 (sf_hot), 0.69 (fs_cold), but 1.28 at ss_cold, a miss: the model's replica runs 17-19 % fast there at codes 8 and 15 (the CI run of 2026-12-25 from 20:40 UTC; docs/failures.md); the mismatch march ran (R7) |
-| V3 | the load bank was not built from replica access devices | nutick_replica (tools/gen_replica.py): a unit is 44 of the bitcell's access devices (0.42/0.50, gate, source and body at VSS, drain on the group node), and every group is identical slices of unit, transmission gate, its two drivers and a precharge device; split_sweep at ss_cold and fs_cold, every step >= 35 mV as the design's margin over the 25 mV row | met on the schematic: least step 41.6 mV at ss_cold and 40.3 mV at fs_cold, from code 0 up (the CI run of 2026-12-25 from 20:40 UTC); no dummy slices in a schematic (they come with the layout) |
-| V4 | access and split measures could pass a broken read | benches/nutick_meas.py: access from the last crossing of Q in the read cycle; q_bad_reads counts bits whose Q crosses VDD/2 more than once or never; the march's split signed against the expected bit from the march's order; tests with a glitching Q, a Q that goes out and back, a wrong-sign split and garbled input (tests/test_nutick_meas.py); row q_bad_reads (max 0) | met: the tests pass in that CI run; q_bad_reads and late_bits 0 at every corner (the CI run of 2026-12-25 from 20:40 UTC) |
-| V5 | a 'tool:' row that was not true | rows sae_bad_cycles, late_bits and q_bad_reads (max 0) in signoff/nutick.toml; tools/check_sae_cycles.py, its test, its Makefile line and the pending row goal.sae_bad_cycles removed | met: the three rows print at every corner in signoff run (the CI run of 2026-12-25 from 20:40 UTC) |
+| V1 | the calibration never engaged: code 0 gave 490-620 mV | split_sweep at every corner prints the split at code 0 (row code0_split_mv, max 90, project's configuration); the weak_column bench: a planted weak amplifier in column 5 must move first clean above 0 and read clean (rows weak_column_first_clean_code and weak_column_errors at tt), and with the code held at 0 its reads go wrong (tests/cases/weak_column_code0.patch, one recorded run) | met on the schematic: code 0 at most 58.5 mV (tt), 16.1 (ss_cold), 79.4 (ff_hot), 70.5 (sf_hot), 32.3 (fs_cold), largest column (the CI run of 2026-12-26 from 01:33 UTC); weak_column at tt first clean 1, errors 0 (same run) and at ss_cold first clean 1, errors 0 (one run outside CI); with the code held at 0 the weak column reads its four 1s wrong (one run at tt, datasheet). Without mismatch the nominal march still calibrates to first clean 0 at every corner |
+| V2 | the model was checked only far from the limit | model_fit at every corner (row model_split_error), now with code 0 at 16-79 mV; the mismatch march (R7) | met: model_split_error at most 0.26 at every corner with code 0 at 10-68 mV on the slice (the CI run of 2026-12-26 from 01:33 UTC); the miss at ss_cold (1.28 in the CI run of 2026-12-25 from 20:40 UTC) came from the load groups' capacitance read through a transmission gate that barely conducts there, fixed in the model's bench (docs/failures.md); the mismatch march ran (R7) |
+| V3 | the load bank was not built from replica access devices | nutick_replica (tools/gen_replica.py): a unit is 44 of the bitcell's access devices (0.42/0.50, gate, source and body at VSS, drain on the group node), and every group is identical slices of unit, transmission gate, its two drivers and a precharge device; split_sweep at ss_cold and fs_cold, every step >= 35 mV as the design's margin over the 25 mV row | met on the schematic: least step 41.5 mV at ss_cold and 38.8 mV at fs_cold, from code 0 up (the CI run of 2026-12-26 from 01:33 UTC); the replica column alone orders its 16 codes at every corner (replica_codes); no dummy slices in a schematic (they come with the layout) |
+| V4 | access and split measures could pass a broken read | benches/nutick_meas.py: access from the last crossing of Q in the read cycle; q_bad_reads counts bits whose Q crosses VDD/2 more than once or never; the march's split signed against the expected bit from the march's order; tests with a glitching Q, a Q that goes out and back, a wrong-sign split and garbled input (tests/test_nutick_meas.py); row q_bad_reads (max 0) | met: the tests pass in that CI run; q_bad_reads and late_bits 0 at every corner (the CI run of 2026-12-26 from 01:33 UTC) |
+| V5 | a 'tool:' row that was not true | rows sae_bad_cycles, late_bits and q_bad_reads (max 0) in signoff/nutick.toml; tools/check_sae_cycles.py, its test, its Makefile line and the pending row goal.sae_bad_cycles removed | met: the three rows print at every corner in signoff run (the CI run of 2026-12-26 from 01:33 UTC) |
