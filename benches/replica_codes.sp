@@ -10,7 +10,7 @@ Nutick replica_codes: the replica column alone, driven as in the macro, one read
 *   Q), the SAE wire (10 fF, nutick_core's estimate) and nutick_ctrl's inverter and a21o on SAE.
 * Sixteen read cycles of 10 ns (100 MHz), cycle j at replica code j: PCH_N goes high (precharge
 * off) at the cycle's start, RDACC rises 0.4 ns later (nutick_ctrl's CLKD delay) and falls 5 ns in
-* (CLK's fall); the precharge comes back 0.2 ns after that. Each code bit is a square wave that
+* (CLK's fall); the precharge comes back 0.6 ns after that (its buffer's fall 0.7 ns). Each code bit is a square wave that
 * changes 2.5 ns before a cycle starts, inside the precharge, so the latches pass the new code
 * while RBL and the groups are held at VDD. Sources have 100 ps edges and feed kit buffers.
 *

@@ -616,7 +616,8 @@ def run(env):
     model = nm.SplitModel(vdd=vdd, i_cell=i_cell, c_bl=c_bl, replica=chain, t0=t0, wl=wl, rwl=rwl,
                           c_wb=c_wb, c_wbb=c_wbb, kick=kick)
     all_codes = range(nm.MAX_CODE + 1)
-    split = model.splits(all_codes)
+    t_sae = model.t_sae(all_codes)            # the replica's events, for both cells below
+    split = model.splits(all_codes, t_sae=t_sae)
     model_mv = {c: 1e3 * split[c] for c in all_codes}
     ratio, worst_code = nm.split_error_ratio(model_mv, tran_mv)
 
@@ -627,7 +628,7 @@ def run(env):
     p16 = nm.p_fail_worst(p_col)
     first = nm.first_clean(split, 3 * sigma_n)
     os16 = nm.worst_of_offsets(sigma_os)
-    weak = model.splits(all_codes, cell_factor=1 - 3 * sigma_rel)
+    weak = model.splits(all_codes, cell_factor=1 - 3 * sigma_rel, t_sae=t_sae)
     first_mm = nm.first_clean(weak, os16 + 3 * sigma_n)
     cal_mm = min(first_mm + nm.GUARD_CODES, nm.MAX_CODE)
     split_cal_mm = weak[cal_mm] - os16

@@ -161,8 +161,7 @@ class CapTable:
         if np.any(dv <= 0):
             raise ModelError("capacitance table: repeated level")
         self.levels, self.charge = lv, q
-        self.vmid = 0.5 * (lv[1:] + lv[:-1])
-        self.c = np.diff(q) / dv
+        self.vmid, self.c = slopes(lv, q)
         if np.any(self.c <= 0):
             raise ModelError("capacitance table: charge does not grow with voltage")
 
@@ -199,15 +198,23 @@ class CapTable:
         return ChargeDifference(self.levels, self.charge - other.charge)
 
 
+def slopes(levels, charge):
+    """dQ/dV between adjacent levels (increasing), and the middles where it is placed."""
+    return 0.5 * (levels[1:] + levels[:-1]), np.diff(charge) / np.diff(levels)
+
+
 class ChargeDifference:
-    """A group's added charge: the difference of two line tables (may be near zero somewhere)."""
+    """A group's added charge: the difference of two line tables (may be near zero somewhere, or
+    below it). Levels in any order, as CapTable."""
 
     def __init__(self, levels, charge):
-        self.levels = np.asarray(levels, dtype=float)
-        self.charge = np.asarray(charge, dtype=float)
-        order = np.argsort(self.levels)
-        lv, q = self.levels[order], self.charge[order]
-        self._vmid, self._c = 0.5 * (lv[1:] + lv[:-1]), np.diff(q) / np.diff(lv)
+        lv, q = np.asarray(levels, dtype=float), np.asarray(charge, dtype=float)
+        _finite("charge difference", lv, q)
+        if lv.shape != q.shape or lv.size < 2 or np.unique(lv).size != lv.size:
+            raise ModelError("charge difference: needs two or more distinct levels, each with its charge")
+        order = np.argsort(lv)
+        self.levels, self.charge = lv[order], q[order]
+        self._vmid, self._c = slopes(self.levels, self.charge)
 
     def average(self, v0, v1):
         q = np.interp([v0, v1], self.levels, self.charge)
@@ -506,20 +513,19 @@ class SplitModel:
         return t, v
 
     def t_sae(self, codes):
-        """t_SAE(code) = t0 + t_event(code) - t_event(0). The replica's events do not depend on
-        the data cell, so they are integrated once for a set of codes and kept."""
-        codes = tuple(sorted(set(codes) | {0}))
-        cache = self.__dict__.setdefault("_events", {})
-        if codes not in cache:
-            cache[codes] = self.replica.events(codes, self.rwl, self.vdd, self.t_start,
-                                               self.dt_replica)
-        ev = cache[codes]
+        """t_SAE(code) = t0 + t_event(code) - t_event(0)."""
+        codes = sorted(set(codes) | {0})
+        ev = self.replica.events(codes, self.rwl, self.vdd, self.t_start, self.dt_replica)
         return {c: self.t0 + ev[c] - ev[0] for c in codes}
 
-    def splits(self, codes=range(MAX_CODE + 1), cell_factor=1.0):
-        """split(code) in volts, for a cell whose current is cell_factor times the table's."""
+    def splits(self, codes=range(MAX_CODE + 1), cell_factor=1.0, t_sae=None):
+        """split(code) in volts, for a cell whose current is cell_factor times the table's. t_sae,
+        the result of t_sae() for these codes, may be given: the replica's events do not depend on
+        the data cell, so a caller that takes splits for several cells integrates them once."""
         codes = list(codes)
-        ts = self.t_sae(codes)
+        ts = self.t_sae(codes) if t_sae is None else t_sae
+        if any(c not in ts for c in codes):
+            raise ModelError("splits: t_SAE not given for every code")
         table = self.i_cell if cell_factor == 1.0 else self.i_cell.scaled(cell_factor)
         t, v, vb = self.bitlines(max(ts.values()) + 2 * self.dt, table)
         out = {}

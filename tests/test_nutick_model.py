@@ -569,3 +569,20 @@ def test_stage_nodes_follow_the_netlist():
             " RBL VDD VDD", " RWL VDD VDD"))
     with pytest.raises(mf.FitError):
         mf.stage_nodes("* no replica here\n")
+
+
+def test_charge_difference_garbled_fails():
+    for levels, charge in (([0.0, 0.9], [0.0]), ([0.9, 0.9], [0.0, 1e-15]),
+                           ([0.0, 0.9], [0.0, float("nan")]), ([0.9], [0.0])):
+        with pytest.raises(nm.ModelError):
+            nm.ChargeDifference(levels, charge)
+
+
+def test_splits_with_given_sense_times_match_and_must_cover_the_codes():
+    m = linear_model()
+    ts = m.t_sae(range(16))
+    assert m.splits(range(16), t_sae=ts) == m.splits(range(16))
+    weak = m.splits(range(16), cell_factor=0.9, t_sae=ts)
+    assert weak == m.splits(range(16), cell_factor=0.9)
+    with pytest.raises(nm.ModelError):
+        m.splits(range(16), t_sae={0: ts[0]})

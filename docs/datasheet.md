@@ -155,12 +155,12 @@ the bar is the 10 mV floor. Before the model read the load groups' capacitance w
 group node driven together (docs/failures.md), it ran 17-19 % fast on the replica at ss_cold
 (1.279 there, the CI run of 2026-12-25 from 20:40 UTC): at ss_cold a group's transmission gate
 barely conducts with both ends near mid-rail, so group 3's node stays 0.5 V above RBL 150 ps after
-WL's 50 % at code 15 on the transistors, and the model now follows that. Every corner still
-calibrates to first clean 0 (CODE 4) without mismatch: 16 mV at code 0 reads clean at ss_cold on
-the nominal amplifiers. On a -3 sigma cell with the worst of 16 offsets the model gives first clean
-1 at ss_cold and fs_cold. The guard of four codes now adds about 260 mV at tt (split_sweep code 4
-against code 0), against about 200 mV on the first replica column, whose code 0 already gave 490
-to 620 mV.
+WL's 50 % at code 15 on the transistors, and the model now follows that. In the same CI run every
+corner still calibrates to first clean 0 (CODE 4) without mismatch (march): 16 mV at code 0 reads
+clean at ss_cold on the nominal amplifiers. On a -3 sigma cell with the worst of 16 offsets the
+model gives first clean 1 at ss_cold and fs_cold (model_fit, same run). The guard of four codes now
+adds 265 mV at tt (split_sweep in the same run: 323.3 mV at code 4, 58.4 mV at code 0, least
+column), against about 200 mV on the first replica column, whose code 0 already gave 490 to 620 mV.
 
 ## Weak column (a planted test fault)
 
@@ -299,7 +299,7 @@ to the row decoder: 6.175 pJ a read (energy_split at tt on a copy of the project
 23:11 UTC, 1334 s of CPU).
 
 The first replica column (16 replica cells, first clean 0 at 490-620 mV of code-0 split) gave
-5.843 pJ on the same bench at code 4 and 6.046 pJ at code 8 (`--at code=8`, 2026-12-25 from 20:08
+5.843 pJ on the same bench at code 4 (2026-12-25 from 19:51 UTC) and 6.046 pJ at code 8 (`--at code=8`, 2026-12-25 from 20:08
 UTC): about 0.05 pJ a code, nearly all of it in the replica column (RBL's bank charges with its
 load). So the read energy row at tt also depends on the calibrated code: a replica change that moves
 code 0 earlier must keep the calibrated code at tt no higher than today's, or charge less bank per
@@ -409,9 +409,12 @@ ss_cold`, one copy of the project a step, 2026-12-25). Tighter step control at 5
 event comes by 2.04 ns (ss_cold, code 15), and the slice printed the same figures to every digit
 (slice deck at ss_cold, by hand). Tried and not taken: sa_offset with a 40 ps or 100 ps largest
 step (in place of 20 ps) moved single samples' offsets by 0.5 to 2 mV and the sigma from 9.04 to
-8.71 mV (100 ps); model_fit's kickback deck with a 10 ps step saved 7 % and moved splits by 0.02 mV,
-and the KLU solver on four of its decks (the slice, the kickback and two capacitance decks) saved
-under 10 % and moved code 0's model split by 0.4 mV at ss_cold.
+8.71 mV (100 ps) (`signoff sim signoff/nutick.toml sa_offset --corner tt`, 30 samples, one copy of
+the project a step, 2026-12-26 from about 00:45 UTC); model_fit's kickback deck with a 10 ps step
+saved 7 % and moved splits by 0.02 mV, and the KLU solver on four of its decks (the slice, the
+kickback and two capacitance decks) saved under 10 % and moved code 0's model split by 0.4 mV at
+ss_cold (both by hand, on the decks of one model_fit run at ss_cold, the model recomputed from
+them, 2026-12-25 and 26).
 
 CI's run time. The CI run of 2026-12-26 from 01:33 UTC took 28.4 min on 8 cores, of which signoff's
 spec check 1573 s and its faults check 126 s, and ngspice used 189.6 CPU-minutes (each run's ngspice

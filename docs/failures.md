@@ -174,7 +174,8 @@ unless they name split_sweep.
   DC sweep). The group node did not settle within the hold, and group 3's C(V) came out as 411 fF
   in one step and 9-20 fF in the next three, against about 145-185 fF elsewhere. The model then
   let the group drop 0.43 V in 50 ps where the transistors' group node fell 0.1 V (RBL and the
-  group nodes traced on the slice at code 15, and the model's chain integrated beside them). Driven
+  group nodes traced on the slice at code 15 by hand from one model_fit run's deck, and the model's
+  chain integrated beside them, 2026-12-25 from about 22:40 UTC). Driven
   by the slice's own RBL waveform, the model's detector stage put SAE's 50 % within 10 ps of the
   slice's at every code, with the same offset at all three codes. Fix: the crbl deck drives RBL and
   every group node with one staircase, each through its own probe. Each group node's C(V) is then
@@ -223,7 +224,8 @@ pJ a read).
   from 122 to 137 ps (slice). Fix: the same junction on RWLEN (XJ in its input match, then in nutick_rowdec): 122 ps,
   both wordlines 15 ps later. With it the wordline falls 328 ps after SAE and a read takes 5.767 pJ
   (energy_split, 2026-12-25 from 23:11 UTC), 0.041 pJ less, and the march at tt 5.787 pJ (was
-  5.832) with access 1.584 ns (was 1.568): short of the 5.30 pJ aimed at on this bench, which no
+  5.832) with access 1.584 ns (was 1.568) (`signoff sim signoff/nutick.toml march --corner tt` on
+  a copy, 2026-12-25 from 23:39 UTC): short of the 5.30 pJ aimed at on this bench, which no
   wordline cut reaches (datasheet, read energy by block). Not kept: 0.7 % of a read's energy for
   16 ps of access, a ratioed fight on WLEN and code 0 2.7 mV nearer its row at ff_hot.
 
