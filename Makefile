@@ -3,6 +3,7 @@
 #   make march       the main job: the whole macro's march at the typical corner (signoff sim)
 #   make test        the tests: build, the project's own tests, `signoff run` on each configuration
 #                    in signoff/ (only SIGNOFF PASS is signed off), then the list of open items
+#   make layout      draws the replica column (layout/nutick_replica.tcl, Magic) into build/layout/
 #   make cosim       compiles the d_cosim tops for ngspice (Icarus, loaded through ivlng)
 #   make logic-test  Icarus self-check of nutick_cal and the testers on a behavioural core
 #   make cosim-smoke runs tests/cases/cosim_smoke.sp in ngspice against build/cosim/
@@ -37,10 +38,10 @@ CAL_SRC   := rtl/nutick_cal.sv rtl/nutick_cal_cosim.sv
 MARCH_SRC := $(CAL_SRC) tb/nutick_march_tester.sv tb/nutick_march_cosim.sv
 RECAL_SRC := $(CAL_SRC) tb/nutick_recal_tester.sv tb/nutick_recal_cosim.sv
 
-.PHONY: all march test unit signoff cosim weak weak-column logic-test cosim-smoke cal-logic cal-flow \
+.PHONY: all march test unit signoff cosim layout weak weak-column logic-test cosim-smoke cal-logic cal-flow \
         split-plot march-mismatch energy-split crossings clean
 
-all: cosim weak
+all: cosim weak layout
 
 march: cosim
 	signoff sim signoff/nutick.toml march --corner tt
@@ -51,17 +52,38 @@ unit: cosim
 	$(MAKE) logic-test
 	$(MAKE) cosim-smoke
 
-# Every configuration in signoff/ (the *.limits.toml files are included by them, not run alone).
-# The list of open items is printed whatever the verdict; the verdict's exit status is kept.
-signoff: cosim weak
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  signoff run $$config || status=1; done; \
+# Every configuration in signoff/ (the *.limits.toml files are included by them, not run alone),
+# side by side, each run's output printed whole when it ends. The list of open items is printed
+# whatever the verdicts; a failed verdict keeps its exit status.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS    := $(CONFIGS:signoff/%.toml=signoff-%)
+signoff: cosim weak layout
+	@status=0; $(MAKE) -j$(words $(RUNS)) --output-sync=target $(RUNS) || status=1; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
 
+signoff-%:
+	signoff run signoff/$*.toml
+
 # The project's own tests (one core, about 1.5 minutes) run beside signoff's runs, which wait on
-# nothing of theirs; each target's output is printed whole when it ends. Either failing fails.
-test: cosim weak
-	$(MAKE) -j2 --output-sync=target unit signoff
+# nothing of theirs; each target's output is printed whole when it ends. Any failing fails.
+test: cosim weak layout
+	@status=0; $(MAKE) -j$$(( $(words $(RUNS)) + 1 )) --output-sync=target unit $(RUNS) || status=1; \
+	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
+
+# The replica column's layout: Magic runs the script in build/layout, which writes the GDS and the
+# flattened top cell's extraction (capacitance); tools/merge_parallel.py writes that netlist's
+# parallel fingers as one instance each (nutick_replica.spice, the netlist that signoff/*.toml give
+# as extracted). Nothing drawn is committed. A script error or a missing file fails.
+LAYOUT := $(BUILD)/layout
+layout: $(LAYOUT)/nutick_replica.spice
+
+$(LAYOUT)/nutick_replica.spice: layout/nutick_replica.tcl tools/merge_parallel.py
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/nutick_replica.tcl < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@grep -q '^nutick_replica: drawn' $(LAYOUT)/magic.log || { cat $(LAYOUT)/magic.log; exit 1; }
+	test -s $(LAYOUT)/nutick_replica.gds
+	$(PYTHON) tools/merge_parallel.py $(LAYOUT)/nutick_replica_fingers.spice $@
 
 cosim: $(COSIM)/nutick_march.vvp $(COSIM)/nutick_recal.vvp
 

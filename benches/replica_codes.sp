@@ -1,5 +1,7 @@
 Nutick replica_codes: the replica column alone, driven as in the macro, one read at each code 0..15
-* signoff supplies the models, .temp, .param vdd, the cells (nutick_replica, nutick_rwldrv, nutick_wldrv, nutick_sa) and the kit's sky130_fd_sc_hd cells used here.
+* signoff supplies the models, .temp, .param vdd, the drawn replica column's extraction
+* (nutick_replica, signoff/replica.toml) and the kit's sky130_fd_sc_hd cells used here; the deck
+* includes the schematics of the blocks around it.
 *
 * The replica column as nutick_core wires it, with what drives and loads it there:
 * - RWL from nutick_rwldrv, the row decoder's replica wordline driver (its wordline driver on
@@ -18,6 +20,10 @@ Nutick replica_codes: the replica column alone, driven as in the macro, one read
 * whose read gives other than one SAE rise, or an SAE rise no later than the code before), each
 * code's delay from RDACC's 50 % rise to SAE's 50 % rise (delay_codeJ_ps) and the least increase
 * from one code to the next (min_step_ps).
+
+.include $ROOT/cells/nutick_wldrv.spice
+.include $ROOT/cells/nutick_rwldrv.spice
+.include $ROOT/cells/nutick_sa.spice
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

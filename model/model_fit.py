@@ -75,6 +75,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
 CELLS = ROOT / "cells"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1",
+             "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_16",
              "sky130_fd_sc_hd__a21o_1")
 SLICE_CODES = (0, 8, 15)
 GROUP_CODES = (1, 2, 4, 8)

@@ -10,9 +10,12 @@ NCELLS = 16       # a full data column's length of cells on RBL
 WL_GATES = 32     # access gates on a data wordline (16 cells x 2); RWL carries as many
 UNIT_K = 44       # access devices a load unit: sets C_LSB, so the step
 SW_W = 1.54       # transmission gate width (n and p) a slice (um): ~1/29 um a device, or the group lags RBL
-DRV_N = 1.54      # switch driver nfet width a slice (um): as wide as the gate it drives, so the gate's
-                  # node holds while RBL's fall couples through the switch's channel (docs/failures.md)
-DRV_P = 3.08      # switch driver pfet width a slice (um): twice the nfet, for equal edges
+DRV = ("inv_2", "inv_4", "inv_8", "inv_16")
+                  # the kit inverters that drive group g's switch gates, two in a chain: binary in
+                  # the kit's own steps, nfet 1.3 um (pfet 2.0 um) a slice against the 1.54 um gates
+                  # they drive, so each gate node holds while RBL's fall couples through the
+                  # switch's channel (docs/failures.md); a group's drivers sit together in one kit
+                  # cell row below the bank, not in its slices
 PRE_W = 0.42      # group precharge pfet width a slice (um): the least; a group has the 5 ns low phase
                   # to return from its swing
 DET_P = 18        # detector and SAE driver pfet (um)
@@ -36,13 +39,16 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 * precharge in the low phase, so SAE is held until CLK falls.
 *
 * Load bank: group i (i = 0..3) is 2^i identical slices; a slice is one load unit of {UNIT_K} of the
-* bitcell's access devices (W and L, junctions; gate, source and body at VSS, drain on the group
-* node G_i), a {SW_W:g}/{SW_W:g} um transmission gate from G_i to RBL, the two inverters that drive the
-* gate's two gates and a {PRE_W:g} um precharge pfet on G_i. A group joins RBL through its gates when
-* RCR_i = 1, so its load is there from the top of the swing (an nfet switch alone would join only a
-* threshold below VDD); every group is precharged in every low phase whatever the code, so a group
-* brought in by a new code starts at VDD, not at 0 V. Switch, drivers and precharge scale with the
-* units, so no group carries an overhead of its own and the steps stay binary.
+* bitcell's access devices (W and L; gate, source and body at VSS, drain on the group node G_i), a
+* {SW_W:g}/{SW_W:g} um transmission gate from G_i to RBL and a {PRE_W:g} um precharge pfet on G_i. Group i's
+* switch gates are driven by two kit inverters in a chain (RCR_i -> RCN_i -> RCT_i), binary-sized
+* (inv_2, inv_4, inv_8, inv_16). A group joins RBL through its gates when RCR_i = 1, so its load
+* is there from the top of the swing (an nfet switch alone would join only a threshold below VDD);
+* every group is precharged in every low phase whatever the code, so a group brought in by a new
+* code starts at VDD, not at 0 V. Switch, drivers and precharge scale with the units, so no group
+* carries an overhead of its own and the steps stay binary. A dummy slice at each end of the bank
+* (drawn as the others, so the end slices have the same surroundings) has its switch shorted and
+* its own node.
 *
 * Tracking (architecture, the tracking relation): split(code) = dV_RBL (C_RBL0 + code C_LSB) /
 * (NREP C_BL) + (I_cell / C_BL) (t_d - t_adv). Code 0 is set by NREP against C_RBL0 (16 access
@@ -71,10 +77,8 @@ XS2P SAE RBL VDD VDD sky130_fd_pr__pfet_01v8 w={DET_P} l=0.15 ad={DET_P * DIFF:.
 XID SAE VSS VSS VDD VDD DETN sky130_fd_sc_hd__inv_1
 XRW RDACC DETN VSS VSS VSS VDD VDD RWLEN sky130_fd_sc_hd__a21o_1
 
-* estimated wire loads: RBL runs a data column's length (6 fF, as a bitline); RWL a wordline's
-* length (10 fF, as a wordline)
-Crbl RBL VSS 6f
-Crwl RWL VSS 10f
+* No wire loads here: the column is drawn (layout/nutick_replica.tcl) and its extraction carries
+* the wires of RBL, RWL, SAE and the group nodes.
 .ends nutick_replica"""
 
 
@@ -82,6 +86,15 @@ def areas(w):
     a = w * DIFF
     p = 2 * (w + DIFF)
     return f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}"
+
+
+def slice_lines(n, g, rbl, rct, rcn):
+    """One slice: the transmission gate between RBL and the group node, the precharge, the unit."""
+    return [f"* slice {n}",
+            f"XTN{n} {rbl} {rct} {g} VSS sky130_fd_pr__nfet_01v8 w={SW_W:g} l=0.15 {areas(SW_W)}",
+            f"XTP{n} {rbl} {rcn} {g} VDD sky130_fd_pr__pfet_01v8 w={SW_W:g} l=0.15 {areas(SW_W)}",
+            f"XPG{n} {g} PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w={PRE_W:g} l=0.15 {areas(PRE_W)}",
+            f"XU{n} {g} VSS VSS VSS sky130_fd_pr__nfet_01v8 {PG} m={UNIT_K}"]
 
 
 def main():
@@ -109,17 +122,17 @@ def main():
     out.append(f"* {UNIT_K} instances to the digit printed, in a one-off check at tt); they share one mismatch draw, which")
     out.append("* moves only the off current of a device whose gate is at VSS, not its junctions.")
     for g in range(4):
+        n = 2 ** (g + 1)
+        out.append(f"* group {g} switch drivers: RCR{g} -> RCN{g} -> RCT{g}, kit inv_{n}")
+        out.append(f"XIN{g} RCR{g} VSS VSS VDD VDD RCN{g} sky130_fd_sc_hd__{DRV[g]}")
+        out.append(f"XIT{g} RCN{g} VSS VSS VDD VDD RCT{g} sky130_fd_sc_hd__{DRV[g]}")
+    for g in range(4):
         for s in range(2 ** g):
-            n = f"{g}_{s}"
-            out.append(f"* slice {n}")
-            out.append(f"XCN{n}n RCN{g} RCR{g} VSS VSS sky130_fd_pr__nfet_01v8 w={DRV_N:g} l=0.15 {areas(DRV_N)}")
-            out.append(f"XCN{n}p RCN{g} RCR{g} VDD VDD sky130_fd_pr__pfet_01v8 w={DRV_P:g} l=0.15 {areas(DRV_P)}")
-            out.append(f"XCT{n}n RCT{g} RCN{g} VSS VSS sky130_fd_pr__nfet_01v8 w={DRV_N:g} l=0.15 {areas(DRV_N)}")
-            out.append(f"XCT{n}p RCT{g} RCN{g} VDD VDD sky130_fd_pr__pfet_01v8 w={DRV_P:g} l=0.15 {areas(DRV_P)}")
-            out.append(f"XTN{n} RBL RCT{g} G{g} VSS sky130_fd_pr__nfet_01v8 w={SW_W:g} l=0.15 {areas(SW_W)}")
-            out.append(f"XTP{n} RBL RCN{g} G{g} VDD sky130_fd_pr__pfet_01v8 w={SW_W:g} l=0.15 {areas(SW_W)}")
-            out.append(f"XPG{n} G{g} PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w={PRE_W:g} l=0.15 {areas(PRE_W)}")
-            out.append(f"XU{n} G{g} VSS VSS VSS sky130_fd_pr__nfet_01v8 {PG} m={UNIT_K}")
+            out += slice_lines(f"{g}_{s}", f"G{g}", "RBL", f"RCT{g}", f"RCN{g}")
+    out.append("* dummy slices, one at each end of the bank, drawn as the others: the switch's every terminal")
+    out.append("* on the slice's own node (so it is off and loads nothing), the unit and the precharge on that node")
+    for d in range(2):
+        out += slice_lines(f"D{d}", f"GD{d}", f"GD{d}", f"GD{d}", f"GD{d}")
     out.append("")
     out.append(DETECTOR)
     print("\n".join(out))
