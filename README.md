@@ -79,7 +79,7 @@ the replica column alone raises SAE once a read and later at each code 0 to 15 a
 offset in one column, calibrates to first clean code 1 and reads clean. Per-corner figures, the
 weak column, the mismatch march, the crossings and read energy by block are in the datasheet
 (`docs/datasheet.md`). What is not met or not built yet (the replica column's layout and its
-configuration, two planted faults, sa_offset's SAE from the replica's own detector, the
+configuration, the planted layout fault, sa_offset's SAE from the replica's own detector, the
 read-energy margin at tt, the res and cap crossings) stands in `signoff/pending`; until the replica
 column is drawn, every row whose limit names an extracted replica column holds on the schematic
 only.

@@ -116,6 +116,19 @@ energy at tt, 5.83 pJ, is inside the 6 pJ limit but not under the 5.4 pJ that a 
 leave (signoff/pending; Read energy by block). Faults: `bank_bits_reversed` (the replica generator
 wires group g's switch to code bit 3 - g) fails replica_code_order at every corner, and
 `cal_guard_three` fails cal_bench_failures (faults check, same run).
+The planted circuit fault that moves a figure of the model, `precharge_gate_on_wen` (BL's precharge
+pfet in the column I/O gated by WEN in place of PCH_N, so that it stays on through every read and
+holds BL up against the read cell; a write still turns it off), came after that run and must fail
+model_split_error at every corner. On a copy of the project with `patch -p1 <
+tests/faults/precharge_gate_on_wen.patch`, `signoff sim signoff/nutick.toml model_fit --corner C`
+(schematic, one run a corner, 2026-12-26 from 03:45 UTC) gave split_error_ratio 14.7 at tt, 13.4 at
+ss_cold, 15.0 at ff_hot, 15.7 at sf_hot and 14.0 at fs_cold, code 15 setting it at each; the same
+command on the project as it is gave 0.256 at tt and 0.133 at ss_cold. At tt the slice split 145,
+376 and 408 mV at codes 0, 8 and 15 against the model's 57, 783 and 1306 mV. The model misses it
+because its data bitline carries the read cell's current alone, and model_fit's bitline capacitance
+bench, which runs the column I/O with PCH_N high and WEN low (the pfet on), takes the pfet's steady
+current off each step as a leak; all that reaches the model is a C_BL of 13.40 fF in place of
+15.17 fF at tt, which raises its split.
 
 Against the CI run of 2026-12-25 from 20:40 UTC (the same transistors, before the wordline drivers
 became cells of their own), every march, snm, sa_offset, recal and weak-column figure repeats to the

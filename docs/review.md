@@ -23,7 +23,7 @@ the replica column is not drawn yet.
 | S2 | two clock edges given for capturing a user request | user requests pass straight through the mux and are captured by the core at CLK rise (set-up and hold in flow/nutick_cal.sdc); only calibration commands, RC and the mux select change at CLK fall; cal_flow times it | met: cal_flow setup slack 0.553 ns and hold slack 0.129 ns over the slow and fast corners; march and recal errors 0 (whole run of 2026-12-25 12:59 UTC) |
 | S3 | the recal row passed with no recalibration | the recal tester writes 0x0FF0 to row 15 before RECAL and counts 16 errors unless READY falls and rises again before its reset, and 16 more unless row 15 reads back a calibration word; the logic bench's planted fault `recal_pin_unconnected` (RECAL tied low in the wrapper) must fail the recal case | met: recal_errors 0 at tt, which needs READY to fall and rise again and row 15 to read back a calibration word (whole run of 2026-12-25 12:59 UTC); the planted fault gives 32 errors (`make logic-test`), after a fix to the tester's watch (docs/failures.md) |
 | V1 | the calibration never engaged: code 0 gave 490-620 mV | split_sweep at every corner prints the split at code 0 (row code0_split_mv, max 90, project's configuration); the weak_column bench: a planted weak amplifier in column 5 must move first clean above 0 and read clean (rows weak_column_first_clean_code and weak_column_errors at tt), and with the code held at 0 its reads go wrong (tests/cases/weak_column_code0.patch, one recorded run) | met on the schematic: code 0 at most 58.5 mV (tt), 16.1 (ss_cold), 79.4 (ff_hot), 70.5 (sf_hot), 32.3 (fs_cold), largest column (the CI run of 2026-12-26 from 01:33 UTC); weak_column at tt first clean 1, errors 0 (same run) and at ss_cold first clean 1, errors 0 (one run outside CI); with the code held at 0 the weak column reads its four 1s wrong (one run at tt, datasheet). Without mismatch the nominal march still calibrates to first clean 0 at every corner |
-| V2 | the model was checked only far from the limit | model_fit at every corner (row model_split_error), now with code 0 at 16-79 mV; the mismatch march (R7) | met: model_split_error at most 0.26 at every corner with code 0 at 10-68 mV on the slice (the CI run of 2026-12-26 from 01:33 UTC); the miss at ss_cold (1.28 in the CI run of 2026-12-25 from 20:40 UTC) came from the load groups' capacitance read through a transmission gate that barely conducts there, fixed in the model's bench (docs/failures.md); the mismatch march ran (R7) |
+| V2 | the model was checked only far from the limit | model_fit at every corner (row model_split_error), now with code 0 at 16-79 mV; the mismatch march (R7); the planted fault `precharge_gate_on_wen` (BL's precharge pfet gated by WEN, on through every read) must fail model_split_error | met: model_split_error at most 0.26 at every corner with code 0 at 10-68 mV on the slice (the CI run of 2026-12-26 from 01:33 UTC); the miss at ss_cold (1.28 in the CI run of 2026-12-25 from 20:40 UTC) came from the load groups' capacitance read through a transmission gate that barely conducts there, fixed in the model's bench (docs/failures.md); the mismatch march ran (R7); with the planted fault on a copy of the project, split_error_ratio 14.7 at tt, 13.4 at ss_cold, 15.0 at ff_hot, 15.7 at sf_hot, 14.0 at fs_cold (`signoff sim signoff/nutick.toml model_fit --corner C`, one run a corner, 2026-12-26; not yet in a CI run) |
 | V3 | the load bank was not built from replica access devices | nutick_replica (tools/gen_replica.py): a unit is 44 of the bitcell's access devices (0.42/0.50, gate, source and body at VSS, drain on the group node), and every group is identical slices of unit, transmission gate, its two drivers and a precharge device; split_sweep at ss_cold and fs_cold, every step >= 35 mV as the design's margin over the 25 mV row | met on the schematic: least step 41.5 mV at ss_cold and 38.8 mV at fs_cold, from code 0 up (the CI run of 2026-12-26 from 01:33 UTC); the replica column alone orders its 16 codes at every corner (replica_codes); no dummy slices in a schematic (they come with the layout) |
 | V4 | access and split measures could pass a broken read | benches/nutick_meas.py: access from the last crossing of Q in the read cycle; q_bad_reads counts bits whose Q crosses VDD/2 more than once or never; the march's split signed against the expected bit from the march's order; tests with a glitching Q, a Q that goes out and back, a wrong-sign split and garbled input (tests/test_nutick_meas.py); row q_bad_reads (max 0) | met: the tests pass in that CI run; q_bad_reads and late_bits 0 at every corner (the CI run of 2026-12-26 from 01:33 UTC) |
 | V5 | a 'tool:' row that was not true | rows sae_bad_cycles, late_bits and q_bad_reads (max 0) in signoff/nutick.toml; tools/check_sae_cycles.py, its test, its Makefile line and the pending row goal.sae_bad_cycles removed | met: the three rows print at every corner in signoff run (the CI run of 2026-12-26 from 01:33 UTC) |
