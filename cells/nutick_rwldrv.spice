@@ -9,8 +9,12 @@
 * nutick_replica that drives RWLEN sees the load that the a21o in nutick_ctrl sees on WLEN
 * (~12 fF) and both enables rise together: the advance is then the enable inverter and the NOR3 alone.
 XMP VDD RWLEN VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN VSS RWLEN VSS VSS sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* the wordline driver, as on every row: RWL's edges have a wordline's shape and only their start
-* moves (the advance: nutick_rowdec)
-XD RWLEN RWL VDD VSS nutick_wldrv
+* the wordline driver's two inverters (nutick_wldrv's first stage as it is), with the second
+* stage's pfet at 9 um against a wordline's 6 um: the drawn RWL (32 access gates and ~20 fF of
+* extracted wire, against a wordline's ~10 fF estimate) rises as fast as a wordline would and a
+* little earlier, the lead that puts code 0 back at two to three steps on the extraction
+XP1 XB RWLEN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN1 XB RWLEN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XP2 RWL XB VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XN2 RWL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends nutick_rwldrv

@@ -14,6 +14,8 @@
 # Layers: metal1 for device pads and short joins, metal2 up the column (RBL, the bank's columns and
 # switch-gate lines), metal3 across (the bank's group-node and gate tracks).
 drc off
+set NREP 16    ;# replica cells on RWL, of the column's 16 (tools/gen_replica.py's NREP); the rest
+               ;# are held-off cells, with two more access gates each on RWL
 # common drawing procedures (um); sourced by the replica script
 proc r {layer x1 y1 x2 y2} {
   box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -74,7 +76,7 @@ proc tap {kind x1 y1 x2 y2} {
 # transmission gate's nfet and pfet, the group node's precharge, then the unit of UNIT_K access
 # devices (0.42/0.5, one finger each, drains on the group node, gates and sources at VSS).
 set Q 3.0
-set UNIT_K 44
+set UNIT_K 88    ;# access devices a unit (tools/gen_replica.py's UNIT_K)
 set XU [expr {-5.4 - ($UNIT_K * 0.79 + 0.29) / 2.0}]   ;# unit centre: diffusion ends at x = -5.4
 set YU -0.45                                            ;# unit and precharge diffusion centre
 proc unit_pad {k} { global XU UNIT_K; return [expr {$XU + ($k - $UNIT_K / 2.0) * 0.79}] }
@@ -156,7 +158,9 @@ set GROUP_ROWS {{1 1} {2 3} {4 7} {8 15}}
 proc row_y {r} { global Q; return [expr {$Q/2 + $r*$Q}] }
 proc line_x {name g} {
   # RCN_g and RCT_g run up the bank over the unit's source contacts (metal2)
-  if {$name eq "RCN"} {return [unit_pad [expr {42 - 4*$g}]]} else {return [unit_pad [expr {40 - 4*$g}]]}
+  # (the unit's right-hand source contacts, right of the drivers' kit cell row)
+  global UNIT_K
+  if {$name eq "RCN"} {return [unit_pad [expr {$UNIT_K - 2 - 4*$g}]]} else {return [unit_pad [expr {$UNIT_K - 4 - 4*$g}]]}
 }
 proc draw_bank {} {
   global Q YU GROUP_ROWS
@@ -350,7 +354,7 @@ proc draw_col {} {
     # RBL stub: access drain (left pad) to a via1 on the line
     v1 0.16 $cy v
     r m1 0.2 [expr {$cy-0.16}] 0.5 [expr {$cy+0.16}]
-    if {$r < 12} {
+    if {$r < $::NREP} {
       # replica cell r: access device on RWL (the bitcell's access W/L), pull-down with its gate
       # at VDD (the bitcell's pull-down W/L), second access device for its RWL gate load
       dev XA$r nfet 0.42 0.5 1 0.9 $cy
@@ -370,7 +374,7 @@ proc draw_col {} {
       # XB gate on RWL
       v1 3.3 [expr {$cy-0.485}] h
     } else {
-      set i [expr {$r-12}]
+      set i [expr {$r-$::NREP}]
       # held-off cell: access device with its gate at VSS, source at VDD (a cell holding 1)
       col_devf XO$i nfet 0.42 0.5 1 0.9 $cy
       # two access gates more on RWL (drain and source at VSS)
@@ -396,8 +400,8 @@ proc draw_col {} {
   tap p 5.75 0.0 6.17 [expr {$ytop+0.9}]
   # vertical metal2 lines
   r m2 0.0 -1.11 0.2 [expr {$ytop+0.16}]
-  r m2 0.8 0.12 1.0 [expr {$y0 + 11*$pitch + 0.62}]
-  r m2 2.22 -1.11 2.42 [expr {$ytop-0.35}]
+  r m2 0.8 0.12 1.0 [expr {$y0 + ($::NREP-1)*$pitch + 0.62}]
+  r m2 2.22 -1.11 2.42 [expr {$ytop+0.2}]
   r m2 2.7 -0.555 2.9 [expr {$ytop+0.86}]
   r m2 3.2 -0.95 3.4 [expr {$ytop+0.62}]
   col_lab RBL m2 0.0 [expr {$ytop-0.4}] 0.2 [expr {$ytop-0.2}] 0
@@ -527,9 +531,10 @@ proc draw_col {} {
   # shows its own well-tap, latch-up and gate-pad area errors, which Magic's count would charge
   # to it although the drawing around it meets them
   set insts {XS2N XPRE}
-  for {set r 0} {$r < 12} {incr r} { lappend insts XA$r XD$r XB$r XS2P_$r }
-  for {set i 0} {$i < 8} {incr i} { lappend insts XG$i }
-  for {set i 0} {$i < 4} {incr i} { lappend insts XO$i }
+  for {set r 0} {$r < $::NREP} {incr r} { lappend insts XA$r XD$r XB$r }
+  for {set k 0} {$k < 12} {incr k} { lappend insts XS2P_$k }
+  for {set i 0} {$i < 2 * (16 - $::NREP)} {incr i} { lappend insts XG$i }
+  for {set i 0} {$i < 16 - $::NREP} {incr i} { lappend insts XO$i }
   foreach i $insts { flatten -doinplace $i }
   select top cell
 }

@@ -4,11 +4,14 @@ wire loads of each bitline and wordline. The array is regular, so it is generate
 by hand; run `python3 tools/gen_array.py > cells/nutick_array.spice` after a change here."""
 
 ROWS, COLS = 16, 16
-# Estimated wire loads (schematic only), from a cell pitch of about 2.0 um along the bitline and
-# 4.0 um along the wordline, metal at about 0.15 fF/um with its neighbours:
-#   bitline: 16 x 2.0 um + 8 um into the column periphery = 40 um -> 6 fF on each of BL and BLB;
-#   wordline: 16 x 4.0 um + 4 um from the driver = 68 um -> 10 fF.
-C_BL_WIRE = "6f"
+# Estimated wire loads (schematic only). Bitline: the replica column's bitline as drawn
+# (layout/nutick_replica.tcl, metal 2 along the column with its neighbours at the least spacing)
+# extracts at about 0.29 fF/um (15.9 fF of wire on 54 um of RBL, its couplings to the load bank's
+# own nodes left out; Magic, capacitance); a data bitline runs 16 x 2.2 um (the drawn row pitch)
+# + 8 um into the column periphery = 43 um -> 12.7 fF on each of BL and BLB.
+# Wordline: a cell pitch of about 4.0 um along it, metal at about 0.15 fF/um with its neighbours:
+# 16 x 4.0 um + 4 um from the driver = 68 um -> 10 fF.
+C_BL_WIRE = "12.7f"
 C_WL_WIRE = "10f"
 
 

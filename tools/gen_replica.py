@@ -5,11 +5,14 @@ cells/nutick_replica.spice` after a change here. The devices and the reasons for
 written in the templates; the script repeats the identical replica cells, held-off cells, wordline
 gate loads and bank slices."""
 
-NREP = 12         # replica cells on RWL (of a column's 16): sets code 0 against C_RBL0 (see HEADER)
+NREP = 16         # replica cells on RWL (of a column's 16): sets code 0 against C_RBL0 (see HEADER);
+                  # layout/nutick_replica.tcl draws as many
 NCELLS = 16       # a full data column's length of cells on RBL
 WL_GATES = 32     # access gates on a data wordline (16 cells x 2); RWL carries as many
-UNIT_K = 44       # access devices a load unit: sets C_LSB, so the step
-SW_W = 1.54       # transmission gate width (n and p) a slice (um): ~1/29 um a device, or the group lags RBL
+UNIT_K = 88       # access devices a load unit: sets C_LSB, so the step; layout/nutick_replica.tcl
+                  # draws as many
+SW_W = 1.54       # transmission gate width (n and p) a slice (um): narrower and the group lags RBL;
+                  # the drawn slice's 3.0 um pitch holds no taller device (1/57 um a device at 88)
 DRV = ("inv_2", "inv_4", "inv_8", "inv_16")
                   # the kit inverters that drive group g's switch gates, two in a chain: binary in
                   # the kit's own steps, nfet 1.3 um (pfet 2.0 um) a slice against the 1.54 um gates
@@ -31,12 +34,12 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 *
 * RBL is a full {NCELLS}-cell bitline: NREP = {NREP} replica cells, each the read path of a data cell
 * holding 0 (access device on RWL, pull-down with its gate at VDD), {NCELLS - NREP} cells held off. RWL carries a
-* wordline's load and comes from the wordline driver's last two inverters in nutick_rowdec, so it
-* rises ahead of the selected WL by the enable inverter and the NOR3 (~130 ps at tt): the advance takes away
-* the detector's and the SAE wire's delay, a logic delay that no replica load can track. When
-* RBL is a threshold below VDD the detector (one inverter, which is the SAE driver) raises SAE,
-* which also cuts RWL through RWLEN (the a21o below). RBL, and with it SAE, stay put until the
-* precharge in the low phase, so SAE is held until CLK falls.
+* wordline's load (32 access gates) and comes from nutick_rwldrv, which rises ahead of the
+* selected WL by the enable inverter, the NOR3 and the lead of its own stronger stages: the advance
+* takes away the detector's and the SAE wire's delay, a logic delay that no replica load can
+* track. When RBL is a threshold below VDD the detector (one inverter, which is the SAE driver)
+* raises SAE, which also cuts RWL through RWLEN (the a21o below). RBL, and with it SAE, stay put
+* until the precharge in the low phase, so SAE is held until CLK falls.
 *
 * Load bank: group i (i = 0..3) is 2^i identical slices; a slice is one load unit of {UNIT_K} of the
 * bitcell's access devices (W and L; gate, source and body at VSS, drain on the group node G_i), a
@@ -52,12 +55,14 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 *
 * Tracking (architecture, the tracking relation): split(code) = dV_RBL (C_RBL0 + code C_LSB) /
 * (NREP C_BL) + (I_cell / C_BL) (t_d - t_adv). Code 0 is set by NREP against C_RBL0 (16 access
-* drains, the {SW_W:g} um gates' RBL junctions of 15 slices, the detector's gate, 6 fF of wire) with the advance
-* in place. split_sweep (schematic) with 11 cells and 40 devices a unit: code 0 at 97 mV at ff_hot
-* and 27 mV at ss_cold, least step 32 mV at ss_cold (code 14 to 15); with 12 cells and 44 devices:
-* code 0 at 79 mV at ff_hot, 31 mV at fs_cold, 16 mV at ss_cold, least step 40 mV at fs_cold and
-* 42 mV at ss_cold (the row holds 25; the rest is for the layout's wire). On model_fit's slice, 8
-* cells (24 devices a unit) gave 131 mV at code 0 at tt, 10 cells 69 mV.
+* drains, the {SW_W:g} um gates' RBL junctions of 15 slices, the detector's gate and RBL's drawn wire)
+* with the advance in place. History, split_sweep: on the schematic with 6 fF of estimated wire,
+* 12 cells and 44 devices a unit gave code 0 at 79 mV at ff_hot and a least step of 39-42 mV at
+* ss_cold and fs_cold. Drawn, RBL carries ~33 fF of extracted wire (about 17 fF of it coupling to
+* the bank's own nodes) and RWL ~20 fF, and the data bitline's estimate rose to 12.7 fF: code 0 came
+* at 494 mV at tt. 16 replica cells, a stronger first stage in nutick_rwldrv (the lead) and 88
+* devices a unit bring code 0 to 52 mV at ff_hot and the least step to 30 mV at fs_cold
+* (docs/failures.md, the drawn replica).
 * The gate scales with the unit: with 24 devices a unit and 8 replica cells, a 0.42 um gate gave
 * steps of 38-53 mV at tt (codes 0 to 4), a 0.84 um gate 72-84 mV (same slice): the narrow gate
 * let its group node lag RBL, so the group's load joined late.
@@ -108,12 +113,13 @@ def main():
         out.append(f"XA{k} RBL RWL q{k} VSS sky130_fd_pr__nfet_01v8 {PG}")
         out.append(f"XD{k} q{k} VDD VSS VSS sky130_fd_pr__nfet_01v8 {PD}")
         out.append(f"XB{k} VDD RWL VDD VSS sky130_fd_pr__nfet_01v8 {PG}")
-    out.append(f"* {NCELLS - NREP} cells held off: their access devices' drains load RBL as data cells load a bitline")
+    if NCELLS > NREP:
+        out.append(f"* {NCELLS - NREP} cells held off: their access devices' drains load RBL as data cells load a bitline")
     for k in range(NCELLS - NREP):
         out.append(f"XO{k} RBL VSS VDD VSS sky130_fd_pr__nfet_01v8 {PG}")
     extra = WL_GATES - 2 * NREP
-    out.append(f"* RWL carries a wordline's load: {WL_GATES} access gates in all ({2 * NREP} above, {extra} more) and the")
-    out.append("* same wire")
+    if extra:
+        out.append(f"* RWL carries a wordline's load: {WL_GATES} access gates in all ({2 * NREP} above, {extra} more)")
     for k in range(extra):
         out.append(f"XG{k} VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 {PG}")
     out.append("")
