@@ -69,6 +69,11 @@ Cq15 q15 0 10f
 .control
 set num_threads=1
 save v(clk) v(xdut.sae) v(xdut.xrep.rbl) v(xdut.wl0) v(xdut.wl1) v(xdut.rwl) i(vdd) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* the run stops once the last read's SAE (row 1 at code 15, executed at the rise at 195 ns) is past
+* 1.2 V, which lies above half VDD at every corner (1.62 to 1.98 V): the figures need nothing after
+* that rise's crossing, and the time points up to the stop are those of the run to 205 ns (which
+* it goes on to if SAE never gets there)
+stop when time > 195n when v(xdut.sae) > 1.2
 tran 100p 205n
 write split_sweep.raw v(clk) v(xdut.sae) v(xdut.xrep.rbl) v(xdut.wl0) v(xdut.wl1) v(xdut.rwl) i(vdd) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc

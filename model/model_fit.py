@@ -10,7 +10,8 @@ cells that the decks add, and runs each in ngspice (one thread, one deck at a ti
 
   icell     I_cell(V_BL, V_WL) of a bitcell holding 0 (DC)
   icell_mm  the read current of 32 bitcells with device mismatch (DC): its sigma
-  irbl      I_RBL(V_RBL, V_RWL) of the replica cells, and the detector's DC threshold
+  irbl      I_RBL(V_RBL, V_RWL) of the replica cells, and the detector's output on the same grid
+  det       the detector's DC threshold on a fine grid, in a window around irbl's
   cbl       C_BL(V): charge of a bitline of 16 cells, column I/O and SA input over a staircase
   cwl       C_WB(V_WL), C_WBB(V_WL): the read cell's wordline coupling into BL and BLB
   crbl      C_RBL(V) at code 0 and with each load group joined (codes 1, 2, 4, 8), RBL and the
@@ -437,6 +438,20 @@ def threshold(v, out, level):
     return float(v[k] + (level - out[k]) * (v[k + 1] - v[k]) / (out[k + 1] - out[k]))
 
 
+def det_window(v_coarse, vdd, coarse_step, fine_step, coarse_steps=2):
+    """The fine sweep's window around a threshold found on the coarse grid: the points k * fine_step
+    from 0 to VDD within coarse_steps coarse steps of it either side (a crossing lies within one
+    coarse step of its interpolated value), clipped to 0 and the last point at or below VDD, so that
+    the window's points are those of a fine sweep over the whole range."""
+    if not (fine_step > 0 and coarse_step >= fine_step and 0 <= v_coarse <= vdd):
+        raise FitError(f"detector window: threshold {v_coarse} V, steps {coarse_step} and "
+                       f"{fine_step} V, VDD {vdd} V")
+    k_max = math.floor(vdd / fine_step + 1e-9)
+    k = round(v_coarse / fine_step)
+    n = math.ceil(coarse_steps * coarse_step / fine_step - 1e-9)
+    return max(0, k - n) * fine_step, min(k_max, k + n) * fine_step
+
+
 # --- the bench ------------------------------------------------------------------------------------
 
 def run(env):
@@ -471,6 +486,13 @@ def run(env):
     run_ngspice(deck("irbl", DET_NODE=det_ref), work, "irbl")
     d = read_wrdata(work / "irbl.txt", ["i(vrbl)", "v(rwl)"])
     i_rbl = current_table(d["scale"], d["i(vrbl)"], d["v(rwl)"])
+    # the detector's threshold: on irbl's coarse grid over the whole range, then on the fine grid
+    # in a window around it (deck det)
+    d = read_wrdata(work / "det_coarse.txt", [f"v({det_ref})"])
+    lo, hi = det_window(threshold(d["scale"], d[f"v({det_ref})"], vdd / 2), vdd,
+                        float(base["BL_STEP"]), float(base["DET_STEP"]))
+    run_ngspice(deck("det", DET_NODE=det_ref, DET_LO=f"{lo:.10g}", DET_HI=f"{hi:.10g}"), work,
+                "det")
     d = read_wrdata(work / "det.txt", [f"v({det_ref})"])
     v_trip = threshold(d["scale"], d[f"v({det_ref})"], vdd / 2)
 
@@ -579,7 +601,8 @@ def run(env):
 
     # the sense-path slice (transistors), to 3 ns: SAE's rise and the integration's end come by
     # 2.04 ns at the slowest corner (ss_cold, code 15); a run to 4 ns gave the same figures to
-    # every printed digit (slice at ss_cold, by hand), and a measure that is not reached fails
+    # every printed digit (slice at ss_cold, by hand), and a measure that is not reached fails.
+    # Each code's run stops once every crossing it measures is behind it (the deck says how).
     log = run_ngspice(deck("slice", KIT="kit.spice", C_BL_WIRE=f"{c_bl_wire:.6g}",
                            C_WL_WIRE=f"{c_wl_wire:.6g}", C_SAE_WIRE=f"{c_sae_wire:.6g}",
                            TSTOP="3n", VDD_75=f"{0.75 * vdd:.6g}",

@@ -586,3 +586,32 @@ def test_splits_with_given_sense_times_match_and_must_cover_the_codes():
     assert weak == m.splits(range(16), cell_factor=0.9)
     with pytest.raises(nm.ModelError):
         m.splits(range(16), t_sae={0: ts[0]})
+
+
+def test_detector_window_known_answer():
+    # tt: coarse step VDD/60 = 30 mV, fine step VDD/1800 = 1 mV: two coarse steps either side
+    lo, hi = mf.det_window(1.0079, 1.8, 0.03, 0.001)
+    assert (lo, hi) == (pytest.approx(0.948, abs=1e-12), pytest.approx(1.068, abs=1e-12))
+    # the window's points lie on the fine grid from 0 (k * 0.9 mV at 1.62 V)
+    lo, hi = mf.det_window(0.7, 1.62, 0.027, 0.0009)
+    assert lo / 0.0009 == pytest.approx(round(lo / 0.0009), abs=1e-6)
+    assert hi - lo == pytest.approx(120 * 0.0009, abs=1e-12)
+
+
+def test_detector_window_clipped_to_the_sweep():
+    assert mf.det_window(0.01, 1.8, 0.03, 0.001) == (0, pytest.approx(0.07, abs=1e-12))
+    assert mf.det_window(1.79, 1.8, 0.03, 0.001) == (pytest.approx(1.73, abs=1e-12),
+                                                      pytest.approx(1.8, abs=1e-12))
+
+
+@pytest.mark.parametrize("args", [
+    (1.0, 1.8, 0.001, 0.03),      # coarse and fine steps swapped
+    (1.0, 1.8, 0.03, 0.0),        # no fine step
+    (-0.1, 1.8, 0.03, 0.001),     # a threshold below 0
+    (1.9, 1.8, 0.03, 0.001),      # a threshold above VDD
+    (float("nan"), 1.8, 0.03, 0.001),
+])
+def test_detector_window_bad_input_fails(args):
+    with pytest.raises(mf.FitError):
+        mf.det_window(*args)
+

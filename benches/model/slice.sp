@@ -159,12 +159,19 @@ Cq15 q15 vss 10f
 + v(xr14.q)=0 v(xr14.qb)={vdd}
 + v(xr15.q)={vdd} v(xr15.qb)=0
 
+* Each code's run stops at its first time point with SAE past half VDD, WL0 cut back below 10 % and
+* the zero-input amplifier's SN below 3/4 VDD (all three at once): every crossing measured below
+* comes before it (WLEN = RDACC & !SAE, so WL0 and RWL rise no more once SAE is up), and the time
+* points up to it are those of a run to @TSTOP@; where the three never meet, the run goes on to
+* @TSTOP@. About half the CPU time of the runs to @TSTOP@.
 .control
 set num_threads=1
 save v(wl0) v(rwl) v(sae) v(bl) v(blb) v(xsa1.sn)
 foreach c 0 8 15
   alterparam code=$c
   reset
+  delete all
+  stop when v(sae) > @VDD_50@ when v(wl0) < @VDD_10@ when v(xsa1.sn) < @VDD_75@
   tran 2p @TSTOP@ 0.5n 5p
   meas tran wl10 when v(wl0)=@VDD_10@ rise=1
   meas tran wl30 when v(wl0)=@VDD_30@ rise=1

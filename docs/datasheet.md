@@ -429,6 +429,21 @@ kickback and two capacitance decks) saved under 10 % and moved code 0's model sp
 ss_cold (both by hand, on the decks of one model_fit run at ss_cold, the model recomputed from
 them, 2026-12-25 and 26).
 
+Runs cut short with the same time points (2026-12-26). Each of these decks now stops once every
+figure it gives is behind it, so the points it keeps are those of the longer run, or its sweep
+holds the same points over a shorter range: split_sweep stops at the first point after 195 ns with
+SAE above 1.2 V (the last read's SAE, which the figures need up to its crossing of half VDD; the
+run to 205 ns goes on where SAE never gets there); model_fit's slice stops each code's run at the
+first point with SAE above half VDD, WL0 below 10 % and the zero-input amplifier's SN below 3/4
+VDD; and model_fit's detector threshold is found on irbl's coarse grid (VDD/60) and then on the
+fine grid (VDD/1800) within two coarse steps of it (deck det, 121 points in place of 1801).
+Side by side, each bench at once in an unchanged copy of the project and in this one on one
+machine: split_sweep at tt (`signoff sim signoff/nutick.toml split_sweep --corner tt`) printed
+the same figures to every digit, its waveforms equal to the last bit up to the stop (4881 of
+5059 points), in 347.6 s of CPU against 361.2 s; the slice printed the same RESULT lines to
+every digit and the detector's fine outputs agree within 1e-11 V, v_trip_v the same (1.0079 V
+at tt; `signoff sim signoff/nutick.toml model_fit --corner C`, at tt, ss_cold and ff_hot).
+
 CI's run time. The CI run of 2026-12-26 from 01:33 UTC took 28.4 min on 8 cores, of which signoff's
 spec check 1573 s and its faults check 126 s, and ngspice used 189.6 CPU-minutes (each run's ngspice
 sampled every 2 s):
