@@ -10,16 +10,18 @@
 * stack gets half.
 .subckt nutick_colio VDD VSS BL BLB PCH_N WEN DIN
 
-* Precharge. W sets the recovery of a fully discharged 25 fF bitline at ss_cold (1.62 V, -40 C):
-* with the equaliser, 1.0 um brings it within 10 mV of its partner ~0.45 ns after PCH_N falls
-* (within 10 mV of VDD in ~0.7 ns), a quarter of the 2 ns target, kept for PCH_N's own edge across
-* 16 columns; 0.64 um would take 0.8 ns. It adds ~0.5 fF of drain to the bitline. Minimum L.
-XMPB  BL  PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPBB BLB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Precharge. W sets the recovery of a fully discharged bitline at ss_cold (1.62 V, -40 C). Sized
+* first for 25 fF: with the equaliser, 1.0 um brought it within 10 mV of its partner ~0.45 ns after
+* PCH_N falls and 0.64 um would take 0.8 ns, still well inside the 2 ns target; the drawn replica's
+* bitline estimate gives ~16 fF (model_fit's C_BL), so 0.64 um, which takes ~37 % off the gate
+* load that PCH_N charges across 16 columns every cycle (read energy). It adds ~0.4 fF of drain to
+* the bitline. Minimum L.
+XMPB  BL  PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMPBB BLB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * Equaliser. Shares charge between the two lines first, so the residual difference decays with the
-* equaliser in parallel with both precharge devices; 0.84 um makes the 10 mV match come well before
-* the absolute level does.
-XMPEQ BL  PCH_N BLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* equaliser in parallel with both precharge devices; 0.5 um (0.84 before the drawn replica, scaled
+* with the precharge devices) keeps the 10 mV match ahead of the absolute level.
+XMPEQ BL  PCH_N BLB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Write driver: two NMOS stacks, WEN device on the bitline side so that with WEN low the bitline
 * sees one off drain (~0.5 fF). 1.26 um each pulls 25 fF below 0.2 V in about 0.2 ns at fs_cold

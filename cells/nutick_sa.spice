@@ -10,21 +10,23 @@
 * stack or a pair gets half.
 .subckt nutick_sa VDD VSS BL BLB SAE Q
 
-* Tail switch. 2.0 um: its current sets the integration speed; with it 10 mV resolves in ~0.2 ns
-* at ss_cold (0.3 ns target), and its gate is most of the SAE load that one buffer drives for 16
-* columns (a smaller tail barely lowers the latch pair's share of the offset).
-XMN0  TAIL SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Tail switch. 1.6 um: its current sets the integration speed, and its gate is most of the SAE
+* load that the replica's detector drives for 16 columns, charged on every read. 2.0 um resolved
+* 10 mV in ~0.2 ns at ss_cold (0.3 ns target); 1.6 um, with the 2.0 um input pair, gave 9.87 mV of
+* offset sigma at tt (30 samples) and a read energy of 5.92 pJ at tt, with the same access to
+* 10 ps (march, extracted replica column, 2026-12-26).
+XMN0  TAIL SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* Input pair. 2.5 um x 0.5 um: the kit's threshold mismatch gives 3.8 mV sigma a device; with the
-* latch pair below, whose mismatch the pair's gain divides, the input-referred sigma is 9.0 mV at
-* tt and 10.5 mV at ff_hot, the worst corner (sa_offset, 30 samples; limit 12 mV), far under the
-* 530-620 mV split at code 0 (split_sweep, fs_cold and ss_cold). 3 um gave 7.55 mV at tt but spent
-* 0.37 pJ a read more than 2 um in the 16 amplifiers' XB and XBB nodes (2.64 -> 2.27 pJ at tt,
-* code 8, in a one-off bench, not kept, that gave each block its own supply); 2 um gave 10.5 mV at
-* tt and 11.7 mV at ff_hot, too close to the limit. Each gate loads its bitline with ~5 fF while
-* SAE is low. Shared tail source.
-XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.3625 pd=5.58 ps=2.79
-XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.3625 pd=5.58 ps=2.79
+* Input pair. 2.0 um x 0.5 um: the kit's threshold mismatch gives ~4.2 mV sigma a device; with the
+* latch pair below, whose mismatch the pair's gain divides, the input-referred sigma is 9.87 mV at
+* tt with the 1.6 um tail (sa_offset, 30 samples; limit 12 mV). It was 2.5 um (9.0 mV at tt, 10.5
+* at ff_hot) until the replica column was drawn: with the drawn column's bitline estimate and bank
+* the read energy at tt rose to 6.25 pJ, and the 2.0 um pair took 0.20 pJ off it (6.05 pJ, march
+* at tt, 2026-12-26); 3 um gave 7.55 mV at tt but spent 0.37 pJ a read more than 2 um in the 16
+* amplifiers' XB and XBB nodes (2.64 -> 2.27 pJ at tt, code 8, a one-off bench). Each gate loads
+* its bitline with ~4 fF while SAE is low. Shared tail source.
+XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
 * Cross-coupled NMOS. Their threshold mismatch reaches the input at 1.1 to 1.5 times its size (the
 * StrongARM's integration gain is near 1 with the inputs at VDD): at 1 x 0.3 um (10.6 mV a device)

@@ -76,7 +76,7 @@ proc tap {kind x1 y1 x2 y2} {
 # transmission gate's nfet and pfet, the group node's precharge, then the unit of UNIT_K access
 # devices (0.42/0.5, one finger each, drains on the group node, gates and sources at VSS).
 set Q 3.0
-set UNIT_K 88    ;# access devices a unit (tools/gen_replica.py's UNIT_K)
+set UNIT_K 44    ;# access devices a unit (tools/gen_replica.py's UNIT_K)
 set XU [expr {-5.4 - ($UNIT_K * 0.79 + 0.29) / 2.0}]   ;# unit centre: diffusion ends at x = -5.4
 set YU -0.45                                            ;# unit and precharge diffusion centre
 proc unit_pad {k} { global XU UNIT_K; return [expr {$XU + ($k - $UNIT_K / 2.0) * 0.79}] }
@@ -610,5 +610,16 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -o nutick_replica_fingers.spice
+# RBL's run along the 16 rows alone (the column without its detector region below y = 0 and
+# without the bank), extracted the same way: its capacitance per um of RBL is the estimate of a
+# data bitline's wire (tools/gen_array.py)
+load nutick_replica_col
+flatten nutick_replica_rbl_run
+load nutick_replica_rbl_run
+box -10um -20um 10um -0.005um
+erase
+select top cell
+extract all
+ext2spice -o nutick_replica_rbl_run.spice
 puts "nutick_replica: drawn"
 quit -noprompt

@@ -5,13 +5,14 @@ by hand; run `python3 tools/gen_array.py > cells/nutick_array.spice` after a cha
 
 ROWS, COLS = 16, 16
 # Estimated wire loads (schematic only). Bitline: the replica column's bitline as drawn
-# (layout/nutick_replica.tcl, metal 2 along the column with its neighbours at the least spacing)
-# extracts at about 0.29 fF/um (15.9 fF of wire on 54 um of RBL, its couplings to the load bank's
-# own nodes left out; Magic, capacitance); a data bitline runs 16 x 2.2 um (the drawn row pitch)
-# + 8 um into the column periphery = 43 um -> 12.7 fF on each of BL and BLB.
+# (layout/nutick_replica.tcl, metal 2 along the 16 rows at a 2.2 um pitch, beside the rows' own
+# metal) extracts at 0.166 fF/um: `make layout` writes build/layout/nutick_replica_rbl_run.spice,
+# RBL's run along the rows alone (Magic, capacitance), 5.86 fF on 35.4 um (2026-12-26). A data
+# bitline runs 16 x 2.2 um + 8 um into the column periphery = 43.2 um -> 7.2 fF on each of BL
+# and BLB. (RBL as a whole carries more, 33 fF: its detector end and its joins to the load bank.)
 # Wordline: a cell pitch of about 4.0 um along it, metal at about 0.15 fF/um with its neighbours:
 # 16 x 4.0 um + 4 um from the driver = 68 um -> 10 fF.
-C_BL_WIRE = "12.7f"
+C_BL_WIRE = "7.2f"
 C_WL_WIRE = "10f"
 
 

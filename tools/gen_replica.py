@@ -9,10 +9,10 @@ NREP = 16         # replica cells on RWL (of a column's 16): sets code 0 against
                   # layout/nutick_replica.tcl draws as many
 NCELLS = 16       # a full data column's length of cells on RBL
 WL_GATES = 32     # access gates on a data wordline (16 cells x 2); RWL carries as many
-UNIT_K = 88       # access devices a load unit: sets C_LSB, so the step; layout/nutick_replica.tcl
+UNIT_K = 44       # access devices a load unit: sets C_LSB, so the step; layout/nutick_replica.tcl
                   # draws as many
 SW_W = 1.54       # transmission gate width (n and p) a slice (um): narrower and the group lags RBL;
-                  # the drawn slice's 3.0 um pitch holds no taller device (1/57 um a device at 88)
+                  # the drawn slice's 3.0 um pitch holds no taller device (1/29 um a device at 44)
 DRV = ("inv_2", "inv_4", "inv_8", "inv_16")
                   # the kit inverters that drive group g's switch gates, two in a chain: binary in
                   # the kit's own steps, nfet 1.3 um (pfet 2.0 um) a slice against the 1.54 um gates
@@ -59,10 +59,11 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 * with the advance in place. History, split_sweep: on the schematic with 6 fF of estimated wire,
 * 12 cells and 44 devices a unit gave code 0 at 79 mV at ff_hot and a least step of 39-42 mV at
 * ss_cold and fs_cold. Drawn, RBL carries ~33 fF of extracted wire (about 17 fF of it coupling to
-* the bank's own nodes) and RWL ~20 fF, and the data bitline's estimate rose to 12.7 fF: code 0 came
-* at 494 mV at tt. 16 replica cells, a stronger first stage in nutick_rwldrv (the lead) and 88
-* devices a unit bring code 0 to 52 mV at ff_hot and the least step to 30 mV at fs_cold
-* (docs/failures.md, the drawn replica).
+* the bank's own nodes) and RWL ~20 fF: code 0 came at 494 mV at tt. 16 replica cells and a stronger
+* first stage in nutick_rwldrv (the lead), with the data bitlines' wire from the drawn run (7.2 fF),
+* 44 devices a unit and the amplifiers' lighter tails, bring code 0 to 63 mV at ff_hot and the least
+* step to 28 mV at fs_cold and 33 mV at ss_cold (split_sweep on the extraction; docs/failures.md,
+* the drawn replica).
 * The gate scales with the unit: with 24 devices a unit and 8 replica cells, a 0.42 um gate gave
 * steps of 38-53 mV at tt (codes 0 to 4), a 0.84 um gate 72-84 mV (same slice): the narrow gate
 * let its group node lag RBL, so the group's load joined late.

@@ -1,13 +1,14 @@
 * DELIBERATE TEST BUG: not a product cell. A copy of cells/nutick_sa.spice (subcircuit renamed
-* nutick_sa_weak) whose BL input device XMN1 is 0.84 um wide in place of 2.5 um, which gives the
+* nutick_sa_weak) whose BL input device XMN1 is 0.84 um wide in place of 2.0 um, which gives the
 * amplifier a large input offset on purpose. The weak_column bench puts it in one column of the
 * whole macro, where the calibration must move off code 0 and the march must then read clean (its
 * rows weak_column_first_clean_code and weak_column_errors).
 * Every other device is the product amplifier's (tests/test_weak_column.py compares the two).
 *
 * Offset, from the bench sa_offset_weak (sa_offset's deck on this copy, its ramp widened to -80 to
-* +720 mV), schematic: +308.3 mV at tt (`signoff sim signoff/nutick.toml sa_offset_weak --corner
-* tt`), about 34 times the product amplifier's 9.04 mV sigma at tt; +248.3 mV at ss_cold and
+* +720 mV), schematic, on the product amplifier as it was before the drawn replica (2.5 um pair,
+* 2.0 um tail; the CI run's figure on this copy is in the datasheet): +308.3 mV at tt (`signoff sim
+* signoff/nutick.toml sa_offset_weak --corner tt`), about 34 times that amplifier's 9.04 mV sigma; +248.3 mV at ss_cold and
 * +423.3 mV at ff_hot (the same command with --corner ss_cold,ff_hot). A 1.25 um device (+156.6 mV
 * at tt) still read clean at code 0 in the weak_column bench (docs/failures.md). Positive: BL must
 * be above BLB by that much for Q = 1, so a read of a 1 in this column needs a split above the
@@ -20,12 +21,12 @@
 .subckt nutick_sa_weak VDD VSS BL BLB SAE Q
 
 * Tail switch, as in nutick_sa.
-XMN0  TAIL SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN0  TAIL SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * Input pair. XMN1 (BL) is the planted fault: 0.84 um against XMN2's 2.5 um, both 0.5 um long, so
 * XB discharges slower than XBB for equal inputs. Geometry scaled with its width.
 XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
-XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.3625 pd=5.58 ps=2.79
+XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
 * Cross-coupled NMOS and PMOS, as in nutick_sa.
 XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58

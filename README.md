@@ -33,9 +33,11 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
  |  nutick_array    16 x 16 nutick_bitcell (row 15 = calibration row)              |
  |  nutick_colio    x16 precharge, equalise, write driver                          |
  |  nutick_sa       x16 StrongARM latch, output latch, Q driver                    |
- |  nutick_replica  12 replica cells on a 16-cell RBL, 4-bit bank (1, 2, 4, 8      |
- |                  identical slices: 44 access devices behind a transmission      |
- |                  gate, each group precharged), detector = SAE driver            |
+ |  nutick_replica  DRAWN (layout/nutick_replica.tcl): 16 replica cells on RBL, a  |
+ |                  4-bit bank (1, 2, 4, 8 identical slices of 44 access devices  |
+ |                  behind a transmission gate, each group precharged; a dummy    |
+ |                  slice at each end), detector = SAE driver; simulated from its |
+ |                  extraction (capacitance)                                       |
  +--------------------------------------------------------------------------------+
 ```
 
@@ -112,8 +114,9 @@ the march on fixed mismatch samples at tt and ss_cold beside the model; the data
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | tb/ | the march and recal testers, the logic bench and its reset test |
 | benches/ | ngspice decks of the signoff benches and `nutick_meas.py`, which measures the whole-macro runs |
+| layout/ | `nutick_replica.tcl`, the Magic script that draws the replica column (`make layout` builds it into build/layout: GDS and its extraction; nothing drawn is committed) |
 | flow/ | the calibration logic through the stock OpenROAD flow (bench cal_flow) |
-| signoff/ | `nutick.limits.toml` (the specification's corners and rows, locked), `nutick.toml`, `pending` |
+| signoff/ | `nutick.limits.toml` and `replica.limits.toml` (the specification's corners and rows, locked), `nutick.toml` (the macro, on the drawn column's extraction), `replica.toml` (the drawn column alone: DRC, LVS, its row), `pending` |
 | tests/ | the project's own tests; planted faults in tests/faults/, test inputs in tests/cases/ (among them the weak-column case's amplifier and its code-0 patch) |
 | model/ | the split model, its fit against the transistors (bench model_fit) and the datasheet figure |
 | docs/ | `datasheet.md` with its plots, `review.md` (each review finding and the test that shows it), `failures.md` |

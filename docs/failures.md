@@ -270,3 +270,59 @@ pJ a read).
   figures at code 4 within 0.03 % (`signoff sim signoff/nutick.toml energy_split --corner tt`, with
   `--at code=8` for code 8).
 
+
+## The replica column drawn (layout/nutick_replica.tcl)
+
+- **The switch nfets were out of latch-up reach of every substrate tap.** The bank's n well runs as
+  one column up the slices, between the switch nfets and the units' substrate taps; Magic's LU.2
+  grows a tap's reach around a well, never across it, so the slices 12 to 14 um from either end of
+  the column were more than 15 um from a tap (Magic full rules on the bank alone). Fix: a substrate
+  tap beside each switch nfet, on RBL's side of the well.
+- **The slices' taps sat on the column's diffusions.** With the column's RBL line at x = -0.1 to 0.1
+  those taps were 0.1 um from the access devices' drains (difftap.3, nsdm/psdm overlap, KLayout and
+  Magic). Fix: the column is placed 0.3 um further out (its RBL line on x 0.2 to 0.4); the bank's
+  joins to RBL are that much longer.
+- **Two n wells met in a notch.** The first slice's well, which reaches under the slice for its
+  tap, and the detector's well overlapped by 0.03 um and left a nwell.1 width error of both decks.
+  Fix: one well under the first slice, 0.84 um high, across to the detector's.
+- **Kit cells flattened into the top cell and read back from GDS gave Magic contact-to-gate errors**
+  (licon.11, 529 of them, every inverter of the kit tried: inv_2 to inv_16), which the cells as
+  instances do not give. Fix: the top cell keeps its hierarchy (column, slices, kit cells); only
+  the generated devices are flattened into the cells that hold them, since a generated cell
+  checked alone fails on its own pads.
+- **The GDS could not be written after a save and reload**: a generated device that was never
+  saved was missing from the reloaded cell, and a .mag left in the run folder was loaded under a
+  new drawing. Fix: the script draws every cell in memory and writes GDS once; `make layout`
+  empties build/layout first.
+- **Magic's own merging of parallel fingers multiplied their junctions.** Magic puts a node's whole
+  diffusion area on one terminal; `ext2spice merge` then wrote that area with m = 44 (a unit's
+  group node at 44 times its junction). Fix: tools/merge_parallel.py merges the fingers of the
+  plain extraction and divides each net's junction total by m, with tests.
+- **On the extraction, code 0 came at 494 mV at tt (463 mV at ff_hot)** against at most 90, with
+  the design that gave 58 mV on the schematic (split_sweep on the first drawn column, data bitlines
+  still at 6 fF). replica_codes at tt put SAE 125 ps later than the schematic's at code 0 (541
+  against 416 ps): RWL rose 56 ps later (about 20 fF of drawn wire on two metal 2 lines), RBL fell
+  slower (33 fF of wire, 17 fF of it coupling to the bank's own nodes, against 6 fF; C_RBL0 70 fF
+  against 54 in model_fit) and the detector drove 7.6 fF more of SAE. Fixes, each a replica_codes
+  run at tt on the extraction: all 16 cells of the column as replica cells (541 -> 506 ps), the
+  RWL driver's second-stage pfet at 9 um (-> 488 ps) and its first-stage nfet at 4.5 um, the input
+  match's nfet then dropped (-> 447 ps).
+- **The first estimate of the data bitline's wire from the extraction was RBL's whole net:** 33 fF,
+  less its coupling to the bank's own nodes, over its 54 um, 0.29 fF/um, so 12.7 fF on a data
+  bitline. Most of that is RBL's detector end (the gate bar over the detector's well, the gates'
+  poly) and its joins into the bank, not the run along the cells. With it the steps shrank (least
+  step 26.7 mV at fs_cold with 66 devices a unit) and the read energy at tt rose to 6.57 pJ
+  (energy_split) and 6.60 pJ (march), over the 6 pJ row. Fix: the layout script extracts RBL's run
+  along the 16 rows alone (5.86 fF on 35.4 um, 0.166 fF/um), and the data bitline is that per um
+  over 43.2 um: 7.2 fF (tools/gen_array.py).
+- **Read energy on the extraction was over the 6 pJ row.** With the 7.2 fF bitlines the march at
+  tt gave 6.25 pJ with 44 devices a unit and 6.32 pJ with 56 (least step 29.4 and 32.1 mV at
+  fs_cold, split_sweep): RBL and the group that the code joins swing the whole supply on every
+  read (RBL is already at 0.52 V when SAE reaches half VDD, code 4, tt), and the drawn switch joins
+  a group's load later than an ideal one, so each step needs more capacitance. Fixes (march at tt
+  each, extracted): the sense amplifiers' input pair at 2.0 um in place of 2.5 (6.05 pJ; offset
+  sigma 10.46 mV at tt, 30 samples), their tail at 1.6 um in place of 2.0 and the column's
+  precharge devices at 0.64 um and its equaliser at 0.5 um in place of 1.0 and 0.84 (5.92 pJ;
+  offset sigma 9.87 mV; least step 28.2 mV at fs_cold and 33.0 at ss_cold, code 0 at most 62.8 mV at
+  ff_hot, split_sweep). 5.92 pJ is inside the row but not under the project's 5.4 pJ aim
+  (signoff/pending).
