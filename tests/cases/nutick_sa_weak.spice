@@ -1,16 +1,17 @@
 * DELIBERATE TEST BUG: not a product cell. A copy of cells/nutick_sa.spice (subcircuit renamed
-* nutick_sa_weak) whose BL input device XMN1 is 0.84 um wide in place of 2.0 um, which gives the
+* nutick_sa_weak) whose BL input device XMN1 is 0.6 um wide in place of 2.0 um, which gives the
 * amplifier a large input offset on purpose. The weak_column bench puts it in one column of the
 * whole macro, where the calibration must move off code 0 and the march must then read clean (its
 * rows weak_column_first_clean_code and weak_column_errors).
 * Every other device is the product amplifier's (tests/test_weak_column.py compares the two).
 *
 * Offset, from the bench sa_offset_weak (sa_offset's deck on this copy, its ramp widened to -80 to
-* +720 mV), schematic, on the product amplifier as it was before the drawn replica (2.5 um pair,
-* 2.0 um tail; the CI run's figure on this copy is in the datasheet): +308.3 mV at tt (`signoff sim
-* signoff/nutick.toml sa_offset_weak --corner tt`), about 34 times that amplifier's 9.04 mV sigma; +248.3 mV at ss_cold and
-* +423.3 mV at ff_hot (the same command with --corner ss_cold,ff_hot). A 1.25 um device (+156.6 mV
-* at tt) still read clean at code 0 in the weak_column bench (docs/failures.md). Positive: BL must
+* +720 mV), schematic: +448.3 mV at tt (`signoff sim signoff/nutick.toml sa_offset_weak --corner
+* tt`, 2026-12-26), about 45 times the product amplifier's 9.87 mV sigma. A 0.84 um device
+* (+268.3 mV at tt) read clean at code 0 in the weak_column bench once the product amplifier had its
+* lighter 1.6 um tail, which integrates longer while the bitlines go on splitting (first_clean_code
+* 0; docs/failures.md); on the earlier amplifier (2.5 um pair, 2.0 um tail) 0.84 um gave +308.3 mV
+* and moved the calibration, and 1.25 um (+156.6 mV) did not. Positive: BL must
 * be above BLB by that much for Q = 1, so a read of a 1 in this column needs a split above the
 * offset, and a read of a 0 is helped by it.
 *
@@ -25,7 +26,7 @@ XMN0  TAIL SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 
 
 * Input pair. XMN1 (BL) is the planted fault: 0.84 um against XMN2's 2.5 um, both 0.5 um long, so
 * XB discharges slower than XBB for equal inputs. Geometry scaled with its width.
-XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.087 pd=1.78 ps=0.89
 XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
 * Cross-coupled NMOS and PMOS, as in nutick_sa.

@@ -326,3 +326,9 @@ pJ a read).
   offset sigma 9.87 mV; least step 28.2 mV at fs_cold and 33.0 at ss_cold, code 0 at most 62.8 mV at
   ff_hot, split_sweep). 5.92 pJ is inside the row but not under the project's 5.4 pJ aim
   (signoff/pending).
+- **The weak-column case stopped moving the calibration.** With the amplifiers' 1.6 um tail, the
+  planted amplifier (0.84 um input device, +268.3 mV of offset at tt, sa_offset_weak) read clean at
+  code 0 (weak_column at tt: first_clean_code 0, errors 0): the lighter tail integrates longer while
+  the bitlines go on splitting. Fix, in the test input alone (tests/cases/nutick_sa_weak.spice): a
+  0.6 um device, +448.3 mV at tt, first_clean_code 1, code 5, errors 0 (weak_column at tt; 0.5 um,
+  +558.3 mV, gave the same codes).
