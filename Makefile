@@ -61,8 +61,10 @@ signoff: cosim weak layout
 	@status=0; $(MAKE) -j$(words $(RUNS)) --output-sync=target $(RUNS) || status=1; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
 
+# The drawn replica column's configuration runs on two cores, beside the macro's on all of them.
+SIGNOFF_JOBS_replica := -j 2
 signoff-%:
-	signoff run signoff/$*.toml
+	signoff run $(SIGNOFF_JOBS_$*) signoff/$*.toml
 
 # The project's own tests (one core, about 1.5 minutes) run beside signoff's runs, which wait on
 # nothing of theirs; each target's output is printed whole when it ends. Any failing fails.

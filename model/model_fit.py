@@ -222,12 +222,36 @@ BENIGN = (
 )
 
 
+# ngspice's operating point: when dynamic gmin stepping fails it goes on to true gmin stepping, then
+# source stepping; a failed stepping is no failure of the point if a later one in the same run of
+# stepping messages completes
+STEPPING_FAILED = re.compile(r"^Warning: (Dynamic gmin|True gmin|Source) stepping failed$")
+STEPPING_DONE = re.compile(r"^Note: (True gmin|Source) stepping completed$")
+STEPPING_LINE = re.compile(r"^(Warning|Note): .*stepping")
+
+
 def check_log(text, name):
     """Raise on any line of an ngspice log that reports an error or a failed measure."""
-    bad = [line for line in text.splitlines()
-           if ERROR_LINE.search(line) and not any(b.match(line.strip()) for b in BENIGN)]
+    lines = [line.strip() for line in text.splitlines()]
+    bad = []
+    for i, line in enumerate(lines):
+        if not ERROR_LINE.search(line) or any(b.match(line) for b in BENIGN):
+            continue
+        if STEPPING_FAILED.match(line) and stepping_recovered(lines[i + 1:]):
+            continue
+        bad.append(line)
     if bad:
         raise FitError(f"{name}: ngspice reports: " + " | ".join(bad[:5]))
+
+
+def stepping_recovered(after):
+    """True when the stepping messages that follow a failed stepping include one that completed."""
+    for line in after:
+        if not STEPPING_LINE.match(line):
+            return False
+        if STEPPING_DONE.match(line):
+            return True
+    return False
 
 
 def run_ngspice(deck, workdir, name):

@@ -400,6 +400,26 @@ def test_benign_warning_passes():
         mf.check_log("doAnalyses: TRAN:  Timestep too small\n", "case")
 
 
+def test_operating_point_stepping_that_recovers_passes_and_one_that_does_not_fails():
+    head = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    # the slice at ff_hot (CI of 2026-12-26): true gmin stepping completed the point
+    mf.check_log(head + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+                 "RESULT code 15 tsae 1.26E-09\n", "case")
+    # true gmin failed too, source stepping completed
+    mf.check_log(head + "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                 "Note: Starting source stepping\nNote: Source stepping completed\n", "case")
+    # nothing completed
+    with pytest.raises(mf.FitError, match="Dynamic gmin stepping failed"):
+        mf.check_log(head + "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                     "Note: Starting source stepping\nWarning: Source stepping failed\n", "case")
+    # a completion that comes after other output belongs to another point
+    with pytest.raises(mf.FitError):
+        mf.check_log(head + "RESULT code 0 tsae 1.1E-09\nNote: True gmin stepping completed\n", "case")
+    # the log ends after the failure
+    with pytest.raises(mf.FitError):
+        mf.check_log(head, "case")
+
+
 def test_wrdata_missing_column_and_nan(tmp_path):
     p = tmp_path / "a.txt"
     p.write_text(" v-sweep i(vbl) v(wl)\n 0 -1e-6 0\n 0.1 -2e-6 0\n 0.2 -3e-6 0\n")

@@ -4,7 +4,7 @@
     $PYTHON_EXE tools/plot_layout.py build/layout/nutick_replica.gds docs/replica_layout.png
 
 Needs KLayout's Python module (the machine's $PYTHON_EXE has it). Shows the wells, diffusion,
-poly, local interconnect and metals 1 to 3 of the top cell, whole, at 1600 pixels wide. A missing
+poly, local interconnect and metals 1 to 3 of the top cell, whole, at 1000 pixels wide. A missing
 GDS, a GDS without the top cell or a failed render ends it with a non-zero status.
 """
 
@@ -57,7 +57,7 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
     box = layout.cell(TOP).dbbox()
-    width = 1600
+    width = 1000
     height = max(1, int(width * box.height() / box.width()))
     view.save_image(str(png), width, height)
     if not png.is_file() or png.stat().st_size == 0:

@@ -40,7 +40,9 @@ def main():
                  for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) == 8:
             table[cells[0]] = cells
-    print(f"From `{run}`. Every transistor figure is from the schematic: the replica column is not drawn yet.")
+    print(f"From `{run}`. The replica column is simulated from its extraction (capacitance), every other "
+          "block from its schematic; signoff calls a row met on the schematic while any block it "
+          "simulates is not drawn.")
     print()
     print("| row | worst | limit | margin | at | status |")
     print("|---|---|---|---|---|---|")

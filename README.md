@@ -7,8 +7,9 @@ calibration, in SystemVerilog, writes a checkerboard and its inverse to the cali
 code from the earliest sense-enable edge to the latest, keeps the first code at which both read back
 clean and adds four codes of guard, at start-up and whenever RECAL is raised.
 
-The whole macro is hand-written SPICE at transistor level (3,880 transistors in `nutick_core`,
-`python3 tools/count_devices.py`); the calibration logic runs beside it in ngspice through d_cosim.
+The whole macro is hand-written SPICE at transistor level (4,033 transistors in `nutick_core`,
+`python3 tools/count_devices.py`), and its replica column is drawn and simulated from its
+extraction; the calibration logic runs beside it in ngspice through d_cosim.
 The specification is held by the project's sign-off command, `signoff`, which this project needs
 (it is on the machine's PATH; `signoff help`): only a last line of **SIGNOFF PASS** is signed off.
 Everything that is not met or not built yet stands in `signoff/pending`, which CI prints.
@@ -42,10 +43,15 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
 ```
 
 One cycle at 100 MHz: a CLK rise registers the request; the access opens after the registers
-settle; on a read, RWL rises about 130 ps before WL (it skips a row's enable inverter and NOR3,
-which takes away the detector's own delay), RBL falls with 12 replica cells against its code's
-load, and when it is a threshold below VDD the detector raises SAE, which fires the sense
-amplifiers and cuts WL and RWL. SAE stays high until the precharge of the low phase restores RBL.
+settle; on a read, RWL rises ahead of WL (it skips a row's enable inverter and NOR3 and has stronger
+stages of its own, which takes away the detector's own delay), RBL falls with 16 replica cells
+against its code's load, and when it is a threshold below VDD the detector raises SAE, which fires
+the sense amplifiers and cuts WL and RWL. SAE stays high until the precharge of the low phase
+restores RBL.
+
+The replica column is drawn in Magic (`layout/nutick_replica.tcl`, `make layout`): DRC and LVS
+clean, extracted (capacitance), and every bench simulates that extraction with the rest of the
+macro as schematic. A picture, its area and wire capacitance are in the datasheet.
 
 ## Results
 
@@ -94,7 +100,8 @@ project's root:
     bash tools/setup.sh && make march     # main job: the whole macro's march at typical
     bash tools/setup.sh && make test      # tests: build, own tests, signoff run, open items
 
-`make energy-split` gives each block's energy per read at tt (bench energy_split, two copies of
+`make layout` draws the replica column into build/layout (GDS and its extraction; `make test`
+builds it). `make energy-split` gives each block's energy per read at tt (bench energy_split, two copies of
 the macro side by side, one with a supply for each block); `make crossings` runs the blocks' short
 benches and split_sweep once, outside CI, at the crossings of `benches/crossings.corners.toml`.
 Both are recorded in the datasheet.

@@ -31,18 +31,60 @@ data kept there does not survive a reset or a RECAL; rows 0 to 14 are never touc
 ## Operation
 
 A CLK rise registers the request. On a read, the wordline and the replica wordline enables rise
-together; the replica wordline skips the enable inverter and the NOR3 of a row, so it rises ahead of the
-wordline (by about 130 ps at tt, rowdec_check), which takes away the detector's own delay. The
-replica bitline, a data column's length with 12 replica cells on it and a bank of 0 to 15 identical
-slices (each 44 of the bitcell's access devices behind a transmission gate) that the code joins,
-falls to the detector's trip, which raises SAE. SAE fires the 16 StrongARM sense amplifiers, cuts
-both wordlines and stays high until the CLK fall, when the precharge restores the bitlines while the
-output latches hold Q. On a write, the column drivers pull one bitline of each column low while the
+together; the replica wordline skips the enable inverter and the NOR3 of a row and has stronger
+stages of its own (nutick_rwldrv), so it rises ahead of the wordline (by 137 ps at tt, model_fit's
+slice on the extraction, below), which takes away the detector's own delay. The replica bitline, a
+data column's length with 16 replica cells on it and a bank of 0 to 15 identical slices (each 44 of
+the bitcell's access devices behind a transmission gate) that the code joins, falls to the
+detector's trip, which raises SAE. SAE fires the 16 StrongARM sense amplifiers, cuts both wordlines
+and stays high until the CLK fall, when the precharge restores the bitlines while the output
+latches hold Q. On a write, the column drivers pull one bitline of each column low while the
 wordline is high.
 
 Calibration: at reset or a RECAL edge READY falls; for code 0 to 15 the logic writes 0x5555 to row
 15, reads it, writes 0xAAAA, reads it; the first code at which both read clean is first clean, and
 CODE = first clean + 4 (four codes of guard). It takes at most 68 cycles.
+
+## The replica column, drawn
+
+`layout/nutick_replica.tcl` draws nutick_replica in Magic (`make layout`, into build/layout; the
+GDS is not committed) from the kit's generated devices (`magic::gencell`) and the kit's standard
+cells, with straight runs of metal 1 to 3 of its own:
+
+![the drawn replica column](replica_layout.png)
+
+(`$PYTHON_EXE tools/plot_layout.py build/layout/nutick_replica.gds docs/replica_layout.png`: wells,
+diffusion, poly, li and metals 1 to 3 of the top cell.)
+
+- **Column** (right): RBL is a metal 2 line along 16 rows at 2.2 um, the pitch taken for a
+  logic-rule drawing of nutick_bitcell (an estimate; no bitcell is drawn), so RBL runs a data
+  column's length; each row is a replica cell (access device on RWL, pull-down with its gate at
+  VDD, the second access device for RWL's load). Below it, at the end of RBL that faces the sense
+  amplifiers' row: RBL's precharge, the detector and SAE driver (18 um as 12 pfets of 1.5 um, and
+  its 0.84 um nfet), and the kit's inv_1 and a21o_1 that cut RWL.
+- **Load bank** (left): 17 identical slices up RBL at 3.0 um, all in one orientation: a dummy at
+  each end, then group 0 (1 slice), 1 (2), 2 (4) and 3 (8). A slice is the unit (44 fingers of the
+  bitcell's access device, 0.42/0.50 um, drains on the group node by metal 3 over the unit), the
+  transmission gate to RBL and the group node's precharge; a group's node strap (metal 2) runs its
+  slices' length and no more. The switch drivers are the kit's inv_2, inv_4, inv_8 and inv_16, two a
+  group, in one cell row below the bank; their gate lines run up over the units in metal 2.
+- **Ports** VDD, VSS, PCH_N, RDACC, RWL, RCR0 to RCR3, RWLEN and SAE are labelled on metal in the
+  top cell along its bottom edge.
+
+signoff/replica.toml (kind analog) holds it: DRC (Magic's full rules and the kit's KLayout deck),
+LVS (Magic and netgen against cells/nutick_replica.spice), the extraction (capacitance) and the row
+replica_bad_codes on bench replica_codes; its figures are in the CI run below. `make layout` also
+writes Magic's extraction of the flattened top cell the way signoff extracts it, and
+tools/merge_parallel.py writes each set of parallel fingers as one instance with their junctions
+summed (991 transistors become 86 instances): that netlist is the one both configurations give as
+`extracted`, so every bench of signoff/nutick.toml simulates the drawn column.
+
+Extracted (Magic, capacitance; `make layout`, 2026-12-26): area 3677.9 um^2 (58.0 x 63.5 um;
+signoff's figure nutick_replica.area_um2); wire capacitance on RBL 33.4 fF (17.5 fF of it
+coupling to the bank's own nodes), on SAE 7.6 fF (the replica's part; the core adds its 10 fF
+estimate across the columns), on RWL 20.4 fF, on a group node 11.9 fF a slice, 417 fF on all nets.
+RBL's run along the 16 rows alone, extracted the same way, is 5.86 fF on 35.4 um (0.166 fF/um):
+the data bitlines' wire estimate in nutick_array is that per um over 43.2 um, 7.2 fF.
 
 ## Figures
 
