@@ -55,42 +55,47 @@ macro as schematic. A picture, its area and wire capacitance are in the datashee
 
 ## Results
 
-From `signoff run signoff/nutick.toml` in CI (`.ci/run` on a clean clone of commit 50d87b2 with an
-empty HOME, 2026-12-26 from 01:33 UTC, 28.4 min on 8 cores, 189.6 CPU-minutes of ngspice). Every
-transistor figure is from the schematic: the replica column is not drawn yet.
+From `signoff run` on each configuration in CI (`.ci/run` on a clean clone of commit 5ad83f5 with an
+empty HOME, 2026-12-26 from 07:22 UTC: CI run B of the datasheet). The replica column is
+simulated from its extraction (capacitance), every other block from its schematic; signoff calls
+a row met on the schematic while any block it simulates is not drawn.
 
 | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|
-| access_ns | 2.466 ns | <= 5 ns | +2.534 | ss_cold | met on the schematic |
-| split_mv | 274.1 mV | >= 100 mV | +174.1 | fs_cold | met on the schematic |
-| sa_offset_sigma_mv | 9.038 mV | <= 12 mV | +2.962 | tt, sigma of 30 samples | met on the schematic |
+| access_ns | 2.495 ns | <= 5 ns | +2.505 | ss_cold | met on the schematic |
+| split_mv | 210.1 mV | >= 100 mV | +110.1 | fs_cold | met on the schematic |
+| sa_offset_sigma_mv | 9.87 mV | <= 12 mV | +2.13 | tt, sigma of 30 samples | met on the schematic |
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
-| read_energy_pj | 5.832 pJ | <= 6 pJ | +0.1675 | tt | met on the schematic |
-| model_split_error | 0.256  | <= 1  | +0.744 | tt | met on the schematic |
-| split_step_mv | 38.77 mV | >= 25 mV | +13.77 | fs_cold | met on the schematic |
+| read_energy_pj | 5.917 pJ | <= 6 pJ | +0.0833 | tt | met on the schematic |
+| model_split_error | 0.8577  | <= 1  | +0.1423 | ss_cold | met on the schematic |
+| split_step_mv | 28.17 mV | >= 25 mV | +3.17 | fs_cold | met on the schematic |
 | first_clean_code | 0  | <= 11  | +11 | tt | met on the schematic |
-| access_tt_stretch_ns (stretch) | 1.568 ns | <= 3 ns | +1.432 | tt | met on the schematic (stretch) |
+| access_tt_stretch_ns (stretch) | 1.579 ns | <= 3 ns | +1.421 | tt | met on the schematic (stretch) |
 | recal_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
 | cal_bench_failures | 0  | <= 0  | +0 | tt | met |
 | cal_reset_unknowns | 0  | <= 0  | +0 | tt | met |
 | cal_setup_slack_ns | 0.5527 ns | >= 0 ns | +0.5527 | tt | met |
 | cal_hold_slack_ns | 0.1287 ns | >= 0 ns | +0.1287 | tt | met |
 | cal_route_violations | 0  | <= 0  | +0 | tt | met |
+| replica_bad_codes (signoff/replica.toml) | 0 | <= 0 | +0 | every corner | met, extracted |
 
-That run's verdict was **SIGNOFF PASS**: every row met at every corner, and both planted faults
-caught. Rows of the project's own configuration (`signoff/nutick.toml`), all met in that run: the
-split at replica code 0 at most 90 mV at every corner (largest column 16.1 mV at ss_cold to 79.4 mV
-at ff_hot, split_sweep); `sae_bad_cycles`, `late_bits` and `q_bad_reads` 0 at every corner (march);
-the replica column alone raises SAE once a read and later at each code 0 to 15 at every corner
-(replica_codes, row `replica_code_order`); the weak column at tt, a planted amplifier with a 308 mV
-offset in one column, calibrates to first clean code 1 and reads clean. Per-corner figures, the
-weak column, the mismatch march, the crossings and read energy by block are in the datasheet
-(`docs/datasheet.md`). What is not met or not built yet (the replica column's layout and its
-configuration, the planted layout fault, sa_offset's SAE from the replica's own detector, the
-read-energy margin at tt, the res and cap crossings) stands in `signoff/pending`; until the replica
-column is drawn, every row whose limit names an extracted replica column holds on the schematic
-only.
+(printed by `tools/results_table.py` from that run, and the replica configuration's row)
+
+That run's verdicts were **SIGNOFF PASS** on both configurations: every row met at every corner,
+DRC 0 and LVS match on the drawn column (area 3677.9 um^2), and all four planted faults caught
+(`precharge_gate_on_wen` and `cal_guard_three` in signoff/nutick.toml; `bank_bits_reversed` and
+`group_rows_slip`, which LVS catches, in signoff/replica.toml). It took 33.0 min on 8 cores (over
+the 30 min aim; a read-energy bench of this project ran beside it for its first 15 minutes) and
+196.1 CPU-minutes of ngspice. Rows of the project's own configuration, all met in that run: the
+split at replica code 0 at most 90 mV at every corner (largest column 36.9 mV at ss_cold to 82.7 mV
+at sf_hot, split_sweep); `sae_bad_cycles`, `late_bits` and `q_bad_reads` 0 at every corner
+(march); the weak column at tt, a planted amplifier with a 448 mV offset in one column, calibrates
+to first clean code 1 and reads clean. Per-corner figures (schematic against extracted), the drawn
+column, the model, the weak column and read energy by block are in the datasheet
+(`docs/datasheet.md`). What is not met or not built yet (sa_offset's SAE from the replica's own
+detector, the read-energy margin at tt, the res and cap crossings on the extraction) stands in
+`signoff/pending`.
 
 ## Use
 

@@ -4,9 +4,10 @@
 calibration row, a replica-bitline sense-enable timed by a 4-bit code that the macro calibrates
 itself at power-on and on request. One supply of 1.62 to 1.98 V; -40 to 125 C; 100 MHz.
 
-Status: every figure below is from simulation of the schematic in ngspice 45 (the replica column is
-not drawn yet, so no figure is from an extracted layout) and names the run that made it. Only a
-`signoff` verdict of SIGNOFF PASS is signed off; the open items are in `signoff/pending`.
+Status: the replica column is drawn (layout/nutick_replica.tcl) and simulated from its extraction
+(capacitance); every other block is simulated from its schematic, in ngspice 45. Each figure names
+the run that made it and says which. Only a `signoff` verdict of SIGNOFF PASS is signed off; the
+open items are in `signoff/pending`.
 
 ## Pins
 
@@ -88,159 +89,159 @@ the data bitlines' wire estimate in nutick_array is that per um over 43.2 um, 7.
 
 ## Figures
 
-From `signoff run signoff/nutick.toml` in CI (`.ci/run` on a clean clone of commit 50d87b2 with an
-empty HOME, 2026-12-26 from 01:33 UTC, 28.4 min on 8 cores, 189.6 CPU-minutes of ngspice):
-schematic, ngspice 45, the five corners of the locked limits (tt 1.8 V 27 C; ss_cold 1.62 V -40 C;
-ff_hot 1.98 V 125 C; sf_hot 1.62 V 125 C; fs_cold 1.62 V -40 C). Its verdict was **SIGNOFF PASS**:
-every row met at every corner, and both planted faults caught.
+From `signoff run signoff/nutick.toml` and `signoff run signoff/replica.toml` in CI (`.ci/run` on
+a clean clone of commit 5ad83f5 with an empty HOME, 2026-12-26 from 07:22 UTC; CI run B below;
+SIGNOFF PASS on both, 33.0 min on 8 cores, 196.1 CPU-minutes of ngspice):
+ngspice 45, the five corners of the locked limits (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot
+1.98 V 125 C; sf_hot 1.62 V 125 C; fs_cold 1.62 V -40 C). The replica column is simulated from its
+extraction (capacitance) and every other block from its schematic; signoff calls a row "met on the
+schematic" while any block it simulates is not drawn. The CI run before it (A, commit 99320d3,
+2026-12-26 from 06:36 UTC, the same circuits) failed on model_split_error at ff_hot alone, where
+model_fit stopped on ngspice's "Dynamic gmin stepping failed" in the slice although true gmin
+stepping then completed the operating point; model_fit's log check now takes that (tests). Every
+march, sa_offset, snm, recal, weak-column, model and replica_codes figure of the two runs is the
+same to the printed digit; split_sweep is not: its least step at ss_cold was 40.1 mV in run A and
+34.4 mV in run B, code 0 at ss_cold 34.4 and 36.9 mV, and the other corners moved by under 3.1 mV
+(fs_cold's row figure 28.17 mV in both). Each CI run draws and extracts the column anew, and
+Magic's extraction need not list the same elements in the same order; split_sweep, on its 100 ps
+largest step, is the bench that moved with netlist order before (Simulation settings). Not looked
+into further.
 
 | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|
-| access_ns | 2.466 ns | <= 5 ns | +2.534 | ss_cold | met on the schematic |
-| split_mv | 274.1 mV | >= 100 mV | +174.1 | fs_cold | met on the schematic |
-| sa_offset_sigma_mv | 9.038 mV | <= 12 mV | +2.962 | tt, sigma of 30 samples | met on the schematic |
+| access_ns | 2.495 ns | <= 5 ns | +2.505 | ss_cold | met, extracted replica column |
+| split_mv | 210.1 mV | >= 100 mV | +110.1 | fs_cold | met, extracted replica column |
+| sa_offset_sigma_mv | 9.87 mV | <= 12 mV | +2.13 | tt, sigma of 30 samples | met on the schematic |
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
-| march_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
-| read_energy_pj | 5.832 pJ | <= 6 pJ | +0.1675 | tt | met on the schematic |
-| model_split_error | 0.256  | <= 1  | +0.744 | tt | met on the schematic |
-| split_step_mv | 38.77 mV | >= 25 mV | +13.77 | fs_cold | met on the schematic |
-| first_clean_code | 0  | <= 11  | +11 | tt | met on the schematic |
-| access_tt_stretch_ns (stretch) | 1.568 ns | <= 3 ns | +1.432 | tt | met on the schematic (stretch) |
-| recal_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
+| march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column |
+| read_energy_pj | 5.917 pJ | <= 6 pJ | +0.0833 | tt | met, extracted replica column |
+| model_split_error | 0.8577  | <= 1  | +0.1423 | ss_cold | met, extracted replica column |
+| split_step_mv | 28.17 mV | >= 25 mV | +3.17 | fs_cold | met, extracted replica column |
+| first_clean_code | 0  | <= 11  | +11 | tt | met, extracted replica column |
+| access_tt_stretch_ns (stretch) | 1.579 ns | <= 3 ns | +1.421 | tt | met, extracted replica column (stretch) |
+| recal_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column |
 | cal_bench_failures | 0  | <= 0  | +0 | tt | met |
 | cal_reset_unknowns | 0  | <= 0  | +0 | tt | met |
 | cal_setup_slack_ns | 0.5527 ns | >= 0 ns | +0.5527 | tt | met |
 | cal_hold_slack_ns | 0.1287 ns | >= 0 ns | +0.1287 | tt | met |
 | cal_route_violations | 0  | <= 0  | +0 | tt | met |
+| replica_bad_codes (signoff/replica.toml) | 0 | <= 0 | +0 | every corner | met, extracted |
 
-(printed by `tools/results_table.py` from that run)
+(the first 16 lines printed by `tools/results_table.py` from run B, with "extracted replica
+column" written where the row's benches simulate it; the last from replica.toml in the same run.)
 
-Per corner, the same run:
+Per corner, run B against the last CI run on the schematic replica (commit 50d87b2, 2026-12-26
+from 01:33 UTC; schematic -> extracted):
 
 | row | unit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
-| access_ns | ns | 1.568 | 2.466 | 1.243 | 1.92 | 1.92 |
-| split_mv | mV | 318.5 | 323.4 | 282.8 | 292.1 | 274.1 |
-| sa_offset_sigma_mv | mV | 9.038 | - | - | - | - |
-| read_snm_mv | mV | 505.1 | 468.2 | 505.8 | 413.6 | 486 |
-| march_errors | bits | 0 | 0 | 0 | 0 | 0 |
-| read_energy_pj | pJ | 5.832 | - | - | - | - |
-| model_split_error |  | 0.256 | 0.1327 | 0.2465 | 0.1969 | 0.2363 |
-| split_step_mv | mV | - | 41.51 | - | - | 38.77 |
-| first_clean_code |  | 0 | 0 | 0 | 0 | 0 |
-| access_tt_stretch_ns | ns | 1.568 | - | - | - | - |
-| recal_errors | bits | 0 | - | - | - | - |
-| cal_bench_failures |  | 0 | - | - | - | - |
-| cal_reset_unknowns |  | 0 | - | - | - | - |
-| cal_setup_slack_ns | ns | 0.5527 | - | - | - | - |
-| cal_hold_slack_ns | ns | 0.1287 | - | - | - | - |
-| cal_route_violations |  | 0 | - | - | - | - |
+| access_ns | ns | 1.568 -> 1.579 | 2.466 -> 2.495 | 1.243 -> 1.249 | 1.920 -> 1.945 | 1.920 -> 1.929 |
+| split_mv | mV | 318.5 -> 263.4 | 323.4 -> 271.8 | 282.8 -> 226.9 | 292.1 -> 271.7 | 274.1 -> 210.1 |
+| sa_offset_sigma_mv | mV | 9.038 -> 9.870 | - | - | - | - |
+| read_snm_mv | mV | 505.1 -> 505.1 | 468.2 -> 468.2 | 505.8 -> 505.8 | 413.6 -> 413.6 | 486.0 -> 486.0 |
+| march_errors | bits | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 |
+| read_energy_pj | pJ | 5.832 -> 5.917 | - | - | - | - |
+| model_split_error |  | 0.256 -> 0.769 | 0.133 -> 0.858 | 0.247 -> 0.841 | 0.197 -> 0.686 | 0.236 -> 0.686 |
+| split_step_mv | mV | - | 41.51 -> 34.39 | - | - | 38.77 -> 28.17 |
+| first_clean_code |  | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 |
+| recal_errors | bits | 0 -> 0 | - | - | - | - |
+| replica_bad_codes (replica_code_order on the schematic) |  | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 |
 
-(printed by `tools/results_table.py --corners` from that run). The same run, figures that the
-specification does not hold at every corner or that rows of the project's own configuration hold
-(printed by the benches in that run):
+The "after" column is not the same design with its wire drawn: to meet the rows on the extraction
+the replica column has 16 replica cells in place of 12 and 44 access devices a unit, the replica
+wordline's driver has stronger stages, the data bitlines' wire estimate is 7.2 fF in place of 6,
+and the sense amplifiers (2.0 um input pair, 1.6 um tail) and the column precharge (0.64 um) are
+lighter (docs/failures.md, the replica column drawn). Figures of run B that the specification does
+not hold at every corner, or that rows of the project's own configuration hold:
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| split at code 0, least column, mV (split_sweep) | 58.4 | 16.1 | 78.9 | 69.4 | 32.2 |
-| split at code 0, largest column, mV (row code0_split_mv, at most 90) | 58.5 | 16.1 | 79.4 | 70.5 | 32.3 |
-| least step over codes 0 to 15, mV (split_sweep; the locked row holds ss_cold and fs_cold) | 43.5 | 41.5 | 35.9 | 42.7 | 38.8 |
-| split at code 15, mV (split_sweep) | 1196.7 | 1360.0 | 968.6 | 1006.1 | 1092.3 |
+| split at code 0, least column, mV (split_sweep) | 63.2 | 36.9 | 62.6 | 82.3 | 42.5 |
+| split at code 0, largest column, mV (row code0_split_mv, at most 90) | 63.2 | 36.9 | 62.7 | 82.7 | 42.6 |
+| least step over codes 0 to 15, mV (split_sweep; the locked row holds ss_cold and fs_cold) | 35.9 | 34.4 | 27.8 | 34.7 | 28.2 |
+| split at code 15, mV (split_sweep) | 1060.0 | 1186.7 | 900.0 | 952.8 | 878.8 |
 | first clean code / calibrated code (march) | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 |
-| read energy, pJ (march; the row holds tt) | 5.832 | 4.620 | 8.099 | 4.686 | 4.697 |
+| read energy, pJ (march; the row holds tt) | 5.917 | 4.698 | 8.095 | 4.762 | 4.764 |
 | sae_bad_cycles, late_bits, q_bad_reads (march; rows, at most 0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| RDACC to SAE at code 0 / 15, ps (replica_codes: the replica column alone) | 439.3 / 707.6 | 663.0 / 1107.8 | 368.6 / 556.8 | 544.8 / 865.3 | 511.0 / 811.7 |
-| least increase of that delay from a code to the next, ps; bad_codes (row replica_code_order, at most 0) | 16.4; 0 | 26.9; 0 | 11.8; 0 | 20.3; 0 | 18.7; 0 |
+| RDACC to SAE at code 0 / 15, ps (replica_codes, signoff/replica.toml, extracted) | 443.6 / 674.6 | 683.0 / 1051.0 | 365.2 / 540.5 | 553.0 / 848.8 | 521.7 / 757.7 |
+| least increase of that delay from a code to the next, ps; bad_codes (row replica_bad_codes) | 12.7; 0 | 20.2; 0 | 9.7; 0 | 16.8; 0 | 13.8; 0 |
 
 Every least step of the split is from code 0 to 1. weak_column at tt (rows at tt): first clean
-code 1, code 5, errors 0, with the planted amplifier's offset at 308.3 mV (sa_offset_weak). Read
-energy at tt, 5.83 pJ, is inside the 6 pJ limit but not under the 5.4 pJ that a 10 % margin would
-leave (signoff/pending; Read energy by block). Faults: `bank_bits_reversed` (the replica generator
-wires group g's switch to code bit 3 - g) fails replica_code_order at every corner, and
-`cal_guard_three` fails cal_bench_failures (faults check, same run).
-The planted circuit fault that moves a figure of the model, `precharge_gate_on_wen` (BL's precharge
-pfet in the column I/O gated by WEN in place of PCH_N, so that it stays on through every read and
-holds BL up against the read cell; a write still turns it off), came after that run and must fail
-model_split_error at every corner. On a copy of the project with `patch -p1 <
-tests/faults/precharge_gate_on_wen.patch`, `signoff sim signoff/nutick.toml model_fit --corner C`
-(schematic, one run a corner, 2026-12-26 from 03:45 UTC) gave split_error_ratio 14.7 at tt, 13.4 at
-ss_cold, 15.0 at ff_hot, 15.7 at sf_hot and 14.0 at fs_cold, code 15 setting it at each; the same
-command on the project as it is gave 0.256 at tt and 0.133 at ss_cold. At tt the slice split 145,
-376 and 408 mV at codes 0, 8 and 15 against the model's 57, 783 and 1306 mV. The model misses it
-because its data bitline carries the read cell's current alone, and model_fit's bitline capacitance
-bench, which runs the column I/O with PCH_N high and WEN low (the pfet on), takes the pfet's steady
-current off each step as a leak; all that reaches the model is a C_BL of 13.40 fF in place of
-15.17 fF at tt, which raises its split.
-
-Against the CI run of 2026-12-25 from 20:40 UTC (the same transistors, before the wordline drivers
-became cells of their own), every march, snm, sa_offset, recal and weak-column figure repeats to the
-printed digit. split_sweep moved by up to 1.6 mV (fs_cold: code 0 30.7 to 32.3 mV, least step 40.3
-to 38.8 mV; ff_hot code 0 79.0 to 79.4 mV): the netlist's devices are the same, but their order in
-it, and so ngspice's solution path, is not; split_sweep, on its default 100 ps largest step, is the
-bench that shows it (a 1 ns step moved single codes by up to 5.7 mV, Simulation settings).
+code 1, code 5, errors 0, with the planted amplifier's offset at 448.3 mV (sa_offset_weak).
+replica.toml: DRC 0 (Magic's full rules and the kit's KLayout deck), LVS match, the extraction,
+area 3677.9 um^2. Faults: in signoff/nutick.toml `precharge_gate_on_wen` (BL's precharge pfet gated
+by WEN, a circuit slip the model does not follow) must fail model_split_error at every corner, and
+`cal_guard_three` cal_bench_failures; in signoff/replica.toml `bank_bits_reversed` (the replica
+generator wires group g's first driver to code bit 3 - g) and `group_rows_slip` (the layout
+script's group table ends group 2 one slice early) must fail LVS. Run A caught both of
+replica.toml's; its nutick.toml faults check could not judge `precharge_gate_on_wen` while the row
+failed without it. On a copy with the fault and the log check as in run B, `signoff sim
+signoff/nutick.toml model_fit --corner tt` gave split_error_ratio 8.61 (2026-12-26, before run B).
 
 ## Curves
 
-Bitline split at SAE against the replica code, whole core (split_sweep, the CI run above, at the
-five corners; `python3 tools/plot_split_sweep.py` on the run's folder):
+Bitline split at SAE against the replica code, whole core on the extracted replica column
+(split_sweep, CI run B, at the five corners; `python3 tools/plot_split_sweep.py` on the run's
+folder):
 
 ![split against code, transistors](split_sweep.png)
 
-The split model (lines) against the transistors of a sense-path slice (circles) at each corner
-(model_fit, the run named under the figure; model/plot_split.py). The model also gives the first
-clean code on a -3 sigma cell with the worst of 16 sense-amplifier offsets, and the read-failure
-probability at code 0 (model_fit.json):
+The split model (lines) against the transistors of a sense-path slice (circles) at each corner,
+on the extracted replica column (model_fit in CI run B; `python3 model/plot_split.py` on the run's
+model_fit.json files). The model takes its replica parameters from the extraction: model_fit's
+decks include the netlist that signoff gives, whose nutick_replica is the extracted one, so C_RBL0,
+C_LSB, the group nodes and the detector's stage below are the drawn column's. The model also gives
+the first clean code on a -3 sigma cell with the worst of 16 sense-amplifier offsets, and the
+read-failure probability at code 0 (model_fit.json):
 
 ![split against code, model](split_vs_code.png)
 
-Model figures at each corner (model_fit in the CI run above; the figure above is drawn from the
-same run's model_fit.json files with `python3 model/plot_split.py`; the sense-amplifier offset sigma
-the model takes is the sa_offset row's 9.04 mV):
+Model figures at each corner (model_fit in CI run B; the sense-amplifier offset sigma the model
+takes is the sa_offset row's 9.87 mV):
 
 | corner | split error ratio (worst code) | model / transistors at code 0, 8, 15 (mV) | first clean (model) | first clean, -3 sigma cell and worst of 16 offsets | split on that cell at its calibrated code, less the worst offset (mV) | log10 P(fail), worst of 16 columns, code 0 | RWL advance (ps) | C_RBL0 / C_LSB (fF) | I_cell / I_RBL (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.256 (0) | 50 / 52 ; 718 / 717 ; 1245 / 1260 | 0 | 0 | 312 | -6.0 | 131 | 54.0 / 16.9 | 80.2 / 962 |
-| ss_cold | 0.133 (15) | 10 / 11 ; 809 / 818 ; 1388 / 1417 | 0 | 1 | 409 | -0.0 | 207 | 55.3 / 18.2 | 63.1 / 757 |
-| ff_hot | 0.247 (0) | 68 / 66 ; 571 / 554 ; 991 / 993 | 0 | 0 | 270 | -10.9 | 100 | 57.8 / 15.6 | 91.4 / 1097 |
-| sf_hot | 0.197 (0) | 63 / 65 ; 618 / 612 ; 1045 / 1052 | 0 | 0 | 282 | -9.5 | 158 | 55.0 / 15.5 | 54.0 / 648 |
-| fs_cold | 0.236 (0) | 24 / 26 ; 611 / 618 ; 1105 / 1129 | 0 | 1 | 313 | -1.1 | 160 | 54.6 / 18.8 | 66.3 / 796 |
+| tt | 0.769 (8) | 49 / 51 ; 653 / 586 ; 1173 / 1098 | 0 | 0 | 270 | -5.7 | 137 | 69.7 / 23.9 | 80.2 / 1283 |
+| ss_cold | 0.858 (8) | 24 / 26 ; 748 / 663 ; 1310 / 1244 | 0 | 1 | 378 | -1.2 | 202 | 70.6 / 24.6 | 63.1 / 1010 |
+| ff_hot | 0.841 (8) | 48 / 47 ; 530 / 470 ; 975 / 910 | 0 | 0 | 226 | -5.3 | 112 | 73.1 / 23.1 | 91.4 / 1462 |
+| sf_hot | 0.686 (8) | 69 / 71 ; 609 / 552 ; 1044 / 985 | 0 | 0 | 271 | -11.1 | 165 | 70.8 / 23.1 | 54.0 / 864 |
+| fs_cold | 0.686 (8) | 30 / 33 ; 512 / 464 ; 954 / 895 | 0 | 1 | 254 | -2.0 | 160 | 70.2 / 25.0 | 66.3 / 1061 |
 
-The model's error is at most 0.26 of its bar at every corner; at four corners code 0 sets it, where
-the bar is the 10 mV floor. Before the model read the load groups' capacitance with RBL and every
-group node driven together (docs/failures.md), it ran 17-19 % fast on the replica at ss_cold
-(1.279 there, the CI run of 2026-12-25 from 20:40 UTC): at ss_cold a group's transmission gate
-barely conducts with both ends near mid-rail, so group 3's node stays 0.5 V above RBL 150 ps after
-WL's 50 % at code 15 on the transistors, and the model now follows that. In the same CI run every
-corner still calibrates to first clean 0 (CODE 4) without mismatch (march): 16 mV at code 0 reads
-clean at ss_cold on the nominal amplifiers. On a -3 sigma cell with the worst of 16 offsets the
-model gives first clean 1 at ss_cold and fs_cold (model_fit, same run). The guard of four codes now
-adds 265 mV at tt (split_sweep in the same run: 323.3 mV at code 4, 58.4 mV at code 0, least
-column), against about 200 mV on the first replica column, whose code 0 already gave 490 to 620 mV.
+On the extraction the model runs 7 to 13 % above the transistors at code 8 at every corner (ratio
+0.69 to 0.86 of its bar), against 0.13 to 0.26 on the schematic replica (the CI run of 2026-12-26
+from 01:33 UTC). Not looked into here beyond the figures: the drawn bank couples RBL to the groups
+that are not joined (17.5 fF in all, extraction), which the model's C(V) tables take at each code
+but not while a code's group follows RBL through its switch. The guard of four codes adds 204 mV at
+tt (split_sweep in run B: 266.8 mV at code 4 against 63.2 mV at code 0).
 
 ## Weak column (a planted test fault)
 
 The weak-column case puts a sense amplifier with a planted input offset in column 5 of the whole
-macro: tests/cases/nutick_sa_weak.spice, the product amplifier with its BL input device 0.84 um wide
-in place of 2.5 um (a deliberate test bug, not part of the product; make writes the core with it
+macro: tests/cases/nutick_sa_weak.spice, the product amplifier with its BL input device 0.6 um wide
+in place of 2.0 um (a deliberate test bug, not part of the product; make writes the core with it
 into build/weak/ with tools/gen_weak.py). The macro then calibrates through the logic and marches
 rows 0 to 3 (bench weak_column; rows weak_column_first_clean_code at least 1 and weak_column_errors
-at most 0, at tt). Every figure here is from the schematic in ngspice, 2026-12-25, on the reworked
-replica column:
+at most 0, at tt). On the extracted replica column, 2026-12-26:
 
 | run | command, corner | figures |
 |---|---|---|
-| offset of the planted amplifier | `signoff sim signoff/nutick.toml sa_offset_weak --corner tt`; the same with `--corner ss_cold,ff_hot` | +308.3 mV at tt (about 34 times the product amplifier's 9.04 mV sigma); +248.3 mV at ss_cold, +423.3 mV at ff_hot. Positive: a read of a 1 in that column needs BL above BLB by that much |
-| weak column, calibrated | `signoff sim signoff/nutick.toml weak_column --corner tt` | first_clean_code 1, code 5, errors 0; the weak column's least split at SAE, signed against the expected bit: 437.2 mV on its reads of a 1, 464.2 mV on its reads of a 0 |
-| weak column, code held at 0 | the same command in a copy of the project with `patch -p1 < tests/cases/weak_column_code0.patch` (RC to the core held at 0) and `make weak` | errors 4 (the four reads of a 1 in the weak column, of its eight reads); the calibration found no clean code (first_clean_code 16, cal_fail 1, code 15, which the patch keeps from the core); the weak column's least split at SAE 67.5 mV on its reads of a 1, 50.6 mV on its reads of a 0 |
+| offset of the planted amplifier | `signoff sim signoff/nutick.toml sa_offset_weak --corner tt` (and CI run B) | +448.3 mV at tt, about 45 times the product amplifier's 9.87 mV sigma |
+| weak column, calibrated | `signoff sim signoff/nutick.toml weak_column --corner tt` (and CI run B) | first_clean_code 1, code 5, errors 0; the weak column's least split at SAE, signed against the expected bit: 363.0 mV on its reads of a 1, 387.2 mV on its reads of a 0 |
+| the same with a 0.84 um device | in a copy with that device (+268.3 mV at tt, sa_offset_weak) | first_clean_code 0, code 4, errors 0: the product amplifier's lighter tail integrates while the bitlines go on splitting, and 268 mV reads clean at code 0 (docs/failures.md) |
+| the same with a 0.5 um device | in a copy with that device (+558.3 mV at tt) | first_clean_code 1, code 5, errors 0 |
 
-So the calibration engages: at code 0 the weak column reads its 1s wrong, and the logic steps to
-the first code that reads it clean (1) and adds the guard. An earlier planted device of 1.25 um
-(+156.6 mV at tt) still read clean at code 0 (first_clean_code 0, weak_column at tt;
-docs/failures.md). At ss_cold (`signoff sim signoff/nutick.toml weak_column --corner ss_cold`, outside CI,
-whose rows hold the bench at tt alone): first_clean_code 1, code 5, errors 0; the weak column's
-least split at SAE 448.4 mV on its reads of a 1, 505.8 mV on its reads of a 0.
+The model beside it (model_fit in CI run B, above): its first clean code on a -3 sigma cell with
+the worst of 16 offsets is 0 (and 1 at ss_cold and fs_cold) at tt; the planted amplifier's offset lies far outside the
+offsets that the model takes. The case with the code held
+at 0 (tests/cases/weak_column_code0.patch) was not run on the extracted column; on the schematic
+replica it read the weak column's four 1s wrong (2026-12-25, weak_column at tt).
 
 ## March on mismatch samples
+
+Not rerun on the drawn replica column: the runs below are on the schematic replica before it was
+drawn (12 replica cells, the 2.5 um amplifier pair, 6 fF bitline wire). On the extraction the
+model's figures for the mismatch case are in the table of model figures above (first clean on a
+-3 sigma cell with the worst of 16 offsets, and the read-failure probability at code 0).
 
 `make march-mismatch` runs the march's deck (as the bench march_mm, which no row names, so that
 only the samples run) on the kit's statistical models through signoff's samples: MM_SAMPLES
@@ -279,6 +280,31 @@ weak column). The model's figures in that section came from model_fit before its
 1.28 there then, docs/failures.md), when its split at codes 8 and 15 ran low at ss_cold.
 
 ## Read energy by block
+
+On the drawn replica column (extracted; bench energy_split as described below, `signoff sim
+signoff/nutick.toml energy_split --corner tt`, 2026-12-26):
+
+| block | pJ a read, first design re-centred on the extraction (from 04:39 UTC, about 40 minutes of CPU) |
+|---|---|
+| sense amplifiers (16) | 2.457 |
+| replica column (RBL and the bank at code 4, the detector, SAE) | 1.301 |
+| control | 1.019 |
+| column I/O (16) | 0.996 |
+| row decoder and wordline drivers | 0.800 |
+| array | 0.0001 |
+| sum of the blocks; the single-supply copy | 6.574; 6.574 |
+| low bitline's swing; high bitline's dip | 1566 mV; 338 mV |
+| last wordline's 50 % fall after SAE's 50 % rise | 441 ps |
+
+A run on the design as it is was started beside CI run B (from 07:23 UTC) and was killed by the
+system for memory (exit -9) before it ended; the split by block of the design as it is was not
+measured.
+The first column's design had 88 access devices a unit, a 12.7 fF bitline wire estimate, the
+2.5 um amplifier pair and 1.0 um precharge devices; its march at tt gave 6.60 pJ. The march at tt
+(extracted, 2026-12-26, one run each) then gave 6.25 pJ with 44 devices a unit and the 7.2 fF
+estimate (6.32 with 56), 6.05 pJ with the 2.0 um pair, and 5.92 pJ with the 1.6 um tail and the
+0.64 um precharge devices, the design as it is (CI run B: 5.917 pJ). The runs below are on the
+schematic replica before it was drawn.
 
 Bench energy_split (`make energy-split`, schematic, tt 1.8 V 27 C): two copies of the whole macro
 make the same six reads side by side at replica code 4, the code that the calibration sets at tt

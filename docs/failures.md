@@ -332,3 +332,12 @@ pJ a read).
   the bitlines go on splitting. Fix, in the test input alone (tests/cases/nutick_sa_weak.spice): a
   0.6 um device, +448.3 mV at tt, first_clean_code 1, code 5, errors 0 (weak_column at tt; 0.5 um,
   +558.3 mV, gave the same codes).
+- **model_fit stopped at ff_hot on the extraction** (CI run of 2026-12-26 from 06:36 UTC): the
+  slice's operating point at each code printed ngspice's "Warning: Dynamic gmin stepping failed"
+  before "True gmin stepping completed", and model_fit's log check took any line with "fail" for an
+  error. Fix: a failed stepping counts when a later stepping in the same run of messages completes
+  (tests); the next CI run gave 0.841 there.
+- **CI took 40 min, then 33 min** (8 cores; 199 and 196 CPU-minutes of ngspice), over the 30 min
+  aim: the five marches hold five cores for 20 to 25 minutes, so the other benches share three, and
+  the model fault adds model_fit at five corners after them. The replica configuration now runs on
+  two cores beside the macro's. Not mended.

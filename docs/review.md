@@ -3,8 +3,9 @@
 The plan's design review found R1 to R11; a second review of the plan found S1 to S3, and a review
 of the first whole macro found V1 to V5 (read and summarised here in the project's own words). Each finding has the test or run that shows it fixed,
 and its state now. Runs named here are signoff benches (`signoff sim signoff/nutick.toml BENCH
---corner C`, or the whole `signoff run` of CI); all transistor figures are from the schematic, since
-the replica column is not drawn yet.
+--corner C`, or the whole `signoff run` of CI). The replica column is now drawn: rows V1 to V3,
+R9 and R10 give figures on its extraction (CI run B, the datasheet's Figures: a clean clone of
+commit 5ad83f5, 2026-12-26 from 07:22 UTC); the others are as recorded, on the schematic replica.
 
 | # | finding | test or run that shows it | state now |
 |---|---|---|---|
@@ -16,14 +17,14 @@ the replica column is not drawn yet.
 | R6 | RECAL could drop a user request | recal: a write and a read presented on every edge across the RECAL edge and across the reset; lost writes count 16 errors each (row recal_errors) | met: recal_errors 0 at tt (whole run of 2026-12-25 12:59 UTC) |
 | R7 | no run calibrates with mismatch | the model's first_clean and split over offset and cell mismatch; `make march-mismatch`, the march on three fixed mismatch samples at tt and at ss_cold | met: `make march-mismatch` ran three samples at tt and three at ss_cold on the reworked replica: first clean code 0, errors 0 in all six, least split 230.3 mV (ss_cold, seed 10001); the model beside them gives first clean 0 at tt and 1 at ss_cold on a -3 sigma cell with the worst of 16 offsets (datasheet, March on mismatch samples) |
 | R8 | code 0 on the wordline's rising edge | split_sweep step 0 to 1 at ss_cold and fs_cold (row split_step_mv). The plan's answer (RWL not ahead of WL, code 0 after WL is up) gave 490-620 mV at code 0 (V1); RWL now rises ahead of WL by design (rowdec_check prints the advance), and the concern is held by the step rows from code 0 | met on the schematic: RWL rises 131 ps ahead of WL at tt (rowdec_check at tt; 207 ps at ss_cold and 100 ps at ff_hot, model_fit's slice); step 0 to 1 is the least step at every corner, 41.5 mV at ss_cold, 38.8 mV at fs_cold, 35.9 mV at ff_hot (split_sweep at five corners, the CI run of 2026-12-26 from 01:33 UTC) |
-| R9 | the model's code-0 term is a difference of long delays | model_fit takes t0 from one sense-path slice at the same corner | met: model_split_error 0.256 (tt), 0.133 (ss_cold), 0.247 (ff_hot), 0.197 (sf_hot), 0.236 (fs_cold) (the CI run of 2026-12-26 from 01:33 UTC); code 0's 10 mV floor sets it at four corners (see V2) |
-| R10 | read energy lines understated | march read_energy_pj at tt (row read_energy_pj) | met: 5.83 pJ a read at tt on the reworked replica (limit 6; the CI run of 2026-12-26 from 01:33 UTC), not under the 5.4 pJ of a 10 % margin (signoff/pending); the plan's line budget is not met line by line: the bench energy_split, kept, gives each block its own supply (on the reworked replica at code 4: sense amplifiers 2.45 pJ, control 0.94, replica column 0.85, column I/O 0.82, row decoder 0.75; 5.808 pJ from one supply; `signoff sim signoff/nutick.toml energy_split --corner tt`, 2026-12-25 from 22:47 UTC); three faster wordline cuts were tried and not kept, and even an instant cut would leave about 5.42 pJ (datasheet, Read energy by block) |
+| R9 | the model's code-0 term is a difference of long delays | model_fit takes t0 from one sense-path slice at the same corner | met on the extracted replica column: model_split_error 0.769 (tt), 0.858 (ss_cold), 0.841 (ff_hot), 0.686 (sf_hot), 0.686 (fs_cold), code 8 setting it at each corner (CI run B) |
+| R10 | read energy lines understated | march read_energy_pj at tt (row read_energy_pj) | met on the extracted replica column: 5.917 pJ a read at tt (limit 6; CI run B), after the drawn column first gave 6.60 pJ (docs/failures.md); not under the 5.4 pJ of a 10 % margin (signoff/pending); per block in the datasheet |
 | R11 | timed benches can't follow a calibration of varying length | the march and recal testers run inside d_cosim, wait for READY, alternate the pattern by row, count wrong bits and end the run at DONE | met: the march and recal end at DONE at every corner (whole run of 2026-12-25 12:59 UTC) |
 | S1 | a load group off during precharge would pull RBL down on the first read after a code change | every bank group has its own precharge device, on in every low phase; split_sweep reads at codes 0..15 in order, so the read at code 8 is the first read ever made with group 3 joined, and its split and sign are judged | met: split_sweep reads code 8 first with group 3 joined; its split and the 7 to 8 step are judged with the rest (whole run of 2026-12-25 12:59 UTC) |
 | S2 | two clock edges given for capturing a user request | user requests pass straight through the mux and are captured by the core at CLK rise (set-up and hold in flow/nutick_cal.sdc); only calibration commands, RC and the mux select change at CLK fall; cal_flow times it | met: cal_flow setup slack 0.553 ns and hold slack 0.129 ns over the slow and fast corners; march and recal errors 0 (whole run of 2026-12-25 12:59 UTC) |
 | S3 | the recal row passed with no recalibration | the recal tester writes 0x0FF0 to row 15 before RECAL and counts 16 errors unless READY falls and rises again before its reset, and 16 more unless row 15 reads back a calibration word; the logic bench's planted fault `recal_pin_unconnected` (RECAL tied low in the wrapper) must fail the recal case | met: recal_errors 0 at tt, which needs READY to fall and rise again and row 15 to read back a calibration word (whole run of 2026-12-25 12:59 UTC); the planted fault gives 32 errors (`make logic-test`), after a fix to the tester's watch (docs/failures.md) |
-| V1 | the calibration never engaged: code 0 gave 490-620 mV | split_sweep at every corner prints the split at code 0 (row code0_split_mv, max 90, project's configuration); the weak_column bench: a planted weak amplifier in column 5 must move first clean above 0 and read clean (rows weak_column_first_clean_code and weak_column_errors at tt), and with the code held at 0 its reads go wrong (tests/cases/weak_column_code0.patch, one recorded run) | met on the schematic: code 0 at most 58.5 mV (tt), 16.1 (ss_cold), 79.4 (ff_hot), 70.5 (sf_hot), 32.3 (fs_cold), largest column (the CI run of 2026-12-26 from 01:33 UTC); weak_column at tt first clean 1, errors 0 (same run) and at ss_cold first clean 1, errors 0 (one run outside CI); with the code held at 0 the weak column reads its four 1s wrong (one run at tt, datasheet). Without mismatch the nominal march still calibrates to first clean 0 at every corner |
-| V2 | the model was checked only far from the limit | model_fit at every corner (row model_split_error), now with code 0 at 16-79 mV; the mismatch march (R7); the planted fault `precharge_gate_on_wen` (BL's precharge pfet gated by WEN, on through every read) must fail model_split_error | met: model_split_error at most 0.26 at every corner with code 0 at 10-68 mV on the slice (the CI run of 2026-12-26 from 01:33 UTC); the miss at ss_cold (1.28 in the CI run of 2026-12-25 from 20:40 UTC) came from the load groups' capacitance read through a transmission gate that barely conducts there, fixed in the model's bench (docs/failures.md); the mismatch march ran (R7); with the planted fault on a copy of the project, split_error_ratio 14.7 at tt, 13.4 at ss_cold, 15.0 at ff_hot, 15.7 at sf_hot, 14.0 at fs_cold (`signoff sim signoff/nutick.toml model_fit --corner C`, one run a corner, 2026-12-26; not yet in a CI run) |
-| V3 | the load bank was not built from replica access devices | nutick_replica (tools/gen_replica.py): a unit is 44 of the bitcell's access devices (0.42/0.50, gate, source and body at VSS, drain on the group node), and every group is identical slices of unit, transmission gate, its two drivers and a precharge device; split_sweep at ss_cold and fs_cold, every step >= 35 mV as the design's margin over the 25 mV row | met on the schematic: least step 41.5 mV at ss_cold and 38.8 mV at fs_cold, from code 0 up (the CI run of 2026-12-26 from 01:33 UTC); the replica column alone orders its 16 codes at every corner (replica_codes); no dummy slices in a schematic (they come with the layout) |
+| V1 | the calibration never engaged: code 0 gave 490-620 mV | split_sweep at every corner prints the split at code 0 (row code0_split_mv, max 90, project's configuration); the weak_column bench: a planted weak amplifier in column 5 must move first clean above 0 and read clean (rows weak_column_first_clean_code and weak_column_errors at tt), and with the code held at 0 its reads go wrong (tests/cases/weak_column_code0.patch, one recorded run) | met on the extracted replica column: code 0 at most 63.2 mV (tt), 36.9 (ss_cold), 62.7 (ff_hot), 82.7 (sf_hot), 42.6 (fs_cold), largest column (CI run B of 2026-12-26 from 07:22 UTC, datasheet); the drawn column first gave 494 mV at tt, re-centred with 16 replica cells and a stronger replica wordline driver (docs/failures.md). weak_column at tt first clean 1, code 5, errors 0 (same run), with the planted device at 0.6 um since a 0.84 um one (268 mV) read clean at code 0 on the lighter amplifier; the code-0 case ran on the schematic replica only (2026-12-25). Without mismatch the nominal march still calibrates to first clean 0 at every corner |
+| V2 | the model was checked only far from the limit | model_fit at every corner (row model_split_error); the mismatch march (R7); the planted fault `precharge_gate_on_wen` (BL's precharge pfet gated by WEN, on through every read) must fail model_split_error | met on the extracted replica column: model_split_error 0.769 (tt), 0.858 (ss_cold), 0.841 (ff_hot), 0.686 (sf_hot), 0.686 (fs_cold), code 8 setting it at each, the model 7-13 % above the slice there (CI run B); on the schematic replica it was at most 0.26. The fault is in signoff/nutick.toml's faults check (run B); by hand on a copy, split_error_ratio 8.61 at tt (2026-12-26). The mismatch march ran on the schematic replica only (R7, 2026-12-25) |
+| V3 | the load bank was not built from replica access devices, and its weights rest on unscaled parts | nutick_replica (tools/gen_replica.py) and its drawing (layout/nutick_replica.tcl): a unit is 44 fingers of the bitcell's access device (0.42/0.50, gate, source and body at VSS, drain on the group node); every group is identical slices of unit, transmission gate and precharge, drawn once and placed 17 times up RBL in one orientation with a dummy slice at each end; each group's node strap runs its slices' length only; the switch drivers are binary kit inverters (inv_2 to inv_16). split_sweep at ss_cold and fs_cold on the extraction, and the replica's own row replica_bad_codes (signoff/replica.toml, DRC 0, LVS match) | met on the extraction: least step 34.4 mV at ss_cold and 28.2 mV at fs_cold, from code 0 to 1 (CI run B; the row holds 25; run A gave 40.1 mV at ss_cold, the datasheet); replica_bad_codes 0 at every corner, least delay step 9.7 ps (ff_hot) to 20.2 ps (ss_cold) (replica_codes in the same run); DRC 0 and LVS match (same run). The margin at fs_cold is 3.2 mV, under the 35 mV the schematic kept for the wire: the drawn switch joins a group later than the schematic's, and a group node carries 11.9 fF of wire a slice (docs/failures.md) |
 | V4 | access and split measures could pass a broken read | benches/nutick_meas.py: access from the last crossing of Q in the read cycle; q_bad_reads counts bits whose Q crosses VDD/2 more than once or never; the march's split signed against the expected bit from the march's order; tests with a glitching Q, a Q that goes out and back, a wrong-sign split and garbled input (tests/test_nutick_meas.py); row q_bad_reads (max 0) | met: the tests pass in that CI run; q_bad_reads and late_bits 0 at every corner (the CI run of 2026-12-26 from 01:33 UTC) |
 | V5 | a 'tool:' row that was not true | rows sae_bad_cycles, late_bits and q_bad_reads (max 0) in signoff/nutick.toml; tools/check_sae_cycles.py, its test, its Makefile line and the pending row goal.sae_bad_cycles removed | met: the three rows print at every corner in signoff run (the CI run of 2026-12-26 from 01:33 UTC) |
