@@ -1,5 +1,5 @@
 * nutick_rwldrv: the replica wordline's driver in nutick_rowdec: RWLEN -> two inverters shaped as
-* the wordline driver's (nutick_wldrv), with a lead -> RWL, and an input match on RWLEN.
+* the wordline driver's (nutick_wldrv), with more drive for a larger advance -> RWL, and an input match on RWLEN.
 * SKY130 nfet_01v8 / pfet_01v8, W and L in um; diffusions ad/as = W x 0.29 um, pd/ps = 2 (W + 0.29).
 * A cell of its own so that the replica_codes bench drives the replica column's RWL as the row
 * decoder does, without the decoder.
@@ -9,7 +9,7 @@
 * nutick_replica that drives RWLEN sees about the load that the a21o in nutick_ctrl sees on WLEN
 * (~12 fF) and both enables rise together.
 XMP VDD RWLEN VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* the wordline driver's two inverters with a lead: the first stage's nfet at 4.5 um (1.5 in
+* the wordline driver's two inverters with more drive, for a larger advance: the first stage's nfet at 4.5 um (1.5 in
 * nutick_wldrv), so XB falls and RWL starts sooner, and the second stage's pfet at 9 um (6), so the
 * drawn RWL (32 access gates and ~20 fF of extracted wire, against a wordline's ~10 fF estimate)
 * rises as fast as a wordline would. With nutick_wldrv itself here, code 0 came 59 ps later on the

@@ -35,7 +35,7 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 * RBL is a full {NCELLS}-cell bitline: NREP = {NREP} replica cells, each the read path of a data cell
 * holding 0 (access device on RWL, pull-down with its gate at VDD), {NCELLS - NREP} cells held off. RWL carries a
 * wordline's load (32 access gates) and comes from nutick_rwldrv, which rises ahead of the
-* selected WL by the enable inverter, the NOR3 and the lead of its own stronger stages: the advance
+* selected WL by the enable inverter, the NOR3 and its own stronger stages: the advance
 * takes away the detector's and the SAE wire's delay, a logic delay that no replica load can
 * track. When RBL is a threshold below VDD the detector (one inverter, which is the SAE driver)
 * raises SAE, which also cuts RWL through RWLEN (the a21o below). RBL, and with it SAE, stay put
@@ -60,7 +60,7 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 * 12 cells and 44 devices a unit gave code 0 at 79 mV at ff_hot and a least step of 39-42 mV at
 * ss_cold and fs_cold. Drawn, RBL carries ~33 fF of extracted wire (about 17 fF of it coupling to
 * the bank's own nodes) and RWL ~20 fF: code 0 came at 494 mV at tt. 16 replica cells and a stronger
-* first stage in nutick_rwldrv (the lead), with the data bitlines' wire from the drawn run (7.2 fF),
+* first stage in nutick_rwldrv (a larger advance), with the data bitlines' wire from the drawn run (7.2 fF),
 * 44 devices a unit and the amplifiers' lighter tails, bring code 0 to 63 mV at ff_hot and the least
 * step to 28 mV at fs_cold and 33 mV at ss_cold (split_sweep on the extraction; docs/failures.md,
 * the drawn replica).
