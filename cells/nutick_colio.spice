@@ -19,8 +19,9 @@
 XMPB  BL  PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMPBB BLB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * Equaliser. Shares charge between the two lines first, so the residual difference decays with the
-* equaliser in parallel with both precharge devices; 0.5 um (0.84 before the drawn replica, scaled
-* with the precharge devices) keeps the 10 mV match ahead of the absolute level.
+* equaliser in parallel with both precharge devices; 0.5 um (0.84 before the drawn replica), scaled
+* with the precharge devices. Its recovery was not run on its own at this size; the march reads
+* clean after every precharge at all five corners (CI run of 2026-12-26 from 07:59 UTC).
 XMPEQ BL  PCH_N BLB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Write driver: two NMOS stacks, WEN device on the bitline side so that with WEN low the bitline

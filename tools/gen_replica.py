@@ -62,8 +62,8 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 * the bank's own nodes) and RWL ~20 fF: code 0 came at 494 mV at tt. 16 replica cells and a stronger
 * first stage in nutick_rwldrv (a larger advance), with the data bitlines' wire from the drawn run (7.2 fF),
 * 44 devices a unit and the amplifiers' lighter tails, bring code 0 to 63 mV at ff_hot and the least
-* step to 28 mV at fs_cold and 33 mV at ss_cold (split_sweep on the extraction; docs/failures.md,
-* the drawn replica).
+* step to 28 mV at fs_cold and 34 to 40 mV at ss_cold (split_sweep on the extraction in the CI runs
+* of 2026-12-26 from 06:36, 07:22 and 07:59 UTC, which differ at ss_cold; docs/failures.md).
 * The gate scales with the unit: with 24 devices a unit and 8 replica cells, a 0.42 um gate gave
 * steps of 38-53 mV at tt (codes 0 to 4), a 0.84 um gate 72-84 mV (same slice): the narrow gate
 * let its group node lag RBL, so the group's load joined late.
