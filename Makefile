@@ -20,10 +20,15 @@
 #                    build/weak/ (tools/gen_weak.py) and its tester in build/cosim/nutick_weak.vvp
 #   make weak-column the weak_column bench at tt (signoff sim)
 #   make energy-split the energy_split bench at tt: each block's energy per read
+#   make sa-offset-spread  outside CI: the offset row's bench and sa_offset_replica on 120 samples
+#                    each (SPREAD_SAMPLES)
+#   make sa-offset-edge    outside CI: the offset by bisection with SAE from the replica column and
+#                    from the offset bench's buffer, on the same draw (benches/sa_offset_edge.toml)
 #   make crossings   outside CI, once: each block's shortest bench (snm, sa_offset without mismatch,
 #                    rowdec_check, replica_codes) and split_sweep at the crossings of
-#                    benches/crossings.corners.toml
-#                    (two at a time), through the scratch configuration build/crossings.toml
+#                    benches/crossings.corners.toml (two at a time), through scratch configurations
+#                    in build/; replica_codes and split_sweep also on copies of the project with
+#                    every wire capacitance low and high at the two passives crossings
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
@@ -39,7 +44,7 @@ MARCH_SRC := $(CAL_SRC) tb/nutick_march_tester.sv tb/nutick_march_cosim.sv
 RECAL_SRC := $(CAL_SRC) tb/nutick_recal_tester.sv tb/nutick_recal_cosim.sv
 
 .PHONY: all march test unit signoff cosim layout weak weak-column logic-test cosim-smoke cal-logic cal-flow \
-        split-plot march-mismatch energy-split crossings clean
+        split-plot march-mismatch sa-offset-spread sa-offset-edge energy-split crossings clean
 
 all: cosim weak layout
 
@@ -79,13 +84,15 @@ test: cosim weak layout
 LAYOUT := $(BUILD)/layout
 layout: $(LAYOUT)/nutick_replica.spice
 
-$(LAYOUT)/nutick_replica.spice: layout/nutick_replica.tcl tools/merge_parallel.py
+$(LAYOUT)/nutick_replica.spice: layout/nutick_replica.tcl tools/merge_parallel.py tools/net_caps.py
 	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/nutick_replica.tcl < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@grep -q '^nutick_replica: drawn' $(LAYOUT)/magic.log || { cat $(LAYOUT)/magic.log; exit 1; }
 	test -s $(LAYOUT)/nutick_replica.gds
 	$(PYTHON) tools/merge_parallel.py $(LAYOUT)/nutick_replica_fingers.spice $@
+	$(PYTHON) tools/net_caps.py $@ RBL SAE RWL G0 G1 G2 G3
+	$(PYTHON) tools/net_caps.py $(LAYOUT)/nutick_replica_rbl_run.spice RBL
 
 cosim: $(COSIM)/nutick_march.vvp $(COSIM)/nutick_recal.vvp
 
@@ -162,24 +169,79 @@ march-mismatch: cosim
 	  || status=1; \
 	echo "== march on mismatch samples, seeds $(MM_SEED)0001.. ($(MM_OUT)) =="; \
 	$(PYTHON) tools/mm_report.py $(MM_OUT) --model $(MM_MODEL) || status=1; exit $$status
+# The offset on more of the kit's mismatch (outside CI), at tt on SPREAD_SAMPLES samples each:
+# the row's bench sa_offset (its first 30 samples are the row's) and sa_offset_replica (the
+# amplifier first in its deck, so another draw); signoff prints each sigma against the row's limit.
+SPREAD_SAMPLES ?= 120
+sa-offset-spread: layout
+	mkdir -p $(BUILD)/sa_edge
+	$(PYTHON) tools/gen_sa_edge.py $(BUILD)/sa_edge/sa_offset_buffered.sp
+	@status=0; \
+	signoff sim signoff/nutick.toml sa_offset --corner tt --samples $(SPREAD_SAMPLES) -j 3 \
+	  --out $(BUILD)/signoff/sa_offset_spread || status=1; \
+	signoff sim benches/sa_offset_edge.toml sa_offset_replica --corner tt --samples $(SPREAD_SAMPLES) \
+	  -j 3 --out $(BUILD)/signoff/sa_offset_spread_replica || status=1; exit $$status
+
+# The SAE edge's share in the offset (outside CI): benches/sa_offset_edge.toml, the offset by
+# bisection with SAE from the replica column and from sa_offset's buffer, 30 samples each at tt on
+# the same draw of the amplifier.
+sa-offset-edge: layout
+	mkdir -p $(BUILD)/sa_edge
+	$(PYTHON) tools/gen_sa_edge.py $(BUILD)/sa_edge/sa_offset_buffered.sp
+	signoff sim benches/sa_offset_edge.toml sa_offset_replica sa_offset_buffered --corner tt -j 3 \
+	  --out $(BUILD)/signoff/sa_offset_edge
+
 energy-split:
 	signoff sim signoff/nutick.toml energy_split --corner tt --out $(BUILD)/signoff/energy_split
 
-# The crossings: a scratch configuration that includes the project's (and so the locked limits, each
-# row judged at these corners too) and adds the corners of benches/crossings.corners.toml. Every
+# The crossings: scratch configurations that include the project's (and so the locked limits, each
+# row judged at these corners too) and add the corners of benches/crossings.corners.toml: one on
+# signoff/nutick.toml for the macro's benches, one on signoff/replica.toml for replica_codes. Every
 # bench runs whatever fails; a missed row or a failed run keeps its exit status.
+# The kit's res and cap corners leave Magic's extracted capacitors as they are, so the passives
+# crossings also run on copies of the project in build/wires_low and build/wires_high with every
+# wire capacitance scaled (tools/scale_caps.py): the drawn column's extraction and the schematics'
+# wire estimates (nutick_array's bitlines and wordlines, nutick_core's SAE, nutick_ctrl's PCH_N
+# and WEN, nutick_rowdec's enable), low (x WIRE_LOW) at x_ss_cold_rc_low and high (x WIRE_HIGH)
+# at x_ff_hot_rc_high.
 CROSS_CONFIG  := $(BUILD)/crossings.toml
+CROSS_REPLICA := $(BUILD)/crossings_replica.toml
 CROSS_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.corners.toml | paste -sd, -)
-crossings:
+EXTRACTED     := build/layout/nutick_replica.spice
+WIRE_LOW      ?= 0.85
+WIRE_HIGH     ?= 1.15
+WIRE_CELLS    := nutick_array nutick_core nutick_ctrl nutick_rowdec
+crossings: layout
 	mkdir -p $(BUILD)
-	{ echo '# Generated by make crossings; not a configuration of the project.'; \
-	  echo 'include = "signoff/nutick.toml"'; echo; cat benches/crossings.corners.toml; } > $(CROSS_CONFIG)
+	for pair in nutick:$(CROSS_CONFIG) replica:$(CROSS_REPLICA); do \
+	  { echo '# Generated by make crossings; not a configuration of the project.'; \
+	    echo "include = \"signoff/$${pair%%:*}.toml\""; echo; cat benches/crossings.corners.toml; } \
+	    > $${pair#*:}; done
+	for w in low:$(WIRE_LOW) high:$(WIRE_HIGH); do \
+	  d=$(BUILD)/wires_$${w%%:*}; rm -rf $$d && mkdir -p $$d/build/layout || exit 1; \
+	  cp -r cells benches signoff tools $$d/ && cp $(BUILD)/layout/nutick_replica.gds $$d/build/layout/ \
+	    || exit 1; \
+	  $(PYTHON) tools/scale_caps.py $(EXTRACTED) $$d/$(EXTRACTED) $${w#*:} || exit 1; \
+	  for c in $(WIRE_CELLS); do \
+	    $(PYTHON) tools/scale_caps.py cells/$$c.spice $$d/cells/$$c.spice $${w#*:} || exit 1; done; \
+	  for cfg in nutick replica; do \
+	    { echo "# Generated by make crossings: every wire capacitance x $${w#*:}; not a configuration of the project."; \
+	      echo "include = \"signoff/$$cfg.toml\""; echo; cat benches/crossings.corners.toml; } \
+	      > $$d/crossings_$$cfg.toml; done; done
 	@test -n "$(CROSS_CORNERS)" || { echo "no corner in benches/crossings.corners.toml"; exit 1; }
 	@status=0; \
-	signoff sim $(CROSS_CONFIG) snm sa_offset rowdec_check replica_codes --corner $(CROSS_CORNERS) --samples 0 \
+	signoff sim $(CROSS_CONFIG) snm sa_offset rowdec_check --corner $(CROSS_CORNERS) --samples 0 \
 	  -j 2 --out $(BUILD)/signoff/crossings || status=1; \
+	signoff sim $(CROSS_REPLICA) replica_codes --corner $(CROSS_CORNERS) \
+	  -j 2 --out $(BUILD)/signoff/crossings_replica || status=1; \
 	signoff sim $(CROSS_CONFIG) split_sweep --corner $(CROSS_CORNERS) \
 	  -j 2 --out $(BUILD)/signoff/crossings_split_sweep || status=1; \
+	for w in low:x_ss_cold_rc_low high:x_ff_hot_rc_high; do \
+	  ( cd $(BUILD)/wires_$${w%%:*} && \
+	    signoff sim crossings_replica.toml replica_codes --corner $${w#*:} -j 1 \
+	      --out $(CURDIR)/$(BUILD)/signoff/crossings_replica_wires_$${w%%:*} && \
+	    signoff sim crossings_nutick.toml split_sweep --corner $${w#*:} -j 1 \
+	      --out $(CURDIR)/$(BUILD)/signoff/crossings_split_sweep_wires_$${w%%:*} ) || status=1; done; \
 	exit $$status
 
 clean:

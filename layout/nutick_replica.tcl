@@ -5,7 +5,7 @@
 # (magic::gencell), the switch drivers and the detector's gates are the kit's standard cells
 # (sky130_fd_sc_hd), and the wiring is this script's own straight runs of metal.
 #
-# Floor plan (um, RBL's metal2 line on x = 0):
+# Floor plan (um, RBL's metal2 line on x 0.2..0.4, the replica column's origin at COLX = 0.2):
 #   x > 0   the replica cells along RBL, 16 rows at 2.2 um (see draw_col), a data column's length
 #   x < 0   the load bank: 17 identical slices up RBL at 3.0 um, one orientation, a dummy at each
 #           end; each slice is the unit of 44 access devices, the switch and the precharge
@@ -71,10 +71,11 @@ proc tap {kind x1 y1 x2 y2} {
 }
 
 # ---- load bank -------------------------------------------------------------------------------
-# A slice is drawn once (cell nutick_replica_slice) and placed NSLICE + 2 times up the bank,
-# every one in the same orientation, at a pitch of Q: from RBL (metal2 line at x = 0) outwards the
-# transmission gate's nfet and pfet, the group node's precharge, then the unit of UNIT_K access
-# devices (0.42/0.5, one finger each, drains on the group node, gates and sources at VSS).
+# A slice is drawn once (cell nutick_replica_slice) and placed 17 times up the bank (15 and a dummy
+# at each end), every one in the same orientation, at a pitch of Q: from RBL (its metal2 line at
+# x 0.2..0.4) outwards the transmission gate's nfet and pfet, the group node's precharge, then the
+# unit of UNIT_K access devices (0.42/0.5, one finger each, drains on the group node, gates and
+# sources at VSS).
 set Q 3.0
 set UNIT_K 44    ;# access devices a unit (tools/gen_replica.py's UNIT_K)
 set XU [expr {-5.4 - ($UNIT_K * 0.79 + 0.29) / 2.0}]   ;# unit centre: diffusion ends at x = -5.4
@@ -100,7 +101,7 @@ proc draw_slice {} {
   v1 -3.68 $YU v
   r m2 -3.81 [expr {$YU-0.13}] -2.05 [expr {$YU+0.13}]
   v2 -3.68 $YU v
-  # precharge gate to the PCH_N column (x -4.6); its source to the VDD column (x -4.12)
+  # precharge gate to the PCH_N column (x -4.6); its source to the VDD column (x -4.3..-4.1)
   r m1 -4.6 -0.035 -3.9 0.195
   v1 -4.6 0.08 v
   v1 -4.2 $YU v
@@ -152,7 +153,7 @@ proc lab {name layer x y} {
   label $name c $layer
 }
 
-# the bank in the top cell: NSLICE + 2 slices from y = 0 up, the group straps, the switch-gate
+# the bank in the top cell: 17 slices from y = 0 up, the group straps, the switch-gate
 # lines from the drivers, the columns and the drivers' kit cell row below
 set GROUP_ROWS {{1 1} {2 3} {4 7} {8 15}}
 proc row_y {r} { global Q; return [expr {$Q/2 + $r*$Q}] }
@@ -288,8 +289,9 @@ proc draw_drivers {} {
 
 # ---- replica cells, RBL's precharge, detector (draw_col) ----
 # The replica column (cell nutick_replica_col, placed with its origin at x = COLX: its RBL line on
-# x 0.2..0.4, clear of the bank's substrate taps beside the switch nfets): RBL's precharge, the 12
-# replica cells, the 4 held-off cells, the 8 extra wordline gate loads, the detector and the kit
+# x 0.2..0.4, clear of the bank's substrate taps beside the switch nfets): RBL's precharge, the NREP
+# (16) replica cells (a held-off cell with two extra wordline gate loads in each row above NREP,
+# none now), the detector and the kit
 # cells inv_1 and a21o_1. RBL is its metal2 line at local x 0.0..0.2 from the detector to the top
 # row; the rows are above local y = 0, the detector and kit cells below; its ports reach its bottom
 # edge (local y = -9.4): SAE m2 x -1.395, RWLEN m2 -0.23, VDD m3 1.40, RDACC m2 1.61, VSS m3 2.32,
@@ -348,7 +350,7 @@ proc draw_col {} {
   # not a drawn bitcell
   set pitch 2.2
   set y0 1.3
-  # vertical metal2: RBL x 0..0.2, RWL (rows 0..11) at 0.9, VSS 2.32, VDD 2.8, RWL 3.3
+  # vertical metal2: RBL x 0..0.2, RWL (rows 0..NREP-1) at 0.9, VSS 2.32, VDD 2.8, RWL 3.3
   for {set r 0} {$r < 16} {incr r} {
     set cy [expr {$y0 + $r*$pitch}]
     # RBL stub: access drain (left pad) to a via1 on the line
@@ -396,8 +398,18 @@ proc draw_col {} {
     }
   }
   set ytop [expr {$y0 + 15*$pitch}]
-  # substrate tap strip of the rows (p+ to VSS through the held-off rows' VSS bars)
+  # substrate tap strip of the rows (p+), joined to the VSS line by metal3 bars between rows 0 and
+  # 1, 7 and 8, 14 and 15: a via2 on the VSS line, the bar over the RWL and VDD lines, a via2 and a
+  # via1 down onto the strip's metal1
   tap p 5.75 0.0 6.17 [expr {$ytop+0.9}]
+  foreach r {0 7 14} {
+    set ym [expr {$y0 + $r*$pitch + 1.2}]
+    v2 2.32 $ym v
+    r m3 2.07 [expr {$ym-0.15}] 6.21 [expr {$ym+0.15}]
+    v2 5.96 $ym v
+    r m2 5.8 [expr {$ym-0.76}] 6.12 [expr {$ym-0.2}]
+    v1 5.96 [expr {$ym-0.6}] v
+  }
   # vertical metal2 lines
   r m2 0.0 -1.11 0.2 [expr {$ytop+0.16}]
   r m2 0.8 0.12 1.0 [expr {$y0 + ($::NREP-1)*$pitch + 0.62}]
@@ -449,8 +461,8 @@ proc draw_col {} {
   # well tap strips (n+ to VDD), one above and one below
   tap n -1.9 [expr {$yg+2.5}] 4.0 [expr {$yg+2.95}]
   tap n -1.9 [expr {$yg-2.95}] 5.3 [expr {$yg-2.5}]
-  # XPRE: RBL precharge (the same device as a data column's precharge), upside down in the lower
-  # row; drain to the gate bar (RBL), source to the lower tap strip, gate (PCH_N) at the bottom
+  # XPRE: RBL precharge (1 um; a data column's is 0.64 um on a lighter line), upside down in the
+  # lower row; drain to the gate bar (RBL), source to the lower tap strip, gate (PCH_N) at the bottom
   col_devf XPRE pfet 1.0 0.15 1 4.55 $cy2
   r m1 4.215 [expr {$cy2+0.4}] 4.445 [expr {$yg}]
   r m1 4.655 [expr {$cy2-0.5}] 5.25 [expr {$cy2+0.2}]

@@ -84,12 +84,16 @@ MM_CELLS = 32                 # bitcells in the mismatch bench
 KICK_LEVELS = 5               # levels of BL in the kickback bench (VDD down to 0) a slice code
 SWING_C = 0.3                 # the swing over which a printed capacitance is averaged [V]
 
-# The sense amplifier's input offset sigma: the sa_offset row's figure, typed in with the run that
-# made it (transistors, schematic; no corner runs it in the model_fit bench, whose runs have no
-# mismatch samples). Rerun and retype it when cells/nutick_sa.spice changes.
-SA_OFFSET_SIGMA_MV = 9.04
-SA_OFFSET_RUN = ("signoff run signoff/nutick.toml, sa_offset at tt: sigma of 30 fixed-seed samples, "
-                 "schematic of nutick_sa with the 2.5 um input pair and the 2 um latch pair")
+# The sense amplifier's input offset sigma, typed in with the run that made it (transistors; no
+# corner runs it in the model_fit bench, whose runs have no mismatch samples): make sa-offset-spread
+# runs the row's bench sa_offset and sa_offset_replica on 120 samples each, 11.20 and 12.78 mV, and
+# this is the sigma of the 240 together. The row's own 30 samples give 9.87 mV, a low draw; the
+# model predicts read failures, so it takes the wider run. Rerun and retype it when
+# cells/nutick_sa.spice changes.
+SA_OFFSET_SIGMA_MV = 12.02
+SA_OFFSET_RUN = ("make sa-offset-spread, 2026-12-26: sigma of 240 samples at tt (sa_offset and "
+                 "sa_offset_replica, 120 each), nutick_sa with the 2.0 um input pair, the 2 um latch "
+                 "pair and the 1.6 um tail")
 
 
 class FitError(Exception):
@@ -224,9 +228,13 @@ BENIGN = (
 
 # ngspice's operating point: when dynamic gmin stepping fails it goes on to true gmin stepping, then
 # source stepping; a failed stepping is no failure of the point if a later one in the same run of
-# stepping messages completes
-STEPPING_FAILED = re.compile(r"^Warning: (Dynamic gmin|True gmin|Source) stepping failed$")
-STEPPING_DONE = re.compile(r"^Note: (True gmin|Source) stepping completed$")
+# stepping messages completes before the next point's stepping starts. The texts are ngspice 45's
+# own (its binary holds "Dynamic gmin", "True gmin", "spice3 gmin" and "source stepping failed",
+# and each of them "completed", "Source" with a capital there).
+STEPPING_KINDS = r"(Dynamic gmin|True gmin|spice3 gmin|[Ss]ource)"
+STEPPING_FAILED = re.compile(rf"^(Warning|Note): {STEPPING_KINDS} stepping failed$")
+STEPPING_DONE = re.compile(rf"^(Warning|Note): {STEPPING_KINDS} stepping completed$")
+STEPPING_START = re.compile(r"^(Warning|Note): Starting dynamic gmin stepping$")
 STEPPING_LINE = re.compile(r"^(Warning|Note): .*stepping")
 
 
@@ -247,7 +255,7 @@ def check_log(text, name):
 def stepping_recovered(after):
     """True when the stepping messages that follow a failed stepping include one that completed."""
     for line in after:
-        if not STEPPING_LINE.match(line):
+        if not STEPPING_LINE.match(line) or STEPPING_START.match(line):
             return False
         if STEPPING_DONE.match(line):
             return True
@@ -624,8 +632,9 @@ def run(env):
                           joins=joins)
 
     # the sense-path slice (transistors), to 3 ns: SAE's rise and the integration's end come by
-    # 2.04 ns at the slowest corner (ss_cold, code 15); a run to 4 ns gave the same figures to
-    # every printed digit (slice at ss_cold, by hand), and a measure that is not reached fails.
+    # 2.01 ns at the slowest corner (ss_cold, code 15: tsae 1.82 ns, tint 2.01 ns in this slice on
+    # the extracted column, 2026-12-26; 2.04 ns on the schematic replica, where a one-off run to
+    # 4 ns gave the same figures to every printed digit), and a measure not reached fails.
     # Each code's run stops once every crossing it measures is behind it (the deck says how).
     log = run_ngspice(deck("slice", KIT="kit.spice", C_BL_WIRE=f"{c_bl_wire:.6g}",
                            C_WL_WIRE=f"{c_wl_wire:.6g}", C_SAE_WIRE=f"{c_sae_wire:.6g}",

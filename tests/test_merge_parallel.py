@@ -95,3 +95,44 @@ def test_command_fails_on_a_missing_file(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_capacitors_come_out_in_one_order_whatever_the_input_order():
+    caps = ["C0 A VSS 1.5f", "C1 B A 0.2f $ **FLOATING", "C2 A B 0.1f", "C3 G VSS 0"]
+    mos = f"X0 A G B VSS {N} ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.5\n"
+    one = "* test netlist\n.subckt top A B G VSS\n" + mos + "\n".join(caps) + "\n.ends\n"
+    two = "* test netlist\n.subckt top A B G VSS\n" + mos + "\n".join(reversed(caps)) + "\n.ends\n"
+    out_one, out_two = mp.merge_text(one)[0], mp.merge_text(two)[0]
+    assert out_one == out_two
+    written = [l for l in out_one.splitlines() if l.startswith("C")]
+    # by the two nets (A-B before A-VSS before G-VSS), then the value; renamed in that order
+    assert written == ["C0 A B 0.1f", "C1 B A 0.2f $ **FLOATING", "C2 A VSS 1.5f", "C3 G VSS 0"]
+    assert out_one.index("X0 ") < out_one.index("C0 ") < out_one.index(".ends")
+
+
+def test_garbled_capacitor_fails():
+    text = HEAD + f"X0 A G B VSS {N} ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.5\n" + "C9 A VSS 1.5q\n.ends\n"
+    with pytest.raises(mp.MergeError):
+        mp.merge_text(text)
+
+
+def test_two_subcircuits_fail():
+    text = HEAD + f"X0 A G B VSS {N} ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.5\n.ends\n" + \
+        ".subckt other A B G VSS\n" + f"X0 A G B VSS {N} ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.5\n.ends\n"
+    with pytest.raises(mp.MergeError, match="subcircuits"):
+        mp.merge_text(text)
+
+
+def test_fingers_with_drain_on_source_keep_both_junctions_on_that_net():
+    # a dummy's fingers: drain, gate and source on one net (as the bank's end slices have them)
+    text = HEAD + (
+        f"X0 A A A VSS {N} ad=0.3 pd=3 as=0.1 ps=1 w=0.42 l=0.5\n"
+        f"X1 A A A VSS {N} ad=0.5 pd=5 as=0.0 ps=0 w=0.42 l=0.5\n") + TAIL
+    out, n_in, n_out = mp.merge_text(text)
+    assert (n_in, n_out) == (1 + 1, 1)
+    d = devices(out)[0]
+    assert d["m"] == 2
+    p = d["params"]
+    # all 0.9 um^2 and 9 um of junction stay on A, split per finger, none lost or doubled
+    assert (p["ad"] + p["as"]) * 2 == pytest.approx(0.9)
+    assert (p["pd"] + p["ps"]) * 2 == pytest.approx(9.0)

@@ -408,10 +408,19 @@ def test_operating_point_stepping_that_recovers_passes_and_one_that_does_not_fai
     # true gmin failed too, source stepping completed
     mf.check_log(head + "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
                  "Note: Starting source stepping\nNote: Source stepping completed\n", "case")
-    # nothing completed
+    # spice3 gmin stepping completed it
+    mf.check_log(head + "Note: Starting spice3 gmin stepping\nNote: spice3 gmin stepping completed\n",
+                 "case")
+    # nothing completed (ngspice 45 writes "source stepping failed" in lower case)
     with pytest.raises(mf.FitError, match="Dynamic gmin stepping failed"):
         mf.check_log(head + "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
-                     "Note: Starting source stepping\nWarning: Source stepping failed\n", "case")
+                     "Note: Starting source stepping\nWarning: source stepping failed\n", "case")
+    # two points' messages abut: the first point never completed, the second did
+    with pytest.raises(mf.FitError, match="source stepping failed"):
+        mf.check_log(head + "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                     "Note: Starting source stepping\nWarning: source stepping failed\n"
+                     + head + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n",
+                     "case")
     # a completion that comes after other output belongs to another point
     with pytest.raises(mf.FitError):
         mf.check_log(head + "RESULT code 0 tsae 1.1E-09\nNote: True gmin stepping completed\n", "case")

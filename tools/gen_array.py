@@ -6,13 +6,15 @@ by hand; run `python3 tools/gen_array.py > cells/nutick_array.spice` after a cha
 ROWS, COLS = 16, 16
 # Estimated wire loads (schematic only). Bitline: the replica column's bitline as drawn
 # (layout/nutick_replica.tcl, metal 2 along the 16 rows at a 2.2 um pitch, beside the rows' own
-# metal) extracts at 0.166 fF/um: `make layout` writes build/layout/nutick_replica_rbl_run.spice,
-# RBL's run along the rows alone (Magic, capacitance), 5.86 fF on 35.4 um (2026-12-26). A data
-# bitline runs 16 x 2.2 um + 8 um into the column periphery = 43.2 um -> 7.2 fF on each of BL
-# and BLB. (RBL as a whole carries more, 33 fF: its detector end and its joins to the load bank.)
+# metal) extracts at 0.170 fF/um: `make layout` writes build/layout/nutick_replica_rbl_run.spice,
+# RBL's run along the rows alone (Magic, capacitance), and `make layout` prints its RBL with
+# tools/net_caps.py: 5.87 fF (2026-12-26) on its 34.47 um of metal 2 (y -0.005 to 34.46 in the
+# script). A data bitline runs 16 x 2.2 um + 8 um into the column periphery = 43.2 um -> 7.36 fF
+# on each of BL and BLB. (RBL as a whole carries more, 33 fF: its detector end and its joins to
+# the load bank.)
 # Wordline: a cell pitch of about 4.0 um along it, metal at about 0.15 fF/um with its neighbours:
 # 16 x 4.0 um + 4 um from the driver = 68 um -> 10 fF.
-C_BL_WIRE = "7.2f"
+C_BL_WIRE = "7.36f"
 C_WL_WIRE = "10f"
 
 

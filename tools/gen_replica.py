@@ -105,7 +105,8 @@ def slice_lines(n, g, rbl, rct, rcn):
 
 def main():
     out = [HEADER]
-    out.append("* RBL precharge, the same device as a data column's precharge of one bitline")
+    out.append("* RBL precharge, 1 um: RBL holds ~170 fF at code 4 (a data bitline ~25 fF, on a 0.64 um")
+    out.append("* device); sized to bring it back to VDD within the low phase")
     out.append(f"XPRE RBL PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 {areas(1)}")
     out.append("")
     out.append(f"* replica cells (NREP = {NREP}): access and pull-down sized as the bitcell's access and pull-down;")

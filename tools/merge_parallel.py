@@ -9,11 +9,16 @@ the same two diffusion nets, in either order) are written as one instance with m
 so that ngspice evaluates them once. The junctions are kept whole: Magic puts a node's whole
 diffusion area and perimeter on one device terminal, so the merged instance carries, on each of
 its two nets, the sum of what the group had there, divided by m (ngspice multiplies by m).
-Capacitors and every other line pass through as they are.
+Every other line passes through as it is, except the capacitors: Magic writes them in an order that
+changes from one extraction of the same layout to the next (the same values on the same nets), and
+ngspice numbers its nodes and orders its matrix by the netlist's order, so the figures of two CI runs
+moved by a few mV. They are written in one order, by their two nets and then their value, and named
+C0, C1, ... in that order, where Magic's first capacitor stood.
 
 Prints the number of transistors read and written. A transistor line it can not read (too few
 fields, a parameter without a value, a value that is not a number), an input with no .subckt, or
-a missing file ends it with a message and a non-zero status.
+a missing file ends it with a message and a non-zero status; so does a netlist of more than one
+subcircuit, whose devices could share net names.
 """
 
 import re
@@ -103,8 +108,12 @@ def merge(devices):
 
 def merge_text(text):
     lines = joined_lines(text)
-    if not any(re.match(r"\.subckt\s", l, re.I) for l in lines):
+    subckts = sum(1 for l in lines if re.match(r"\.subckt\s", l, re.I))
+    if subckts == 0:
         raise MergeError("no .subckt in the netlist")
+    if subckts > 1:
+        # devices of two subcircuits could share net names and be merged across them
+        raise MergeError(f"{subckts} subcircuits in the netlist; a flat one is expected")
     devices, first, rest = [], None, []
     for i, line in enumerate(lines):
         f = line.split()
@@ -120,7 +129,28 @@ def merge_text(text):
         raise MergeError("no transistor in the netlist")
     merged = merge(devices)
     out = rest[:first] + merged + rest[first:]
-    return "\n".join(out) + "\n", len(devices), len(merged)
+    return "\n".join(canonical_capacitors(out)) + "\n", len(devices), len(merged)
+
+
+def canonical_capacitors(lines):
+    """The lines with every capacitor in one order (by its two nets, then its value) and renamed."""
+    caps, at, rest = [], None, []
+    for line in lines:
+        f = line.split()
+        if f and f[0][0] in "Cc":
+            if len(f) < 4:
+                raise MergeError(f"a capacitor line without a value: {line}")
+            value = number(f[3])
+            caps.append((tuple(sorted(f[1:3])), value, f[1:3], f[3], f[4:]))
+            if at is None:
+                at = len(rest)
+            continue
+        rest.append(line)
+    if not caps:
+        return rest
+    caps.sort(key=lambda c: (c[0], c[1]))
+    written = [" ".join([f"C{i}", *nets, value, *tail]) for i, (_, _, nets, value, tail) in enumerate(caps)]
+    return rest[:at] + written + rest[at:]
 
 
 def main(argv):

@@ -59,6 +59,8 @@ def main(argv):
     box = layout.cell(TOP).dbbox()
     width = 1000
     height = max(1, int(width * box.height() / box.width()))
+    # an old picture is removed first, so that a render that writes nothing can not pass on it
+    png.unlink(missing_ok=True)
     view.save_image(str(png), width, height)
     if not png.is_file() or png.stat().st_size == 0:
         print(f"plot_layout: nothing written to {png}", file=sys.stderr)

@@ -9,7 +9,7 @@ model_fit block bench: capacitance of the replica bitline at code 0 and with eac
 * probe gives its own node's charge. (Left to follow RBL through its switch, a group node did not
 * settle within a hold at ss_cold, where the switch's two devices both barely conduct with both
 * ends near mid-rail, and its C(V) came out wrong: docs/failures.md.) The code, set by alterparam
-* and reset in one session, turns on one group's switch at a time: code 0 (C_RBL0), then 1, 2, 4, 8
+* and reset in one ngspice run, turns on one group's switch at a time: code 0 (C_RBL0), then 1, 2, 4, 8
 * (groups 0 to 3 of 1, 2, 4 and 8 units): VPGk gives group k's node with its switch on, and VP the
 * share of the switch's channel that sits on RBL. The detector's output is held at its level before
 * a read (a source typed by model/model_fit.py), so its gate-drain coupling counts as a load on RBL

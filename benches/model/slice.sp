@@ -10,7 +10,7 @@ model_fit sense-path slice: WL0 and RWL from the row decoder, one data column, t
 * which drives 16 sense amplifiers (column 0's on BL/BLB, 15 with inputs at VDD, as precharged
 * columns) and cuts WL through the a21o. Every device is nominal (the corner's header).
 *
-* Per code (0, 8 and 15, set by alterparam and reset in one session) the deck prints one line
+* Per code (0, 8 and 15, set by alterparam and reset in one ngspice run) the deck prints one line
 * `RESULT code C` with the times [s] at which WL0 (wlN) and RWL (rwlN) rise through N % of VDD,
 * SAE's 50 % rise (tsae), BL and BLB at that time (vbl, vblb [V]), and the time at which the
 * zero-input amplifier 1's SN falls through 3/4 VDD (tint, the end of its integration).

@@ -24,7 +24,7 @@
 * Tail switch, as in nutick_sa.
 XMN0  TAIL SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* Input pair. XMN1 (BL) is the planted fault: 0.84 um against XMN2's 2.5 um, both 0.5 um long, so
+* Input pair. XMN1 (BL) is the planted fault: 0.6 um against XMN2's 2.0 um, both 0.5 um long, so
 * XB discharges slower than XBB for equal inputs. Geometry scaled with its width.
 XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.087 pd=1.78 ps=0.89
 XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29

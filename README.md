@@ -50,8 +50,9 @@ the sense amplifiers and cuts WL and RWL. SAE stays high until the precharge of 
 restores RBL.
 
 The replica column is drawn in Magic (`layout/nutick_replica.tcl`, `make layout`): DRC and LVS
-clean, extracted (capacitance), and every bench simulates that extraction with the rest of the
-macro as schematic. A picture, its area and wire capacitance are in the datasheet.
+clean, extracted (capacitance), and every bench that holds the replica column simulates that
+extraction with the rest of the macro as schematic (snm, sa_offset and the logic's benches do not
+hold it). A picture, its area and wire capacitance are in the datasheet.
 
 ## Results
 
@@ -105,11 +106,15 @@ project's root:
     bash tools/setup.sh && make march     # main job: the whole macro's march at typical
     bash tools/setup.sh && make test      # tests: build, own tests, signoff run, open items
 
-`make layout` draws the replica column into build/layout (GDS and its extraction; `make test`
-builds it). `make energy-split` gives each block's energy per read at tt (bench energy_split, two copies of
+`make layout` draws the replica column into build/layout (GDS and its extraction, and prints
+its nets' wire capacitance; `make test` builds it). Outside CI, each recorded in the datasheet:
+`make energy-split` gives each block's energy per read at tt (bench energy_split, two copies of
 the macro side by side, one with a supply for each block); `make crossings` runs the blocks' short
-benches and split_sweep once, outside CI, at the crossings of `benches/crossings.corners.toml`.
-Both are recorded in the datasheet.
+benches and split_sweep once at the crossings of `benches/crossings.corners.toml`, and with the
+drawn column's wire capacitance scaled low and high at the two passives crossings;
+`make sa-offset-spread` runs the offset row's bench and sa_offset_replica on 120 mismatch samples
+each, and `make sa-offset-edge` the offset with SAE from the replica column beside SAE from the
+bench's buffer.
 
 `make test` is what CI runs (`.ci/run`). It builds the d_cosim programs from source, then runs
 the project's own tests (pytest, the logic self-check, the d_cosim smoke deck) beside `signoff run`

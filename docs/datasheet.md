@@ -77,15 +77,29 @@ LVS (Magic and netgen against cells/nutick_replica.spice), the extraction (capac
 replica_bad_codes on bench replica_codes; its figures are in the CI run below. `make layout` also
 writes Magic's extraction of the flattened top cell the way signoff extracts it, and
 tools/merge_parallel.py writes each set of parallel fingers as one instance with their junctions
-summed (991 transistors become 86 instances): that netlist is the one both configurations give as
-`extracted`, so every bench of signoff/nutick.toml simulates the drawn column.
+summed (991 transistors become 86 instances) and the capacitors in one order (Magic lists them in
+another order on each run, which moved split_sweep's figures between CI runs; failures). That
+netlist is the one both configurations give as `extracted`, so every bench of signoff/nutick.toml
+that holds the replica column simulates the drawn one (snm, sa_offset, cal_logic and cal_flow do
+not hold it).
 
-Extracted (Magic, capacitance; `make layout`, 2026-12-26): area 3677.9 um^2 (58.0 x 63.5 um;
-signoff's figure nutick_replica.area_um2); wire capacitance on RBL 33.4 fF (17.5 fF of it
-coupling to the bank's own nodes), on SAE 7.6 fF (the replica's part; the core adds its 10 fF
-estimate across the columns), on RWL 20.4 fF, on a group node 11.9 fF a slice, 417 fF on all nets.
-RBL's run along the 16 rows alone, extracted the same way, is 5.86 fF on 35.4 um (0.166 fF/um):
-the data bitlines' wire estimate in nutick_array is that per um over 43.2 um, 7.2 fF.
+Extracted (Magic, capacitance; `make layout` prints the nets with tools/net_caps.py, 2026-12-26,
+after the rows' substrate strip was tied to VSS by metal 3): area 3677.9 um^2 (58.0 x 63.5 um;
+signoff's figure nutick_replica.area_um2).
+
+| net | wire capacitance, fF | to the supplies | coupling to other nets |
+|---|---|---|---|
+| RBL | 33.39 | 11.17 | 22.22 (most of it to the bank's own nodes) |
+| SAE (the replica's part; the core adds its 10 fF estimate across the columns) | 7.62 | 6.05 | 1.57 |
+| RWL | 20.64 | 16.21 | 4.43 |
+| group nodes G0, G1, G2, G3 (1, 2, 4, 8 slices) | 11.89, 22.68, 44.85, 90.18 | | 11.2 to 11.9 a slice |
+| all nets | 417.35 | | |
+
+RBL's run along the 16 rows alone, extracted the same way (build/layout/nutick_replica_rbl_run.spice),
+is 5.87 fF on its 34.47 um of metal 2 (0.170 fF/um): the data bitlines' wire estimate in
+nutick_array is that per um over a data bitline's 43.2 um (16 rows of 2.2 um and 8 um into the
+column periphery), 7.36 fF (tools/gen_array.py; 7.2 fF, from a length misread as 35.4 um, until
+2026-12-26).
 
 ## Figures
 
@@ -236,12 +250,29 @@ offsets that the model takes. The case with the code held
 at 0 (tests/cases/weak_column_code0.patch) was not run on the extracted column; on the schematic
 replica it read the weak column's four 1s wrong (2026-12-25, weak_column at tt).
 
-## March on mismatch samples
+## Sense-amplifier offset: the SAE edge and more samples
 
-Not rerun on the drawn replica column: the runs below are on the schematic replica before it was
-drawn (12 replica cells, the 2.5 um amplifier pair, 6 fF bitline wire). On the extraction the
-model's figures for the mismatch case are in the table of model figures above (first clean on a
--3 sigma cell with the worst of 16 offsets, and the read-failure probability at code 0).
+The row sa_offset_sigma_mv takes the sigma of 30 fixed-seed samples of bench sa_offset at tt: a
+slow differential ramp into one amplifier whose SAE comes from a source through a two-inverter
+buffer (an 80 ps rise). In the core the replica column's detector drives SAE, a 150 ps rise at
+code 4. Two runs outside CI, at tt, on the drawn replica column's extraction (2026-12-26 from
+09:40 UTC):
+
+| run | what | sigma of the offset |
+|---|---|---|
+| `make sa-offset-edge` | benches/sa_offset_replica.sp finds the offset by bisection (one read cycle a trial, the replica column at code 4 firing SAE, sae_rise_ps 152 nominal), beside its twin with sa_offset's buffer in place of the replica column (tools/gen_sa_edge.py); the amplifier first in both decks, so one draw of its mismatch, 30 samples | 16.05 mV with the replica column, 16.45 mV with the buffer; sample by sample within 3.0 mV (mean +0.30, sd 0.94 mV) |
+| `make sa-offset-spread` | the row's bench sa_offset on 120 samples of its seed (its first 30 are the row's draw), and sa_offset_replica on 120 | 11.20 mV (the first 30: 9.87, the other 90: 11.63); 12.78 mV (the first 30: 16.05, the other 90: 11.41); 12.02 mV on the 240 together |
+
+The SAE edge does not move the offset: on one draw the two decks agree to a few mV a sample, so the
+row's bench keeps its buffer. The row's own draw is low, though: on more samples the amplifier's
+sigma is 11.2 to 12.8 mV, at the 12 mV limit rather than under it. Its offset is the input pair's
+and the latch nfets' threshold mismatch, each of which reaches the input about one to one (a
+planted 10 mV shift moved the offset by 9.9 mV on an input device and 10.9 mV on a latch nfet,
+nominal one-off runs); a sigma with margin needs about twice the area of both pairs and about 0.6
+pJ a read more, which the 6 pJ row does not leave (failures; signoff/pending, sa_offset.spread).
+The model takes 12.02 mV (model_fit.py, SA_OFFSET_SIGMA_MV).
+
+## March on mismatch samples
 
 `make march-mismatch` runs the march's deck (as the bench march_mm, which no row names, so that
 only the samples run) on the kit's statistical models through signoff's samples: MM_SAMPLES
@@ -253,58 +284,57 @@ q_bad_reads and sae_bad_cycles, failed runs too, and beside them the model's fir
 -3 sigma cell with the worst of 16 offsets (first_clean_mm_model) and the split left on that cell
 at its calibrated code (split_cal_mm_mv). signoff sim takes two samples or more.
 
-Run (schematic, on the reworked replica column, 2026-12-25): `make march-mismatch` with its
-defaults, six runs, three at a time. Sample tt 10003 stopped without output in that run (its log
-ends mid-simulation; cause not found, while other benches on the machine were short of memory); it
-was rerun by hand from the deck that signoff wrote for it, as its run.log.cmd gives, then measured
-with the bench's post command. The model step of the target failed on a configuration file that
-was being edited at that moment and was rerun as `signoff sim signoff/nutick.toml model_fit
---corner tt,ss_cold -j 2 --out build/signoff/march_mismatch_model`; `tools/mm_report.py` then
-printed:
+Run on the drawn replica column's extraction: `make march-mismatch` with its defaults, 2026-12-26
+from 09:05 UTC (six runs, three at a time; data bitline wire 7.2 fF, before the rows' tap strip was
+tied by metal 3 and the extraction's capacitors were put in one order):
 
-| corner | seed | first_clean_code | cal_fail | code | errors | split_mv | access_ns | q_bad_reads | sae_bad_cycles | read energy (pJ) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10001 | 0 | 0 | 4 | 0 | 250.1 | 1.585 | 0 | 0 | 5.829 |
-| tt | 10002 | 0 | 0 | 4 | 0 | 291.2 | 1.577 | 0 | 0 | 5.839 |
-| tt | 10003 | 0 | 0 | 4 | 0 | 278.8 | 1.594 | 0 | 0 | 5.835 |
-| ss_cold | 10001 | 0 | 0 | 4 | 0 | 230.3 | 2.482 | 0 | 0 | 4.614 |
-| ss_cold | 10002 | 0 | 0 | 4 | 0 | 296.8 | 2.475 | 0 | 0 | 4.621 |
-| ss_cold | 10003 | 0 | 0 | 4 | 0 | 321.3 | 2.498 | 0 | 0 | 4.623 |
+| corner | seed | first_clean_code | cal_fail | code | errors | split_mv | access_ns | q_bad_reads | sae_bad_cycles |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10001 | 0 | 0 | 4 | 0 | 235.0 | 1.596 | 0 | 0 |
+| tt | 10002 | 0 | 0 | 4 | 0 | 220.4 | 1.597 | 0 | 0 |
+| tt | 10003 | 0 | 0 | 4 | 0 | 214.8 | 1.583 | 0 | 0 |
+| ss_cold | 10001 | 0 | 0 | 4 | 0 | 247.4 | 2.516 | 0 | 0 |
+| ss_cold | 10002 | 0 | 0 | 4 | 0 | 211.3 | 2.514 | 0 | 0 |
+| ss_cold | 10003 | 0 | 0 | 4 | 0 | 215.4 | 2.509 | 0 | 0 |
 
-Beside them, the model (same model_fit runs): first clean code on a -3 sigma cell with the worst of
-16 offsets 0 at tt and 1 at ss_cold, with 294.6 and 324.2 mV left on that cell at its calibrated
-code, less the worst offset. No sample failed; every sample calibrated to first clean 0 (code 4),
-as the nominal march does: code 0's split (58 mV at tt, 16 mV at ss_cold, split_sweep) is enough for
-these samples' offsets, likely because the bitlines go on splitting while the amplifiers decide (see the
-weak column). The model's figures in that section came from model_fit before its fix at ss_cold (model_split_error
-1.28 there then, docs/failures.md), when its split at codes 8 and 15 ran low at ss_cold.
+Read energy over the three samples: 5.916 to 5.919 pJ at tt, 4.699 to 4.702 pJ at ss_cold (the
+runs' read_energy_pj). No sample failed, and every one calibrated to first clean 0 (code 4), as the nominal march does.
+Beside them, the model (`signoff sim signoff/nutick.toml model_fit --corner tt,ss_cold`, then
+`tools/mm_report.py`, 2026-12-26 from 10:02 UTC, with the 7.36 fF bitline wire and the amplifier's
+offset sigma at 12.02 mV): first clean code on a -3 sigma cell with the worst of 16 offsets 0 at
+tt and 1 at ss_cold, with 261.9 and 369.4 mV left on that cell at its calibrated code, less the
+worst offset. The target's own model step, with the 7.2 fF wire and 11.20 mV, gave the same codes
+with 266.6 and 374.9 mV.
+
+The same target on the schematic replica before it was drawn (2026-12-25; 12 replica cells, the
+2.5 um amplifier pair, 6 fF bitline wire) gave first clean 0, code 4 and errors 0 in all six, least
+split 230.3 mV (ss_cold, seed 10001).
 
 ## Read energy by block
 
-On the drawn replica column (extracted; bench energy_split as described below, `signoff sim
-signoff/nutick.toml energy_split --corner tt`, 2026-12-26):
+On the drawn replica column (extracted; bench energy_split as described below, `make energy-split`,
+that is `signoff sim signoff/nutick.toml energy_split --corner tt`), the design as it is, with the
+7.2 fF bitline wire estimate (2026-12-26 from 09:04 UTC, about 45 minutes of CPU), beside the
+first design re-centred on the extraction (2026-12-26 from 04:39 UTC):
 
-| block | pJ a read, first design re-centred on the extraction (from 04:39 UTC, about 40 minutes of CPU) |
-|---|---|
-| sense amplifiers (16) | 2.457 |
-| replica column (RBL and the bank at code 4, the detector, SAE) | 1.301 |
-| control | 1.019 |
-| column I/O (16) | 0.996 |
-| row decoder and wordline drivers | 0.800 |
-| array | 0.0001 |
-| sum of the blocks; the single-supply copy | 6.574; 6.574 |
-| low bitline's swing; high bitline's dip | 1566 mV; 338 mV |
-| last wordline's 50 % fall after SAE's 50 % rise | 441 ps |
+| block | pJ a read, the design as it is | first re-centred design |
+|---|---|---|
+| sense amplifiers (16) | 2.250 | 2.457 |
+| replica column (RBL and the bank at code 4, the detector, SAE) | 1.066 | 1.301 |
+| control | 0.955 | 1.019 |
+| column I/O (16) | 0.814 | 0.996 |
+| row decoder and wordline drivers | 0.807 | 0.800 |
+| array | -0.0001 | 0.0001 |
+| sum of the blocks; the single-supply copy | 5.892; 5.892 | 6.574; 6.574 |
+| low bitline's swing; high bitline's dip | 1749 mV; 376 mV | 1566 mV; 338 mV |
+| last wordline's 50 % fall after SAE's 50 % rise | 440 ps | 441 ps |
 
-A run on the design as it is was started beside CI run B (from 07:23 UTC) and was killed by the
-system for memory (exit -9) before it ended; the split by block of the design as it is was not
-measured.
-The first column's design had 88 access devices a unit, a 12.7 fF bitline wire estimate, the
-2.5 um amplifier pair and 1.0 um precharge devices; its march at tt gave 6.60 pJ. The march at tt
+The first re-centred design had 88 access devices a unit, a 12.7 fF bitline wire estimate, the 2.5
+um amplifier pair and 1.0 um precharge devices; its march at tt gave 6.60 pJ. The march at tt
 (extracted, 2026-12-26, one run each) then gave 6.25 pJ with 44 devices a unit and the 7.2 fF
 estimate (6.32 with 56), 6.05 pJ with the 2.0 um pair, and 5.92 pJ with the 1.6 um tail and the
-0.64 um precharge devices, the design as it is (CI run B: 5.917 pJ). The runs below are on the
-schematic replica before it was drawn.
+0.64 um precharge devices, the design as it is. The runs below are on the schematic replica before
+it was drawn.
 
 Bench energy_split (`make energy-split`, schematic, tt 1.8 V 27 C): two copies of the whole macro
 make the same six reads side by side at replica code 4, the code that the calibration sets at tt
@@ -388,8 +418,9 @@ code.
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at four crossings. Each crossing is a locked
-corner with one axis moved to the other end of the specification's range (benches/crossings.corners.toml):
+Each block's shortest bench, and split_sweep, run once outside CI at four crossings. Each crossing
+is a locked corner with one axis moved to the other end of the specification's range
+(benches/crossings.corners.toml):
 
 | crossing | process | VDD | temperature | res, cap |
 |---|---|---|---|---|
@@ -398,77 +429,66 @@ corner with one axis moved to the other end of the specification's range (benche
 | x_ss_cold_rc_low | ss | 1.62 V | -40 C | low |
 | x_ff_hot_rc_high | ff | 1.98 V | 125 C | high |
 
-The run was `signoff sim build/crossings.toml snm sa_offset rowdec_check --corner
-x_ss_cold_hv,x_ff_hot_lv,x_ss_cold_rc_low,x_ff_hot_rc_high,ss_cold,ff_hot --samples 0 -j 2`
-(2026-12-25 from 17:22 UTC, schematic). Its build/crossings.toml is the one `make crossings` writes:
-signoff/nutick.toml, so every row is judged at these corners too, plus the crossings. The run added
-ss_cold and ff_hot for comparison. sa_offset ran with `--samples 0`: one amplifier, no mismatch draw.
+Run on the drawn replica column's extraction, 2026-12-26 from 09:51 UTC: `make crossings` (its
+scratch configurations build/crossings.toml on signoff/nutick.toml and build/crossings_replica.toml
+on signoff/replica.toml, so every row is judged at the crossings too). Its split_sweep and
+wire-scaled runs were then started directly with the target's own commands, four corners at a time
+(the target's two at a time was stopped after its first benches). split_sweep ran with the 7.36
+fF bitline wire estimate; the other benches hold no data bitline. sa_offset ran with `--samples 0`:
+one amplifier, no mismatch draw.
 
-| bench | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_cold_rc_low | x_ff_hot_rc_high | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| snm | read_snm_mv (row, >= 110) | 570.1 | 444.6 | 468.2 | 505.8 | 468.2 | 505.8 |
-| snm | hold_snm_mv | 757.8 | 606.1 | 637.6 | 676.4 | 637.6 | 676.4 |
-| snm | write_margin_mv | 637.2 | 415.7 | 498.8 | 492.5 | 498.8 | 492.5 |
-| sa_offset | offset_mv, no mismatch | -0.17 | -0.17 | 0.33 | -0.17 | 0.33 | -0.17 |
-| sa_offset | resolve_ps_10 (10 mV in) | 110.3 | 176.6 | 182.1 | 121.6 | 182.1 | 121.6 |
-| sa_offset | resolve_ps_100 | 93.8 | 147.2 | 136.6 | 106.9 | 136.6 | 106.9 |
-| sa_offset | sae_rise_ps | 72.1 | 85.8 | 102.7 | 70.6 | 102.7 | 70.6 |
-| sa_offset | cin_bl_ff | 5.38 | 5.95 | 4.97 | 5.18 | 4.97 | 5.18 |
-| rowdec_check | wlen_to_wl_ps | 225.6 | 244.7 | 360.9 | 186.8 | 360.9 | 186.8 |
-| rowdec_check | wlen_to_wl_off_ps | 217.1 | 231.3 | 342.3 | 177.0 | 342.3 | 177.0 |
-| rowdec_check | wl_rise_ps / wl_fall_ps | 83.6 / 42.2 | 89.6 / 53.3 | 121.6 / 53.9 | 73.9 / 45.7 | 121.6 / 53.9 | 73.9 / 45.7 |
-| rowdec_check | rwl_skew_ps | 1.37 | 4.18 | 2.28 | 4.92 | 2.28 | 4.92 |
-| rowdec_check | wrong_rows / missed_rows | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| rowdec_check | unselected_max_mv | 0.47 | 0.44 | 0.36 | 0.63 | 0.36 | 0.63 |
+| bench | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_cold_rc_low | x_ff_hot_rc_high |
+|---|---|---|---|---|---|
+| snm | read_snm_mv (row, >= 110) | 570.1 | 444.6 | 468.2 | 505.8 |
+| snm | hold_snm_mv / write_margin_mv | 757.8 / 637.2 | 606.1 / 415.7 | 637.6 / 498.8 | 676.4 / 492.5 |
+| sa_offset | offset_mv, no mismatch | -0.17 | -0.17 | 0.33 | -0.17 |
+| sa_offset | resolve_ps_10 / _100 | 117.1 / 98.9 | 189.6 / 157.2 | 194.9 / 146.2 | 130.3 / 114.3 |
+| sa_offset | sae_rise_ps (the bench's buffer) / cin_bl_ff | 71.7 / 4.30 | 85.5 / 4.91 | 102.3 / 4.14 | 70.2 / 4.33 |
+| rowdec_check | wlen_to_wl_ps / wl_rise_ps | 225.6 / 83.6 | 244.7 / 89.6 | 360.9 / 121.6 | 186.8 / 73.9 |
+| rowdec_check | rwl_advance_min_ps / _max_ps | 160.7 / 162.2 | 172.3 / 174.9 | 253.1 / 254.3 | 133.5 / 136.3 |
+| rowdec_check | wrong_rows / missed_rows | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| replica_codes | RDACC to SAE at code 0 / 15, ps | 426.9 / 661.2 | 478.7 / 703.2 | 683.4 / 1051.3 | 365.4 / 540.7 |
+| replica_codes | least delay step, ps; bad_codes (row) | 12.0; 0 | 12.3; 0 | 20.1; 0 | 9.7; 0 |
+| split_sweep | split at code 0, largest column, mV (row code0_split_mv, <= 90) | 52.8 | 62.3 | 37.9 | 62.9 |
+| split_sweep | least step, mV (row split_step_mv, >= 25), at step | 39.3, 0 to 1 | **24.0**, 0 to 1 | 35.6, 0 to 1 | 28.0, 0 to 1 |
+| split_sweep | split at code 15, mV | 1332.9 | 782.4 | 1176.8 | 892.9 |
 
-Every block works at every crossing. read_snm_mv is the only row of these three benches that a run
-without samples judges, and it is met everywhere. Its least value here is 444.6 mV at x_ff_hot_lv,
-above sf_hot's 413.6 mV. The lowest write margin is also at x_ff_hot_lv: the low supply weakens
-the access device against the pull-up. The sense amplifier resolves 10 mV in 177 ps there, against
-122 ps at ff_hot and 182 ps at ss_cold. The decoder raises only the addressed row at every crossing,
-and RWL stays within 5 ps of WL.
+Every block works at every crossing: the decoder raises only the addressed row, RWL leads WL,
+the replica column raises SAE once a read and later at each code. One row is missed: the step
+from code 0 to 1 is 24.0 mV at ff with the low supply, under the 25 mV that the row holds at
+ss_cold and fs_cold (27.8 mV at ff_hot in CI run B). The step from 0 to 1 is the least at every
+corner; why the low supply takes it under 25 mV at ff was not looked into. More load a unit would
+mend it: 48 devices in place of 44 would give about 9 % more on every step for some 0.03 pJ a read
+more at tt (estimates, not runs), where 0.08 pJ is left under the 6 pJ row. Not mended; it stands
+in signoff/pending (crossings.ff_hot_lv_step).
 
-The offset row's 30-sample sigma, which the specification holds at tt alone, was run at the two
-supply crossings as well: 10.24 mV at x_ff_hot_lv and 10.36 mV at x_ss_cold_hv, within the 12 mV
-limit. The commands were `signoff sim build/crossings.toml sa_offset --corner x_ff_hot_lv -j 1` and
-the same with `--corner x_ss_cold_hv` (2026-12-25 from 18:08 and 18:20 UTC).
+The res and cap crossings move only the kit's resistor and capacitor models. The macro has none,
+and Magic's extraction writes one set of plain capacitors, which those corners leave as they are:
+replica_codes gave ss_cold's and ff_hot's figures at x_ss_cold_rc_low and x_ff_hot_rc_high to the
+printed digit (`signoff sim build/crossings_replica.toml replica_codes --corner
+ss_cold,x_ss_cold_rc_low,ff_hot,x_ff_hot_rc_high -j 2`, 2026-12-26 from 09:06 UTC). So `make
+crossings` also runs these two crossings on copies of the project with every wire capacitance
+scaled by tools/scale_caps.py (the drawn column's extraction and the schematics' estimates: the
+bitlines, wordlines, SAE, PCH_N, WEN and the row enable), low at x_ss_cold_rc_low and high at
+x_ff_hot_rc_high:
 
-The res and cap crossings give exactly their base corners' figures, to every printed digit. In
-this kit those corners move only the resistor and capacitor models, and no netlist of the macro
-uses one: its wire loads are fixed estimates in the schematics. So on the present netlists the
-"passives against transistors" crossing shows nothing, and it stands in `signoff/pending`
-(crossings.passives).
+| run | x_ss_cold_rc_low, wires x 0.85 | x_ff_hot_rc_high, wires x 1.15 |
+|---|---|---|
+| replica_codes: RDACC to SAE at code 0 / 15, ps | 663.6 / 1017.6 | 375.9 / 558.7 |
+| replica_codes: least delay step, ps; bad_codes | 19.6; 0 | 9.6; 0 |
+| split_sweep: code 0, largest column, mV (<= 90) | 10.0 | **90.9** |
+| split_sweep: least step, mV (>= 25) | 31.1 | 29.3 |
 
-The row decoder figures in the table above were taken before the replica wordline's advance (then
-rwl_skew_ps, RWL against WL). rowdec_check and the new replica_codes bench were run at the four
-crossings after the rework (`signoff sim build/crossings.toml rowdec_check replica_codes --corner
-x_ss_cold_hv,x_ff_hot_lv,x_ss_cold_rc_low,x_ff_hot_rc_high -j 2`, 2026-12-25 from 23:25 UTC,
-schematic; build/crossings.toml as `make crossings` writes it, which now runs replica_codes too).
-The decoder's WL figures repeat the table's to the digit; RWL leads WL at every crossing, by as
-much as its base corner's advance, and the replica column alone raises SAE once a read and later at
-each code:
+With the wires 15 % heavier at fast and hot, code 0 comes at 90.9 mV, 0.9 mV over the project's
+90 mV row (V1's budget): the replica path is more wire than a data bitline (RBL's 33.4 fF of wire
+in a C_RBL0 of about 70 fF, against 7.36 fF in a C_BL of about 15 fF), so heavier wire delays SAE
+more than it slows the bitline, by about 1.9 mV of code-0 split for each % at ff_hot. Not mended;
+it stands in signoff/pending (crossings.wires_high_code0). With lighter wires at slow and cold
+code 0 falls to 10.0 mV, and the calibration still has every step above 25 mV.
 
-| crossing | rwl_advance_min_ps / _max_ps | replica_codes: RDACC to SAE at code 0 / 15 (ps) | least step (ps) | bad_codes |
-|---|---|---|---|---|
-| x_ss_cold_hv | 127.1 / 128.6 | 420.0 / 691.1 | 16.1 | 0 |
-| x_ff_hot_lv | 134.5 / 137.1 | 474.9 / 720.6 | 15.3 | 0 |
-| x_ss_cold_rc_low | 206.6 / 207.8 | 663.0 / 1107.8 | 26.9 | 0 |
-| x_ff_hot_rc_high | 101.2 / 104.1 | 368.6 / 556.8 | 11.8 | 0 |
-
-split_sweep at the four crossings, after the replica rework (`signoff sim build/crossings.toml
-split_sweep --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_cold_rc_low,x_ff_hot_rc_high -j 2`, 2026-12-25
-from 19:53 UTC, schematic; build/crossings.toml as `make crossings` writes it):
-
-| crossing | split at code 0 (mV) | at code 15 (mV) | least step (mV) | at step |
-|---|---|---|---|---|
-| x_ss_cold_hv | 42.5 | 1501.0 | 48.7 | 0 to 1 |
-| x_ff_hot_lv | 61.5 | 850.3 | 29.7 | 0 to 1 |
-| x_ss_cold_rc_low | 16.0 | 1356.1 | 41.6 | 0 to 1 |
-| x_ff_hot_rc_high | 78.9 | 975.5 | 36.4 | 0 to 1 |
-
-Code 0 stays under 90 mV and every step above the 25 mV limit at every crossing; the least step,
-29.7 mV, is at ff with the low supply, a crossing at which no row holds the step (the step rows
-are held at ss_cold and fs_cold). The res and cap crossings again repeat ss_cold and ff_hot.
+On the schematic replica before it was drawn (2026-12-25) these crossings gave: read SNM at least
+444.6 mV (x_ff_hot_lv), the amplifier's offset sigma over the row's 30 samples 10.24 mV at
+x_ff_hot_lv and 10.36 mV at x_ss_cold_hv, code 0 at most 78.9 mV and least step 29.7 mV (x_ff_hot_lv).
 
 ## Simulation settings
 
@@ -487,14 +507,15 @@ code's delay within 1.2 ps of a 10 ps step in 82 s of CPU against 142 s, where 5
 up to 11 ps and 200 ps by up to 29 ps (`signoff sim signoff/nutick.toml replica_codes --corner
 ss_cold`, one copy of the project a step, 2026-12-25). Tighter step control at 50 ps did not pay
 (trtol 1: within 3.4 ps, 80 s). model_fit's sense-path slice runs to 3 ns in place of 4: its last
-event comes by 2.04 ns (ss_cold, code 15), and the slice printed the same figures to every digit
-(slice deck at ss_cold, by hand). Tried and not taken: sa_offset with a 40 ps or 100 ps largest
+event came by 2.04 ns (ss_cold, code 15) on the schematic replica, where a one-off run of the slice
+deck to 4 ns printed the same figures to every digit; on the extracted column it comes by 2.01 ns
+(tint at code 15, model_fit at ss_cold, 2026-12-26 from 10:02 UTC). Tried and not taken: sa_offset with a 40 ps or 100 ps largest
 step (in place of 20 ps) moved single samples' offsets by 0.5 to 2 mV and the sigma from 9.04 to
 8.71 mV (100 ps) (`signoff sim signoff/nutick.toml sa_offset --corner tt`, 30 samples, one copy of
 the project a step, 2026-12-26 from about 00:45 UTC); model_fit's kickback deck with a 10 ps step
 saved 7 % and moved splits by 0.02 mV, and the KLU solver on four of its decks (the slice, the
 kickback and two capacitance decks) saved under 10 % and moved code 0's model split by 0.4 mV at
-ss_cold (both by hand, on the decks of one model_fit run at ss_cold, the model recomputed from
+ss_cold (both one-off runs, on the decks of one model_fit run at ss_cold, the model recomputed from
 them, 2026-12-25 and 26).
 
 Runs cut short with the same time points (2026-12-26). Each of these decks now stops once every

@@ -118,7 +118,7 @@ run that showed them; all are schematic simulations unless said otherwise.
 ## Code 0 moved early (replica rework)
 
 Figures here are from a sense-path slice (model_fit's deck: the row decoder, one data column, the
-replica column, 16 sense amplifiers; schematic), run by hand at each corner for codes 0 to 15,
+replica column, 16 sense amplifiers; schematic), run directly at each corner for codes 0 to 15,
 unless they name split_sweep.
 
 - **The calibration never acted: code 0 gave 490-620 mV of split.** From WL's 50 % rise, RBL
@@ -144,7 +144,7 @@ unless they name split_sweep.
   devices gave 26 and 29 mV for steps 0 to 1 and 1 to 2 at ss_cold; 1.26 um gave 33 and 36 mV,
   with code 0 already at 167 mV at tt. Kept: the transmission gate.
 - **The firing of sa_offset from the replica's own detector was too slow for the bench's 30
-  samples.** The deck with nutick_replica and the row decoder driving SAE took 42 s of wall time (ngspice by hand, one sample) for 100 ns of
+  samples.** The deck with nutick_replica and the row decoder driving SAE took 42 s of wall time (ngspice run directly, one sample) for 100 ns of
   its 1.66 us (a 20 ps largest step over ~800 more devices): ~700 s a sample, ~350 CPU-minutes for
   30. Kept: the buffer-driven SAE; see signoff/pending.
 
@@ -174,7 +174,7 @@ unless they name split_sweep.
   DC sweep). The group node did not settle within the hold, and group 3's C(V) came out as 411 fF
   in one step and 9-20 fF in the next three, against about 145-185 fF elsewhere. The model then
   let the group drop 0.43 V in 50 ps where the transistors' group node fell 0.1 V (RBL and the
-  group nodes traced on the slice at code 15 by hand from one model_fit run's deck, and the model's
+  group nodes traced on the slice at code 15 from one model_fit run's deck (a one-off run), and the model's
   chain integrated beside them, 2026-12-25 from about 22:40 UTC). Driven
   by the slice's own RBL waveform, the model's detector stage put SAE's 50 % within 10 ps of the
   slice's at every code, with the same offset at all three codes. Fix: the crbl deck drives RBL and
@@ -198,7 +198,7 @@ unless they name split_sweep.
 ## Read energy: the wordline cut
 
 Slice figures here are from model_fit's sense-path slice deck (the row decoder, one data column, the
-replica column, 16 sense amplifiers; schematic) run by hand at code 4 and tt, one read, with the
+replica column, 16 sense amplifiers; schematic) run directly at code 4 and tt, one read, with the
 variant in place; energy_split figures are `signoff sim signoff/nutick.toml energy_split --corner
 tt` (schematic, code 4). Before any change the wordline fell 439 ps after SAE (energy_split, 5.808
 pJ a read).
@@ -236,7 +236,7 @@ pJ a read).
   job server), and the flow's own make stopped on a missing floorplan SDC, so the three flow rows
   gave no value (CI on a clean clone, 2026-12-26 from 01:00 UTC). The same failure came back by
   hand with MAKEFLAGS="-j2 -Otarget" set. Fix: flow/run_flow.sh unsets MAKEFLAGS, MFLAGS and
-  MAKELEVEL before it calls the flow; with that variable set by hand, the flow ran and gave setup
+  MAKELEVEL before it calls the flow; with that variable set on the command line, the flow ran and gave setup
   slack 0.5527 ns, hold 0.1287 ns and 0 route violations, as before.
 - **The recal tester ran its row-15 read twice:** it waited for a rise before the reset step with CE
   still high (21 reads instead of 20). Fix: CE drops at the fall after the last request; the logic
@@ -341,3 +341,72 @@ pJ a read).
   aim: the five marches hold five cores for 20 to 25 minutes, so the other benches share three, and
   the model fault adds model_fit at five corners after them. The replica configuration now runs on
   two cores beside the macro's. Not mended.
+
+## Sense-amplifier offset: the SAE edge and more draws
+
+Figures here are at tt (transistors; the replica column from its extraction where it fires SAE),
+2026-12-26 from 09:05 UTC; the recorded commands are `make sa-offset-edge` and `make
+sa-offset-spread`, the rest one-off runs.
+
+- **The offset row's bench fired SAE from a buffer, the core from the replica column.** The
+  bench's source and two-inverter buffer give an 80 ps SAE rise; the replica column, whose detector
+  is SAE's driver, gives 150 ps at code 4 (replica_codes at tt, read off its waveform in a one-off
+  script). sa_offset's 160-cycle ramp with the
+  replica column firing SAE took 98 s of CPU a sample, about 49 CPU-minutes for the row's 30
+  samples (one nominal run). Fix: benches/sa_offset_replica.sp finds the offset by bisection, one
+  read cycle from the operating point a trial (9 s a sample), with the replica column firing SAE
+  (sae_rise_ps 152 at tt, nominal); make sa-offset-edge runs it beside a twin with sa_offset's
+  buffer (tools/gen_sa_edge.py), the amplifier first in both decks so that both draw its mismatch
+  alike. On that draw the two gave 16.05 and 16.45 mV of sigma, sample by sample within 3.0 mV
+  (mean +0.30 mV, sd 0.94 mV): the edge does not move the offset, and the row's bench keeps its
+  buffer. On the row's own draw, a bisection deck with the buffer (one-off, the row's device order)
+  matched the ramp to 0.98 mV rms a sample (10.47 against 9.87 mV of sigma).
+- **While writing the bisection, its comparisons redirected output.** In ngspice's control
+  language `if q > half` writes to a file named half; the first version bisected on nonsense.
+  Fix: `gt` and `lt`, and the vectors kept between trials made before the first analysis, since a
+  vector made after one lives in that analysis's plot.
+- **The row's draw is low: the amplifier is at its limit, not under it.** The row's bench on 120
+  samples of its seed gives 11.20 mV (its first 30, the row's, 9.87 mV; the other 90, 11.63 mV),
+  and sa_offset_replica on 120 samples (the amplifier first, another draw) 12.78 mV (its first 30,
+  16.05 mV; the other 90, 11.41 mV); 12.02 mV over the 240, against 12 mV. A 10 mV threshold shift planted on one input
+  device moves the offset by 9.9 mV, on one latch nfet by 10.9 mV (nominal runs, one-off): the
+  StrongARM's inputs at VDD leave its input pair at a large overdrive, so the latch pair's mismatch
+  reaches the input about one to one, and the two pairs share the offset. One-off runs on one
+  draw of 30 (12.51 mV as the product) gave 11.94 mV with 1.0 um reset pfets, 11.65 mV with 2.5 um
+  latch nfets and 11.81 mV with a 2.5 um input pair, each with more charge on the amplifier's
+  nodes every read; a 0.42 x 1.0 um tail took the latch's share from 1.08 to 0.78 for 5 times the
+  resolve time (810 against 163 ps at 10 mV). Halving the variance needs about twice the area of
+  both pairs, some 0.6 pJ a read more (an estimate from the amplifiers' share) against 0.08 pJ
+  under the 6 pJ row (energy_split at tt: sense amplifiers 2.25 pJ of 5.89). Not mended (signoff/pending, sa_offset.spread).
+
+## The drawn column, later
+
+- **Magic lists the extraction's capacitors in another order each time it runs** (the same
+  values on the same nets: two extractions of one layout, compared as sets), and ngspice numbers
+  nodes and orders its matrix by the netlist: split_sweep's least step at ss_cold was 40.1, 34.4
+  and 37.8 mV in three CI runs of the same circuits (A, B and C, 2026-12-26). Fix:
+  tools/merge_parallel.py writes the capacitors in one order (by their nets, then value) and
+  renames them; two extractions now give the same file (tests).
+- **The rows' substrate tap strip was tied to VSS only through the substrate.** Its metal joined
+  the held-off rows' VSS bars, and with all 16 rows replica cells there were none. Fix: three
+  metal 3 bars from the VSS line to the strip (rows 0, 7 and 14); DRC 0 and LVS match (`signoff run
+  signoff/replica.toml --only drc,lvs`), area unchanged.
+- **Planted faults applied with fuzz after comment edits** (precharge_gate_on_wen after the
+  equaliser's comment, then bank_bits_reversed and group_rows_slip after edits to the generator and
+  the script): signoff applies them with patch, which took them, but not as written. Fix: each
+  patch made again against the files as they are; `git apply --check` takes all three.
+- **make crossings ran replica_codes on signoff/nutick.toml**, which no longer holds it. Fix: a
+  scratch configuration on signoff/replica.toml for it.
+- **The kit's res and cap corners left the extraction as it was**: Magic writes plain capacitors,
+  so the passives crossings gave ss_cold's and ff_hot's figures to the digit on the drawn column
+  too (replica_codes, 2026-12-26). Fix: make crossings also runs them on copies of the project with
+  every wire capacitance scaled (tools/scale_caps.py, tests). First scaling only the drawn column
+  put code 0 at 101.9 mV at x_ff_hot_rc_high (wires x 1.15), since the data bitlines' estimate
+  stayed light; with every wire scaled it is 90.9 mV, still over the 90 mV row (signoff/pending,
+  crossings.wires_high_code0).
+- **At x_ff_hot_lv the least step was 24.0 mV** (split_sweep, code 0 to 1, make crossings on the
+  extraction), under the 25 mV held at ss_cold and fs_cold. Not mended (signoff/pending,
+  crossings.ff_hot_lv_step).
+- **The data bitlines' wire estimate took RBL's run as 35.4 um long**, the rows' span, where its
+  metal 2 runs 34.47 um: 0.166 fF/um and 7.2 fF in place of 0.170 fF/um and 7.36 fF. Fix: 7.36 fF
+  (tools/gen_array.py), and `make layout` prints the extracted nets with tools/net_caps.py (tests).

@@ -24,7 +24,7 @@ commit 5ad83f5, 2026-12-26 from 07:22 UTC); the others are as recorded, on the s
 | S2 | two clock edges given for capturing a user request | user requests pass straight through the mux and are captured by the core at CLK rise (set-up and hold in flow/nutick_cal.sdc); only calibration commands, RC and the mux select change at CLK fall; cal_flow times it | met: cal_flow setup slack 0.553 ns and hold slack 0.129 ns over the slow and fast corners; march and recal errors 0 (whole run of 2026-12-25 12:59 UTC) |
 | S3 | the recal row passed with no recalibration | the recal tester writes 0x0FF0 to row 15 before RECAL and counts 16 errors unless READY falls and rises again before its reset, and 16 more unless row 15 reads back a calibration word; the logic bench's planted fault `recal_pin_unconnected` (RECAL tied low in the wrapper) must fail the recal case | met: recal_errors 0 at tt, which needs READY to fall and rise again and row 15 to read back a calibration word (whole run of 2026-12-25 12:59 UTC); the planted fault gives 32 errors (`make logic-test`), after a fix to the tester's watch (docs/failures.md) |
 | V1 | the calibration never engaged: code 0 gave 490-620 mV | split_sweep at every corner prints the split at code 0 (row code0_split_mv, max 90, project's configuration); the weak_column bench: a planted weak amplifier in column 5 must move first clean above 0 and read clean (rows weak_column_first_clean_code and weak_column_errors at tt), and with the code held at 0 its reads go wrong (tests/cases/weak_column_code0.patch, one recorded run) | met on the extracted replica column: code 0 at most 63.2 mV (tt), 36.9 (ss_cold), 62.7 (ff_hot), 82.7 (sf_hot), 42.6 (fs_cold), largest column (CI run B of 2026-12-26 from 07:22 UTC, datasheet); the drawn column first gave 494 mV at tt, re-centred with 16 replica cells and a stronger replica wordline driver (docs/failures.md). weak_column at tt first clean 1, code 5, errors 0 (same run), with the planted device at 0.6 um since a 0.84 um one (268 mV) read clean at code 0 on the lighter amplifier; the code-0 case ran on the schematic replica only (2026-12-25). Without mismatch the nominal march still calibrates to first clean 0 at every corner |
-| V2 | the model was checked only far from the limit | model_fit at every corner (row model_split_error); the mismatch march (R7); the planted fault `precharge_gate_on_wen` (BL's precharge pfet gated by WEN, on through every read) must fail model_split_error | met on the extracted replica column: model_split_error 0.769 (tt), 0.858 (ss_cold), 0.841 (ff_hot), 0.686 (sf_hot), 0.686 (fs_cold), code 8 setting it at each, the model 7-13 % above the slice there (CI run B); on the schematic replica it was at most 0.26. The fault is in signoff/nutick.toml's faults check (run B); by hand on a copy, split_error_ratio 8.61 at tt (2026-12-26). The mismatch march ran on the schematic replica only (R7, 2026-12-25) |
+| V2 | the model was checked only far from the limit | model_fit at every corner (row model_split_error); the mismatch march (R7); the planted fault `precharge_gate_on_wen` (BL's precharge pfet gated by WEN, on through every read) must fail model_split_error | met on the extracted replica column: model_split_error 0.769 (tt), 0.858 (ss_cold), 0.841 (ff_hot), 0.686 (sf_hot), 0.686 (fs_cold), code 8 setting it at each, the model 7-13 % above the slice there (CI run B); on the schematic replica it was at most 0.26. The fault is in signoff/nutick.toml's faults check (run B); a one-off run on a copy, split_error_ratio 8.61 at tt (2026-12-26). The mismatch march ran on the schematic replica only (R7, 2026-12-25) |
 | V3 | the load bank was not built from replica access devices, and its weights rest on unscaled parts | nutick_replica (tools/gen_replica.py) and its drawing (layout/nutick_replica.tcl): a unit is 44 fingers of the bitcell's access device (0.42/0.50, gate, source and body at VSS, drain on the group node); every group is identical slices of unit, transmission gate and precharge, drawn once and placed 17 times up RBL in one orientation with a dummy slice at each end; each group's node strap runs its slices' length only; the switch drivers are binary kit inverters (inv_2 to inv_16). split_sweep at ss_cold and fs_cold on the extraction, and the replica's own row replica_bad_codes (signoff/replica.toml, DRC 0, LVS match) | met on the extraction: least step 34.4 mV at ss_cold and 28.2 mV at fs_cold, from code 0 to 1 (CI run B; the row holds 25; run A gave 40.1 mV at ss_cold, the datasheet); replica_bad_codes 0 at every corner, least delay step 9.7 ps (ff_hot) to 20.2 ps (ss_cold) (replica_codes in the same run); DRC 0 and LVS match (same run). The margin at fs_cold is 3.2 mV, under the 35 mV the schematic kept for the wire: the drawn switch joins a group later than the schematic's, and a group node carries 11.9 fF of wire a slice (docs/failures.md) |
 | V4 | access and split measures could pass a broken read | benches/nutick_meas.py: access from the last crossing of Q in the read cycle; q_bad_reads counts bits whose Q crosses VDD/2 more than once or never; the march's split signed against the expected bit from the march's order; tests with a glitching Q, a Q that goes out and back, a wrong-sign split and garbled input (tests/test_nutick_meas.py); row q_bad_reads (max 0) | met: the tests pass in that CI run; q_bad_reads and late_bits 0 at every corner (the CI run of 2026-12-26 from 01:33 UTC) |
 | V5 | a 'tool:' row that was not true | rows sae_bad_cycles, late_bits and q_bad_reads (max 0) in signoff/nutick.toml; tools/check_sae_cycles.py, its test, its Makefile line and the pending row goal.sae_bad_cycles removed | met: the three rows print at every corner in signoff run (the CI run of 2026-12-26 from 01:33 UTC) |
