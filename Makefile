@@ -53,7 +53,7 @@ march: cosim
 
 # The project's own tests: measurement scripts, the logic self-check, the d_cosim harness.
 unit: cosim
-	$(PYTHON) -m pytest -q tests
+	nice -n 10 $(PYTHON) -m pytest -q tests
 	$(MAKE) logic-test
 	$(MAKE) cosim-smoke
 
@@ -71,8 +71,10 @@ SIGNOFF_JOBS_replica := -j 2
 signoff-%:
 	signoff run $(SIGNOFF_JOBS_$*) signoff/$*.toml
 
-# The project's own tests (one core, about 1.5 minutes) run beside signoff's runs, which wait on
-# nothing of theirs; each target's output is printed whole when it ends. Any failing fails.
+# The project's own tests (about 5 minutes, some of them on two cores) run beside signoff's runs,
+# which wait on nothing of theirs, at a lower priority (nice), so that signoff's simulations, the
+# longest path of CI, go first; each target's output is printed whole when it ends. Any failing
+# fails.
 test: cosim weak layout
 	@status=0; $(MAKE) -j$$(( $(words $(RUNS)) + 1 )) --output-sync=target unit $(RUNS) || status=1; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status

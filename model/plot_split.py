@@ -59,7 +59,7 @@ def main(argv=None):
     ax.set_xticks(range(0, 16, 1))
     ax.grid(True, lw=0.3)
     ax.set_title("Split against code: model (lines), transistors (circles, sense-path slice);\n"
-                 "model_fit bench at each corner, schematic netlists", fontsize=8)
+                 "model_fit bench at each corner, extracted replica column", fontsize=8)
     ax.legend(fontsize=7, loc="upper left")
     fig.tight_layout()
     Path(a.out).parent.mkdir(parents=True, exist_ok=True)

@@ -31,7 +31,7 @@ def main():
         ax.plot(range(16), figures(folder / corner / "post.log"), marker="o", ms=3, label=corner)
     ax.set_xlabel("replica code")
     ax.set_ylabel("split at SAE, worst column (mV)")
-    ax.set_title("Bitline split against code (whole core, schematic)", fontsize=9)
+    ax.set_title("Bitline split against code (whole core, extracted replica column)", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

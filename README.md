@@ -56,24 +56,24 @@ hold it). A picture, its area and wire capacitance are in the datasheet.
 
 ## Results
 
-From `signoff run` on each configuration in CI (`.ci/run` on a clean clone of commit 5ad83f5 with an
-empty HOME, 2026-12-26 from 07:22 UTC: CI run B of the datasheet). The replica column is
+From `signoff run` on each configuration in CI (`.ci/run` on a clean clone of commit 46265c6 with an
+empty HOME, 2026-12-26 from 10:26 UTC: CI run D of the datasheet). The replica column is
 simulated from its extraction (capacitance), every other block from its schematic; signoff calls
 a row met on the schematic while any block it simulates is not drawn.
 
 | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|
-| access_ns | 2.495 ns | <= 5 ns | +2.505 | ss_cold | met on the schematic |
-| split_mv | 210.1 mV | >= 100 mV | +110.1 | fs_cold | met on the schematic |
-| sa_offset_sigma_mv | 9.87 mV | <= 12 mV | +2.13 | tt, sigma of 30 samples | met on the schematic |
+| access_ns | 2.495 ns | <= 5 ns | +2.505 | ss_cold | met, extracted replica column |
+| split_mv | 209.3 mV | >= 100 mV | +109.3 | fs_cold | met, extracted replica column |
+| sa_offset_sigma_mv | 9.87 mV | <= 12 mV | +2.13 | tt, sigma of 30 samples | met on the schematic (the row's draw; 12.02 mV on 240 samples, below) |
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
-| march_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
-| read_energy_pj | 5.917 pJ | <= 6 pJ | +0.0833 | tt | met on the schematic |
-| model_split_error | 0.8577  | <= 1  | +0.1423 | ss_cold | met on the schematic |
-| split_step_mv | 28.17 mV | >= 25 mV | +3.17 | fs_cold | met on the schematic |
-| first_clean_code | 0  | <= 11  | +11 | tt | met on the schematic |
-| access_tt_stretch_ns (stretch) | 1.579 ns | <= 3 ns | +1.421 | tt | met on the schematic (stretch) |
-| recal_errors | 0 bits | <= 0 bits | +0 | tt | met on the schematic |
+| march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column |
+| read_energy_pj | 5.921 pJ | <= 6 pJ | +0.0785 | tt | met, extracted replica column |
+| model_split_error | 0.8572  | <= 1  | +0.1428 | ss_cold | met, extracted replica column |
+| split_step_mv | 30.71 mV | >= 25 mV | +5.706 | fs_cold | met, extracted replica column |
+| first_clean_code | 0  | <= 11  | +11 | tt | met, extracted replica column |
+| access_tt_stretch_ns (stretch) | 1.579 ns | <= 3 ns | +1.421 | tt | met, extracted replica column (stretch) |
+| recal_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column |
 | cal_bench_failures | 0  | <= 0  | +0 | tt | met |
 | cal_reset_unknowns | 0  | <= 0  | +0 | tt | met |
 | cal_setup_slack_ns | 0.5527 ns | >= 0 ns | +0.5527 | tt | met |
@@ -81,22 +81,28 @@ a row met on the schematic while any block it simulates is not drawn.
 | cal_route_violations | 0  | <= 0  | +0 | tt | met |
 | replica_bad_codes (signoff/replica.toml) | 0 | <= 0 | +0 | every corner | met, extracted |
 
-(printed by `tools/results_table.py` from that run, and the replica configuration's row)
+(printed by `tools/results_table.py` from that run, with "extracted replica column" where the row's
+benches simulate it, and the replica configuration's row)
 
 That run's verdicts were **SIGNOFF PASS** on both configurations: every row met at every corner,
 DRC 0 and LVS match on the drawn column (area 3677.9 um^2), and all four planted faults caught
 (`precharge_gate_on_wen` and `cal_guard_three` in signoff/nutick.toml; `bank_bits_reversed` and
-`group_rows_slip`, which LVS catches, in signoff/replica.toml). It took 33.0 min on 8 cores (over
-the 30 min aim; a read-energy bench of this project ran beside it for its first 15 minutes) and
-196.1 CPU-minutes of ngspice. Rows of the project's own configuration, all met in that run: the
-split at replica code 0 at most 90 mV at every corner (largest column 36.9 mV at ss_cold to 82.7 mV
-at sf_hot, split_sweep); `sae_bad_cycles`, `late_bits` and `q_bad_reads` 0 at every corner
-(march); the weak column at tt, a planted amplifier with a 448 mV offset in one column, calibrates
-to first clean code 1 and reads clean. Per-corner figures (schematic against extracted), the drawn
-column, the model, the weak column and read energy by block are in the datasheet
-(`docs/datasheet.md`). What is not met or not built yet (sa_offset's SAE from the replica's own
-detector, the read-energy margin at tt, the res and cap crossings on the extraction) stands in
-`signoff/pending`.
+`group_rows_slip`, which LVS catches, in signoff/replica.toml). It took 32.4 min on 8 cores and
+200.1 CPU-minutes of ngspice, over the aims of 30 min and 200. Rows of the project's own
+configuration, all met in that run: the split at replica code 0 at most 90 mV at every corner
+(largest column 37.9 mV at ss_cold to 82.4 mV at sf_hot, split_sweep); `sae_bad_cycles`,
+`late_bits` and `q_bad_reads` 0 at every corner (march); the weak column at tt, a planted amplifier
+with a 448 mV offset in one column, calibrates to first clean code 1 and reads clean.
+
+Not met, each in `signoff/pending` with its figures: the sense amplifier's offset sigma is 9.87 mV
+on the row's fixed draw of 30 samples, but 11.20 and 12.78 mV on 120 samples each of two benches,
+12.02 mV together, at the 12 mV limit rather than under it (`make sa-offset-spread`), and a
+smaller one needs energy that the 6 pJ row does not leave; read energy at tt is not under the
+5.4 pJ of a 10 % margin; at two crossings outside the locked corners a row of the split is missed
+by 1 mV (the code 0 to 1 step at ff with the low supply, 24.0 mV; code 0 with every wire 15 %
+heavier at fast and hot, 90.9 mV). Per-corner figures (schematic against extracted), the drawn
+column, the model, the offset's spread and SAE edge, the weak column, the crossings and read
+energy by block are in the datasheet (`docs/datasheet.md`).
 
 ## Use
 

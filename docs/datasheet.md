@@ -78,7 +78,7 @@ replica_bad_codes on bench replica_codes; its figures are in the CI run below. `
 writes Magic's extraction of the flattened top cell the way signoff extracts it, and
 tools/merge_parallel.py writes each set of parallel fingers as one instance with their junctions
 summed (991 transistors become 86 instances) and the capacitors in one order (Magic lists them in
-another order on each run, which moved split_sweep's figures between CI runs; failures). That
+another order on each run, which moved split_sweep's figures between CI runs; Design failures). That
 netlist is the one both configurations give as `extracted`, so every bench of signoff/nutick.toml
 that holds the replica column simulates the drawn one (snm, sa_offset, cal_logic and cal_flow do
 not hold it).
@@ -98,39 +98,36 @@ signoff's figure nutick_replica.area_um2).
 RBL's run along the 16 rows alone, extracted the same way (build/layout/nutick_replica_rbl_run.spice),
 is 5.87 fF on its 34.47 um of metal 2 (0.170 fF/um): the data bitlines' wire estimate in
 nutick_array is that per um over a data bitline's 43.2 um (16 rows of 2.2 um and 8 um into the
-column periphery), 7.36 fF (tools/gen_array.py; 7.2 fF, from a length misread as 35.4 um, until
+column periphery), 7.36 fF (tools/gen_array.py; 7.2 fF, from a length taken as 35.4 um, until
 2026-12-26).
 
 ## Figures
 
 From `signoff run signoff/nutick.toml` and `signoff run signoff/replica.toml` in CI (`.ci/run` on
-a clean clone of commit 5ad83f5 with an empty HOME, 2026-12-26 from 07:22 UTC; CI run B below;
-SIGNOFF PASS on both, 33.0 min on 8 cores, 196.1 CPU-minutes of ngspice):
-ngspice 45, the five corners of the locked limits (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot
-1.98 V 125 C; sf_hot 1.62 V 125 C; fs_cold 1.62 V -40 C). The replica column is simulated from its
-extraction (capacitance) and every other block from its schematic; signoff calls a row "met on the
-schematic" while any block it simulates is not drawn. The CI run before it (A, commit 99320d3,
-2026-12-26 from 06:36 UTC, the same circuits) failed on model_split_error at ff_hot alone, where
-model_fit stopped on ngspice's "Dynamic gmin stepping failed" in the slice although true gmin
-stepping then completed the operating point; model_fit's log check now takes that (tests). Every
-march, sa_offset, snm, recal, weak-column, model and replica_codes figure of the two runs is the
-same to the printed digit; split_sweep is not: its least step at ss_cold was 40.1 mV in run A and
-34.4 mV in run B, code 0 at ss_cold 34.4 and 36.9 mV, and the other corners moved by under 3.1 mV
-(fs_cold's row figure 28.17 mV in both). Each CI run draws and extracts the column anew, and
-Magic's extraction need not list the same elements in the same order; split_sweep, on its 100 ps
-largest step, is the bench that moved with netlist order before (Simulation settings). Not looked
-into further.
+a clean clone of commit 46265c6 with an empty HOME, 2026-12-26 from 10:26 UTC: CI run D; SIGNOFF
+PASS on both, 32.4 min on 8 cores, 200.1 CPU-minutes of ngspice): ngspice 45, the five corners of
+the locked limits (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot 1.98 V 125 C; sf_hot 1.62 V 125 C;
+fs_cold 1.62 V -40 C). The replica column is simulated from its extraction (capacitance) and
+every other block from its schematic; signoff calls a row "met on the schematic" while any block
+it simulates is not drawn. Run D is the first on the extraction with its capacitors in one order:
+Magic had listed them in another order on each run, and CI runs A, B and C of the same circuits
+gave split_sweep's least step at ss_cold as 40.1, 34.4 and 37.8 mV (Design failures). In run D the
+crossings' runs at x_ss_cold_rc_low and x_ff_hot_rc_high, made from the same extraction with the
+same bitline estimate, repeat ss_cold's and ff_hot's split_sweep figures to the printed digit.
+Between orders the steps differ by a few mV (fs_cold's 28.2 mV in runs A and B, 30.7 mV in D,
+although D's bitline estimate is 2 % heavier, which alone would lower it): split_sweep's steps
+carry numerical noise of about that size, not looked into further.
 
 | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|
 | access_ns | 2.495 ns | <= 5 ns | +2.505 | ss_cold | met, extracted replica column |
-| split_mv | 210.1 mV | >= 100 mV | +110.1 | fs_cold | met, extracted replica column |
-| sa_offset_sigma_mv | 9.87 mV | <= 12 mV | +2.13 | tt, sigma of 30 samples | met on the schematic |
+| split_mv | 209.3 mV | >= 100 mV | +109.3 | fs_cold | met, extracted replica column |
+| sa_offset_sigma_mv | 9.87 mV | <= 12 mV | +2.13 | tt, sigma of 30 samples | met on the schematic (the row's draw; on more samples 11.2 to 12.8 mV, below) |
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column |
-| read_energy_pj | 5.917 pJ | <= 6 pJ | +0.0833 | tt | met, extracted replica column |
-| model_split_error | 0.8577  | <= 1  | +0.1423 | ss_cold | met, extracted replica column |
-| split_step_mv | 28.17 mV | >= 25 mV | +3.17 | fs_cold | met, extracted replica column |
+| read_energy_pj | 5.921 pJ | <= 6 pJ | +0.0785 | tt | met, extracted replica column |
+| model_split_error | 0.8572  | <= 1  | +0.1428 | ss_cold | met, extracted replica column |
+| split_step_mv | 30.71 mV | >= 25 mV | +5.706 | fs_cold | met, extracted replica column |
 | first_clean_code | 0  | <= 11  | +11 | tt | met, extracted replica column |
 | access_tt_stretch_ns (stretch) | 1.579 ns | <= 3 ns | +1.421 | tt | met, extracted replica column (stretch) |
 | recal_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column |
@@ -141,67 +138,75 @@ into further.
 | cal_route_violations | 0  | <= 0  | +0 | tt | met |
 | replica_bad_codes (signoff/replica.toml) | 0 | <= 0 | +0 | every corner | met, extracted |
 
-(the first 16 lines printed by `tools/results_table.py` from run B, with "extracted replica
+(the first 16 lines printed by `tools/results_table.py` from run D, with "extracted replica
 column" written where the row's benches simulate it; the last from replica.toml in the same run.)
 
-Per corner, run B against the last CI run on the schematic replica (commit 50d87b2, 2026-12-26
+Per corner, run D against the last CI run on the schematic replica (commit 50d87b2, 2026-12-26
 from 01:33 UTC; schematic -> extracted):
 
 | row | unit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
 | access_ns | ns | 1.568 -> 1.579 | 2.466 -> 2.495 | 1.243 -> 1.249 | 1.920 -> 1.945 | 1.920 -> 1.929 |
-| split_mv | mV | 318.5 -> 263.4 | 323.4 -> 271.8 | 282.8 -> 226.9 | 292.1 -> 271.7 | 274.1 -> 210.1 |
+| split_mv | mV | 318.5 -> 261.0 | 323.4 -> 271.0 | 282.8 -> 226.5 | 292.1 -> 270.1 | 274.1 -> 209.3 |
 | sa_offset_sigma_mv | mV | 9.038 -> 9.870 | - | - | - | - |
 | read_snm_mv | mV | 505.1 -> 505.1 | 468.2 -> 468.2 | 505.8 -> 505.8 | 413.6 -> 413.6 | 486.0 -> 486.0 |
 | march_errors | bits | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 |
-| read_energy_pj | pJ | 5.832 -> 5.917 | - | - | - | - |
-| model_split_error |  | 0.256 -> 0.769 | 0.133 -> 0.858 | 0.247 -> 0.841 | 0.197 -> 0.686 | 0.236 -> 0.686 |
-| split_step_mv | mV | - | 41.51 -> 34.39 | - | - | 38.77 -> 28.17 |
+| read_energy_pj | pJ | 5.832 -> 5.922 | - | - | - | - |
+| model_split_error |  | 0.256 -> 0.767 | 0.133 -> 0.857 | 0.247 -> 0.837 | 0.197 -> 0.684 | 0.236 -> 0.686 |
+| split_step_mv | mV | - | 41.51 -> 35.60 | - | - | 38.77 -> 30.71 |
 | first_clean_code |  | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 |
 | recal_errors | bits | 0 -> 0 | - | - | - | - |
 | replica_bad_codes (replica_code_order on the schematic) |  | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 | 0 -> 0 |
 
 The "after" column is not the same design with its wire drawn: to meet the rows on the extraction
 the replica column has 16 replica cells in place of 12 and 44 access devices a unit, the replica
-wordline's driver has stronger stages, the data bitlines' wire estimate is 7.2 fF in place of 6,
+wordline's driver has stronger stages, the data bitlines' wire estimate is 7.36 fF in place of 6,
 and the sense amplifiers (2.0 um input pair, 1.6 um tail) and the column precharge (0.64 um) are
-lighter (docs/failures.md, the replica column drawn). Figures of run B that the specification does
-not hold at every corner, or that rows of the project's own configuration hold:
+lighter (Design failures, the replica column drawn). Figures of run D that the specification does not
+hold at every corner, or that rows of the project's own configuration hold:
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| split at code 0, least column, mV (split_sweep) | 63.2 | 36.9 | 62.6 | 82.3 | 42.5 |
-| split at code 0, largest column, mV (row code0_split_mv, at most 90) | 63.2 | 36.9 | 62.7 | 82.7 | 42.6 |
-| least step over codes 0 to 15, mV (split_sweep; the locked row holds ss_cold and fs_cold) | 35.9 | 34.4 | 27.8 | 34.7 | 28.2 |
-| split at code 15, mV (split_sweep) | 1060.0 | 1186.7 | 900.0 | 952.8 | 878.8 |
+| split at code 0, least column, mV (split_sweep) | 62.1 | 37.9 | 62.6 | 82.1 | 41.6 |
+| split at code 0, largest column, mV (row code0_split_mv, at most 90) | 62.1 | 37.9 | 62.9 | 82.4 | 41.7 |
+| least step over codes 0 to 15, mV (split_sweep; the locked row holds ss_cold and fs_cold) | 36.2 | 35.6 | 28.0 | 34.5 | 30.7 |
+| split at code 4 / code 15, mV (split_sweep) | 265.4 / 1054.3 | 277.8 / 1176.8 | 227.7 / 892.9 | 273.2 / 950.0 | 212.5 / 875.4 |
 | first clean code / calibrated code (march) | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 |
-| read energy, pJ (march; the row holds tt) | 5.917 | 4.698 | 8.095 | 4.762 | 4.764 |
+| read energy, pJ (march; the row holds tt) | 5.922 | 4.704 | 8.103 | 4.769 | 4.770 |
 | sae_bad_cycles, late_bits, q_bad_reads (march; rows, at most 0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| RDACC to SAE at code 0 / 15, ps (replica_codes, signoff/replica.toml, extracted) | 443.6 / 674.6 | 683.0 / 1051.0 | 365.2 / 540.5 | 553.0 / 848.8 | 521.7 / 757.7 |
-| least increase of that delay from a code to the next, ps; bad_codes (row replica_bad_codes) | 12.7; 0 | 20.2; 0 | 9.7; 0 | 16.8; 0 | 13.8; 0 |
+| RDACC to SAE at code 0 / 4 / 15, ps (replica_codes, signoff/replica.toml, extracted) | 443.8 / 498.8 / 674.9 | 683.4 / 771.6 / 1051.3 | 365.4 / 407.0 / 540.7 | 553.2 / 625.2 / 849.0 | 522.0 / 579.8 / 758.0 |
+| least increase of that delay from a code to the next, ps; bad_codes (row replica_bad_codes) | 12.7; 0 | 20.1; 0 | 9.7; 0 | 16.8; 0 | 13.8; 0 |
 
 Every least step of the split is from code 0 to 1. weak_column at tt (rows at tt): first clean
 code 1, code 5, errors 0, with the planted amplifier's offset at 448.3 mV (sa_offset_weak).
 replica.toml: DRC 0 (Magic's full rules and the kit's KLayout deck), LVS match, the extraction,
-area 3677.9 um^2. Faults: in signoff/nutick.toml `precharge_gate_on_wen` (BL's precharge pfet gated
-by WEN, a circuit slip the model does not follow) must fail model_split_error at every corner, and
-`cal_guard_three` cal_bench_failures; in signoff/replica.toml `bank_bits_reversed` (the replica
-generator wires group g's first driver to code bit 3 - g) and `group_rows_slip` (the layout
-script's group table ends group 2 one slice early) must fail LVS. Run A caught both of
-replica.toml's; its nutick.toml faults check could not judge `precharge_gate_on_wen` while the row
-failed without it. On a copy with the fault and the log check as in run B, `signoff sim
-signoff/nutick.toml model_fit --corner tt` gave split_error_ratio 8.61 (2026-12-26, before run B).
+area 3677.9 um^2. Faults, all caught in run D: in signoff/nutick.toml `precharge_gate_on_wen`
+(BL's precharge pfet gated by WEN, a circuit slip the model does not follow) must fail
+model_split_error, and `cal_guard_three` cal_bench_failures; in signoff/replica.toml
+`bank_bits_reversed` (the replica generator wires group g's first driver to code bit 3 - g) and
+`group_rows_slip` (the layout script's group table ends group 2 one slice early) must fail LVS.
+
+Time and CPU. Run D took 32.4 min: nutick.toml's spec 1670 s and its faults 268 s (the model fault
+reruns model_fit), replica.toml's spec 295 s on two cores beside it, the project's own tests 332 s
+beside them. ngspice used 200.1 CPU-minutes (sampled every 2 s): march 106.2, split_sweep 32.9,
+model_fit with its fault 20.3, recal 18.3, weak_column 9.2, sa_offset 7.0, replica_codes 5.8, the
+rest under 1. Both are over the aims of 30 min and 200 CPU-minutes. The earlier runs on the
+extraction: A (commit 99320d3, 06:36 UTC) 40.0 min and 199.3 CPU-minutes, failed on
+model_split_error at ff_hot when model_fit's log check took ngspice's "Dynamic gmin stepping
+failed" for an error although true gmin stepping then completed the point (mended, tests); B
+(5ad83f5, 07:22 UTC) 33.0 min and 196.1, with a bench of this project beside it for 15 minutes;
+C (2619a64, 07:59 UTC) 29.9 min and 187.2 CPU-minutes; SIGNOFF PASS in B and C.
 
 ## Curves
 
 Bitline split at SAE against the replica code, whole core on the extracted replica column
-(split_sweep, CI run B, at the five corners; `python3 tools/plot_split_sweep.py` on the run's
+(split_sweep, CI run D, at the five corners; `python3 tools/plot_split_sweep.py` on the run's
 folder):
 
 ![split against code, transistors](split_sweep.png)
 
 The split model (lines) against the transistors of a sense-path slice (circles) at each corner,
-on the extracted replica column (model_fit in CI run B; `python3 model/plot_split.py` on the run's
+on the extracted replica column (model_fit in CI run D; `python3 model/plot_split.py` on the run's
 model_fit.json files). The model takes its replica parameters from the extraction: model_fit's
 decks include the netlist that signoff gives, whose nutick_replica is the extracted one, so C_RBL0,
 C_LSB, the group nodes and the detector's stage below are the drawn column's. The model also gives
@@ -210,23 +215,25 @@ read-failure probability at code 0 (model_fit.json):
 
 ![split against code, model](split_vs_code.png)
 
-Model figures at each corner (model_fit in CI run B; the sense-amplifier offset sigma the model
-takes is the sa_offset row's 9.87 mV):
+Model figures at each corner (model_fit in CI run D; the sense-amplifier offset sigma the model
+takes is 12.02 mV, from make sa-offset-spread, not the row's 9.87 mV draw):
 
 | corner | split error ratio (worst code) | model / transistors at code 0, 8, 15 (mV) | first clean (model) | first clean, -3 sigma cell and worst of 16 offsets | split on that cell at its calibrated code, less the worst offset (mV) | log10 P(fail), worst of 16 columns, code 0 | RWL advance (ps) | C_RBL0 / C_LSB (fF) | I_cell / I_RBL (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.769 (8) | 49 / 51 ; 653 / 586 ; 1173 / 1098 | 0 | 0 | 270 | -5.7 | 137 | 69.7 / 23.9 | 80.2 / 1283 |
-| ss_cold | 0.858 (8) | 24 / 26 ; 748 / 663 ; 1310 / 1244 | 0 | 1 | 378 | -1.2 | 202 | 70.6 / 24.6 | 63.1 / 1010 |
-| ff_hot | 0.841 (8) | 48 / 47 ; 530 / 470 ; 975 / 910 | 0 | 0 | 226 | -5.3 | 112 | 73.1 / 23.1 | 91.4 / 1462 |
-| sf_hot | 0.686 (8) | 69 / 71 ; 609 / 552 ; 1044 / 985 | 0 | 0 | 271 | -11.1 | 165 | 70.8 / 23.1 | 54.0 / 864 |
-| fs_cold | 0.686 (8) | 30 / 33 ; 512 / 464 ; 954 / 895 | 0 | 1 | 254 | -2.0 | 160 | 70.2 / 25.0 | 66.3 / 1061 |
+| tt | 0.767 (8) | 49 / 52 ; 648 / 581 ; 1164 / 1090 | 0 | 0 | 262 | -3.2 | 137 | 69.7 / 23.9 | 80.2 / 1283 |
+| ss_cold | 0.857 (8) | 25 / 26 ; 742 / 658 ; 1303 / 1237 | 0 | 1 | 369 | -0.5 | 202 | 70.7 / 24.6 | 63.1 / 1010 |
+| ff_hot | 0.837 (8) | 48 / 47 ; 525 / 467 ; 967 / 902 | 0 | 0 | 218 | -3.0 | 112 | 73.1 / 23.1 | 91.4 / 1462 |
+| sf_hot | 0.684 (8) | 69 / 71 ; 604 / 547 ; 1036 / 977 | 0 | 0 | 263 | -6.5 | 165 | 70.8 / 23.1 | 54.0 / 864 |
+| fs_cold | 0.686 (8) | 30 / 33 ; 508 / 461 ; 946 / 888 | 0 | 1 | 246 | -1.0 | 160 | 70.2 / 25.0 | 66.3 / 1061 |
 
-On the extraction the model runs 7 to 13 % above the transistors at code 8 at every corner (ratio
-0.69 to 0.86 of its bar), against 0.13 to 0.26 on the schematic replica (the CI run of 2026-12-26
+On the extraction the model runs 10 to 13 % above the transistors at code 8 at every corner (ratio
+0.68 to 0.86 of its bar), against 0.13 to 0.26 on the schematic replica (the CI run of 2026-12-26
 from 01:33 UTC). Not looked into here beyond the figures: the drawn bank couples RBL to the groups
-that are not joined (17.5 fF in all, extraction), which the model's C(V) tables take at each code
-but not while a code's group follows RBL through its switch. The guard of four codes adds 204 mV at
-tt (split_sweep in run B: 266.8 mV at code 4 against 63.2 mV at code 0).
+that are not joined (22.2 fF of RBL's wire couples to other nets, most of it the bank's own), which
+the model's C(V) tables take at each code but not while a code's group follows RBL through its
+switch. The model's read-failure figure at code 0 is that of a column read at code 0 with no guard:
+the calibration sets code 4. The guard of four codes adds 203 mV at tt (split_sweep in run D:
+265.4 mV at code 4 against 62.1 mV at code 0).
 
 ## Weak column (a planted test fault)
 
@@ -235,20 +242,27 @@ macro: tests/cases/nutick_sa_weak.spice, the product amplifier with its BL input
 in place of 2.0 um (a deliberate test bug, not part of the product; make writes the core with it
 into build/weak/ with tools/gen_weak.py). The macro then calibrates through the logic and marches
 rows 0 to 3 (bench weak_column; rows weak_column_first_clean_code at least 1 and weak_column_errors
-at most 0, at tt). On the extracted replica column, 2026-12-26:
+at most 0, at tt). On the extracted replica column, CI run D (2026-12-26 from 10:26 UTC) unless
+named:
 
 | run | command, corner | figures |
 |---|---|---|
-| offset of the planted amplifier | `signoff sim signoff/nutick.toml sa_offset_weak --corner tt` (and CI run B) | +448.3 mV at tt, about 45 times the product amplifier's 9.87 mV sigma |
-| weak column, calibrated | `signoff sim signoff/nutick.toml weak_column --corner tt` (and CI run B) | first_clean_code 1, code 5, errors 0; the weak column's least split at SAE, signed against the expected bit: 363.0 mV on its reads of a 1, 387.2 mV on its reads of a 0 |
-| the same with a 0.84 um device | in a copy with that device (+268.3 mV at tt, sa_offset_weak) | first_clean_code 0, code 4, errors 0: the product amplifier's lighter tail integrates while the bitlines go on splitting, and 268 mV reads clean at code 0 (docs/failures.md) |
-| the same with a 0.5 um device | in a copy with that device (+558.3 mV at tt) | first_clean_code 1, code 5, errors 0 |
+| offset of the planted amplifier | sa_offset_weak at tt (`signoff sim signoff/nutick.toml sa_offset_weak --corner tt`) | +448.3 mV at tt, about 37 times the product amplifier's sigma of 12.0 mV (240 samples) |
+| weak column, calibrated | weak_column at tt | first_clean_code 1, code 5, errors 0; the weak column's least split at SAE, signed against the expected bit: 362.0 mV on its reads of a 1, 383.1 mV on its reads of a 0 |
+| the same with a 0.84 um device | in a copy with that device (+268.3 mV at tt, sa_offset_weak), 2026-12-26 before the capacitor order and the 7.36 fF estimate | first_clean_code 0, code 4, errors 0: the product amplifier's lighter tail integrates while the bitlines go on splitting, and 268 mV reads clean at code 0 (Design failures) |
+| the same with a 0.5 um device | in a copy with that device (+558.3 mV at tt), the same day and design | first_clean_code 1, code 5, errors 0 |
 
-The model beside it (model_fit in CI run B, above): its first clean code on a -3 sigma cell with
-the worst of 16 offsets is 0 (and 1 at ss_cold and fs_cold) at tt; the planted amplifier's offset lies far outside the
-offsets that the model takes. The case with the code held
-at 0 (tests/cases/weak_column_code0.patch) was not run on the extracted column; on the schematic
-replica it read the weak column's four 1s wrong (2026-12-25, weak_column at tt).
+The model beside it (model_fit in CI run D, above): its first clean code on a -3 sigma cell with
+the worst of 16 offsets is 0 at tt, 1 at ss_cold and fs_cold; the planted amplifier's offset lies
+far outside the offsets that the model takes.
+
+With the code held at 0 (tests/cases/weak_column_code0.patch, applied to a copy of the project,
+then `make weak layout` and `signoff sim signoff/nutick.toml weak_column --corner tt` there,
+2026-12-26 from 09:49 UTC, on the extracted column with the 7.2 fF bitline wire estimate): no code
+reads clean (cal_fail 1, first_clean_code 16) and the march reads the weak column's four 1s wrong
+(weak_column_errors 4), with 74.2 mV of split of the right sign on those reads: code 0 alone does
+not read this column. On the schematic replica the same case gave the same four errors
+(2026-12-25).
 
 ## Sense-amplifier offset: the SAE edge and more samples
 
@@ -256,11 +270,11 @@ The row sa_offset_sigma_mv takes the sigma of 30 fixed-seed samples of bench sa_
 slow differential ramp into one amplifier whose SAE comes from a source through a two-inverter
 buffer (an 80 ps rise). In the core the replica column's detector drives SAE, a 150 ps rise at
 code 4. Two runs outside CI, at tt, on the drawn replica column's extraction (2026-12-26 from
-09:40 UTC):
+09:27 UTC; the spread's two commands were run directly, as the target gives them):
 
 | run | what | sigma of the offset |
 |---|---|---|
-| `make sa-offset-edge` | benches/sa_offset_replica.sp finds the offset by bisection (one read cycle a trial, the replica column at code 4 firing SAE, sae_rise_ps 152 nominal), beside its twin with sa_offset's buffer in place of the replica column (tools/gen_sa_edge.py); the amplifier first in both decks, so one draw of its mismatch, 30 samples | 16.05 mV with the replica column, 16.45 mV with the buffer; sample by sample within 3.0 mV (mean +0.30, sd 0.94 mV) |
+| `make sa-offset-edge` | benches/sa_offset_replica.sp finds the offset by bisection (one read cycle a trial, the replica column at code 4 firing SAE: sae_rise_ps 142 to 153 over the samples, against 76 to 78 with the buffer), beside its twin with sa_offset's buffer in place of the replica column (tools/gen_sa_edge.py); the amplifier first in both decks, so one draw of its mismatch, 30 samples | 16.05 mV with the replica column, 16.45 mV with the buffer; sample by sample within 3.0 mV (mean +0.30, sd 0.94 mV) |
 | `make sa-offset-spread` | the row's bench sa_offset on 120 samples of its seed (its first 30 are the row's draw), and sa_offset_replica on 120 | 11.20 mV (the first 30: 9.87, the other 90: 11.63); 12.78 mV (the first 30: 16.05, the other 90: 11.41); 12.02 mV on the 240 together |
 
 The SAE edge does not move the offset: on one draw the two decks agree to a few mV a sample, so the
@@ -269,7 +283,7 @@ sigma is 11.2 to 12.8 mV, at the 12 mV limit rather than under it. Its offset is
 and the latch nfets' threshold mismatch, each of which reaches the input about one to one (a
 planted 10 mV shift moved the offset by 9.9 mV on an input device and 10.9 mV on a latch nfet,
 nominal one-off runs); a sigma with margin needs about twice the area of both pairs and about 0.6
-pJ a read more, which the 6 pJ row does not leave (failures; signoff/pending, sa_offset.spread).
+pJ a read more, which the 6 pJ row does not leave (Design failures; signoff/pending, sa_offset.spread).
 The model takes 12.02 mV (model_fit.py, SA_OFFSET_SIGMA_MV).
 
 ## March on mismatch samples
@@ -403,7 +417,7 @@ gate-source charge as the tail turns on), the sense amplifiers themselves (2.45 
 offset row), or lines that switch on every read (WLEN_N across 16 row gates, WL and RWL, about 0.25
 pJ each).
 
-Faster cuts that were tried cost more than they gave (docs/failures.md). A gated wordline driver
+Faster cuts that were tried cost more than they gave (Design failures). A gated wordline driver
 in every row (SAE, buffered, entering each row's first driver stage) cut the wordline 272 ps after
 SAE and took 0.137 pJ off the column I/O, but its cut line across the 16 rows' gates added 0.49 pJ
 to the row decoder: 6.175 pJ a read (energy_split at tt on a copy of the project, 2026-12-25 from
@@ -456,7 +470,7 @@ one amplifier, no mismatch draw.
 Every block works at every crossing: the decoder raises only the addressed row, RWL leads WL,
 the replica column raises SAE once a read and later at each code. One row is missed: the step
 from code 0 to 1 is 24.0 mV at ff with the low supply, under the 25 mV that the row holds at
-ss_cold and fs_cold (27.8 mV at ff_hot in CI run B). The step from 0 to 1 is the least at every
+ss_cold and fs_cold (28.0 mV at ff_hot in CI run D). The step from 0 to 1 is the least at every
 corner; why the low supply takes it under 25 mV at ff was not looked into. More load a unit would
 mend it: 48 devices in place of 44 would give about 9 % more on every step for some 0.03 pJ a read
 more at tt (estimates, not runs), where 0.08 pJ is left under the 6 pJ row. Not mended; it stands

@@ -340,7 +340,8 @@ pJ a read).
 - **CI took 40 min, then 33 min** (8 cores; 199 and 196 CPU-minutes of ngspice), over the 30 min
   aim: the five marches hold five cores for 20 to 25 minutes, so the other benches share three, and
   the model fault adds model_fit at five corners after them. The replica configuration now runs on
-  two cores beside the macro's. Not mended.
+  two cores beside the macro's: 29.9 min and 187.2 CPU-minutes (run C), then 32.4 min and 200.1
+  (run D, with the offset bench's bisection tests among the project's tests). Not mended.
 
 ## Sense-amplifier offset: the SAE edge and more draws
 
@@ -355,7 +356,7 @@ sa-offset-spread`, the rest one-off runs.
   replica column firing SAE took 98 s of CPU a sample, about 49 CPU-minutes for the row's 30
   samples (one nominal run). Fix: benches/sa_offset_replica.sp finds the offset by bisection, one
   read cycle from the operating point a trial (9 s a sample), with the replica column firing SAE
-  (sae_rise_ps 152 at tt, nominal); make sa-offset-edge runs it beside a twin with sa_offset's
+  (sae_rise_ps 142 to 153 ps over the samples at tt); make sa-offset-edge runs it beside a twin with sa_offset's
   buffer (tools/gen_sa_edge.py), the amplifier first in both decks so that both draw its mismatch
   alike. On that draw the two gave 16.05 and 16.45 mV of sigma, sample by sample within 3.0 mV
   (mean +0.30 mV, sd 0.94 mV): the edge does not move the offset, and the row's bench keeps its
