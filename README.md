@@ -57,7 +57,8 @@ hold it). A picture, its area and wire capacitance are in the datasheet.
 ## Results
 
 From `signoff run` on each configuration in CI (`.ci/run` on a clean clone of commit 46265c6 with an
-empty HOME, 2026-12-26 from 10:26 UTC: CI run D of the datasheet). The replica column is
+empty HOME, 2026-12-26 from 10:26 UTC: CI run D of the datasheet; run E, on commit 2fcd815 from 11:05
+UTC, gave every figure to the printed digit). The replica column is
 simulated from its extraction (capacitance), every other block from its schematic; signoff calls
 a row met on the schematic while any block it simulates is not drawn.
 
@@ -88,7 +89,7 @@ That run's verdicts were **SIGNOFF PASS** on both configurations: every row met 
 DRC 0 and LVS match on the drawn column (area 3677.9 um^2), and all four planted faults caught
 (`precharge_gate_on_wen` and `cal_guard_three` in signoff/nutick.toml; `bank_bits_reversed` and
 `group_rows_slip`, which LVS catches, in signoff/replica.toml). It took 32.4 min on 8 cores and
-200.1 CPU-minutes of ngspice, over the aims of 30 min and 200. Rows of the project's own
+200.1 CPU-minutes of ngspice, over the aims of 30 min and 200 (run E: 31.7 min, 196.8). Rows of the project's own
 configuration, all met in that run: the split at replica code 0 at most 90 mV at every corner
 (largest column 37.9 mV at ss_cold to 82.4 mV at sf_hot, split_sweep); `sae_bad_cycles`,
 `late_bits` and `q_bad_reads` 0 at every corner (march); the weak column at tt, a planted amplifier

@@ -105,7 +105,9 @@ column periphery), 7.36 fF (tools/gen_array.py; 7.2 fF, from a length taken as 3
 
 From `signoff run signoff/nutick.toml` and `signoff run signoff/replica.toml` in CI (`.ci/run` on
 a clean clone of commit 46265c6 with an empty HOME, 2026-12-26 from 10:26 UTC: CI run D; SIGNOFF
-PASS on both, 32.4 min on 8 cores, 200.1 CPU-minutes of ngspice): ngspice 45, the five corners of
+PASS on both, 32.4 min on 8 cores, 200.1 CPU-minutes of ngspice; CI run E, on commit 2fcd815 from
+11:05 UTC, the same circuits and benches, gave every figure of both configurations to the printed
+digit, SIGNOFF PASS on both, in 31.7 min and 196.8 CPU-minutes): ngspice 45, the five corners of
 the locked limits (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ff_hot 1.98 V 125 C; sf_hot 1.62 V 125 C;
 fs_cold 1.62 V -40 C). The replica column is simulated from its extraction (capacitance) and
 every other block from its schematic; signoff calls a row "met on the schematic" while any block
@@ -190,7 +192,9 @@ Time and CPU. Run D took 32.4 min: nutick.toml's spec 1670 s and its faults 268 
 reruns model_fit), replica.toml's spec 295 s on two cores beside it, the project's own tests 332 s
 beside them. ngspice used 200.1 CPU-minutes (sampled every 2 s): march 106.2, split_sweep 32.9,
 model_fit with its fault 20.3, recal 18.3, weak_column 9.2, sa_offset 7.0, replica_codes 5.8, the
-rest under 1. Both are over the aims of 30 min and 200 CPU-minutes. The earlier runs on the
+rest under 1. Both are over the aims of 30 min and 200 CPU-minutes. In run E the project's own
+tests ran at a lower priority (nice) beside signoff's: nutick.toml's spec 1628 s and faults 268 s,
+31.7 min and 196.8 CPU-minutes, still over the 30 min aim. The earlier runs on the
 extraction: A (commit 99320d3, 06:36 UTC) 40.0 min and 199.3 CPU-minutes, failed on
 model_split_error at ff_hot when model_fit's log check took ngspice's "Dynamic gmin stepping
 failed" for an error although true gmin stepping then completed the point (mended, tests); B
@@ -270,7 +274,9 @@ The row sa_offset_sigma_mv takes the sigma of 30 fixed-seed samples of bench sa_
 slow differential ramp into one amplifier whose SAE comes from a source through a two-inverter
 buffer (an 80 ps rise). In the core the replica column's detector drives SAE, a 150 ps rise at
 code 4. Two runs outside CI, at tt, on the drawn replica column's extraction (2026-12-26 from
-09:27 UTC; the spread's two commands were run directly, as the target gives them):
+09:27 UTC, the spread's two commands first run directly as the target gives them; `make
+sa-offset-spread` from 11:37 UTC gave the same figures, and exits 1 because sa_offset_replica's
+sigma misses the 12 mV limit, as does make sa-offset-edge's run on both decks):
 
 | run | what | sigma of the offset |
 |---|---|---|
@@ -327,11 +333,13 @@ split 230.3 mV (ss_cold, seed 10001).
 ## Read energy by block
 
 On the drawn replica column (extracted; bench energy_split as described below, `make energy-split`,
-that is `signoff sim signoff/nutick.toml energy_split --corner tt`), the design as it is, with the
-7.2 fF bitline wire estimate (2026-12-26 from 09:04 UTC, about 45 minutes of CPU), beside the
-first design re-centred on the extraction (2026-12-26 from 04:39 UTC):
+that is `signoff sim signoff/nutick.toml energy_split --corner tt`), the design as it is but for the
+bitline wire estimate, then 7.2 fF (7.36 fF since; the march's read energy at tt went from 5.917
+pJ in CI run B to 5.921 pJ in run D, with that, the capacitor order and the tap bars), and the
+extraction's capacitor order (2026-12-26 from 09:04 UTC, about 45
+minutes of CPU), beside the first design re-centred on the extraction (2026-12-26 from 04:39 UTC):
 
-| block | pJ a read, the design as it is | first re-centred design |
+| block | pJ a read, the design as it is (7.2 fF bitlines) | first re-centred design |
 |---|---|---|
 | sense amplifiers (16) | 2.250 | 2.457 |
 | replica column (RBL and the bank at code 4, the detector, SAE) | 1.066 | 1.301 |
@@ -443,13 +451,12 @@ is a locked corner with one axis moved to the other end of the specification's r
 | x_ss_cold_rc_low | ss | 1.62 V | -40 C | low |
 | x_ff_hot_rc_high | ff | 1.98 V | 125 C | high |
 
-Run on the drawn replica column's extraction, 2026-12-26 from 09:51 UTC: `make crossings` (its
-scratch configurations build/crossings.toml on signoff/nutick.toml and build/crossings_replica.toml
-on signoff/replica.toml, so every row is judged at the crossings too). Its split_sweep and
-wire-scaled runs were then started directly with the target's own commands, four corners at a time
-(the target's two at a time was stopped after its first benches). split_sweep ran with the 7.36
-fF bitline wire estimate; the other benches hold no data bitline. sa_offset ran with `--samples 0`:
-one amplifier, no mismatch draw.
+Run on the drawn replica column's extraction: `make crossings` (its scratch configurations
+build/crossings.toml on signoff/nutick.toml and build/crossings_replica.toml on
+signoff/replica.toml, so every row is judged at the crossings too), 2026-12-26 from 11:37 UTC on
+commit 2fcd815, end to end; it exits 1 on the two misses below. A first pass from 09:51 UTC, whose
+split_sweep and wire runs were started directly with the same commands, gave the same figures.
+sa_offset ran with `--samples 0`: one amplifier, no mismatch draw.
 
 | bench | figure | x_ss_cold_hv | x_ff_hot_lv | x_ss_cold_rc_low | x_ff_hot_rc_high |
 |---|---|---|---|---|---|

@@ -341,7 +341,8 @@ pJ a read).
   aim: the five marches hold five cores for 20 to 25 minutes, so the other benches share three, and
   the model fault adds model_fit at five corners after them. The replica configuration now runs on
   two cores beside the macro's: 29.9 min and 187.2 CPU-minutes (run C), then 32.4 min and 200.1
-  (run D, with the offset bench's bisection tests among the project's tests). Not mended.
+  (run D, with the offset bench's bisection tests among the project's tests), and 31.7 min and
+  196.8 with the project's tests at a lower priority (run E). Not mended.
 
 ## Sense-amplifier offset: the SAE edge and more draws
 
