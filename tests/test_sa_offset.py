@@ -33,18 +33,19 @@ def parse_offset(log):
     return float(found[0])  # 'failed' or any other word raises ValueError
 
 
-def deck(cell, plant_v=None):
-    """The bench with typical models, 27 C, 1.8 V; plant_v puts a series voltage on BL's pin."""
+def deck(cell, plant_v=None, bench=BENCH, includes=()):
+    """The bench with typical models, 27 C, 1.8 V, the files of includes and the amplifier cell;
+    plant_v puts a series voltage on BL's pin."""
     lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    text = BENCH.read_text()
+    text = bench.read_text()
     assert text.count(PROBE) == 1, "the bench's BL probe line has changed"
     if plant_v is not None:
         # v(bl) - v(blp) = plant_v: the pin sits plant_v below the source, so the amplifier
         # needs plant_v more of BL - BLB to flip.
         text = text.replace(PROBE, f"VBLI bl blp {plant_v}\n")
     title, body = text.split("\n", 1)
-    head = (f"{title}\n.lib {lib} tt\n.temp 27\n.param vdd=1.8\n.include {cell}\n"
-            ".option num_threads=1\n")
+    lines = "".join(f".include {f}\n" for f in [*includes, cell])
+    head = f"{title}\n.lib {lib} tt\n.temp 27\n.param vdd=1.8\n{lines}.option num_threads=1\n"
     return head + body
 
 
@@ -57,12 +58,18 @@ def run(text):
         return done.stdout + done.stderr
 
 
+PLANTS = {"none": None, "plus": 0.015, "minus": -0.015}
+
+
+def planted_logs(make_deck):
+    """The runs of make_deck(CELL, plant) for no plant, +15 mV and -15 mV, two at a time."""
+    with ThreadPoolExecutor(2) as pool:
+        return dict(zip(PLANTS, pool.map(lambda v: run(make_deck(CELL, v)), PLANTS.values())))
+
+
 @pytest.fixture(scope="module")
 def planted():
-    cases = {"none": None, "plus": 0.015, "minus": -0.015}
-    with ThreadPoolExecutor(2) as pool:
-        logs = dict(zip(cases, pool.map(lambda v: run(deck(CELL, v)), cases.values())))
-    return logs
+    return planted_logs(deck)
 
 
 def test_nominal_offset_is_small(planted):

@@ -5,87 +5,51 @@ without mismatch, with the replica column's schematic firing SAE, and known inpu
 - an input imbalance planted as a series voltage on the amplifier's BL pin (the deck's zero-volt
   probe VBLI given +15 mV, then -15 mV) must move offset_mv by +15 mV and -15 mV;
 - amplifiers that never flip (tests/cases/sa_stuck_*.spice) must not print a number;
-- a missing or garbled figure must fail to parse.
+- a missing or garbled figure must fail to parse (tests/test_sa_offset.py, whose parse this uses).
 gen_sa_edge's twin must hold sa_offset's SAE section in place of the replica deck's, and a deck
 without its section headings must stop it. Needs ngspice and the kit under PDK_ROOT; without them
 the tests fail.
 """
 import os
 import re
-import subprocess
 import sys
-import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gen_sa_edge  # noqa: E402
+import test_sa_offset as ramp  # noqa: E402  (the offset bench's tests: their deck, run and parse)
 
 BENCH = ROOT / "benches" / "sa_offset_replica.sp"
-CELL = ROOT / "cells" / "nutick_sa.spice"
+CELL = ramp.CELL
+CASES = ramp.CASES
+parse_offset, run = ramp.parse_offset, ramp.run
 # the blocks that fire SAE in the deck, as schematics (signoff gives the drawn column's extraction)
 FIRING = [ROOT / "cells" / "nutick_replica.spice", ROOT / "cells" / "nutick_rwldrv.spice"]
-CASES = ROOT / "tests" / "cases"
-PROBE = "VBLI bl blp 0\n"
-
-FIGURE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.M)
 
 
-def parse_offset(log):
-    """The offset_mv figure of a run's output: one number, or an error."""
-    found = FIGURE.findall(log)
-    if len(found) != 1:
-        raise ValueError(f"offset_mv printed {len(found)} times")
-    return float(found[0])  # 'failed' or any other word raises ValueError
-
-
-def deck(cell, plant_v=None, text=None):
-    """The deck with typical models, 27 C, 1.8 V; plant_v puts a series voltage on BL's pin."""
-    lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+def deck(cell, plant_v=None):
+    """The replica deck as the offset bench's tests build theirs, with the kit's cells and the
+    blocks that fire SAE included."""
     gates = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = BENCH.read_text() if text is None else text
-    assert text.count(PROBE) == 1, "the deck's BL probe line has changed"
-    if plant_v is not None:
-        # v(bl) - v(blp) = plant_v: the pin sits plant_v below the source, so the amplifier
-        # needs plant_v more of BL - BLB to flip.
-        text = text.replace(PROBE, f"VBLI bl blp {plant_v}\n")
-    title, body = text.split("\n", 1)
-    includes = "".join(f".include {f}\n" for f in [gates, *FIRING, cell])
-    head = f"{title}\n.lib {lib} tt\n.temp 27\n.param vdd=1.8\n{includes}.option num_threads=1\n"
-    return head + body
-
-
-def run(text):
-    with tempfile.TemporaryDirectory() as tmp:
-        path = Path(tmp) / "deck.sp"
-        path.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                              timeout=600, cwd=tmp)
-        return done.stdout + done.stderr
+    return ramp.deck(cell, plant_v, bench=BENCH, includes=[gates, *FIRING])
 
 
 @pytest.fixture(scope="module")
 def planted():
-    cases = {"none": None, "plus": 0.015, "minus": -0.015}
-    with ThreadPoolExecutor(2) as pool:
-        logs = dict(zip(cases, pool.map(lambda v: run(deck(CELL, v)), cases.values())))
-    return logs
+    return ramp.planted_logs(deck)
 
 
-def test_nominal_offset_is_small(planted):
-    assert abs(parse_offset(planted["none"])) < 1.0
-
-
-def test_planted_imbalance_moves_offset_both_ways(planted):
+def test_nominal_offset_is_small_and_a_planted_imbalance_moves_it_both_ways(planted):
     base = parse_offset(planted["none"])
-    plus = parse_offset(planted["plus"]) - base
-    minus = parse_offset(planted["minus"]) - base
-    # +15 mV below the BL pin needs 15 mV more input; a swapped sign or a factor of 2 misses.
-    assert plus == pytest.approx(15.0, abs=0.5)
-    assert minus == pytest.approx(-15.0, abs=0.5)
+    assert abs(base) < 1.0
+    # +15 mV below the BL pin needs 15 mV more input; a swapped sign or a factor of 2 misses. The
+    # bisection resolves 0.16 mV, so the bar is tighter than the ramp's 0.5 mV steps allow.
+    assert parse_offset(planted["plus"]) - base == pytest.approx(15.0, abs=0.5)
+    assert parse_offset(planted["minus"]) - base == pytest.approx(-15.0, abs=0.5)
 
 
 def test_other_figures_are_printed_and_plausible(planted):
@@ -102,13 +66,6 @@ def test_other_figures_are_printed_and_plausible(planted):
 def test_amplifier_that_never_flips_prints_no_number(case):
     log = run(deck(CASES / case))
     assert "the bracket does not hold the flip" in log
-    with pytest.raises(ValueError):
-        parse_offset(log)
-
-
-@pytest.mark.parametrize("log", ["", "offset_mv = failed\n", "offset_mv = 1.2x\n",
-                                 "offset_mv = 1.0\noffset_mv = 2.0\n"])
-def test_missing_or_garbled_figure_fails(log):
     with pytest.raises(ValueError):
         parse_offset(log)
 
