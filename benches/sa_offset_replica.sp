@@ -6,7 +6,8 @@ sa_offset_replica: nutick_sa input offset by bisection, SAE fired by the replica
 * One nutick_sa. Its inputs sit at VDD, the precharge level, plus and minus half of a held
 * difference d = BL - BLB. A trial starts from the operating point (SAE low, the amplifier reset,
 * the replica column precharged) and runs one read cycle: the replica column fires SAE and the
-* amplifier decides; Q at 4.4 ns is the decision (Q > VDD/2 is a 1). The offset is bisected:
+* amplifier decides; Q at the trial's end, 4.5 ns, is the decision (Q > VDD/2 is a 1). The offset
+* is bisected:
 *   a trial at d = -80 mV must read 0 and one at +80 mV must read 1, or no offset is printed;
 *   10 halvings of [-80, +80] mV then leave an interval of 0.16 mV that holds the flip, and
 *   offset_mv is its middle; positive offset means the amplifier needs BL above BLB by that much

@@ -12,11 +12,12 @@ A capacitor line that can not be read, a NET that no capacitor touches, a netlis
 capacitor, or a missing file ends it with a message and a non-zero status.
 """
 
-import re
+import os
 import sys
 
-SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)", re.I)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from scale_caps import ScaleError, farads  # noqa: E402  (one reader of a capacitor's value)
+
 SUPPLIES = {"VSS", "VDD", "0", "GND"}
 
 
@@ -33,10 +34,10 @@ def capacitors(text):
             continue
         if len(f) < 4:
             raise CapError(f"a capacitor line without a value: {line}")
-        m = VALUE.fullmatch(f[3])
-        if not m:
-            raise CapError(f"not a capacitance: {line}")
-        out.append((f[1], f[2], float(m.group(1)) * SI[m.group(2).lower()]))
+        try:
+            out.append((f[1], f[2], farads(f[3])))
+        except ScaleError as e:
+            raise CapError(f"{e}: {line}")
     if not out:
         raise CapError("no capacitor in the netlist")
     return out
