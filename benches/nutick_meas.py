@@ -27,6 +27,18 @@ keeps BL high and pulls BLB low. Read j is the j-th rising crossing of SAE; exac
   min_step_mv       = min over c and j = 0..14 of split_c(j + 1) - split_c(j)
   worst_step_code   = the j of that least step (the first such j on a tie)
   sae_rises         = the number of SAE rises (16)
+The decision. Each sense amplifier isolates its inputs at SAE: v(xdut.xsa{c}.bli) and
+v(xdut.xsa{c}.blbi) are its input devices' gates behind BL and BLB, v(xdut.xsa{c}.sn) and
+v(xdut.xsa{c}.rn) its StrongARM outputs (SN falls for BL > BLB). Column c decides at read j at the
+first time after read j's SAE rise (and before the next read's) at which |V(SN_c) - V(RN_c)|
+reaches VDD/2; it decides right when SN is then the lower for a bit of 1, RN for a bit of 0.
+  decided_c(j)      = (V(BLI_c) - V(BLBI_c)) x (+1 if the bit is 1, else -1) at that time [mV]
+  decision_split_min_mv = min over c and j of decided_c(j), over the decisions made
+  decision_gap_max_mv   = max over c and j of |decided_c(j) - split_c(j)|: how far the split that
+                      the amplifier decides on lies from the split at SAE, over the decisions made
+  decision_excess_max_mv = max over c and j of decided_c(j) - split_c(j) (more split decided on)
+  decision_loss_max_mv   = max over c and j of split_c(j) - decided_c(j) (less split decided on)
+  decision_wrong    = the number of (j, c) whose outputs part the wrong way or never part by VDD/2
 
 MODE march: a cycle runs from one CLK rising crossing to the next; only whole cycles count. A cycle
 is a march read when V(MWIN) > VDD/2 at a quarter of the cycle, and a read of any kind (march or
@@ -268,7 +280,42 @@ def split_sweep_figures(vectors, vdd):
     figures += [("min_step_mv", step[worst_j, worst_c]),
                 ("worst_step_code", int(worst_j)),
                 ("sae_rises", len(reads))]
-    return figures
+    return figures + decision_figures(vectors, vdd, reads, split)
+
+
+def decision_figures(vectors, vdd, reads, split):
+    """The split that each amplifier decides on against the split at SAE (see the docstring)."""
+    t = vectors["time"]
+    ends = np.concatenate((reads[1:], [t[-1]]))
+    decided, wrong = [], 0
+    for c in range(COLUMNS):
+        bli = node(vectors, f"xdut.xsa{c}.bli")
+        blbi = node(vectors, f"xdut.xsa{c}.blbi")
+        sn = node(vectors, f"xdut.xsa{c}.sn")
+        rn = node(vectors, f"xdut.xsa{c}.rn")
+        parted = crossings(t, np.abs(sn - rn), vdd / 2, "rise")
+        for j in range(SWEEP_READS):
+            inside = in_range(parted, reads[j], ends[j])
+            if len(inside) == 0:
+                wrong += 1
+                continue
+            when = inside[0]
+            bit = (SWEEP_DATA[j % 2] >> c) & 1
+            sn_low = value_at(t, sn, when) < value_at(t, rn, when)
+            if sn_low != bool(bit):
+                wrong += 1
+                continue
+            diff = value_at(t, bli, when) - value_at(t, blbi, when)
+            decided.append((1e3 * diff * (1 if bit else -1), split[j, c]))
+    if not decided:
+        raise MeasError("no amplifier decided the right way at any read")
+    d = np.array(decided)
+    gap = d[:, 0] - d[:, 1]
+    return [("decision_split_min_mv", d[:, 0].min()),
+            ("decision_gap_max_mv", np.abs(gap).max()),
+            ("decision_excess_max_mv", gap.max()),
+            ("decision_loss_max_mv", (-gap).max()),
+            ("decision_wrong", wrong)]
 
 
 def march_figures(vectors, vdd):

@@ -129,9 +129,28 @@ def sweep_data(j):
     return 0x5555 if j % 2 == 0 else 0xAAAA
 
 
-def sweep_waves(split_mv, vdd=1.8, sense_times=None):
-    """split_mv(c, j): the signed split of column c at read j, mV."""
+def amplifier_outputs(reads, t_end, vdd, decide=100 * PS):
+    """reads: [(sense time, bit, part)]; SN and RN sit at vdd, and at a read the side that loses
+    (SN for a bit of 1) falls from vdd at 50 ps after the sense time to 0 at 150 ps, so that the
+    two part by vdd/2 at `decide` = 100 ps after it, and returns to vdd 2 ns after the sense time.
+    part: 'right', 'wrong' (the other side falls) or 'never' (neither falls)."""
+    sn, rn = [(0.0, vdd)], [(0.0, vdd)]
+    for ts, bit, part in reads:
+        if part == "never":
+            continue
+        falls_sn = bool(bit) == (part == "right")
+        lose = sn if falls_sn else rn
+        lose += [(ts + 50 * PS, vdd), (ts + 150 * PS, 0.0), (ts + 1 * NS, 0.0),
+                 (ts + 2 * NS, vdd)]
+    return sn + [(t_end, vdd)], rn + [(t_end, vdd)]
+
+
+def sweep_waves(split_mv, vdd=1.8, sense_times=None, gap_mv=None, part=None):
+    """split_mv(c, j): the signed split of column c at read j, mV; gap_mv(c, j): what the amplifier
+    decides on less the split at SAE (0 unless given); part(c, j): 'right' unless given."""
     ts = sweep_sense_times() if sense_times is None else sense_times
+    gap_mv = gap_mv or (lambda c, j: 0.0)
+    part = part or (lambda c, j: "right")
     t_end = 200 * NS
     w = Waves(t_end)
     w.add("v(clk)", clock([t - 1.2 * NS for t in ts], t_end, vdd))
@@ -141,6 +160,16 @@ def sweep_waves(split_mv, vdd=1.8, sense_times=None):
         bl, blb = bitline_pair(reads, t_end, vdd)
         w.add(f"v(xdut.bl{c})", bl)
         w.add(f"v(xdut.blb{c})", blb)
+        # the amplifier's isolated inputs: the bitlines' shape, with the split decided on
+        held = [(t, (split_mv(c, j % 16) + gap_mv(c, j % 16)) / 1e3, (sweep_data(j) >> c) & 1)
+                for j, t in enumerate(ts)]
+        bli, blbi = bitline_pair(held, t_end, vdd)
+        w.add(f"v(xdut.xsa{c}.bli)", bli)
+        w.add(f"v(xdut.xsa{c}.blbi)", blbi)
+        sn, rn = amplifier_outputs([(t, (sweep_data(j) >> c) & 1, part(c, j % 16))
+                                    for j, t in enumerate(ts)], t_end, vdd)
+        w.add(f"v(xdut.xsa{c}.sn)", sn)
+        w.add(f"v(xdut.xsa{c}.rn)", rn)
         w.add(f"v(q{c})", [(0.0, 0.0), (t_end, 0.0)])
     w.add("i(vdd)", [(0.0, -1e-3), (t_end, -1e-3)])
     return w
@@ -380,6 +409,57 @@ def test_split_sweep_wrong_read_count_fails(tmp_path, reads):
     ts = [20 * NS + 10 * NS * j for j in range(reads)]
     path = sweep_file(tmp_path, ramp_with_weak_step(5, 6, 12.0), sense_times=ts)
     assert "SAE" in assert_fails("split_sweep", path)
+
+
+# --- split_sweep: the decision against the split at SAE ----------------------------------------
+
+def test_split_sweep_decision_follows_sae(tmp_path):
+    # every amplifier decides on the split it held at SAE: no gap
+    split = ramp_with_weak_step(5, 6, 12.0)
+    f = measure("split_sweep", sweep_file(tmp_path, split))
+    assert f["decision_gap_max_mv"] == pytest.approx(0.0, abs=0.01)
+    assert f["decision_split_min_mv"] == pytest.approx(40.0, abs=0.01)
+    assert f["decision_wrong"] == 0
+
+
+@pytest.mark.parametrize("big, small", [((3, 0), (12, 9)), ((12, 9), (3, 0))])
+def test_split_sweep_decision_gap_worst(tmp_path, big, small):
+    # one amplifier decides on 30 mV more than at SAE, another on 18 mV less: the gap is 30, the
+    # excess 30 and the loss 18, in both column orders; a factor of 2 or a swapped sign shows
+    def gap(c, j):
+        return {big: 30.0, small: -18.0}.get((c, j), 0.0)
+    f = measure("split_sweep", sweep_file(tmp_path, lambda c, j: 40.0 + 30.0 * j, gap_mv=gap))
+    assert f["decision_gap_max_mv"] == pytest.approx(30.0, abs=0.01)
+    assert f["decision_excess_max_mv"] == pytest.approx(30.0, abs=0.01)
+    assert f["decision_loss_max_mv"] == pytest.approx(18.0, abs=0.01)
+    # the least split decided on: code 0's 40 mV, or 40 - 18 where the loss falls at code 0
+    least = 22.0 if small[1] == 0 else 40.0
+    assert f["decision_split_min_mv"] == pytest.approx(least, abs=0.01)
+
+
+def test_split_sweep_decision_loss_larger(tmp_path):
+    # a loss larger than any excess is the gap
+    def gap(c, j):
+        return {(7, 4): 10.0, (8, 4): -26.0}.get((c, j), 0.0)
+    f = measure("split_sweep", sweep_file(tmp_path, lambda c, j: 40.0 + 30.0 * j, gap_mv=gap))
+    assert f["decision_gap_max_mv"] == pytest.approx(26.0, abs=0.01)
+    assert f["decision_excess_max_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_split_sweep_wrong_and_missing_decisions(tmp_path):
+    def part(c, j):
+        return {(2, 0): "wrong", (9, 15): "never", (10, 3): "wrong"}.get((c, j), "right")
+    f = measure("split_sweep", sweep_file(tmp_path, lambda c, j: 40.0 + 30.0 * j, part=part))
+    assert f["decision_wrong"] == 3
+    assert f["decision_gap_max_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_split_sweep_amplifier_vector_missing_fails(tmp_path):
+    waves = sweep_waves(lambda c, j: 40.0 + 30.0 * j)
+    del waves.corners["v(xdut.xsa6.rn)"]
+    path = tmp_path / "sweep.raw"
+    write_raw(path, waves.vectors())
+    assert "xsa6.rn" in assert_fails("split_sweep", path)
 
 
 # --- march --------------------------------------------------------------------------------------
