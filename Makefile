@@ -44,7 +44,7 @@ MARCH_SRC := $(CAL_SRC) tb/nutick_march_tester.sv tb/nutick_march_cosim.sv
 RECAL_SRC := $(CAL_SRC) tb/nutick_recal_tester.sv tb/nutick_recal_cosim.sv
 
 .PHONY: all march test unit signoff cosim layout weak weak-column logic-test cosim-smoke cal-logic cal-flow \
-        split-plot march-mismatch sa-offset-spread sa-offset-edge energy-split crossings clean
+        split-plot march-mismatch sa-offset-spread sa-offset-edge energy-split crossings split-orders clean
 
 all: cosim weak layout
 
@@ -247,6 +247,34 @@ crossings: layout
 	      --out $(CURDIR)/$(BUILD)/signoff/crossings_replica_wires_$${w%%:*} && \
 	    signoff sim crossings_nutick.toml split_sweep --corner $${w#*:} -j 1 \
 	      --out $(CURDIR)/$(BUILD)/signoff/crossings_split_sweep_wires_$${w%%:*} ) || status=1; done; \
+	exit $$status
+
+# split_sweep's convergence (outside CI, recorded in the datasheet): split_sweep at ORDER_CORNERS on
+# the project and on a copy in build/order_rev whose extraction has its capacitors in the reverse
+# order (tools/merge_parallel.py --reverse), then tools/order_compare.py at each corner: how far
+# every split and every step moves with the order alone. A failed run keeps its exit status.
+ORDER_CORNERS ?= ss_cold fs_cold
+ORDER_REV     := $(BUILD)/order_rev
+# the corners' supplies (signoff/nutick.limits.toml), for the comparison's crossings at VDD/2
+VDD_tt := 1.8
+VDD_ss_cold := 1.62
+VDD_ff_hot := 1.98
+VDD_sf_hot := 1.62
+VDD_fs_cold := 1.62
+split-orders: cosim weak layout
+	rm -rf $(ORDER_REV) && mkdir -p $(ORDER_REV)/$(LAYOUT)
+	cp -r cells benches signoff tools $(ORDER_REV)/ && cp -r $(COSIM) $(WEAK) $(ORDER_REV)/$(BUILD)/
+	cp $(LAYOUT)/nutick_replica.gds $(ORDER_REV)/$(LAYOUT)/
+	$(PYTHON) tools/merge_parallel.py --reverse $(LAYOUT)/nutick_replica_fingers.spice \
+	  $(ORDER_REV)/$(LAYOUT)/nutick_replica.spice
+	@status=0; corners=$$(echo $(ORDER_CORNERS) | tr ' ' ,); \
+	signoff sim signoff/nutick.toml split_sweep --corner $$corners -j 2 \
+	  --out $(BUILD)/signoff/order_fwd || status=1; \
+	( cd $(ORDER_REV) && signoff sim signoff/nutick.toml split_sweep --corner $$corners -j 2 \
+	  --out $(CURDIR)/$(BUILD)/signoff/order_rev ) || status=1; \
+	$(foreach k,$(ORDER_CORNERS),echo "== split_sweep at $(k), capacitors in order and reversed =="; \
+	  $(PYTHON) tools/order_compare.py $(BUILD)/signoff/order_fwd/spec/split_sweep/$(k)/split_sweep.raw \
+	    $(BUILD)/signoff/order_rev/spec/split_sweep/$(k)/split_sweep.raw --vdd $(VDD_$(k)) || status=1;) \
 	exit $$status
 
 clean:

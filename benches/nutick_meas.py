@@ -257,22 +257,26 @@ def bitlines(vectors):
             [node(vectors, f"xdut.blb{c}") for c in range(COLUMNS)])
 
 
-def split_sweep_figures(vectors, vdd):
+def sweep_splits(vectors, vdd):
+    """The split sweep's reads (SAE rise times) and split[j, c], the signed split of column c at
+    read j in mV."""
     t = vectors["time"]
     sae = node(vectors, "xdut.sae")
     bl, blb = bitlines(vectors)
     reads = crossings(t, sae, vdd / 2, "rise")
     if len(reads) != SWEEP_READS:
         raise MeasError(f"{len(reads)} SAE rises; the split sweep makes {SWEEP_READS} reads")
-
-    # split[j, c]: the signed split of column c at read j, in mV
     split = np.empty((SWEEP_READS, COLUMNS))
     for c in range(COLUMNS):
         diff = value_at(t, bl[c], reads) - value_at(t, blb[c], reads)
         for j in range(SWEEP_READS):
             bit = (SWEEP_DATA[j % 2] >> c) & 1
             split[j, c] = 1e3 * diff[j] * (1 if bit else -1)
+    return reads, split
 
+
+def split_sweep_figures(vectors, vdd):
+    reads, split = sweep_splits(vectors, vdd)
     step = split[1:, :] - split[:-1, :]  # step[j, c] = split_c(j + 1) - split_c(j)
     worst_j, worst_c = np.unravel_index(np.argmin(step), step.shape)
     figures = [(f"split_code{j}_mv", split[j].min()) for j in range(SWEEP_READS)]
