@@ -39,6 +39,7 @@ reaches VDD/2; it decides right when SN is then the lower for a bit of 1, RN for
   decision_excess_max_mv = max over c and j of decided_c(j) - split_c(j) (more split decided on)
   decision_loss_max_mv   = max over c and j of split_c(j) - decided_c(j) (less split decided on)
   decision_wrong    = the number of (j, c) whose outputs part the wrong way or never part by VDD/2
+  (where no decision is right, decision_wrong alone is printed)
 
 MODE march: a cycle runs from one CLK rising crossing to the next; only whole cycles count. A cycle
 is a march read when V(MWIN) > VDD/2 at a quarter of the cycle, and a read of any kind (march or
@@ -76,6 +77,12 @@ bits it read wrong may not cross in the first march read, and count below). So e
                       ramp: a floating RBL lags a rising supply and SAE follows it; not an access)
   sae_rises         = the number of SAE rises in the file
   march_read_cycles = the number of march-read cycles (32)
+  code0_split_max_mv = max over c of the split at SAE in the calibration's first two reads, which
+                      the calibration makes at code 0 (0x5555, then 0xAAAA, from row 15): the
+                      calibration reads are the powered read cycles that are not march reads
+  decision_*        = as in split_sweep mode, over the march reads (the first SAE rise of each)
+                      and the two code-0 calibration reads; the vectors of the amplifiers'
+                      isolated inputs and outputs are needed as there
 
 MODE weak_column (--column C --reads R): the weak-column bench, a march of ROWS = R / 2 rows
 (pass 1 reads rows 0..ROWS-1, pass 2 rows ROWS-1..0), which saves v(clk), v(xdut.sae), v(mwin) and
@@ -116,6 +123,7 @@ SWEEP_READS = 16
 SWEEP_DATA = (0x5555, 0xAAAA)  # rows 0 and 1; read j reads row j % 2
 MARCH_READS = 32
 MARCH_DATA = (0x5555, 0xAAAA)  # march read m expects MARCH_DATA[m % 2] (see the docstring)
+CAL_CODE0_DATA = (0x5555, 0xAAAA)  # the calibration's first two reads, both at code 0
 REPLICA_CODES = 16
 
 
@@ -284,13 +292,15 @@ def split_sweep_figures(vectors, vdd):
     figures += [("min_step_mv", step[worst_j, worst_c]),
                 ("worst_step_code", int(worst_j)),
                 ("sae_rises", len(reads))]
-    return figures + decision_figures(vectors, vdd, reads, split)
+    ends = np.concatenate((reads[1:], [vectors["time"][-1]]))
+    senses = [(reads[j], ends[j], SWEEP_DATA[j % 2], split[j]) for j in range(SWEEP_READS)]
+    return figures + decision_figures(vectors, vdd, senses)
 
 
-def decision_figures(vectors, vdd, reads, split):
-    """The split that each amplifier decides on against the split at SAE (see the docstring)."""
+def decision_figures(vectors, vdd, senses):
+    """The split that each amplifier decides on against the split at SAE (see the docstring).
+    senses: [(SAE rise, end of its window, expected word, split at SAE of each column in mV)]."""
     t = vectors["time"]
-    ends = np.concatenate((reads[1:], [t[-1]]))
     decided, wrong = [], 0
     for c in range(COLUMNS):
         bli = node(vectors, f"xdut.xsa{c}.bli")
@@ -298,21 +308,23 @@ def decision_figures(vectors, vdd, reads, split):
         sn = node(vectors, f"xdut.xsa{c}.sn")
         rn = node(vectors, f"xdut.xsa{c}.rn")
         parted = crossings(t, np.abs(sn - rn), vdd / 2, "rise")
-        for j in range(SWEEP_READS):
-            inside = in_range(parted, reads[j], ends[j])
+        for start, end, word, at_sae in senses:
+            inside = in_range(parted, start, end)
             if len(inside) == 0:
                 wrong += 1
                 continue
             when = inside[0]
-            bit = (SWEEP_DATA[j % 2] >> c) & 1
+            bit = (word >> c) & 1
             sn_low = value_at(t, sn, when) < value_at(t, rn, when)
             if sn_low != bool(bit):
                 wrong += 1
                 continue
             diff = value_at(t, bli, when) - value_at(t, blbi, when)
-            decided.append((1e3 * diff * (1 if bit else -1), split[j, c]))
+            decided.append((1e3 * diff * (1 if bit else -1), at_sae[c]))
     if not decided:
-        raise MeasError("no amplifier decided the right way at any read")
+        # nothing to hold the split at SAE against: the gap figures are not printed, and their
+        # rows fail for want of them
+        return [("decision_wrong", wrong)]
     d = np.array(decided)
     gap = d[:, 0] - d[:, 1]
     return [("decision_split_min_mv", d[:, 0].min()),
@@ -320,6 +332,12 @@ def decision_figures(vectors, vdd, reads, split):
             ("decision_excess_max_mv", gap.max()),
             ("decision_loss_max_mv", (-gap).max()),
             ("decision_wrong", wrong)]
+
+
+def signed_splits(t, bl, blb, when, word):
+    """The split of every column at time when, in mV, signed against the expected word."""
+    return np.array([1e3 * (value_at(t, bl[c], when) - value_at(t, blb[c], when))
+                     * (1 if (word >> c) & 1 else -1) for c in range(COLUMNS)])
 
 
 def march_figures(vectors, vdd):
@@ -363,7 +381,7 @@ def march_figures(vectors, vdd):
     # sign[m, c]: +1 where march read m expects a 1 in column c, -1 where it expects a 0
     sign = np.array([[1 if (MARCH_DATA[m % 2] >> c) & 1 else -1 for c in range(COLUMNS)]
                      for m in range(MARCH_READS)])
-    split, sensed = np.inf, 0
+    split, sensed, decisions = np.inf, 0, []
     for m, k in enumerate(reads):
         senses = sae_rises[(sae_rises >= starts[k]) & (sae_rises < ends[k])]
         if len(senses) == 0:
@@ -372,8 +390,22 @@ def march_figures(vectors, vdd):
         for c in range(COLUMNS):
             diff = value_at(t, bl[c], senses) - value_at(t, blb[c], senses)
             split = min(split, float(np.min(diff * sign[m, c])))
+        decisions.append((senses[0], ends[k], MARCH_DATA[m % 2],
+                          signed_splits(t, bl, blb, senses[0], MARCH_DATA[m % 2])))
     if sensed == 0:
         raise MeasError("no SAE rise inside any march-read cycle: the split is undefined")
+
+    # code 0: the calibration's first two reads (0x5555, then 0xAAAA from row 15 at code 0)
+    cal_reads = np.flatnonzero(any_read & ~march_read & powered)
+    if len(cal_reads) < 2:
+        raise MeasError(f"{len(cal_reads)} calibration reads; the calibration reads twice at code 0")
+    code0 = []
+    for word, k in zip(CAL_CODE0_DATA, cal_reads[:2]):
+        senses = sae_rises[(sae_rises >= starts[k]) & (sae_rises < ends[k])]
+        if len(senses) == 0:
+            raise MeasError("no SAE rise in a code-0 calibration read: its split is undefined")
+        code0.append(signed_splits(t, bl, blb, senses[0], word))
+        decisions.append((senses[0], ends[k], word, code0[-1]))
 
     q_crossings = [crossings(t, q[c], half, "any") for c in range(COLUMNS)]
     access, late, q_bad = 0.0, 0, 0
@@ -398,7 +430,8 @@ def march_figures(vectors, vdd):
             ("sae_bad_cycles", sae_bad),
             ("sae_ramp_rises", sae_ramp),
             ("sae_rises", len(sae_rises)),
-            ("march_read_cycles", len(reads))]
+            ("march_read_cycles", len(reads)),
+            ("code0_split_max_mv", float(np.max(code0)))] + decision_figures(vectors, vdd, decisions)
 
 
 def weak_column_figures(vectors, vdd, column, reads_expected):

@@ -213,7 +213,7 @@ def expected_bit(m, c, first=0):
 
 
 def march_waves(seq=MARCH_SEQ, vdd=1.8, access=None, split=None, extra_sae=(), no_sae=(),
-                i_base=-1e-3, i_nonread=-5e-3, ramp_end=2 * NS, first=0):
+                i_base=-1e-3, i_nonread=-5e-3, ramp_end=2 * NS, first=0, gap=None, part=None):
     """Cycle k runs from 5 ns + 10 ns k; a read senses 1.2 ns into its cycle.
     access(k, c): the time (s) at which Q of column c crosses VDD/2 in read cycle k, a tuple of
     such times (a glitching Q: each is a crossing), or None for a bit that does not change.
@@ -224,7 +224,9 @@ def march_waves(seq=MARCH_SEQ, vdd=1.8, access=None, split=None, extra_sae=(), n
     at the complement of the first read's bit and toggles at each crossing, so that it holds each
     read's bit. extra_sae: (k, offset) more SAE rises; no_sae: read cycles without one. The supply
     draws i_base throughout, plus i_nonread from 1 ns to 8 ns into each cycle that is not a march
-    read. V(VDD) ramps from 0 to vdd by ramp_end."""
+    read. V(VDD) ramps from 0 to vdd by ramp_end. gap(k, c): the split (V) that the amplifier
+    decides on less the split at SAE (0 unless given); part(k, c): how its outputs part ('right'
+    unless given; see amplifier_outputs)."""
     n = len(seq)
     starts = [5 * NS + PERIOD * k for k in range(n + 1)]  # rise n closes the last cycle
     t_end = starts[-1] + 8 * NS
@@ -256,6 +258,15 @@ def march_waves(seq=MARCH_SEQ, vdd=1.8, access=None, split=None, extra_sae=(), n
         bl, blb = bitline_pair(pairs, t_end, vdd)
         w.add(f"v(xdut.bl{c})", bl)
         w.add(f"v(xdut.blb{c})", blb)
+        held = [(ts, sp + (gap(k, c) if gap else 0.0), bit)
+                for (ts, sp, bit), k in zip(pairs, reads)]
+        bli, blbi = bitline_pair(held, t_end, vdd)
+        w.add(f"v(xdut.xsa{c}.bli)", bli)
+        w.add(f"v(xdut.xsa{c}.blbi)", blbi)
+        sn, rn = amplifier_outputs([(ts, bit, part(k, c) if part else "right")
+                                    for (ts, sp, bit), k in zip(pairs, reads)], t_end, vdd)
+        w.add(f"v(xdut.xsa{c}.sn)", sn)
+        w.add(f"v(xdut.xsa{c}.rn)", rn)
         q = vdd * (1 - expected_bit(-n_cal, c, first))
         pts = [(0.0, q)]
         for k in reads:
@@ -464,6 +475,45 @@ def test_split_sweep_amplifier_vector_missing_fails(tmp_path):
 
 # --- march --------------------------------------------------------------------------------------
 
+def test_march_code0_and_decisions(tmp_path):
+    # the calibration's first two reads (code 0) give column 6 70 mV and column 12 20 mV, the rest
+    # 50 mV; a later calibration read gives 90 mV (not code 0, not counted); march read cycle 40
+    # decides on 12 mV more than at SAE in column 3, code 0's first read on 7 mV less in column 6
+    seq = MARCH_SEQ
+    cal = [k for k, s in enumerate(seq) if s == "c"]
+
+    def split(k, c):
+        if k == cal[0]:
+            return {6: 0.070, 12: 0.020}.get(c, 0.050)
+        if k == cal[2]:
+            return 0.090
+        return 0.150 if seq[k] == "r" else 0.050
+
+    def gap(k, c):
+        return {(40, 3): 0.012, (cal[0], 6): -0.007}.get((k, c), 0.0)
+    f = measure("march", march_file(tmp_path, split=split, gap=gap))
+    assert f["code0_split_max_mv"] == pytest.approx(70.0, abs=0.01)
+    assert f["decision_gap_max_mv"] == pytest.approx(12.0, abs=0.01)
+    assert f["decision_excess_max_mv"] == pytest.approx(12.0, abs=0.01)
+    assert f["decision_loss_max_mv"] == pytest.approx(7.0, abs=0.01)
+    assert f["decision_split_min_mv"] == pytest.approx(20.0, abs=0.01)
+    assert f["decision_wrong"] == 0
+
+
+def test_march_decision_wrong_counted(tmp_path):
+    cal = [k for k, s in enumerate(MARCH_SEQ) if s == "c"]
+
+    def part(k, c):
+        return {(cal[1], 4): "wrong", (65, 9): "never"}.get((k, c), "right")
+    f = measure("march", march_file(tmp_path, part=part))
+    assert f["decision_wrong"] == 2
+
+
+def test_march_without_two_calibration_reads_fails(tmp_path):
+    seq = ["i", "i", "w", "w", "c", "w"] + ["w"] * 16 + ["r"] * 16 + ["w"] * 16 + ["r"] * 16 + ["i"]
+    assert "calibration" in assert_fails("march", march_file(tmp_path, seq=seq))
+
+
 def test_march_clean(tmp_path):
     f = measure("march", march_file(tmp_path))
     assert f["march_read_cycles"] == 32
@@ -592,6 +642,10 @@ def test_march_split_signed_by_the_march_order(tmp_path):
     # read is sensed against its expected bit the wrong way
     f = measure("march", march_file(tmp_path, first=1))
     assert f["split_mv"] == pytest.approx(-150.0, abs=0.01)
+    # every amplifier parts as its bitlines say, so against the expected data each is wrong: 34
+    # reads (32 march, 2 code-0) of 16 columns, and no gap to print
+    assert f["decision_wrong"] == 34 * 16
+    assert "decision_gap_max_mv" not in f
 
 
 @pytest.mark.parametrize("change", [("r", "w"), ("w", "r")])
