@@ -19,7 +19,7 @@
 #   make weak        the weak-column case, a planted test fault: its core and offset deck in
 #                    build/weak/ (tools/gen_weak.py) and its tester in build/cosim/nutick_weak.vvp
 #   make weak-column the weak_column bench at tt (signoff sim)
-#   make energy-split the energy_split bench at tt: each block's energy per read
+#   make energy-split the energy_split bench at tt: each block's energy per read at codes 4 and 15
 #   make sa-offset-spread  outside CI: the offset row's bench and sa_offset_replica on 120 samples
 #                    each (SPREAD_SAMPLES)
 #   make sa-offset-edge    outside CI: the offset by bisection with SAE from the replica column and
@@ -196,8 +196,12 @@ sa-offset-edge: layout
 	signoff sim benches/sa_offset_edge.toml sa_offset_replica sa_offset_buffered --corner tt -j 3 \
 	  --out $(BUILD)/signoff/sa_offset_edge
 
-energy-split: layout
-	signoff sim signoff/nutick.toml energy_split --corner tt --out $(BUILD)/signoff/energy_split
+# each block's energy a read at tt at ENERGY_CODES: the calibrated code at tt (4) and the latest
+# code (15), which a die that calibrates late pays on every read
+ENERGY_CODES ?= 4,15
+energy-split: cosim layout
+	signoff sim signoff/nutick.toml energy_split --corner tt --at code=$(ENERGY_CODES) -j 2 \
+	  --out $(BUILD)/signoff/energy_split
 
 # The crossings: scratch configurations that include the project's (and so the locked limits, each
 # row judged at these corners too) and add the corners of benches/crossings.corners.toml: one on
