@@ -11,8 +11,8 @@
 * A split read at SAE moves ~4.5 mV for each ps of timing and each node is solved to reltol of its
 * voltage: reltol 1e-4 keeps the splits and steps of two capacitor orders of the extraction within
 * about 1 mV (0.3 mV at codes 0 to 8), where the default 1e-3 moved them 3 to 6 mV (make
-* split-orders); bypass skips a device whose terminals moved less than that tolerance.
-.options klu reltol=1e-4 bypass=1
+* split-orders).
+.options klu reltol=1e-4
 
 * supplies: the core's own, through 0.5 ohm of package and grid; the bench's buffers apart
 Vdd vdd_src 0 {vdd}
