@@ -12,10 +12,11 @@ sa_offset: nutick_sa input offset by bisection on floating data-column lines, SA
 *   offset_mv is its middle; positive offset means the amplifier needs BL above BLB by that much
 *   to output 1.
 * Trials at d = +10 and +25 mV give resolve_ps_10 and _25 (SAE at VDD/2 to the first StrongARM
-* output at VDD/2). A +100 mV trial runs two cycles: resolve_ps_100 and sae_rise_ps; the BL pin's
-* input capacitance (the switch's +50 mV step, SAE low); the amplifier's own supply energy over its
-* first whole cycle (sa_energy_fj) and the energy that it takes from the bitlines, which the
-* precharge pays (sa_bl_energy_fj); the second SAE rise gives the SAE pin's capacitance. A last
+* output at VDD/2). A +100 mV trial runs on into a second and a third cycle: resolve_ps_100 and
+* sae_rise_ps; a bitline pin's input capacitance (BLB's -50 mV step, SAE low); the SAE pin's
+* (the second rise); the amplifier's own supply energy over its second whole cycle, when Q already
+* holds the 1 that it reads (sa_energy_fj), and the energy that it takes from the bitlines in that
+* cycle, which the precharge pays (sa_bl_energy_fj). A last
 * trial is a read: the switches set d = 0, row 0's wordline rises ~0.1 ns before SAE and BL falls
 * while SAE rises; Q must read 0 (read_q_ok = 1), and split_err_mv is the split between the
 * amplifier's held inputs (BLBI - BLI) when SN and RN part by VDD/2, less the bitlines' split
@@ -41,15 +42,17 @@ VSAV vdd vdda 0
 * --- SAE: the core's timing, from a real driver ---
 * Clock 100 MHz; SAE rises ~1.5 ns after the clock's rise and falls with the clock's fall (5 ns):
 * high ~3.5 ns, as in the core (SAE stays high until the clock falls). The source has 100 ps
-* edges and drives a two-inverter buffer (2/4 um, then 10/20 um: SAE 10-90 % in ~80 ps at tt,
-* ~100 ps at ss_cold). CSAE stands for the other 15 amplifiers on the net (15 x ~2.1 fF, the SAE
-* pin's charge per rise over VDD, cin_sae_ff at tt) plus 20 fF of wire across 16 columns.
+* edges and drives a two-inverter buffer (2/4 um, then 3/6 um) sized for the edge that the core's
+* replica detector gives SAE today, 142-153 ps 10-90 % at tt (sa_offset_replica): ~140 ps here at
+* tt. The isolation pfets sample the bitlines on this edge, so its rate sets where on it the held
+* split is taken. CSAE stands for the other 15 amplifiers on the net (15 x ~3 fF, the SAE pin's
+* charge per rise over VDD, cin_sae_ff at tt) plus 20 fF of wire across 16 columns.
 VSRC saesrc vss PULSE(0 {vdd} 1.4n 100p 100p 3.5n 10n)
 XB1P saeb saesrc vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB1N saeb saesrc vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2P sae  saeb   vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XB2N sae  saeb   vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-CSAE sae vss 52f
+XB2P sae  saeb   vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XB2N sae  saeb   vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+CSAE sae vss 65f
 * zero-volt probe: the SAE pin's current
 VSAEI sae saep 0
 
@@ -106,7 +109,7 @@ CWBLB blb vss 7.36f
 * Row 0's wordline, high in the read trial alone (wlon = 1): a source with 50 ps edges through an
 * inverter (2/1 um); WL0 reaches VDD/2 ~40 ps before SAE's 50 % point.
 .param wlon = 0
-VWL wlsrc vss PWL(0 {vdd} 1.46n {vdd} 1.51n {vdd*(1-wlon)})
+VWL wlsrc vss PWL(0 {vdd} 1.49n {vdd} 1.54n {vdd*(1-wlon)})
 XW1P wl0 wlsrc vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XW1N wl0 wlsrc vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * zero-volt probes: the BL and BLB pins' currents
@@ -182,10 +185,10 @@ meas tran tr25 WHEN v(smin)=$&half FALL=1
 let resolve_ps_25 = 1e12*(tr25 - ts25)
 echo "resolve_ps_25 = $&resolve_ps_25"
 
-* +100 mV for two cycles
+* +100 mV for two cycles and the start of a third
 alterparam dset = 0.1
 reset
-tran 5p 14.5n 0 20p
+tran 5p 21.5n 0 20p
 meas tran ts100 WHEN v(sae)=$&half RISE=1
 meas tran tr100 WHEN v(smin)=$&half FALL=1
 let resolve_ps_100 = 1e12*(tr100 - ts100)
@@ -195,25 +198,27 @@ let v90 = 1.8*half
 meas tran sae_rise_s TRIG v(sae) VAL=$&v10 RISE=1 TARG v(sae) VAL=$&v90 RISE=1
 let sae_rise_ps = 1e12*sae_rise_s
 echo "sae_rise_ps = $&sae_rise_ps"
-* the BL pin: charge of the switch's step from 0.2 ns (the precharge still on) to 1.3 ns (the
-* switch open, SAE not yet rising) over the pin's swing; the SAE pin: charge of the second rise,
-* from 11.1 to 14.0 ns, over VDD
-meas tran qbl INTEG i(vbli) FROM=0.2n TO=1.3n
-meas tran vbl0 FIND v(blp) AT=0.2n
-meas tran vbl1 FIND v(blp) AT=1.3n
+* a bitline pin: charge of the switch's step on BLB, -50 mV from the precharge level as a read
+* moves a line, from 0.2 ns (the precharge still on) to 1.3 ns (the switch open, SAE not yet
+* rising) over the pin's swing; the SAE pin: charge of the second rise, from 11.1 to 14.0 ns, over
+* VDD
+meas tran qbl INTEG i(vblbi) FROM=0.2n TO=1.3n
+meas tran vbl0 FIND v(blbp) AT=0.2n
+meas tran vbl1 FIND v(blbp) AT=1.3n
 let cin_bl_ff = 1e15*qbl/(vbl1 - vbl0)
 echo "cin_bl_ff = $&cin_bl_ff"
 meas tran qsae INTEG i(vsaei) FROM=11.1n TO=14.0n
 let cin_sae_ff = 1e15*qsae/(2*half)
 echo "cin_sae_ff = $&cin_sae_ff"
-* energy of one whole cycle: the amplifier's supply from 1.3 to 11.3 ns (SAE's rise, its fall at
-* 5 ns and the reset, up to the next rise); the net charge into its BL and BLB pins from 0.2 to
-* 10.2 ns (the lines precharged at both ends), which the precharge pays at VDD
-meas tran qsav INTEG i(vsav) FROM=1.3n TO=11.3n
+* energy of the second whole cycle (the first one sets Q from the operating point's state): the
+* amplifier's supply from 11.3 to 21.3 ns (SAE's rise, its fall at 15 ns and the reset, up to the
+* next rise); the net charge into its BL and BLB pins from 10.2 to 20.2 ns (the lines precharged
+* at both ends), which the precharge pays at VDD
+meas tran qsav INTEG i(vsav) FROM=11.3n TO=21.3n
 let sa_energy_fj = 1e15*2*half*qsav
 echo "sa_energy_fj = $&sa_energy_fj"
-meas tran qpbl INTEG i(vbli) FROM=0.2n TO=10.2n
-meas tran qpblb INTEG i(vblbi) FROM=0.2n TO=10.2n
+meas tran qpbl INTEG i(vbli) FROM=10.2n TO=20.2n
+meas tran qpblb INTEG i(vblbi) FROM=10.2n TO=20.2n
 let sa_bl_energy_fj = 1e15*2*half*(qpbl + qpblb)
 echo "sa_bl_energy_fj = $&sa_bl_energy_fj"
 

@@ -5,52 +5,75 @@
 *   SAE low: the isolation pfets join BL to BLI and BLB to BLBI; the tail is off; SN, RN, XB and
 *            XBB are reset to VDD; the SR latch sees S = R = 0 and holds, so Q keeps the last read
 *            and the bitlines may be precharged under it.
-*   SAE rise: the isolation pfets turn off first and BLI, BLBI float with the split of that instant;
-*            SAED (SAE through two inverters) then releases the reset and fires the tail, so the
-*            amplifier decides on the held split and its kickback stays off the bitlines.
+*   SAE rise: the isolation pfets turn off and BLI, BLBI float with the charge of that instant;
+*            SAED (SAE through two inverters) then ends the reset and fires the tail, so the
+*            amplifier decides on the held inputs and its kickback stays off the bitlines.
 *            BLI > BLBI discharges XB and SN first: SN falls, S rises, Q = 1; BLI < BLBI: RN falls,
 *            R rises, Q = 0. SAE stays high until the clock falls; the latched StrongARM draws no
 *            static current meanwhile.
-* Offset: with the gates at VDD the StrongARM's integration gain is near 1, so the latch pair's
-* threshold mismatch reaches the input about one to one. The floating gates raise that gain: when
-* the tail falls, the input pair's gate-source capacitance pulls BLI and BLBI down with it, which
-* lowers the pair's overdrive and so raises its gm/I and the gain of the integration, and the latch
-* pair can be smaller for the same sigma. Input L and the tail's width set the same trade.
+* Offset. With its gates held at VDD a StrongARM's integration gain is near 1, so the latch pair's
+* threshold mismatch reaches the input about one to one. Here the gates float: when the tail falls,
+* the input pair's gate-source capacitance pulls BLI and BLBI down with it (from ~1.9 V to ~0.8 V
+* at tt), which lowers the pair's overdrive and raises its gm/I and so the integration gain; a
+* 10 mV shift planted on a latch nfet's gate moves the offset by 4.1 mV (1.1 to 1.5 times its size
+* with the gates at VDD), on an input device's by 9.1 mV (one-off runs of sa_offset's deck, tt,
+* nominal, schematic, 2026-12-26 18:25 UTC). That lets the latch nfets shrink (1.5 um, against
+* 2 um with the gates at VDD). Input L,
+* the tail's width and the isolation pfets' coupling from SAE (which lifts the floating gates
+* before the tail fires) set the same trade against speed. The floating gates' split shrinks once
+* the tail fires (the channels' charge comes out of the gates), so the split held at isolation,
+* not the gates' split while the latch regenerates, is what the amplifier decides on.
+* Sizes below were chosen on one-off runs of sa_offset's deck (schematic, nominal at tt and
+* ss_cold, and 30 samples of the kit's mismatch at tt, 2026-12-26 17:40-18:25 UTC; Design
+* failures, the isolated amplifier); the offset's sigma on the large draw is in docs/failures.md.
 * Geometry: ad/as = w x 0.29 um, pd/ps = 2 (w + 0.29) um on unshared sides; a side shared in a
 * stack or a pair gets half.
 .subckt nutick_sa VDD VSS BL BLB SAE Q
 
-* Isolation. With BL near VDD each pfet turns off once SAE is one pfet threshold under the line
-* (~1.3 V of 1.8 V at tt); before that its rising resistance already lags BLI behind BL, so the
-* held split is the bitlines' split near SAE's 50 % point. Minimum width: light on SAE, and little
-* channel charge to inject into the floating gates.
-XMPI1 BLI  SAE  BL   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPI2 BLBI SAE  BLB  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Isolation. Each pfet turns off once SAE is one pfet threshold under its line: ~1.3 V of 1.8 V
+* (72 %) at tt, ~0.6 V of 1.62 V (37 %) at ss_cold, where |Vth| nears 1.0 V. Before that its rising
+* resistance lags BLI behind a falling BL, so the held split is the lines' split of some ps before
+* SAE's 50 % point. 0.84 um: against 0.42 um it cuts that lag (held split at tt 35 mV under the
+* lines' split at SAE's 50 % point, against 45), and its coupling from SAE lifts the floating gates
+* ~0.1 V, which speeds the decision (10 mV at ss_cold: 350 ps against 400 ps); each adds ~1 fF to
+* a bitline and ~0.6 fF to SAE.
+XMPI1 BLI  SAE  BL   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPI2 BLBI SAE  BLB  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* SAE delay: SAEB, then SAED, which fires the tail and ends the reset after the isolation holds.
+* SAE delay: SAEB, then SAED, which fires the tail and ends the reset after the isolation holds
+* (SAED's 50 % point ~70 ps after SAE's at tt, with SAE's 140 ps edge). A strong nfet in the first
+* inverter (low switching point) keeps the delay short; its load is most of SAE's besides the
+* isolation. The second drives the tail and the four reset gates (~6 fF); 1.26 um, against 2 um,
+* saved 5.6 fJ a decision for 7 ps at tt, 12 ps at ss_cold.
 XMPD1 SAEB SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMND1 SAEB SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPD2 SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD2 SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMND2 SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Tail switch.
-XMN0  TAIL SAED VSS  VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* Tail switch. With floating gates the pair's current is set by the charge they hold more than
+* by the tail: 2.4 um was 11 ps faster at tt and cost 7 fJ a decision more than 1.6 um.
+XMN0  TAIL SAED VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* Input pair, on the floating gates. Shared tail source.
+* Input pair, on the floating gates. 4.0 x 0.25 um (1 um^2, as the 2.0 x 0.5 um it replaces): the
+* area keeps the threshold mismatch, the short L a high W/L for the low overdrive that the floating
+* gates leave. 2.0 x 0.5 um decided 10 mV in 410 ps at tt. Shared tail source.
 XMN1  XB   BLI  TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=0.58 pd=8.58 ps=4.29
 XMN2  XBB  BLBI TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
-* Cross-coupled NMOS.
-XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cross-coupled NMOS. 1.5 x 0.3 um: the largest share of the offset; 1.0 um gave 9.6 mV over 30
+* samples against 8.4 at 1.5 um, L = 0.15 um 14.0 mV (its gain falls with its area).
+XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Cross-coupled PMOS. L = 0.3 um; their mismatch reaches the input at under 0.05 times its size,
-* so 1.0 um (10.7 mV a device) is enough to hold the losing side at VDD.
+* Cross-coupled PMOS. Their mismatch reaches the input at ~0.03 times its size, so 1.0 um holds the
+* losing side at VDD; L = 0.15 um regenerates faster than 0.3 um and halved the offset's shift
+* with Q's held state at ss_cold (Q held 0 or 1: +4.8 and -6.8 mV at L = 0.3 um).
 XMP3  SN   RN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4  RN   SN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reset, on SAED. Minimum devices: each recharges a few fF during the 5 ns low phase. Resetting XB
-* and XBB too removes the memory of the last decision.
+* and XBB too removes the memory of the last decision. On SAE itself they would turn on at SAE's
+* fall while SAED still holds the tail on (+23 fJ a decision).
 XMP5  SN   SAED VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP6  RN   SAED VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP7  XB   SAED VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,12 +82,14 @@ XMP8  XBB  SAED VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * Output inverters. SN and RN each drive one equal inverter, whose input is in the same state
 * (high) on both sides when a decision starts, whatever the latch holds: a NAND latch driven
 * straight from SN and RN loads them unequally by its held state. Near balance SN and RN first
-* fall together to 0.65-0.9 V (the corner's common dip) before one regenerates, so the switching
-* threshold is set low with a strong NMOS (0.84 um) and a weak long PMOS (0.42 x 0.5 um): ~0.69 V
-* at tt against 0.85 V for a 2:1 inverter, which fired on both sides and put glitches on Q.
-XMP9  S    SN   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fall together before one regenerates, so the switching point is set low with a strong NMOS
+* (0.84 um) and a weak PMOS (0.42 x 0.3 um); a 2:1 inverter fired on both sides and put glitches
+* on Q. 0.3 um in place of 0.5 um: the offset's shift with Q's held state at ss_cold fell from
+* +-6 to +-1.5 mV; at +0.2 mV the losing side's output stays under 13 mV at tt, ss_cold, ff_hot
+* and sf_hot.
+XMP9  S    SN   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN9  S    SN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP10 R    RN   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP10 R    RN   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN10 R    RN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SR output latch, two NOR2: QI = NOR(R, QBI), QBI = NOR(S, QI). S = R = 0 while SAE is low: it
