@@ -20,8 +20,7 @@
 #                    build/weak/ (tools/gen_weak.py) and its tester in build/cosim/nutick_weak.vvp
 #   make weak-column the weak_column bench at tt (signoff sim)
 #   make energy-split the energy_split bench at tt: each block's energy per read
-#   make sa-offset-spread  outside CI: the offset row's bench and sa_offset_replica on 120 samples
-#                    each (SPREAD_SAMPLES)
+#   make sa-offset-spread  outside CI: the offset row's bench on SPREAD_SAMPLES (240) samples at tt
 #   make sa-offset-edge    outside CI: the offset by bisection with SAE from the replica column and
 #                    from the offset bench's buffer, on the same draw (benches/sa_offset_edge.toml)
 #   make crossings   outside CI, once: each block's shortest bench (snm, sa_offset without mismatch,
@@ -171,18 +170,13 @@ march-mismatch: cosim
 	  || status=1; \
 	echo "== march on mismatch samples, seeds $(MM_SEED)0001.. ($(MM_OUT)) =="; \
 	$(PYTHON) tools/mm_report.py $(MM_OUT) --model $(MM_MODEL) || status=1; exit $$status
-# The offset on more of the kit's mismatch (outside CI), at tt on SPREAD_SAMPLES samples each:
-# the row's bench sa_offset (its first 30 samples are the row's) and sa_offset_replica (the
-# amplifier first in its deck, so another draw); signoff prints each sigma against the row's limit.
-SPREAD_SAMPLES ?= 120
-sa-offset-spread: layout
-	mkdir -p $(BUILD)/sa_edge
-	$(PYTHON) tools/gen_sa_edge.py $(BUILD)/sa_edge/sa_offset_buffered.sp
-	@status=0; \
+# The offset on more of the kit's mismatch (outside CI): the row's bench sa_offset at tt on
+# SPREAD_SAMPLES samples (its first 30 are the row's draw); signoff prints the sigma against the
+# row's limit. sa_offset_replica runs in sa-offset-edge alone.
+SPREAD_SAMPLES ?= 240
+sa-offset-spread:
 	signoff sim signoff/nutick.toml sa_offset --corner tt --samples $(SPREAD_SAMPLES) -j 3 \
-	  --out $(BUILD)/signoff/sa_offset_spread || status=1; \
-	signoff sim benches/sa_offset_edge.toml sa_offset_replica --corner tt --samples $(SPREAD_SAMPLES) \
-	  -j 3 --out $(BUILD)/signoff/sa_offset_spread_replica || status=1; exit $$status
+	  --out $(BUILD)/signoff/sa_spread
 
 # The SAE edge's share in the offset (outside CI): benches/sa_offset_edge.toml, the offset by
 # bisection with SAE from the replica column and from sa_offset's buffer, 30 samples each at tt on

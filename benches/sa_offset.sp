@@ -5,8 +5,8 @@ sa_offset: nutick_sa input offset by bisection on floating data-column lines, SA
 * each line. A trial starts from the operating point (lines precharged, SAE low, the amplifier
 * reset) and runs one read cycle at 100 MHz: PCH_N lets go at ~0.3 ns, two pfet switches join BL to
 * VDD + d/2 and BLB to VDD - d/2 (d = BL - BLB) from 0.4 to ~1.2 ns and open, so the lines float
-* when SAE rises (~1.55 ns) and the amplifier decides on what they hold; Q at the trial's end,
-* 3 ns, is the decision (Q > VDD/2 is a 1). The offset is bisected:
+* when SAE rises (50 % at ~1.56 ns at tt) and the amplifier decides on what they hold; Q at the
+* trial's end, 3 ns, is the decision (Q > VDD/2 is a 1). The offset is bisected:
 *   a trial at d = -80 mV must read 0 and one at +80 mV must read 1, or no offset is printed;
 *   10 halvings of [-80, +80] mV then leave an interval of 0.16 mV that holds the flip, and
 *   offset_mv is its middle; positive offset means the amplifier needs BL above BLB by that much
@@ -16,14 +16,18 @@ sa_offset: nutick_sa input offset by bisection on floating data-column lines, SA
 * sae_rise_ps; a bitline pin's input capacitance (BLB's -50 mV step, SAE low); the SAE pin's
 * (the second rise); the amplifier's own supply energy over its second whole cycle, when Q already
 * holds the 1 that it reads (sa_energy_fj), and the energy that it takes from the bitlines in that
-* cycle, which the precharge pays (sa_bl_energy_fj). A last
-* trial is a read: the switches set d = 0, row 0's wordline rises ~0.1 ns before SAE and BL falls
-* while SAE rises; Q must read 0 (read_q_ok = 1), and split_err_mv is the split between the
-* amplifier's held inputs (BLBI - BLI) when SN and RN part by VDD/2, less the bitlines' split
-* (BLB - BL) at SAE's VDD/2 crossing (read_split_mv).
+* cycle, which the precharge pays (sa_bl_energy_fj). A last trial is a read: the switches set
+* d = 0, row 0's wordline rises ~25 ps before SAE's 50 % point at tt (a fixed time, so earlier or
+* later against SAE at other corners) and BL falls while SAE rises; Q must read 0 (read_q_ok = 1).
+* read_split_mv is the bitlines' split (BLB - BL) at SAE's VDD/2 crossing; split_held_err_mv the
+* split of the amplifier's held inputs (BLBI - BLI) when SAED crosses VDD/2, as the tail starts,
+* less read_split_mv; split_err_mv the held inputs' split when SN and RN part by VDD/2, less
+* read_split_mv (the floating gates' split changes once the tail fires, so this one is not the
+* split decided on; it is printed as the plan defines it).
 * signoff supplies the models, the temperature, the parameter vdd, the cells and, for samples, the
 * mismatch, which stays the same in every trial. The amplifier comes first in the deck, so that
-* its mismatch draw does not depend on the devices around it. A trial takes ~1 s of CPU at tt.
+* its mismatch draw does not depend on the devices around it. A trial takes ~0.7 s of CPU at tt,
+* a run ~13 s.
 
 * --- The amplifier, loaded as in the core: 10 fF on Q; its supply through a probe ---
 XDUT vdda vss blp blbp saep q nutick_sa
@@ -45,14 +49,14 @@ VSAV vdd vdda 0
 * edges and drives a two-inverter buffer (2/4 um, then 3/6 um) sized for the edge that the core's
 * replica detector gives SAE today, 142-153 ps 10-90 % at tt (sa_offset_replica): ~140 ps here at
 * tt. The isolation pfets sample the bitlines on this edge, so its rate sets where on it the held
-* split is taken. CSAE stands for the other 15 amplifiers on the net (15 x ~3 fF, the SAE pin's
+* split is taken. CSAE stands for the other 15 amplifiers on the net (15 x 3.6 fF, the SAE pin's
 * charge per rise over VDD, cin_sae_ff at tt) plus 20 fF of wire across 16 columns.
 VSRC saesrc vss PULSE(0 {vdd} 1.4n 100p 100p 3.5n 10n)
 XB1P saeb saesrc vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB1N saeb saesrc vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB2P sae  saeb   vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XB2N sae  saeb   vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-CSAE sae vss 65f
+CSAE sae vss 74f
 * zero-volt probe: the SAE pin's current
 VSAEI sae saep 0
 
@@ -107,9 +111,9 @@ CWBLB blb vss 7.36f
 + v(xc12.q)=0 v(xc12.qb)={vdd} v(xc13.q)={vdd} v(xc13.qb)=0 v(xc14.q)=0 v(xc14.qb)={vdd}
 + v(xc15.q)={vdd} v(xc15.qb)=0
 * Row 0's wordline, high in the read trial alone (wlon = 1): a source with 50 ps edges through an
-* inverter (2/1 um); WL0 reaches VDD/2 ~40 ps before SAE's 50 % point.
+* inverter (2/1 um); WL0 reaches VDD/2 ~25 ps before SAE's 50 % point at tt.
 .param wlon = 0
-VWL wlsrc vss PWL(0 {vdd} 1.49n {vdd} 1.54n {vdd*(1-wlon)})
+VWL wlsrc vss PWL(0 {vdd} 1.50n {vdd} 1.55n {vdd*(1-wlon)})
 XW1P wl0 wlsrc vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XW1N wl0 wlsrc vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * zero-volt probes: the BL and BLB pins' currents

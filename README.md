@@ -119,9 +119,8 @@ its nets' wire capacitance; `make test` builds it). Outside CI, each recorded in
 the macro side by side, one with a supply for each block); `make crossings` runs the blocks' short
 benches and split_sweep once at the crossings of `benches/crossings.corners.toml`, and with the
 drawn column's wire capacitance scaled low and high at the two passives crossings;
-`make sa-offset-spread` runs the offset row's bench and sa_offset_replica on 120 mismatch samples
-each, and `make sa-offset-edge` the offset with SAE from the replica column beside SAE from the
-bench's buffer.
+`make sa-offset-spread` runs the offset row's bench on 240 mismatch samples at tt, and `make
+sa-offset-edge` the offset with SAE from the replica column beside SAE from the bench's buffer.
 
 `make test` is what CI runs (`.ci/run`). It builds the d_cosim programs from source, then runs
 the project's own tests (pytest, the logic self-check, the d_cosim smoke deck) beside `signoff run`

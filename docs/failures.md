@@ -412,3 +412,61 @@ sa-offset-spread`, the rest one-off runs.
 - **The data bitlines' wire estimate took RBL's run as 35.4 um long**, the rows' span, where its
   metal 2 runs 34.47 um: 0.166 fF/um and 7.2 fF in place of 0.170 fF/um and 7.36 fF. Fix: 7.36 fF
   (tools/gen_array.py), and `make layout` prints the extracted nets with tools/net_caps.py (tests).
+
+## The isolated sense amplifier (inputs frozen at SAE)
+
+nutick_sa with an isolation pfet in each input (gate SAE) and its tail and reset fired from SAE
+through two inverters (SAED), on the reworked sa_offset bench (a floating data column as in the
+core: 16 cells with their wordlines low, the column I/O, the 7.36 fF wire; the difference set
+through pfet switches that open 0.35 ns before SAE; the offset found by bisection). Every figure in
+this section is from the schematic at nominal unless it says samples: one-off runs of sa_offset's
+deck by hand with the kit's models at tt and ss_cold (2026-12-26 17:35-18:30 UTC) unless a signoff
+command is named.
+
+- **The floating gates collapse with the tail.** First cut (0.42 um isolation, the 2.0/0.5 um pair,
+  2 um latch nfets, 1.6 um tail): when the tail falls, the input pair's gate-source capacitance
+  pulls BLI and BLBI from ~1.97 V to ~0.85 V at tt, as far as the channels' charge lets them, so
+  the pair works ~0.1-0.3 V over threshold: 10 mV resolved in 488 ps at tt (the old amplifier 145 ps
+  on the same deck) and 168 fJ a decision against 99. Fix: a 4.0/0.25 um pair (W/L 16 on the same
+  area), 1 um latch nfets, a faster SAEB/SAED chain: 235 ps at tt, 9.6 mV sigma over 30 samples.
+- **A MOS capacitor on each floating gate** (nfet gate, 1.0 or 2.0 x 0.5 um to VSS, always in
+  inversion so that its threshold mismatch cancels) holds the gates up (to 1.13 and 1.30 V) and
+  decided 10 mV in 227 and 212 ps, but put 7.7 and 11.6 fF on each bitline (the budget of C_BL is
+  13-17 fF with ~4 fF of amplifier) and more energy (180 fJ). Not kept.
+- **The output latch's state moved the offset at ss_cold.** With 0.3 um latch pfets and 0.5 um
+  output inverter pfets, the offset at ss_cold was +4.8 mV with Q held 0 and -6.8 mV with Q held 1
+  (the slow common dip of SN and RN meets the output inverters' loads, which the NOR latch's state
+  sets; the old amplifier showed -8 mV at ss_cold from its operating point on the same deck). Fix:
+  0.15 um latch pfets (faster regeneration) and 0.42/0.3 um output pfets: +0.9/-1.5 mV; at +0.2 mV
+  the losing side's output stays under 13 mV at tt, ss_cold, ff_hot and sf_hot (no glitch).
+- **0.15 um latch nfets** (faster) gave 14.0 mV sigma over 30 samples against 9.6 at 0.3 um: their
+  mismatch is most of the offset (a 10 mV shift on a latch nfet's gate moves it 4.1 mV, on an input
+  device's 9.1 mV). 1.5 um latch nfets: 8.4 mV; a 5.0 um pair in place of 4.0: 8.9 mV for more
+  energy. Kept: 1.5 x 0.3 um.
+- **The reset on SAE itself** (as before) turned the reset pfets on at SAE's fall while SAED still
+  held the tail on: +23 fJ a decision. Kept on SAED.
+- **The planted weak amplifier can not be an input device's width any more.** On floating gates the
+  pair's current follows the charge its gates hold, not its width: XMN1 at 3.0, 1.0, 0.6 and 0.42
+  um (0.42 um isolation) gave +1.4, -19.5, +11.2 and +7.2 mV, on the final cell 2.0 and 1.0 um -26
+  and -33 mV. Fix: the BL side's isolation pfet narrowed, whose coupling from SAE lifts BLI less:
+  0.60, 0.55, 0.50 um gave +51, +63, +74 mV; 0.52 um +69.6 mV (`signoff sim signoff/nutick.toml
+  sa_offset_weak --corner tt --samples 0 --out build/signoff/weak_off`, 18:31 UTC).
+- **The bench's own first cut misled.** With the old buffer (SAE 10-90 % in 55 ps) the isolation's
+  timing and the chain's delay were not those of the core, whose replica detector gives 142-153 ps;
+  the buffer is now sized for ~140 ps. The energy window of the first cycle from the operating
+  point took in Q's first change (the output latch starts at 0): the energy is now read on the
+  second cycle. A bitline pin's capacitance from a rising step (the line above VDD) read 2.1 fF on
+  the old amplifier, 3.6 fF from a falling one as a read moves the line: it is now read on BLB's
+  -50 mV step.
+- **The held split is not the lines' split at SAE's 50 % point** (not met; signoff/pending,
+  sa.isolation_split). In the read trial (BL falling ~5 mV/ps, SAE's 140 ps edge) the split held
+  when SAED reaches VDD/2 is 35 mV under the lines' split at SAE's 50 % point at tt, 160 mV at
+  ss_cold (`signoff sim ... sa_offset --corner tt` and `ss_cold`, `--samples 0`, 18:29 UTC). Each
+  pfet lags BLI behind BL by its resistance, and turns off at SAE = line - |Vth|: 72 % of the swing
+  at tt, but ~37 % at ss_cold, where |Vth| nears 1.0 V of 1.62. 0.42, 0.84, 1.26 and 2.5 um gave
+  -45, -35, -26 and -5 mV at tt and -166, -158, -151 and -130 at ss_cold; low-threshold pfets
+  (pfet_01v8_lvt, 1.26 or 0.84 x 0.35 um) +24/-56 and +4/-92 mV (tt/ss_cold) for 3.7 and 2.5 fF of
+  SAE load each. The gates' split when SN and RN part by VDD/2 (the macro's figure as planned) is
+  not the held split either: the channels' charge comes out of the floating gates once the tail
+  fires, so that split shrinks (53 to 16 mV in one read) or grows (10 to 50 mV on a held 10 mV) with
+  the latch, whatever the lines did.
