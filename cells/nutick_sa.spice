@@ -23,9 +23,11 @@
 * before the tail fires) set the same trade against speed. The floating gates' split shrinks once
 * the tail fires (the channels' charge comes out of the gates), so the split held at isolation,
 * not the gates' split while the latch regenerates, is what the amplifier decides on.
-* Sizes below were chosen on one-off runs of sa_offset's deck (schematic, nominal at tt and
-* ss_cold, and 30 samples of the kit's mismatch at tt, 2026-12-26 17:40-18:25 UTC; Design
-* failures, the isolated amplifier); the offset's sigma on the large draw is in docs/failures.md.
+* Sigma of the offset: 7.31 mV on 240 samples at tt (`signoff sim signoff/nutick.toml sa_offset
+* --corner tt --samples 240 -j 3 --out build/signoff/sa_spread`, 2026-12-26 18:34-18:49 UTC,
+* schematic, sa_offset's floating data column). The sizes below were chosen on one-off runs of
+* sa_offset's deck (nominal at tt and ss_cold, and 30 samples of the kit's mismatch at tt,
+* 2026-12-26 17:40-18:30 UTC; Design failures, the isolated amplifier).
 * Geometry: ad/as = w x 0.29 um, pd/ps = 2 (w + 0.29) um on unshared sides; a side shared in a
 * stack or a pair gets half.
 .subckt nutick_sa VDD VSS BL BLB SAE Q

@@ -93,9 +93,10 @@ def test_other_figures_are_printed_and_plausible(planted):
     log = planted["none"]
     fig = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M)
            if re.fullmatch(r"[-+0-9.eE]+", v)}
-    # the amplifier decides faster on a larger input; the bench's buffer edge; the read reads 0
+    # the amplifier decides faster on a larger input; the buffer sized for the core's ~150 ps
+    # SAE edge; the read reads 0
     assert fig["resolve_ps_100"] < fig["resolve_ps_25"] < fig["resolve_ps_10"] < 400
-    assert 30 < fig["sae_rise_ps"] < 150
+    assert 100 < fig["sae_rise_ps"] < 250
     assert 1 < fig["cin_bl_ff"] < 15 and 1 < fig["cin_sae_ff"] < 10
     assert 20 < fig["sa_energy_fj"] < 500
     assert fig["read_q_ok"] == 1 and fig["read_split_mv"] > 20

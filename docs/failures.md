@@ -470,3 +470,13 @@ command is named.
   not the held split either: the channels' charge comes out of the floating gates once the tail
   fires, so that split shrinks (53 to 16 mV in one read) or grows (10 to 50 mV on a held 10 mV) with
   the latch, whatever the lines did.
+- **Where it stands** (`signoff sim signoff/nutick.toml sa_offset --corner tt --samples 240 -j 3
+  --out build/signoff/sa_spread`, 2026-12-26 18:34-18:49 UTC, schematic): sigma 7.31 mV on 240
+  samples at tt, 5.56 mV on their first 30 (the row's draw), under the 10.8 mV of the plan. The 30
+  samples of the one-off runs that chose the sizes (another random stream: signoff's runs set
+  ngbehavior=hsa) gave 8.65 mV on the same cell: they ranked the candidates, and only signoff's
+  draw is quoted. Nominal, `--samples 0`, 18:49 UTC: 10 mV resolved in 234 ps at tt, 359 at
+  ss_cold (not met, signoff/pending sa.resolve_ss_cold), 186 at ff_hot, 289 at sf_hot, every
+  corner deciding; the amplifier's supply energy per decision 123.1 fJ at tt and 3.64 fF on SAE,
+  against 98.3 fJ and 4.16 fF for the amplifier it replaces on the same deck (not met,
+  signoff/pending sa.energy); a bitline pin 6.9 fF against 3.6 (signoff/pending sa.cin_bl).
