@@ -15,19 +15,20 @@
 * threshold mismatch reaches the input about one to one. Here the gates float: when the tail falls,
 * the input pair's gate-source capacitance pulls BLI and BLBI down with it (from ~1.9 V to ~0.8 V
 * at tt), which lowers the pair's overdrive and raises its gm/I and so the integration gain; a
-* 10 mV shift planted on a latch nfet's gate moves the offset by 4.1 mV (1.1 to 1.5 times its size
-* with the gates at VDD), on an input device's by 9.1 mV (one-off runs of sa_offset's deck, tt,
-* nominal, schematic, 2026-12-26 18:25 UTC). That lets the latch nfets shrink (1.5 um, against
-* 2 um with the gates at VDD). Input L,
+* 10 mV shift planted on a latch nfet's gate moved the offset by 4.1 mV (1.1 to 1.5 times its size
+* with the gates at VDD), on an input device's by 9.1 mV (1.5 um latch nfets, 4.0 um pair; one-off
+* runs of sa_offset's deck, tt, nominal, schematic, 2026-12-26 18:25 UTC). That lets the latch
+* nfets shrink (1.25 um, against 2 um with the gates at VDD). Input L,
 * the tail's width and the isolation pfets' coupling from SAE (which lifts the floating gates
 * before the tail fires) set the same trade against speed. The floating gates' split shrinks once
 * the tail fires (the channels' charge comes out of the gates), so the split held at isolation,
 * not the gates' split while the latch regenerates, is what the amplifier decides on.
-* Sigma of the offset: 7.31 mV on 240 samples at tt (`signoff sim signoff/nutick.toml sa_offset
-* --corner tt --samples 240 -j 3 --out build/signoff/sa_spread`, 2026-12-26 18:34-18:49 UTC,
-* schematic, sa_offset's floating data column). The sizes below were chosen on one-off runs of
-* sa_offset's deck (nominal at tt and ss_cold, and 30 samples of the kit's mismatch at tt,
-* 2026-12-26 17:40-18:30 UTC; Design failures, the isolated amplifier).
+* Sigma of the offset: 9.00 mV on 240 samples at tt (`signoff sim signoff/nutick.toml sa_offset
+* --corner tt --samples 240 -j 3 --out build/signoff/sa_spread_c`, 2026-12-26 19:12-19:26 UTC,
+* schematic, sa_offset's floating data column); 6.91 mV on the first 30, the row's draw. The sizes
+* below were chosen on one-off runs of sa_offset's deck (nominal at tt and ss_cold, and 30 samples
+* of the kit's mismatch at tt, 2026-12-26 17:40-18:57 UTC) and two more 240-sample runs (Design
+* failures, the isolated amplifier).
 * Geometry: ad/as = w x 0.29 um, pd/ps = 2 (w + 0.29) um on unshared sides; a side shared in a
 * stack or a pair gets half.
 .subckt nutick_sa VDD VSS BL BLB SAE Q
@@ -56,16 +57,18 @@ XMND2 SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * by the tail: 2.4 um was 11 ps faster at tt and cost 7 fJ a decision more than 1.6 um.
 XMN0  TAIL SAED VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* Input pair, on the floating gates. 4.0 x 0.25 um (1 um^2, as the 2.0 x 0.5 um it replaces): the
-* area keeps the threshold mismatch, the short L a high W/L for the low overdrive that the floating
-* gates leave. 2.0 x 0.5 um decided 10 mV in 410 ps at tt. Shared tail source.
-XMN1  XB   BLI  TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=0.58 pd=8.58 ps=4.29
-XMN2  XBB  BLBI TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=0.58 pd=8.58 ps=4.29
+* Input pair, on the floating gates. 3.0 x 0.25 um: the short L gives a high W/L for the low
+* overdrive that the floating gates leave (2.0 x 0.5 um decided 10 mV in 410 ps at tt). 4.0 um
+* held 7.3 mV of sigma with 1.5 um latch nfets but cost ~6 fJ a decision more in XB and XBB and
+* ~1 fF more on each bitline. Shared tail source.
+XMN1  XB   BLI  TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.435 pd=6.58 ps=3.29
+XMN2  XBB  BLBI TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
-* Cross-coupled NMOS. 1.5 x 0.3 um: the largest share of the offset; 1.0 um gave 9.6 mV over 30
-* samples against 8.4 at 1.5 um, L = 0.15 um 14.0 mV (its gain falls with its area).
-XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Cross-coupled NMOS. 1.25 x 0.3 um, the largest share of the offset: with the 3.0 um pair, 1.0 um
+* gave 10.05 mV on 240 samples and 1.25 um 9.00 mV for ~1.5 fJ a decision more; L = 0.15 um
+* (faster) raised it by half (one-off 30-sample runs).
+XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * Cross-coupled PMOS. Their mismatch reaches the input at ~0.03 times its size, so 1.0 um holds the
 * losing side at VDD; L = 0.15 um regenerates faster than 0.3 um and halved the offset's shift

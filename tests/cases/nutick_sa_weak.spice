@@ -1,5 +1,5 @@
 * DELIBERATE TEST BUG: not a product cell. A copy of cells/nutick_sa.spice (subcircuit renamed
-* nutick_sa_weak) whose BL isolation pfet XMPI1 is 0.52 um wide in place of 0.84 um, which gives
+* nutick_sa_weak) whose BL isolation pfet XMPI1 is 0.57 um wide in place of 0.84 um, which gives
 * the amplifier a large input offset on purpose: SAE's rise lifts the floating gate BLI less than
 * BLBI, so BL must stand above BLB for Q = 1. The weak_column bench puts it in one column of the
 * whole macro, where the calibration must move off code 0 and the march must then read clean (its
@@ -7,8 +7,9 @@
 * Every other device is the product amplifier's (tests/test_weak_column.py compares the two).
 *
 * Offset, from the bench sa_offset_weak (sa_offset's deck on this copy, its bisection bracket
-* widened to -40..+200 mV), schematic: see signoff/nutick.toml's row weak_sa_offset_mv and the run
-* quoted in docs/failures.md (the isolated amplifier), about 6 sigma of the 12 mV limit. On the
+* widened to -40..+200 mV), schematic: +69.1 mV at tt (`signoff sim signoff/nutick.toml
+* sa_offset_weak --corner tt --samples 0 --out build/signoff/weak_off`, 2026-12-26 19:27 UTC),
+* about 6 sigma of the 12 mV limit (7.7 sigma of the 9.0 mV measured on 240 samples). On the
 * isolated amplifier a narrower input device, as the earlier copy had, moves the offset little and
 * not monotonically (the pair works on the charge that its floating gates hold): XMN1 at 2.0 and
 * 1.0 um gave -26 and -33 mV (one-off runs, tt, 2026-12-26 18:25 UTC).
@@ -23,8 +24,8 @@
 * lines' split at SAE's 50 % point, against 45), and its coupling from SAE lifts the floating gates
 * ~0.1 V, which speeds the decision (10 mV at ss_cold: 350 ps against 400 ps); each adds ~1 fF to
 * a bitline and ~0.6 fF to SAE.
-* The planted fault: XMPI1 at 0.52 um, against XMPI2's 0.84 um. Geometry scaled with its width.
-XMPI1 BLI  SAE  BL   VDD sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+* The planted fault: XMPI1 at 0.57 um, against XMPI2's 0.84 um. Geometry scaled with its width.
+XMPI1 BLI  SAE  BL   VDD sky130_fd_pr__pfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 XMPI2 BLBI SAE  BLB  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SAE delay: SAEB, then SAED, which fires the tail and ends the reset after the isolation holds
@@ -44,13 +45,13 @@ XMN0  TAIL SAED VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 
 * Input pair, on the floating gates. 4.0 x 0.25 um (1 um^2, as the 2.0 x 0.5 um it replaces): the
 * area keeps the threshold mismatch, the short L a high W/L for the low overdrive that the floating
 * gates leave. 2.0 x 0.5 um decided 10 mV in 410 ps at tt. Shared tail source.
-XMN1  XB   BLI  TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=0.58 pd=8.58 ps=4.29
-XMN2  XBB  BLBI TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 ad=1.16 as=0.58 pd=8.58 ps=4.29
+XMN1  XB   BLI  TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.435 pd=6.58 ps=3.29
+XMN2  XBB  BLBI TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * Cross-coupled NMOS. 1.5 x 0.3 um: the largest share of the offset; 1.0 um gave 9.6 mV over 30
 * samples against 8.4 at 1.5 um, L = 0.15 um 14.0 mV (its gain falls with its area).
-XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * Cross-coupled PMOS. Their mismatch reaches the input at ~0.03 times its size, so 1.0 um holds the
 * losing side at VDD; L = 0.15 um regenerates faster than 0.3 um and halved the offset's shift

@@ -480,3 +480,17 @@ command is named.
   corner deciding; the amplifier's supply energy per decision 123.1 fJ at tt and 3.64 fF on SAE,
   against 98.3 fJ and 4.16 fF for the amplifier it replaces on the same deck (not met,
   signoff/pending sa.energy); a bitline pin 6.9 fF against 3.6 (signoff/pending sa.cin_bl).
+- **Offset margin traded for energy, too far** (`signoff sim signoff/nutick.toml sa_offset --corner
+  tt --samples 240 -j 3 --out build/signoff/sa_spread_b`, 2026-12-26 18:58-19:11 UTC, schematic):
+  1.0 um latch nfets and a 3.0 x 0.25 um input pair took the amplifier's energy per decision from
+  123.1 to 110.1 fJ at tt (nominal) and sped it (10 mV at ss_cold in 340 ps, one-off run), but the
+  sigma rose from 7.31 to 10.05 mV on 240 samples (7.86 on the first 30), under 10.8 mV by too
+  little; two of the 240 misread the read trial's 46 mV. Fix: 1.25 um latch nfets with the 3.0 um
+  pair (below).
+- **Where it stands, final sizes** (1.25 um latch nfets, 3.0 x 0.25 um pair): sigma 9.00 mV on 240
+  samples at tt, 6.91 mV on the first 30 (`signoff sim signoff/nutick.toml sa_offset --corner tt
+  --samples 240 -j 3 --out build/signoff/sa_spread_c`, 2026-12-26 19:12-19:26 UTC, schematic), no
+  sample misreading the read trial. Nominal (`--samples 0`, 19:27 UTC): 10 mV in 229 ps at tt, 342
+  at ss_cold, 186 at ff_hot, 281 at sf_hot; 111.2 fJ a decision at tt and 3.64 fF on SAE; a
+  bitline pin 5.96 fF. The planted weak copy had to move to 0.57 um (0.52 um gave +83.2 mV on
+  these sizes): +69.1 mV at tt. The entries above with 7.31 mV stand for the 1.5 um / 4.0 um sizes.
