@@ -98,7 +98,7 @@ word inverted). Exactly R march-read cycles are expected.
   weak_reads        = the number of march-read cycles (R)
 
 MODE replica_codes: the replica column alone (benches/replica_codes.sp), 16 reads, read j made at
-replica code j; vectors v(rdacc) and v(sae). Read j starts at the j-th rising crossing of RDACC;
+replica code j; vectors v(rdacc), v(sae) and v(xrep.rbl) (the replica bitline). Read j starts at the j-th rising crossing of RDACC;
 exactly 16 are expected. Read j's window runs from its RDACC rise to the next read's (the last to
 the end of the file), read 0's from the start of the file, so that an SAE rise before the first
 read counts against code 0.
@@ -111,6 +111,12 @@ read counts against code 0.
                       both are timed (not printed when no two neighbours are)
   timed_codes       = the number of codes with a delay
   sae_rises         = the number of SAE rises in the file
+  rbl_min_mv        = the lowest V(RBL) over the whole file, at its time points [mV]; negative when
+                      RBL undershoots VSS
+  sae_rise_ps       = SAE's 10-90 % rise at the last code (read 15): from the last rising crossing
+                      of 10 % of VDD before its SAE rise to the first rising crossing of 90 % after
+                      it, both inside its window [ps]; not printed when the last code has no delay
+                      or SAE does not reach 90 % of VDD inside its window
 """
 
 import argparse
@@ -498,6 +504,17 @@ def replica_codes_figures(vectors, vdd):
     if steps:
         figures += [("min_step_ps", 1e12 * min(steps))]
     figures += [("timed_codes", len(delay)), ("sae_rises", len(sae))]
+    figures += [("rbl_min_mv", 1e3 * float(np.min(node(vectors, "xrep.rbl"))))]
+    last = REPLICA_CODES - 1
+    if last in delay:
+        rise = starts[last] + delay[last]
+        v_sae = node(vectors, "sae")
+        lows = crossings(t, v_sae, 0.1 * vdd, "rise")
+        highs = crossings(t, v_sae, 0.9 * vdd, "rise")
+        lows = lows[(lows >= lo[last]) & (lows <= rise)]
+        highs = highs[(highs >= rise) & (highs < hi[last])]
+        if len(lows) and len(highs):
+            figures += [("sae_rise_ps", 1e12 * float(highs[0] - lows[-1]))]
     return figures
 
 

@@ -817,15 +817,32 @@ def test_bad_supply_fails(tmp_path, vdd):
 RC_START = 5.4 * NS             # read j's RDACC rise: RC_START + j x 10 ns, as the bench makes it
 
 
-def replica_waves(delays_ps, vdd=1.8, extra_sae=(), no_sae=(), reads=16):
+RBL_LOW = 0.4                   # RBL's lowest voltage in each read of the synthetic waves (V)
+
+
+def replica_waves(delays_ps, vdd=1.8, extra_sae=(), no_sae=(), reads=16, rbl_low=(),
+                  last_edge_ps=100.0):
     """RDACC high for 4.6 ns from each read's start; SAE a pulse at start + delay, save in the
-    reads of no_sae; extra SAE rises at the times extra_sae."""
+    reads of no_sae; extra SAE rises at the times extra_sae; the last read's SAE rises through
+    its whole swing in last_edge_ps (the others in 100 ps). RBL falls from vdd 200 ps into each
+    read to RBL_LOW, or to rbl_low[j] where given, 300 ps later, and is back at vdd 5 ns in."""
     t_end = RC_START + reads * 10 * NS
     starts = [RC_START + j * 10 * NS for j in range(reads)]
     w = Waves(t_end)
     w.add("v(rdacc)", level([(s, s + 4.6 * NS) for s in starts], t_end, vdd))
     sae = [s + d * PS for j, (s, d) in enumerate(zip(starts, delays_ps)) if j not in no_sae]
-    w.add("v(sae)", pulses(sae + list(extra_sae), t_end, vdd))
+    pts = pulses(sae + list(extra_sae), t_end, vdd)
+    if reads - 1 not in no_sae and len(delays_ps) >= reads:
+        r = starts[reads - 1] + delays_ps[reads - 1] * PS
+        e = last_edge_ps * PS / 2
+        pts = [(x, y) for x, y in pts if not r - 50 * PS <= x <= r + 50 * PS]
+        pts = sorted(pts + [(r - e, 0.0), (r + e, vdd)])
+    w.add("v(sae)", pts)
+    rbl = [(0.0, vdd)]
+    for j, s in enumerate(starts):
+        low = rbl_low[j] if j < len(rbl_low) else RBL_LOW
+        rbl += [(s + 200 * PS, vdd), (s + 500 * PS, low), (s + 4.5 * NS, low), (s + 5 * NS, vdd)]
+    w.add("v(xrep.rbl)", rbl + [(t_end, vdd)])
     return w.vectors()
 
 
@@ -899,7 +916,7 @@ def test_replica_codes_wrong_read_count_fails(tmp_path, reads):
     assert "RDACC" in assert_fails("replica_codes", path)
 
 
-@pytest.mark.parametrize("vector", ["v(rdacc)", "v(sae)"])
+@pytest.mark.parametrize("vector", ["v(rdacc)", "v(sae)", "v(xrep.rbl)"])
 def test_replica_codes_missing_vector_fails(tmp_path, vector):
     v = replica_waves(RAMP)
     del v[vector]
@@ -917,3 +934,33 @@ def test_replica_codes_garbled_and_short_files_fail(tmp_path):
     garbled.write_bytes(re.sub(rb"No\. Points: \d+", b"No. Points: 7x", data, count=1))
     assert_fails("replica_codes", garbled)
     assert_fails("replica_codes", tmp_path / "absent.raw")
+
+
+def test_replica_codes_rbl_min_known_and_sae_rise(tmp_path):
+    f = measure("replica_codes", replica_file(tmp_path, RAMP))
+    assert f["rbl_min_mv"] == pytest.approx(1e3 * RBL_LOW, abs=0.01)
+    # a 100 ps linear edge: 10 % to 90 % of it takes 80 ps
+    assert f["sae_rise_ps"] == pytest.approx(80.0, abs=0.01)
+
+
+@pytest.mark.parametrize("edge_ps", [20.0, 250.0])
+def test_replica_codes_sae_rise_scales_with_the_last_edge(tmp_path, edge_ps):
+    f = measure("replica_codes", replica_file(tmp_path, RAMP, last_edge_ps=edge_ps))
+    assert f["sae_rise_ps"] == pytest.approx(0.8 * edge_ps, abs=0.01)
+    assert f["delay_code15_ps"] == pytest.approx(RAMP[15] - EDGE_PS, abs=0.01)
+
+
+@pytest.mark.parametrize("worst, other", [(2, 13), (13, 2)])
+def test_replica_codes_rbl_undershoot_read_with_its_sign(tmp_path, worst, other):
+    low = [0.3] * 16
+    low[worst] = -0.073            # an undershoot under VSS
+    low[other] = -0.021
+    f = measure("replica_codes", replica_file(tmp_path, RAMP, rbl_low=low))
+    assert f["rbl_min_mv"] == pytest.approx(-73.0, abs=0.01)
+
+
+def test_replica_codes_no_sae_rise_at_the_last_code_prints_no_rise(tmp_path):
+    f = measure("replica_codes", replica_file(tmp_path, RAMP, no_sae={15}))
+    assert "sae_rise_ps" not in f
+    assert f["bad_codes"] == 1
+    assert f["rbl_min_mv"] == pytest.approx(1e3 * RBL_LOW, abs=0.01)
