@@ -16,15 +16,12 @@
 drc off
 set NREP 16    ;# replica cells on RWL, of the column's 16 (tools/gen_replica.py's NREP); the rest
                ;# are held-off cells, with two more access gates each on RWL
-# SAE's latch and the RWL cut (cells/nutick_replica.spice), device widths in um, all L 0.15: the
-# RBL-gated nfet, its foot (gate DETN) and the clear (gate PCH), the keeper pfet (gate DETN), the
-# RWLEN and RWL pull-downs (gate SAE; RWL's drawn as two fingers of half)
+# SAE's latch (cells/nutick_replica.spice), device widths in um, all L 0.15: the RBL-gated nfet, its
+# foot (gate DETN) and the clear (gate PCH), the keeper pfet (gate DETN)
 set W_S2N 0.84
 set W_S2F 1.68
 set W_S2C 0.84
 set W_S2K 0.42
-set W_REN 2.0
-set W_RWN 4.0
 # common drawing procedures (um); sourced by the replica script
 proc r {layer x1 y1 x2 y2} {
   box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -345,28 +342,24 @@ proc col_stdcell {name x y} {
   select clear
 }
 
-# SAE's latch and the RWL cut (draw_latch, in nutick_replica_col), right of the detector's well,
+# SAE's latch (draw_latch, in nutick_replica_col), right of the detector's well,
 # between the kit cell row and the rows: from x 5.9 the keeper pfet XS2K (in a piece of n well
 # joined to the detector's), the clear XS2C and the foot XS2F (gates at the bottom), XS2N (gate on
-# top, on the RBL bar's metal1 run at y yg), the RWLEN and RWL pull-downs XREN and XRWN (gates on
-# top, one metal1 bar to SAE). Arriving nets: RBL on metal1 at yg, SAE on metal3 at y -1.7 (from
-# the upper SAE bar), RWL on metal2 at y -0.85 (from its line), DETN on metal3 at yb+1.18, PCH and
-# RWLEN on metal1 at yb+1.6 and yb+2.0, VSS on the kit cells' VGND rail drawn on to the east.
+# top, on the RBL bar's metal1 run at y yg). Arriving nets: RBL on metal1 at yg, SAE on metal3 at
+# y -1.7 (from the upper SAE bar), DETN on metal3 at yb+1.18, PCH on metal1 at yb+1.6, VSS on the
+# kit cells' VGND rail drawn on to the east.
 proc draw_latch {yg cy1 yb} {
-  global W_S2N W_S2F W_S2C W_S2K W_REN W_RWN
-  set xk 5.9; set xc 6.4; set xf 7.4; set xn 8.4; set xr 9.6; set xw0 10.6; set xw1 11.6
+  global W_S2N W_S2F W_S2C W_S2K
+  set xk 5.9; set xc 6.4; set xf 7.4; set xn 8.4
   set ydetn [expr {$yb+1.18}]
   set ypch [expr {$yb+1.6}]
-  set yren [expr {$yb+2.0}]
   # VSS: the VGND rail on to x 12.2 over a substrate tap strip
   r m1 3.6 [expr {$yb-0.24}] 12.2 [expr {$yb+0.24}]
   tap p 5.9 [expr {$yb-0.21}] 12.2 [expr {$yb+0.21}]
   # SAE: the upper SAE bar on to a via2, metal3 east
   r m2 3.0 [expr {$cy1-0.13}] 3.6 [expr {$cy1+0.13}]
   v2 3.4 $cy1
-  r m3 3.15 -1.85 [expr {($xr+$xw0)/2+0.25}] -1.55
-  # RWL: its metal2 jog on east, down to XRWN's drains
-  r m2 4.1 -0.95 [expr {($xw0+$xw1)/2+0.1}] -0.75
+  r m3 3.15 -1.85 [expr {$xn+0.5}] -1.55
   # XS2K: keeper, upside down in its own piece of n well (joined to the detector's); VDD pad up
   # to a metal1 run onto the upper well tap strip, SAE pad up to the SAE track, gate DETN
   set yk -1.6
@@ -419,32 +412,7 @@ proc draw_latch {yg cy1 yb} {
   v1 [expr {$xn+0.22}] $ysn v
   r m2 [expr {$xn+0.12}] $ysn [expr {$xn+0.32}] -1.7
   v2 [expr {$xn+0.22}] -1.7 v
-  # XREN (RWLEN | VSS) and XRWN's two fingers (VSS | RWL, RWL | VSS), gate pads at yg on one bar
-  set yr [expr {$yg-$W_REN/2.0-0.275}]
-  set yw [expr {$yg-$W_RWN/4.0-0.275}]
-  dev XREN nfet $W_REN 0.15 1 $xr $yr
-  dev XRWN_0 nfet [expr {$W_RWN/2.0}] 0.15 1 $xw0 $yw
-  dev XRWN_1 nfet [expr {$W_RWN/2.0}] 0.15 1 $xw1 $yw
-  r m1 [expr {$xr-0.145}] [expr {$yg-0.115}] [expr {$xw1+0.145}] [expr {$yg+0.115}]
-  set xs [expr {($xr+$xw0)/2}]
-  v1 $xs $yg h
-  r m2 [expr {$xs-0.1}] $yg [expr {$xs+0.1}] -1.7
-  v2 $xs -1.7 v
-  # RWLEN: its metal1 track to XREN's left pad
-  set yrb [expr {$yr-$W_REN/2.0}]
-  r m1 -0.23 [expr {$yren-0.115}] [expr {$xr-0.105}] [expr {$yren+0.115}]
-  r m1 [expr {$xr-0.335}] [expr {$yren-0.115}] [expr {$xr-0.105}] [expr {$yrb+0.3}]
-  # RWL: the facing XRWN pads joined, metal2 up to the jog
-  set xl [expr {($xw0+$xw1)/2}]
-  r m1 [expr {$xw0+0.105}] [expr {$yw-0.2}] [expr {$xw1-0.105}] [expr {$yw+0.2}]
-  v1 $xl $yw v
-  r m2 [expr {$xl-0.1}] $yw [expr {$xl+0.1}] -0.85
-  # VSS: XREN's right and XRWN_0's left pad as one strip, XRWN_1's right pad, down to the rail
-  set ywb [expr {$yw-$W_RWN/4.0}]
-  set ytop [expr {max($yrb,$ywb)+0.3}]
-  r m1 [expr {$xr+0.105}] $yb [expr {$xw0-0.105}] $ytop
-  r m1 [expr {$xw1+0.105}] $yb [expr {$xw1+0.335}] [expr {$ywb+0.3}]
-  return {XS2K XS2C XS2F XS2N XREN XRWN_0 XRWN_1}
+  return {XS2K XS2C XS2F XS2N}
 }
 
 proc draw_col {} {
@@ -635,13 +603,12 @@ proc draw_col {} {
   col_mc0 0.69 [expr {$yb+1.19}]
   r m1 0.6 $yb 0.78 [expr {$yb+1.19}]
   # XIP: A from the PCH_N line (metal1 at yb+1.19, under the DETN bar), Y (PCH) out on metal1 at
-  # yb+1.6; RWLEN leaves X again at yb+2.0 on metal1; DETN on from A2 by metal2 to metal3 at x 3.1
+  # yb+1.6; DETN on from A2 by metal2 to metal3 at x 3.1
   col_mc0 2.745 [expr {$yb+1.19}]
   r m1 2.6 [expr {$yb+1.075}] 4.55 [expr {$yb+1.305}]
   v1 4.55 [expr {$yb+1.19}] h
   col_mc0 3.205 [expr {$yb+1.6}]
   col_lab PCH m1 3.5 [expr {$yb+1.5}] 3.6 [expr {$yb+1.7}]
-  col_mc0 -0.23 [expr {$yb+2.0}]
   r m2 2.07 [expr {$yb+1.07}] 3.3 [expr {$yb+1.29}]
   v2 3.1 [expr {$yb+1.18}]
   set insts [draw_latch $yg $cy1 $yb]

@@ -23,8 +23,6 @@ PRE_W = 0.42      # group precharge pfet width a slice (um): the least; a group 
                   # to return from its swing
 DET_P = 18        # detector and SAE driver pfet (um), gate RBL
 DET_N = 0.84      # its nfet (um), footed
-RWLEN_N = 2.0     # SAE's pull-down on RWLEN (um), against the a21o_1's output pfet
-RWL_N = 4.0       # SAE's pull-down on RWL (um), against nutick_rwldrv's 9 um pfet until RWLEN falls
 DIFF = 0.29       # diffusion extension (um) for ad/as/pd/ps
 
 # The bitcell's access and pull-down devices (cells/nutick_bitcell.spice), with its junctions.
@@ -91,14 +89,11 @@ XS2K SAE DETN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * DETN = not SAE and PCH = not PCH_N, kit inverters
 XID SAE VSS VSS VDD VDD DETN sky130_fd_sc_hd__inv_1
 XIP PCH_N VSS VSS VDD VDD PCH sky130_fd_sc_hd__inv_1
-* RWL cut: RWLEN = RDACC & DETN through the same a21o as the wordline enable in nutick_ctrl, and
-* SAE itself pulls RWLEN and RWL down at once, so that the replica cells stop sooner (the cells'
-* channel charge, let go by RWL's fall with RBL near 0 V, takes RBL under 0 V). The RWLEN nfet
-* ({RWLEN_N:g} um) overpowers the a21o's output pfet at once; the RWL nfet ({RWL_N:g} um) pulls against
-* nutick_rwldrv's last pfet (9 um) only until RWLEN's fall turns that off.
+* RWL cut: RWLEN = RDACC & DETN, through the same a21o as the wordline enable in nutick_ctrl. SAE
+* pulling RWLEN and RWL down directly (2 and 4 um nfets) stopped the cells sooner but came 45 ps later
+* at code 0 on the drawing: the pull-downs' gates and RWL's added drain slowed the detection itself
+* (docs/failures.md).
 XRW RDACC DETN VSS VSS VSS VDD VDD RWLEN sky130_fd_sc_hd__a21o_1
-XREN RWLEN SAE VSS VSS sky130_fd_pr__nfet_01v8 w={RWLEN_N:g} l=0.15 ad={RWLEN_N * DIFF:.4g} as={RWLEN_N * DIFF:.4g} pd={2 * (RWLEN_N + DIFF):.4g} ps={2 * (RWLEN_N + DIFF):.4g}
-XRWN RWL SAE VSS VSS sky130_fd_pr__nfet_01v8 w={RWL_N:g} l=0.15 ad={RWL_N * DIFF:.4g} as={RWL_N * DIFF:.4g} pd={2 * (RWL_N + DIFF):.4g} ps={2 * (RWL_N + DIFF):.4g}
 
 * No wire loads here: the column is drawn (layout/nutick_replica.tcl) and its extraction carries
 * the wires of RBL, RWL, SAE and the group nodes.
