@@ -503,3 +503,54 @@ command is named.
   at ss_cold, 186 at ff_hot, 281 at sf_hot; 111.2 fJ a decision at tt and 3.64 fF on SAE; a
   bitline pin 5.96 fF. The planted weak copy had to move to 0.57 um (0.52 um gave +83.2 mV on
   these sizes): +69.1 mV at tt. The entries above with 7.31 mV stand for the 1.5 um / 4.0 um sizes.
+
+## The SAE latch and the replica wordline's cut
+
+Runs: replica_codes at tt on the schematic (`signoff sim signoff/replica.toml replica_codes --corner
+tt --schematic`) or on the drawn column's extraction where said, 2026-12-26 from 17:40 UTC. The
+one-stage inverter detector that the latch replaces: code 0 at 339 ps from RDACC on the schematic
+(444 ps drawn), least step 10.9 ps (12.7 drawn), SAE 10-90 % in 199 ps at code 15 (257 drawn), RBL
+down to -241 mV (-211 drawn).
+
+- **A NAND detector, a NAND latch and the 18 um SAE driver as a chain** (drawn, tt): code 0 at
+  495 ps, 403 ps at ff_hot, SAE 10-90 % 86 ps, RBL down to -204 mV; no read energy saved (the whole
+  replica bench's supply at code 4, 5.28 pJ a cycle against 4.71). Causes: the chain's 65-90 ps
+  from RBL's trip to SAE is bitline time, and with the trip set near 0.4 V (a trip near VDD gives a
+  third of the step, the bank's groups reaching RBL through their switches only as the fall goes
+  on) RBL reaches 0 V at code 0 before RWL falls; the a21o_4 that bought back the advance and the
+  RWLEN and RWL pull-downs fighting their drivers cost more than RBL's shorter swing saves. A
+  latch fed back on SAE did not sharpen it (235-250 ps); charge compensation on RBL lifted the dip
+  by 10-30 mV; cutting the replica cells' pull-downs in place of RWL made it -367 mV (the q nodes
+  float). None kept.
+- **A light detector node and two inverters to a sharp SAE** (schematic, tt): a 6 um detector pfet
+  on node X and a 24 um SAE driver gave SAE 10-90 % in 65 ps but code 0 at 430 ps and RBL down to
+  -209 mV (X rose slowly on its 6 um pfet, so the trip came with RBL near 0 V); an 18 um detector
+  pfet with a 2 um nfet, SAE 10-90 % in 59 ps and RBL down to only -57 mV, but code 0 at 417 ps
+  and a least step of 8.6 ps. Cause: two more stages are ~50 ps of bitline time at code 0 (about
+  200 mV of split at tt), more than the replica wordline's advance can take back. Not kept.
+- **SAE pulling RWLEN and RWL down directly** (2 and 4 um nfets on SAE, the latch in place): RBL
+  down to -143 mV on the schematic (-117 with 8 um on RWL), and drawn -112 mV at tt, -122 at
+  ss_cold, -71 at ff_hot (`signoff run -j 2 signoff/replica.toml`, 2026-12-26 19:38-19:47 UTC);
+  but code 0 came at 490 ps drawn against 444: the pull-downs start as SAE leaves 0 V and slow the
+  very fall that times SAE, and RWL carries their drains. Gated from not-DETN instead, they came
+  too late to help (-201 mV, code 0 at 355 ps on the schematic). Fix: removed; the latch alone
+  costs nothing at code 0 (339.2 against 339.1 ps, schematic), and RBL's undershoot stays open
+  (signoff/pending, replica:spec:rbl_min_mv).
+
+## split_sweep's convergence
+
+- **The default reltol (1e-3) moved the steps by a few mV with the netlist's order** (design review
+  W3): each node is solved to reltol of its voltage, ~1.7 mV on a bitline near VDD, and a split is
+  a difference of two. Two capacitor orders of the extraction (`tools/merge_parallel.py` and its
+  `--reverse`), split_sweep at ss_cold on the previous sense path (2026-12-26 17:34-18:40 UTC):
+  reltol 3e-4 left every split within 6.5 mV and every step within 4.7 mV of the other order (least
+  step 39.58 against 38.78 mV), reltol 1e-4 within 0.89 and 1.16 mV (0.25 mV up to code 8; least
+  step 39.05 against 39.00 mV), at 1239 and 1073 s of CPU against about 400 s at 1e-3. A largest
+  step of 5 ps on top of 1e-4 had run 41 CPU-minutes unfinished when it was stopped. Fix: reltol
+  1e-4 in the bench; split_sweep runs in CI only where its row holds (ss_cold, fs_cold), and the
+  march, which reads the calibration's code-0 reads, holds code 0 at every corner.
+- **CI time: no cheaper march settings found.** The march at tt with a 3 ns largest step took 1501 s
+  of CPU against 1508 s with 1 ns, the same figures; with device bypass 1579 s, the split and
+  energy moved by 0.2 mV and 3.6 fJ (2026-12-26 18:20-19:07 UTC, previous sense path, side by
+  side). Bypass took a quarter off replica_codes (76 against 102 s) with the delays within 0.05 ps,
+  but not off the march. The march keeps its settings.
