@@ -57,12 +57,12 @@ XMND2 SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * by the tail: 2.4 um was 11 ps faster at tt and cost 7 fJ a decision more than 1.6 um.
 XMN0  TAIL SAED VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* Input pair, on the floating gates. 3.0 x 0.25 um: the short L gives a high W/L for the low
-* overdrive that the floating gates leave (2.0 x 0.5 um decided 10 mV in 410 ps at tt). 4.0 um
-* held 7.3 mV of sigma with 1.5 um latch nfets but cost ~6 fJ a decision more in XB and XBB and
-* ~1 fF more on each bitline. Shared tail source.
-XMN1  XB   BLI  TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.435 pd=6.58 ps=3.29
-XMN2  XBB  BLBI TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.435 pd=6.58 ps=3.29
+* Input pair, on the floating gates. 2.0 x 0.25 um: the short L gives a high W/L for the low
+* overdrive that the floating gates leave; the gates' charge is what each read pays back from the
+* bitlines once the tail has pulled them down (~1 V on each), so the pair is kept small for read
+* energy. Shared tail source.
+XMN1  XB   BLI  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XMN2  XBB  BLBI TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
 * Cross-coupled NMOS. 1.25 x 0.3 um, the largest share of the offset: with the 3.0 um pair, 1.0 um
 * gave 10.05 mV on 240 samples and 1.25 um 9.00 mV for ~1.5 fJ a decision more; L = 0.15 um

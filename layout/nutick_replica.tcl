@@ -16,12 +16,6 @@
 drc off
 set NREP 16    ;# replica cells on RWL, of the column's 16 (tools/gen_replica.py's NREP); the rest
                ;# are held-off cells, with two more access gates each on RWL
-# SAE's latch (cells/nutick_replica.spice), device widths in um, all L 0.15: the RBL-gated nfet, its
-# foot (gate DETN) and the clear (gate PCH), the keeper pfet (gate DETN)
-set W_S2N 0.84
-set W_S2F 1.68
-set W_S2C 0.84
-set W_S2K 0.42
 # common drawing procedures (um); sourced by the replica script
 proc r {layer x1 y1 x2 y2} {
   box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -342,79 +336,6 @@ proc col_stdcell {name x y} {
   select clear
 }
 
-# SAE's latch (draw_latch, in nutick_replica_col), right of the detector's well,
-# between the kit cell row and the rows: from x 5.9 the keeper pfet XS2K (in a piece of n well
-# joined to the detector's), the clear XS2C and the foot XS2F (gates at the bottom), XS2N (gate on
-# top, on the RBL bar's metal1 run at y yg). Arriving nets: RBL on metal1 at yg, SAE on metal3 at
-# y -1.7 (from the upper SAE bar), DETN on metal3 at yb+1.18, PCH on metal1 at yb+1.6, VSS on the
-# kit cells' VGND rail drawn on to the east.
-proc draw_latch {yg cy1 yb} {
-  global W_S2N W_S2F W_S2C W_S2K
-  set xk 5.9; set xc 6.4; set xf 7.4; set xn 8.4
-  set ydetn [expr {$yb+1.18}]
-  set ypch [expr {$yb+1.6}]
-  # VSS: the VGND rail on to x 12.2 over a substrate tap strip
-  r m1 3.6 [expr {$yb-0.24}] 12.2 [expr {$yb+0.24}]
-  tap p 5.9 [expr {$yb-0.21}] 12.2 [expr {$yb+0.21}]
-  # SAE: the upper SAE bar on to a via2, metal3 east
-  r m2 3.0 [expr {$cy1-0.13}] 3.6 [expr {$cy1+0.13}]
-  v2 3.4 $cy1
-  r m3 3.15 -1.85 [expr {$xn+0.5}] -1.55
-  # XS2K: keeper, upside down in its own piece of n well (joined to the detector's); VDD pad up
-  # to a metal1 run onto the upper well tap strip, SAE pad up to the SAE track, gate DETN
-  set yk -1.6
-  r nwell 5.4 -2.9 6.6 -0.4
-  col_devf XS2K pfet $W_S2K 0.15 1 $xk $yk
-  r m1 [expr {$xk-0.335}] $yk [expr {$xk-0.105}] -0.3
-  r m1 3.8 -0.55 [expr {$xk-0.105}] -0.3
-  v1 [expr {$xk+0.22}] $yk v
-  v2 [expr {$xk+0.22}] $yk v
-  set ygk [expr {$yk-$W_S2K/2.0-0.32}]
-  v1 $xk $ygk h
-  r m2 [expr {$xk-0.1}] $ydetn [expr {$xk+0.1}] $ygk
-  v2 $xk $ydetn v
-  # XS2C (clear) and XS2F (foot), upside down: left pads SF | VSS, VSS | SF; their tops under a
-  # metal1 SF bar below the RBL run
-  set yc [expr {-3.88-$W_S2C/2.0}]
-  set yf [expr {-3.91-$W_S2F/2.0}]
-  col_devf XS2C nfet $W_S2C 0.15 1 $xc $yc
-  col_devf XS2F nfet $W_S2F 0.15 1 $xf $yf
-  # XS2N upright, its gate pad on the RBL run at yg; pads SF | SAE
-  set yn [expr {$yg-$W_S2N/2.0-0.275}]
-  dev XS2N nfet $W_S2N 0.15 1 $xn $yn
-  # RBL: metal1 from the gate bar to XS2N's gate
-  r m1 4.4 [expr {$yg-0.1}] $xn [expr {$yg+0.15}]
-  # SF: XS2C's left pad and XS2F's right pad up to a bar that reaches XS2N's left pad
-  r m1 [expr {$xc-0.335}] $yc [expr {$xc-0.105}] -3.485
-  r m1 [expr {$xf+0.105}] -4.0 [expr {$xf+0.335}] -3.485
-  r m1 [expr {$xc-0.335}] -3.715 [expr {$xn-0.105}] -3.485
-  col_lab SF m1 7.8 -3.65 7.9 -3.55
-  # VSS: the facing pads joined, metal2 down to the rail
-  set yv [expr {-3.91-0.25}]
-  r m1 [expr {$xc+0.105}] [expr {$yv-0.2}] [expr {$xf-0.105}] [expr {$yv+0.2}]
-  set xv [expr {($xc+$xf)/2}]
-  v1 $xv $yv v
-  r m2 [expr {$xv-0.1}] $yb [expr {$xv+0.1}] $yv
-  v1 $xv $yb v
-  # gates: PCH (XS2C) from its metal1 track, DETN (XS2F) from its metal3 track
-  set ygc [expr {$yc-$W_S2C/2.0-0.275}]
-  v1 $xc $ygc h
-  r m2 [expr {$xc-0.1}] $ypch [expr {$xc+0.1}] $ygc
-  v1 $xc $ypch h
-  r m1 3.205 [expr {$ypch-0.115}] $xc [expr {$ypch+0.115}]
-  set ygf [expr {$yf-$W_S2F/2.0-0.275}]
-  v1 $xf $ygf h
-  r m2 [expr {$xf-0.1}] $ydetn [expr {$xf+0.1}] $ygf
-  v2 $xf $ydetn v
-  r m3 3.1 [expr {$ydetn-0.15}] $xf [expr {$ydetn+0.15}]
-  # XS2N's SAE pad up to the SAE track
-  set ysn [expr {$yn+$W_S2N/2.0-0.3}]
-  v1 [expr {$xn+0.22}] $ysn v
-  r m2 [expr {$xn+0.12}] $ysn [expr {$xn+0.32}] -1.7
-  v2 [expr {$xn+0.22}] -1.7 v
-  return {XS2K XS2C XS2F XS2N}
-}
-
 proc draw_col {} {
   load nutick_replica_col -silent
   # start from an empty cell (a copy read from disk would bring stale subcells)
@@ -529,8 +450,9 @@ proc draw_col {} {
       }
     }
   }
-  # gate bar (RBL), out to XPRE's drain on the right (and on to XS2N's gate in draw_latch)
+  # gate bar (RBL), out to XS2N's gate on the left and XPRE's drain on the right
   r m1 -1.9 [expr {$yg-0.39}] 4.445 [expr {$yg+0.39}]
+  r m1 -3.0 [expr {$yg-0.315}] -1.8 [expr {$yg}]
   # SAE bars (metal2) and their joint at x -2.63
   foreach cy [list $cy1 $cy2] {
     r m2 -2.73 [expr {$cy-0.13}] 3.16 [expr {$cy+0.13}]
@@ -548,6 +470,9 @@ proc draw_col {} {
   v1 4.55 [expr {$cy2-0.82}] h
   # one nwell over the detector pfets, the precharge and the tap strips
   r nwell -2.1 [expr {$yg-3.13}] 5.5 [expr {$yg+3.13}]
+  # XS2N: 0.84/0.15 nfet left of the well; gate on the bar, drain to SAE, source to VSS
+  dev XS2N nfet 0.84 0.15 1 -2.85 [expr {$yg-0.895}]
+  v1 -2.63 [expr {$yg-0.895}] v
 
   # RBL: metal2 -> metal3 above the SAE bar, down to the gate bar
   v2 0.1 -0.95
@@ -571,15 +496,17 @@ proc draw_col {} {
   # PCH_N: from XPRE's gate down to the bottom edge
   r m2 4.45 $ybot 4.65 [expr {$cy2-0.82}]
 
-  # kit cells: tap, inv_1 (XID), a21o_1 (XRW), inv_1 (XIP); VPWR rail under the lower tap strip
+  # kit cells: tap, inv_1 (XID), a21o_1 (XRW); VPWR rail under the lower tap strip
   col_stdcell sky130_fd_sc_hd__tapvpwrvgnd_1 -2.3 $yb
   col_stdcell sky130_fd_sc_hd__inv_1 -1.84 $yb
   col_stdcell sky130_fd_sc_hd__a21o_1 -0.46 $yb
-  col_stdcell sky130_fd_sc_hd__inv_1 2.3 $yb
-  r m1 -1.9 $yt 3.68 [expr {$yg-2.8}]
+  r m1 -1.9 $yt 2.3 [expr {$yg-2.8}]
   # VSS stack on the VGND rail
   v1 2.32 $yb h
   v2 2.32 $yb
+  # XS2N source down to the VGND rail
+  r m1 -3.185 $yb -2.955 [expr {$yg-0.895}]
+  r m1 -3.185 [expr {$yb-0.24}] -2.3 [expr {$yb+0.24}]
   # SAE: inv_1 A (x -1.395), line from the lower SAE bar to the bottom edge
   col_mc0 -1.395 [expr {$yb+1.19}]
   v1 -1.395 [expr {$yb+1.19}] v
@@ -602,16 +529,6 @@ proc draw_col {} {
   # B1 to VSS
   col_mc0 0.69 [expr {$yb+1.19}]
   r m1 0.6 $yb 0.78 [expr {$yb+1.19}]
-  # XIP: A from the PCH_N line (metal1 at yb+1.19, under the DETN bar), Y (PCH) out on metal1 at
-  # yb+1.6; DETN on from A2 by metal2 to metal3 at x 3.1
-  col_mc0 2.745 [expr {$yb+1.19}]
-  r m1 2.6 [expr {$yb+1.075}] 4.55 [expr {$yb+1.305}]
-  v1 4.55 [expr {$yb+1.19}] h
-  col_mc0 3.205 [expr {$yb+1.6}]
-  col_lab PCH m1 3.5 [expr {$yb+1.5}] 3.6 [expr {$yb+1.7}]
-  r m2 2.07 [expr {$yb+1.07}] 3.3 [expr {$yb+1.29}]
-  v2 3.1 [expr {$yb+1.18}]
-  set insts [draw_latch $yg $cy1 $yb]
 
   # port labels at the bottom edge
   set yl [expr {$ybot+0.2}]
@@ -625,7 +542,7 @@ proc draw_col {} {
   # the generated devices are flattened into this cell: checked alone, each generated cell
   # shows its own well-tap, latch-up and gate-pad area errors, which Magic's count would charge
   # to it although the drawing around it meets them
-  lappend insts XPRE
+  set insts {XS2N XPRE}
   for {set r 0} {$r < $::NREP} {incr r} { lappend insts XA$r XD$r XB$r }
   for {set k 0} {$k < 12} {incr k} { lappend insts XS2P_$k }
   for {set i 0} {$i < 2 * (16 - $::NREP)} {incr i} { lappend insts XG$i }

@@ -21,8 +21,8 @@ DRV = ("inv_2", "inv_4", "inv_8", "inv_16")
                   # cell row below the bank, not in its slices
 PRE_W = 0.42      # group precharge pfet width a slice (um): the least; a group has the 5 ns low phase
                   # to return from its swing
-DET_P = 18        # detector and SAE driver pfet (um), gate RBL
-DET_N = 0.84      # its nfet (um), footed
+DET_P = 18        # detector and SAE driver pfet (um)
+DET_N = 0.84      # its nfet (um)
 DIFF = 0.29       # diffusion extension (um) for ad/as/pd/ps
 
 # The bitcell's access and pull-down devices (cells/nutick_bitcell.spice), with its junctions.
@@ -70,29 +70,17 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 .subckt nutick_replica VDD VSS PCH_N RDACC RWL RCR0 RCR1 RCR2 RCR3 RWLEN SAE
 """
 
-DETECTOR = f"""* Detector and SAE driver in one stage: an {DET_P:g} um pfet pulls SAE up (the sense amplifiers' SAE
-* pins and the SAE wire) once RBL is a threshold below VDD; a {DET_N:g} um nfet, footed, holds SAE low while
-* RBL is precharged (small, so it gives way early: 2 um held SAE until RBL was near 0.35 V). One
-* stage, so that no gate delay stands between RBL's trip and SAE (each stage's delay is bitline
-* time: a three-stage detector put code 0 at 276 mV at tt). Its gates are part of C_RBL0.
-XS2P SAE RBL VDD VDD sky130_fd_pr__pfet_01v8 w={DET_P:g} l=0.15 ad={DET_P * DIFF:.4g} as={DET_P * DIFF:.4g} pd={2 * (DET_P + DIFF):.4g} ps={2 * (DET_P + DIFF):.4g}
-XS2N SAE RBL SF VSS sky130_fd_pr__nfet_01v8 w={DET_N:g} l=0.15 ad={DET_N * DIFF:.4g} as={DET_N * DIFF / 2:.4g} pd={2 * (DET_N + DIFF):.4g} ps={DET_N + DIFF:.4g}
-* SAE latch. The foot (gate DETN = not SAE) opens the pull-down once SAE is up and the keeper (gate
-* DETN) then holds SAE high whatever voltage RBL stops at, with no path from VDD to VSS while set; in
-* the low phase the clear (gate PCH) pulls SAE down through the RBL-gated nfet once the precharge
-* has lifted RBL past its threshold. The foot is twice the nfet, so that the pair gives way as the
-* single nfet did.
-XS2F SF DETN VSS VSS sky130_fd_pr__nfet_01v8 w={2 * DET_N:g} l=0.15 ad={DET_N * DIFF:.4g} as={2 * DET_N * DIFF:.4g} pd={DET_N + DIFF:.4g} ps={2 * (2 * DET_N + DIFF):.4g}
-XS2C SF PCH VSS VSS sky130_fd_pr__nfet_01v8 w={DET_N:g} l=0.15 ad={DET_N * DIFF / 2:.4g} as={DET_N * DIFF:.4g} pd={DET_N + DIFF:.4g} ps={2 * (DET_N + DIFF):.4g}
-* keeper: the least pfet; it holds SAE's charge against leakage once set
-XS2K SAE DETN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* DETN = not SAE and PCH = not PCH_N, kit inverters
+DETECTOR = f"""* detector and SAE driver in one stage: an {DET_P} um pfet pulls SAE up (~110 fF: 16 sense amplifiers'
+* clock gates and the SAE wire) once RBL is a threshold below VDD; a {DET_N} um nfet holds SAE low
+* while RBL is precharged (small, so it gives way early: 2 um held SAE until RBL was near 0.35 V).
+* One stage: a three-stage detector (2/0.42, 1/2, 12/2 um) put code 0 at 276 mV at tt (model_fit
+* slice), each stage's delay being bitline time; with the advance in place, a wider pfet here gives
+* a sharper SAE and less code-0 split (6 um: 279 mV, 12 um: 150 mV, 18 um: 131 mV with 8 replica
+* cells, tt), and little more past 18 um (24 um: 137 mV). Its gate is part of C_RBL0.
+XS2N SAE RBL VSS VSS sky130_fd_pr__nfet_01v8 w={DET_N} l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS2P SAE RBL VDD VDD sky130_fd_pr__pfet_01v8 w={DET_P} l=0.15 ad={DET_P * DIFF:.4g} as={DET_P * DIFF:.4g} pd={2 * (DET_P + DIFF):.4g} ps={2 * (DET_P + DIFF):.4g}
+* RWL cut: RWLEN = RDACC & !SAE, through the same a21o as the wordline enable in nutick_ctrl
 XID SAE VSS VSS VDD VDD DETN sky130_fd_sc_hd__inv_1
-XIP PCH_N VSS VSS VDD VDD PCH sky130_fd_sc_hd__inv_1
-* RWL cut: RWLEN = RDACC & DETN, through the same a21o as the wordline enable in nutick_ctrl. SAE
-* pulling RWLEN and RWL down directly (2 and 4 um nfets) stopped the cells sooner but came 45 ps later
-* at code 0 on the drawing: the pull-downs' gates and RWL's added drain slowed the detection itself
-* (docs/failures.md).
 XRW RDACC DETN VSS VSS VSS VDD VDD RWLEN sky130_fd_sc_hd__a21o_1
 
 * No wire loads here: the column is drawn (layout/nutick_replica.tcl) and its extraction carries

@@ -45,8 +45,8 @@ XMN0  TAIL SAED VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 
 * Input pair, on the floating gates. 4.0 x 0.25 um (1 um^2, as the 2.0 x 0.5 um it replaces): the
 * area keeps the threshold mismatch, the short L a high W/L for the low overdrive that the floating
 * gates leave. 2.0 x 0.5 um decided 10 mV in 410 ps at tt. Shared tail source.
-XMN1  XB   BLI  TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.435 pd=6.58 ps=3.29
-XMN2  XBB  BLBI TAIL VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.435 pd=6.58 ps=3.29
+XMN1  XB   BLI  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XMN2  XBB  BLBI TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
 * Cross-coupled NMOS. 1.5 x 0.3 um: the largest share of the offset; 1.0 um gave 9.6 mV over 30
 * samples against 8.4 at 1.5 um, L = 0.15 um 14.0 mV (its gain falls with its area).

@@ -536,6 +536,28 @@ down to -241 mV (-211 drawn).
   too late to help (-201 mV, code 0 at 355 ps on the schematic). Fix: removed; the latch alone
   costs nothing at code 0 (339.2 against 339.1 ps, schematic), and RBL's undershoot stays open
   (signoff/pending, replica:spec:rbl_min_mv).
+- **The latch alone, drawn, broke the model** (`signoff run -j 2 signoff/replica.toml`, 2026-12-26
+  20:06-20:15 UTC: DRC 0, LVS match, code 0 at 445.2 ps at tt against 444, RBL down to -209 mV):
+  model_fit's detector sweep (benches/model/irbl.sp and det.sp, a DC sweep of RBL) found two
+  crossings of VDD/2, the latch holding whichever state the sweep came from; swept down from VDD
+  with SAE set low, as an access goes, it found one, but at the latch's snap rather than the
+  detector's own threshold, and the model then missed the transistors by 18 % at code 8 at tt
+  (split_error_ratio 1.198 against 0.916 without the latch, model_fit at tt, 20:39 UTC). Holding
+  the latch open for the sweep needs its inner node DETN by name, which the extraction calls
+  col.DETN. Fix: not kept for now; the one-stage detector is back (netlist and drawing as before),
+  and the latch waits for a model of a latched detector (signoff/pending, replica.sae_latch).
+
+## Read energy with the isolated amplifier
+
+- **6.12 pJ a read at tt**, over the 6 pJ row (march at tt with the 3.0 x 0.25 um input pair and
+  the latched detector, `signoff run signoff/nutick.toml` in the working tree, 2026-12-26 from
+  20:05 UTC, stopped once the figure was in). Cause: once the tail fires, the floating gates BLI
+  and BLBI fall with it by ~1 V (to 0.83-0.92 V at tt in that run) and the bitlines pay their charge
+  back when SAE falls and the isolation reconnects them, ~7 fF on each of 32 gates; the amplifier's
+  own supply adds ~11 fJ a decision over the amplifier it replaces (sa_offset, 19:27 UTC). Fix: the
+  input pair at 2.0 x 0.25 um (gate area 0.50 um^2 against 0.75), and the replica wordline
+  driver's first nfet at 6 um (4.5) for a larger advance, which takes back the code-0 split that
+  the lighter bitline would add (sf_hot gave 88.0 mV against the 90 mV row in that run).
 
 ## split_sweep's convergence
 
