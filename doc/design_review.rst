@@ -19,8 +19,8 @@ before the drawing.
 Where to look
 =============
 
-* **Open:** R10, V1, W1, W2, W3, W4, W5, W7, W8, X1, X3.
-* **Met:** R1 to R9, R11, S1 to S3, V2 to V7, W6.
+* **Open:** R10, V1, W1, W2, W3, W5, W8, X1, X3.
+* **Met:** R1 to R9, R11, S1 to S3, V2 to V7, W4, W6, W7.
 * Rows by review: `Review of the plan (R, S)`_, `Review of the first whole macro (V)`_,
   `Review of the drawn replica column (W)`_, `Review of the sense-edge revision (X)`_.
 
@@ -173,11 +173,9 @@ Review of the plan (R, S)
        the plan now freezes the decision at SAE (X1) and rebuilds the energy line (X3)
      - read_energy_pj at tt (march, row read_energy_pj); energy_split by block; with W2 and X3,
        read_energy_pj <= 5.4 pJ at tt at the calibrated code and energy_split at codes 4 and 15
-     - **open** until the sense decision is frozen at SAE (W1, X1), the weak column moves the
-       calibration (V1, W1) and read energy has its margin (W2, X3): 5.921 pJ a read at tt (CI run
-       D), inside the 6 pJ limit but not under 5.4 pJ (signoff/pending); energy_split at tt gave
-       6.067 pJ at code 6 and 6.691 pJ at code 15 (recorded with the review of the drawn replica
-       column)
+     - **open**: read energy with the isolated amplifier is 6.12 pJ at tt with the 3.0 um input
+       pair (signoff/pending, nutick:spec:read_energy_margin_pj); the cuts of the plan are not
+       built (W2, X3)
    * - R11
      - timed benches can not follow a calibration of varying length
      - a calibration takes 8 to 68 cycles: a timed user pattern starts before READY at some corner
@@ -252,13 +250,10 @@ Review of the first whole macro (V)
        weak_column_first_clean_code and weak_column_errors at tt), and with the code held at 0
        its reads go wrong (tests/cases/weak_column_code0.patch, one recorded run); to come with
        W1 and X1: weak_column with a ~70 mV planted offset at tt and ss_cold
-     - **open** until the sense decision is frozen at SAE and a ~70 mV column moves the
-       calibration (W1, X1). Code 0 at most 62.1 mV (tt), 37.9 (ss_cold), 62.9 (ff_hot), 82.4
-       (sf_hot), 41.7 (fs_cold), largest column (CI run D); weak_column at tt with +448.3 mV
-       first clean 1, code 5, errors 0 (same run), but +268.3 mV reads clean at code 0; with the
-       code held at 0 the weak column's four 1s read wrong (errors 4, cal_fail 1; extraction,
-       2026-12-26). With every wire 15 % heavier at fast and hot, code 0 comes at 90.9 mV (``make
-       crossings``; signoff/pending)
+     - **open** until the decision gap closes (X1); the calibration now sees a weak column: a
+       +69 mV column moves first clean to 2 at tt and 4 at ss_cold with errors 0 (one-off runs,
+       3.0 um pair, 2026-12-26 from 19:36 UTC); code 0 is held at every corner by the march
+       (row code0_split_mv, at most 90 mV)
    * - V2
      - the model is checked only far from the limit
      - at codes 0, 8 and 15 the split was 490-1000 mV, so the 15 % bar (75-150 mV) was wider than
@@ -366,14 +361,17 @@ Review of the drawn replica column (W)
        117-195 ps to resolve 10 mV, so it decides on 0.5-0.9 V more than the split every figure
        holds
      - serious
-     - the decision on the split at SAE: in the plan now (X1), each amplifier isolated from its
-       bitlines by a pfet that SAE turns off before the tail fires, the wordline cut kept for
-       energy. Not built
-     - to come: a figure of the split at the amplifier's inputs when its outputs part by VDD/2,
-       beside the split at SAE; weak_column with a ~70 mV planted offset at tt and at ss_cold
-       (first clean >= 1, errors 0); WL's fall after SAE printed
-     - **open**: the isolation is not built and these figures are not yet printed; WL falls 440 ps
-       after SAE (energy_split at tt, extracted, 2026-12-26 from 09:04 UTC)
+     - each amplifier isolated from its bitlines by a pfet that SAE turns off, its tail fired from
+       SAE through two inverters (cells/nutick_sa.spice); the wordline cut kept for energy
+     - the march and split_sweep print the split between each amplifier's isolated inputs when its
+       outputs part by VDD/2 beside the split at SAE (rows decision_gap_mv, decision_wrong);
+       weak_column with a +69 mV planted offset (the BL isolation pfet at 0.57 um) at tt and
+       ss_cold, rows weak_column_first_clean_code (>= 1) and weak_column_errors (0)
+     - **open**: the decision is frozen at isolation and the weak column moves the calibration
+       (weak_column at tt: first clean 2, code 6, errors 0; at ss_cold: first clean 4, code 8,
+       errors 0; one-off runs with the 3.0 um input pair, 2026-12-26 from 19:36 UTC; CI prints the
+       present cell's), but the split decided on is not within 25 mV of the split at SAE
+       (signoff/pending, nutick:spec:decision_gap_mv)
    * - W2
      - the replica bitline and the data bitlines swing rail to rail on every read; the energy row
        holds only at code 4
@@ -383,13 +381,15 @@ Review of the drawn replica column (W)
        once W1 lets the calibration move (energy_split at tt: 6.067 pJ at code 6, 6.691 pJ at
        code 15, recorded with the review)
      - serious
-     - SAE held by a latch set from the detector and cleared by the precharge; RWL pulled down from
-       the detector; RBL held only against undershoot; WL cut as in W1; the charge saved goes to
-       the amplifier (W5). Not built
-     - to come: rbl_min_mv printed by replica_codes; read_energy_pj at tt at the calibrated code
-       (<= 5.4 pJ) and read energy at code 15 (<= 6 pJ)
-     - **open**: not built; rbl_min_mv is not yet printed; read energy 5.921 pJ at tt at code 4
-       (CI run D)
+     - SAE held by a latch set from the detector and cleared by the precharge, RWL pulled down from
+       the detector: built and drawn, not kept (the latch broke the model's detector sweep, the
+       pull-downs moved code 0; Design failures, the SAE latch and the replica wordline's cut)
+     - replica_codes prints rbl_min_mv (row rbl_min_mv >= -50 mV in signoff/replica.toml);
+       read_energy_pj at tt (rows read_energy_pj and read_energy_margin_pj); energy_split at codes
+       4 and 15 (make energy-split)
+     - **open**: RBL still swings to 0 V and undershoots (signoff/pending,
+       replica:spec:rbl_min_mv and replica.sae_latch); energy at code 15 not rerun
+       (energy.split_codes)
    * - W3
      - split_sweep's steps carry solver noise the size of their margin
      - the same circuit with the extraction's capacitors in another order gave the least step at
@@ -397,12 +397,15 @@ Review of the drawn replica column (W)
        largest step while the lines move ~4.5 mV/ps at SAE; fs_cold's 30.7 mV, x_ff_hot_lv's 24.0
        and x_ff_hot_rc_high's 90.9 lie inside that spread
      - serious
-     - settings that converge (reltol 1e-4 and a largest step of a few ps around each read) kept
-       in the bench, with two capacitor orders agreeing within 0.5 mV
-     - to come: split_sweep's convergence run at ss_cold and fs_cold with two capacitor orders,
-       the settings kept
-     - **open**: split_sweep still runs with the solver's default tolerances; the convergence run
-       is not made
+     - reltol 1e-4 in split_sweep, chosen from two capacitor orders (tools/merge_parallel.py and its
+       --reverse, tools/order_compare.py); a largest step of 5 ps on top did not finish in 41
+       CPU-minutes
+     - make split-orders: split_sweep at ss_cold and fs_cold in both orders, every split and step
+       compared
+     - **open**: on the previous sense path at ss_cold reltol 1e-4 left every split within
+       0.89 mV and every step within 1.16 mV of the other order (0.25 mV up to code 8), reltol 3e-4
+       within 6.5 and 4.7 mV (2026-12-26 17:34-18:40 UTC); not the 0.5 mV asked, and not rerun on
+       the isolated amplifier (signoff/pending, split_sweep.orders)
    * - W4
      - the review table and comments claim fixes that are not built
      - R10 marked met on 5.921 pJ of 6 with its one-gate cuts not built; V1 marked met while a
@@ -414,7 +417,8 @@ Review of the drawn replica column (W)
        gates and the 440 ps; the offset quoted elsewhere as the row's draw, with 12.02 mV on 240
        samples (``make sa-offset-spread``, 2026-12-26)
      - this table and the comments, read row by row
-     - **open**: the sense amplifier's cell comments still quote 9.87 mV as its sigma
+     - **met**: R10 and V1 reopened; nutick_ctrl's comment names the six gates and the 440 ps; the
+       sense amplifier's comments quote its sigma from 240 samples with the run
    * - W5
      - the offset bench does not load or drive the amplifier as the macro does
      - each input is fed through 20 kOhm into 20 fF and held, where the macro's bitline is a
@@ -422,13 +426,14 @@ Review of the drawn replica column (W)
        the latch's share of the offset by ~1.23 in the bench against ~1.35 in the macro, so the
        macro's sigma is ~5 % higher than the bench's (~12.6 mV on the 240 samples)
      - serious
-     - inputs as floating lines built like the macro's column (cells with WL low, column I/O, the
-       wire), the difference set through switches that open before SAE; the offset paid for from
-       W2's savings. Not built
-     - to come: the offset bench that loads the amplifier as the macro does, its sigma on 240
-       samples
-     - **open**: 12.02 mV on 240 samples of the present benches (``make sa-offset-spread``,
-       2026-12-26), at the 12 mV limit (signoff/pending, sa_offset.spread)
+     - sa_offset now drives the amplifier from two floating lines built like a data column (16
+       nutick_bitcell with WL low, nutick_colio, 7.36 fF of wire), the difference set through pfet
+       switches that open before SAE, the offset found by bisection
+     - sa_offset (row sa_offset_sigma_mv, 30 samples); make sa-offset-spread (240 samples)
+     - **open**: 9.00 mV on 240 samples at tt with the 3.0 x 0.25 um input pair, 6.91 mV on the
+       row's 30 (2026-12-26 19:12-19:26 UTC), under the 10.8 mV asked; the 2.0 x 0.25 um pair now in
+       the cell has its 30-sample row in CI but not yet its 240 (signoff/pending,
+       sa_offset.spread_pair2)
    * - W6
      - FIRST_CLEAN reads 31 when code 15 is the first clean code
      - first clean 15: the decision slot F(65) read the code under judgement from slot[5:2], which
@@ -450,9 +455,10 @@ Review of the drawn replica column (W)
        extraction holds them in 6 (one on each group node G0 to G3, one in each end dummy; ``make
        layout``, 2026-12-26)
      - lesser
-     - the comment to give 6
+     - the comment gives the counts that make layout prints
      - the comment against ``make layout``'s build/layout/nutick_replica.spice
-     - **open**: the comment stands
+     - **met**: signoff/replica.toml gives 748 unit fingers in 6 instances and 991 transistors in
+       86, as make layout prints
    * - W8
      - RWL leads WL by 10 to 12 steps of split where the plan asked for a trim under one step; the
        0-to-1 step is under 25 mV at one crossing
@@ -485,13 +491,12 @@ Review of the sense-edge revision (X)
        through the first ~46 ps of a 100 ps WL fall, so the amplifier still sees >= 150 mV more
        than the 62 mV at SAE; a 70 mV (6 sigma) column reads clean at code 0
      - serious
-     - in the plan: each amplifier isolated from its bitlines by a pfet that SAE turns off before
-       the tail fires (SAE through two inverters); a budget on the decision itself, the split
-       decided on less the split at SAE <= 25 mV at tt and ss_cold; the WL cut kept for energy
-       only. Not built
-     - to come: a figure of the split at the amplifier's inputs when its outputs part by VDD/2
-       beside the split at SAE; weak_column with a ~70 mV planted offset at tt and ss_cold
-     - **open**: not built; neither figure is yet printed
+     - built: isolation pfets on SAE, the tail from SAE through two inverters
+       (cells/nutick_sa.spice)
+     - rows decision_gap_mv and decision_wrong (the march, every corner); weak_column with a
+       ~70 mV plant at tt and ss_cold
+     - **open**: decided split against the split at SAE off by 125-154 mV (signoff/pending,
+       nutick:spec:decision_gap_mv); the weak column moves the calibration (W1)
    * - X3
      - the energy budget did not close, and RBL can not rest near its trip
      - a per-row wordline cut was built and cost 0.49 pJ more in the decoder (6.175 pJ in all);
@@ -504,6 +509,6 @@ Review of the sense-edge revision (X)
        (never under -50 mV); 5.4 pJ at tt with the offset at <= 10.8 mV. Not built
      - to come: read_energy_pj <= 5.4 pJ at tt at the calibrated code; energy_split at codes 4
        and 15
-     - **open**: 5.921 pJ a read at tt (CI run D); energy_split at tt: 5.892 pJ at code 4
-       (extracted, 2026-12-26 from 09:04 UTC) and 6.691 pJ at code 15 (recorded with the review of
-       the drawn replica column); neither under its line
+     - **open**: 6.12 pJ a read at tt with the 3.0 um input pair (2026-12-26 from 20:05 UTC), the
+       floating gates' charge paid back by the bitlines; the 2.0 um pair now in the cell is in CI;
+       5.4 pJ not met (signoff/pending, nutick:spec:read_energy_margin_pj)

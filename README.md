@@ -33,7 +33,8 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
  |                  RWL driver (nutick_rwldrv)                                     |
  |  nutick_array    16 x 16 nutick_bitcell (row 15 = calibration row)              |
  |  nutick_colio    x16 precharge, equalise, write driver                          |
- |  nutick_sa       x16 StrongARM latch, output latch, Q driver                    |
+ |  nutick_sa       x16 StrongARM latch, inputs isolated at SAE (a pfet in each),  |
+ |                  tail from SAE through two inverters, output latch, Q driver   |
  |  nutick_replica  DRAWN (layout/nutick_replica.tcl): 16 replica cells on RBL, a  |
  |                  4-bit bank (1, 2, 4, 8 identical slices of 44 access devices  |
  |                  behind a transmission gate, each group precharged; a dummy    |
@@ -45,9 +46,10 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
 One cycle at 100 MHz: a CLK rise registers the request; the access opens after the registers
 settle; on a read, RWL rises ahead of WL (it skips a row's enable inverter and NOR3 and has stronger
 stages of its own, which takes away the detector's own delay), RBL falls with 16 replica cells
-against its code's load, and when it is a threshold below VDD the detector raises SAE, which fires
-the sense amplifiers and cuts WL and RWL. SAE stays high until the precharge of the low phase
-restores RBL.
+against its code's load, and when it is a threshold below VDD the detector raises SAE. SAE turns
+off each sense amplifier's isolation pfets, so that the amplifier decides on the split its floating
+input gates hold, and two inverters later fires its tail; SAE also cuts WL and RWL, for energy.
+SAE stays high until the precharge of the low phase restores RBL.
 
 The replica column is drawn in Magic (`layout/nutick_replica.tcl`, `make layout`): DRC and LVS
 clean, extracted (capacitance), and every bench that holds the replica column simulates that
@@ -120,7 +122,9 @@ the macro side by side, one with a supply for each block); `make crossings` runs
 benches and split_sweep once at the crossings of `benches/crossings.corners.toml`, and with the
 drawn column's wire capacitance scaled low and high at the two passives crossings;
 `make sa-offset-spread` runs the offset row's bench on 240 mismatch samples at tt, and `make
-sa-offset-edge` the offset with SAE from the replica column beside SAE from the bench's buffer.
+sa-offset-edge` the offset with SAE from the replica column beside SAE from the bench's buffer;
+`make split-orders` runs split_sweep at ss_cold and fs_cold on the extraction with its capacitors
+in their order and reversed and prints how far every split and step moves (`tools/order_compare.py`).
 
 `make test` is what CI runs (`.ci/run`). It builds the d_cosim programs from source, then runs
 the project's own tests (pytest, the logic self-check, the d_cosim smoke deck) beside `signoff run`
@@ -128,6 +132,7 @@ on each configuration in `signoff/`, and prints `signoff/pending`; either failin
 BENCH --corner tt` runs one bench at one corner. `make weak-column` runs the weak-column case (a
 planted weak sense amplifier in one column, a test input) at typical, and `make march-mismatch`
 the march on fixed mismatch samples at tt and ss_cold beside the model; the datasheet records both.
+`make energy-split` runs energy_split at codes 4 and 15.
 
 ## Files
 
