@@ -68,8 +68,11 @@ signoff: cosim weak layout
 	@status=0; $(MAKE) -j$(words $(RUNS)) --output-sync=target $(RUNS) || status=1; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
 
-# The drawn replica column's configuration runs on two cores, beside the macro's on all of them.
+# The drawn replica column's configuration runs on two cores, beside the macro's on seven: a
+# whole-macro run holds about 2.5 GB, and eight of them beside the project's own tests and the
+# replica's runs came within 2 GB of the machine's 24 GB.
 SIGNOFF_JOBS_replica := -j 2
+SIGNOFF_JOBS_nutick := -j 7
 signoff-%:
 	signoff run $(SIGNOFF_JOBS_$*) signoff/$*.toml
 
