@@ -1,5 +1,5 @@
 * DELIBERATE TEST BUG: not a product cell. A copy of cells/nutick_sa.spice (subcircuit renamed
-* nutick_sa_weak) whose BL isolation pfet XMPI1 is 0.57 um wide in place of 0.84 um, which gives
+* nutick_sa_weak) whose BL isolation pfet XMPI1 is 0.62 um wide in place of 0.84 um, which gives
 * the amplifier a large input offset on purpose: SAE's rise lifts the floating gate BLI less than
 * BLBI, so BL must stand above BLB for Q = 1. The weak_column bench puts it in one column of the
 * whole macro, where the calibration must move off code 0 and the march must then read clean (its
@@ -7,9 +7,10 @@
 * Every other device is the product amplifier's (tests/test_weak_column.py compares the two).
 *
 * Offset, from the bench sa_offset_weak (sa_offset's deck on this copy, its bisection bracket
-* widened to -40..+200 mV), schematic: +69.1 mV at tt (`signoff sim signoff/nutick.toml
-* sa_offset_weak --corner tt --samples 0 --out build/signoff/weak_off`, 2026-12-26 19:27 UTC),
-* about 6 sigma of the 12 mV limit (7.7 sigma of the 9.0 mV measured on 240 samples). On the
+* widened to -40..+200 mV), schematic: +69.6 mV at tt with the product's 2.0 x 0.25 um input pair
+* (`signoff sim signoff/nutick.toml sa_offset_weak --corner tt --samples 0`, 2026-12-26 21:07 UTC;
+* 0.57 um gave +86.4 mV and 0.64 um +63.0 mV with that pair, +69.1 mV at 0.57 um with the earlier
+* 3.0 um pair), about 6 sigma of the 12 mV limit. On the
 * isolated amplifier a narrower input device, as the earlier copy had, moves the offset little and
 * not monotonically (the pair works on the charge that its floating gates hold): XMN1 at 2.0 and
 * 1.0 um gave -26 and -33 mV (one-off runs, tt, 2026-12-26 18:25 UTC).
@@ -24,8 +25,8 @@
 * lines' split at SAE's 50 % point, against 45), and its coupling from SAE lifts the floating gates
 * ~0.1 V, which speeds the decision (10 mV at ss_cold: 350 ps against 400 ps); each adds ~1 fF to
 * a bitline and ~0.6 fF to SAE.
-* The planted fault: XMPI1 at 0.57 um, against XMPI2's 0.84 um. Geometry scaled with its width.
-XMPI1 BLI  SAE  BL   VDD sky130_fd_pr__pfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+* The planted fault: XMPI1 at 0.62 um, against XMPI2's 0.84 um. Geometry scaled with its width.
+XMPI1 BLI  SAE  BL   VDD sky130_fd_pr__pfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82
 XMPI2 BLBI SAE  BLB  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SAE delay: SAEB, then SAED, which fires the tail and ends the reset after the isolation holds
