@@ -117,8 +117,8 @@ project's root:
 
 `make layout` draws the replica column into build/layout (GDS and its extraction, and prints
 its nets' wire capacitance; `make test` builds it). Outside CI, each recorded in the datasheet:
-`make energy-split` gives each block's energy per read at tt (bench energy_split, two copies of
-the macro side by side, one with a supply for each block); `make crossings` runs the blocks' short
+`make energy-split` gives each block's energy per read at tt at codes 4 and 15 (bench
+energy_split, two copies of the macro side by side, one with a supply for each block); `make crossings` runs the blocks' short
 benches and split_sweep once at the crossings of `benches/crossings.corners.toml`, and with the
 drawn column's wire capacitance scaled low and high at the two passives crossings;
 `make sa-offset-spread` runs the offset row's bench on 240 mismatch samples at tt, and `make
@@ -132,7 +132,6 @@ on each configuration in `signoff/`, and prints `signoff/pending`; either failin
 BENCH --corner tt` runs one bench at one corner. `make weak-column` runs the weak-column case (a
 planted weak sense amplifier in one column, a test input) at typical, and `make march-mismatch`
 the march on fixed mismatch samples at tt and ss_cold beside the model; the datasheet records both.
-`make energy-split` runs energy_split at codes 4 and 15.
 
 ## Files
 
