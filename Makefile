@@ -19,8 +19,9 @@
 #   make weak        the weak-column case, a planted test fault: its core and offset deck in
 #                    build/weak/ (tools/gen_weak.py) and its tester in build/cosim/nutick_weak.vvp
 #   make weak-column the weak_column bench at tt (signoff sim)
-#   make energy-split the energy_split bench at tt: each block's energy per read at codes 4 and 15
-#   make sa-offset-spread  outside CI: the offset row's bench on SPREAD_SAMPLES (240) samples at tt
+#   make energy-split the energy_split bench at tt: each block's energy per read
+#   make sa-offset-spread  outside CI: the offset row's bench and sa_offset_replica on 120 samples
+#                    each (SPREAD_SAMPLES)
 #   make sa-offset-edge    outside CI: the offset by bisection with SAE from the replica column and
 #                    from the offset bench's buffer, on the same draw (benches/sa_offset_edge.toml)
 #   make crossings   outside CI, once: each block's shortest bench (snm, sa_offset without mismatch,
@@ -43,14 +44,11 @@ MARCH_SRC := $(CAL_SRC) tb/nutick_march_tester.sv tb/nutick_march_cosim.sv
 RECAL_SRC := $(CAL_SRC) tb/nutick_recal_tester.sv tb/nutick_recal_cosim.sv
 
 .PHONY: all march test unit signoff cosim layout weak weak-column logic-test cosim-smoke cal-logic cal-flow \
-        split-plot march-mismatch sa-offset-spread sa-offset-edge energy-split crossings split-orders clean
+        split-plot march-mismatch sa-offset-spread sa-offset-edge energy-split crossings clean
 
 all: cosim weak layout
 
-# Every target that simulates the drawn replica column's extraction (signoff/nutick.toml names
-# build/layout/nutick_replica.spice as nutick_replica's) depends on layout, and on cosim or weak
-# where its deck loads their products, so that each runs from a fresh clone.
-march: cosim layout
+march: cosim
 	signoff sim signoff/nutick.toml march --corner tt
 
 # The project's own tests: measurement scripts, the logic self-check, the d_cosim harness.
@@ -68,11 +66,8 @@ signoff: cosim weak layout
 	@status=0; $(MAKE) -j$(words $(RUNS)) --output-sync=target $(RUNS) || status=1; \
 	echo "== open items (signoff/pending) =="; cat signoff/pending; exit $$status
 
-# The drawn replica column's configuration runs on two cores, beside the macro's on seven: a
-# whole-macro run holds about 2.5 GB, and eight of them beside the project's own tests and the
-# replica's runs came within 2 GB of the machine's 24 GB.
+# The drawn replica column's configuration runs on two cores, beside the macro's on all of them.
 SIGNOFF_JOBS_replica := -j 2
-SIGNOFF_JOBS_nutick := -j 7
 signoff-%:
 	signoff run $(SIGNOFF_JOBS_$*) signoff/$*.toml
 
@@ -132,7 +127,7 @@ $(WEAK)/sa_offset_weak.sp: $(WEAK)/nutick_core_weak.spice
 $(COSIM)/nutick_weak.vvp: $(MARCH_SRC) tools/gen_weak.py | $(COSIM)
 	$(IVERILOG) $(IVFLAGS) -s nutick_march_cosim -Pnutick_march_cosim.ROWS=$(WEAK_ROWS) -o $@ $(MARCH_SRC)
 
-weak-column: cosim weak layout
+weak-column: cosim weak
 	signoff sim signoff/nutick.toml weak_column --corner tt
 
 logic-test:
@@ -153,7 +148,7 @@ cal-flow:
 
 SPLIT_OUT := $(BUILD)/signoff/model_fit_corners
 # The figure is drawn from whatever corners ran; a missed row or a failed run keeps its exit status.
-split-plot: layout
+split-plot:
 	@status=0; signoff sim signoff/nutick.toml model_fit --corner tt,ss_cold,ff_hot,sf_hot,fs_cold \
 	  -j 2 --out $(SPLIT_OUT) || status=1; \
 	$(PYTHON) model/plot_split.py $(SPLIT_OUT)/spec/model_fit/*/model_fit.json \
@@ -169,20 +164,25 @@ MM_SEED    ?= 1
 MM_JOBS    ?= 3
 MM_OUT     := $(BUILD)/signoff/march_mismatch
 MM_MODEL   := $(BUILD)/signoff/march_mismatch_model
-march-mismatch: cosim layout
+march-mismatch: cosim
 	@status=0; signoff sim signoff/nutick.toml march_mm --corner $(MM_CORNERS) --samples $(MM_SAMPLES) \
 	  --seed $(MM_SEED) -j $(MM_JOBS) --out $(MM_OUT) || status=1; \
 	signoff sim signoff/nutick.toml model_fit --corner $(MM_CORNERS) -j $(MM_JOBS) --out $(MM_MODEL) \
 	  || status=1; \
 	echo "== march on mismatch samples, seeds $(MM_SEED)0001.. ($(MM_OUT)) =="; \
 	$(PYTHON) tools/mm_report.py $(MM_OUT) --model $(MM_MODEL) || status=1; exit $$status
-# The offset on more of the kit's mismatch (outside CI): the row's bench sa_offset at tt on
-# SPREAD_SAMPLES samples (its first 30 are the row's draw); signoff prints the sigma against the
-# row's limit. sa_offset_replica runs in sa-offset-edge alone.
-SPREAD_SAMPLES ?= 240
-sa-offset-spread:
+# The offset on more of the kit's mismatch (outside CI), at tt on SPREAD_SAMPLES samples each:
+# the row's bench sa_offset (its first 30 samples are the row's) and sa_offset_replica (the
+# amplifier first in its deck, so another draw); signoff prints each sigma against the row's limit.
+SPREAD_SAMPLES ?= 120
+sa-offset-spread: layout
+	mkdir -p $(BUILD)/sa_edge
+	$(PYTHON) tools/gen_sa_edge.py $(BUILD)/sa_edge/sa_offset_buffered.sp
+	@status=0; \
 	signoff sim signoff/nutick.toml sa_offset --corner tt --samples $(SPREAD_SAMPLES) -j 3 \
-	  --out $(BUILD)/signoff/sa_spread
+	  --out $(BUILD)/signoff/sa_offset_spread || status=1; \
+	signoff sim benches/sa_offset_edge.toml sa_offset_replica --corner tt --samples $(SPREAD_SAMPLES) \
+	  -j 3 --out $(BUILD)/signoff/sa_offset_spread_replica || status=1; exit $$status
 
 # The SAE edge's share in the offset (outside CI): benches/sa_offset_edge.toml, the offset by
 # bisection with SAE from the replica column and from sa_offset's buffer, 30 samples each at tt on
@@ -193,12 +193,8 @@ sa-offset-edge: layout
 	signoff sim benches/sa_offset_edge.toml sa_offset_replica sa_offset_buffered --corner tt -j 3 \
 	  --out $(BUILD)/signoff/sa_offset_edge
 
-# each block's energy a read at tt at ENERGY_CODES: the calibrated code at tt (4) and the latest
-# code (15), which a die that calibrates late pays on every read
-ENERGY_CODES ?= 4,15
-energy-split: cosim layout
-	signoff sim signoff/nutick.toml energy_split --corner tt --at code=$(ENERGY_CODES) -j 2 \
-	  --out $(BUILD)/signoff/energy_split
+energy-split:
+	signoff sim signoff/nutick.toml energy_split --corner tt --out $(BUILD)/signoff/energy_split
 
 # The crossings: scratch configurations that include the project's (and so the locked limits, each
 # row judged at these corners too) and add the corners of benches/crossings.corners.toml: one on
@@ -248,34 +244,6 @@ crossings: layout
 	      --out $(CURDIR)/$(BUILD)/signoff/crossings_replica_wires_$${w%%:*} && \
 	    signoff sim crossings_nutick.toml split_sweep --corner $${w#*:} -j 1 \
 	      --out $(CURDIR)/$(BUILD)/signoff/crossings_split_sweep_wires_$${w%%:*} ) || status=1; done; \
-	exit $$status
-
-# split_sweep's convergence (outside CI, recorded in the datasheet): split_sweep at ORDER_CORNERS on
-# the project and on a copy in build/order_rev whose extraction has its capacitors in the reverse
-# order (tools/merge_parallel.py --reverse), then tools/order_compare.py at each corner: how far
-# every split and every step moves with the order alone. A failed run keeps its exit status.
-ORDER_CORNERS ?= ss_cold fs_cold
-ORDER_REV     := $(BUILD)/order_rev
-# the corners' supplies (signoff/nutick.limits.toml), for the comparison's crossings at VDD/2
-VDD_tt := 1.8
-VDD_ss_cold := 1.62
-VDD_ff_hot := 1.98
-VDD_sf_hot := 1.62
-VDD_fs_cold := 1.62
-split-orders: cosim weak layout
-	rm -rf $(ORDER_REV) && mkdir -p $(ORDER_REV)/$(LAYOUT)
-	cp -r cells benches signoff tools $(ORDER_REV)/ && cp -r $(COSIM) $(WEAK) $(ORDER_REV)/$(BUILD)/
-	cp $(LAYOUT)/nutick_replica.gds $(ORDER_REV)/$(LAYOUT)/
-	$(PYTHON) tools/merge_parallel.py --reverse $(LAYOUT)/nutick_replica_fingers.spice \
-	  $(ORDER_REV)/$(LAYOUT)/nutick_replica.spice
-	@status=0; corners=$$(echo $(ORDER_CORNERS) | tr ' ' ,); \
-	signoff sim signoff/nutick.toml split_sweep --corner $$corners -j 2 \
-	  --out $(BUILD)/signoff/order_fwd || status=1; \
-	( cd $(ORDER_REV) && signoff sim signoff/nutick.toml split_sweep --corner $$corners -j 2 \
-	  --out $(CURDIR)/$(BUILD)/signoff/order_rev ) || status=1; \
-	$(foreach k,$(ORDER_CORNERS),echo "== split_sweep at $(k), capacitors in order and reversed =="; \
-	  $(PYTHON) tools/order_compare.py $(BUILD)/signoff/order_fwd/spec/split_sweep/$(k)/split_sweep.raw \
-	    $(BUILD)/signoff/order_rev/spec/split_sweep/$(k)/split_sweep.raw --vdd $(VDD_$(k)) || status=1;) \
 	exit $$status
 
 clean:

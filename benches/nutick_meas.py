@@ -27,19 +27,6 @@ keeps BL high and pulls BLB low. Read j is the j-th rising crossing of SAE; exac
   min_step_mv       = min over c and j = 0..14 of split_c(j + 1) - split_c(j)
   worst_step_code   = the j of that least step (the first such j on a tie)
   sae_rises         = the number of SAE rises (16)
-The decision. Each sense amplifier isolates its inputs at SAE: v(xdut.xsa{c}.bli) and
-v(xdut.xsa{c}.blbi) are its input devices' gates behind BL and BLB, v(xdut.xsa{c}.sn) and
-v(xdut.xsa{c}.rn) its StrongARM outputs (SN falls for BL > BLB). Column c decides at read j at the
-first time after read j's SAE rise (and before the next read's) at which |V(SN_c) - V(RN_c)|
-reaches VDD/2; it decides right when SN is then the lower for a bit of 1, RN for a bit of 0.
-  decided_c(j)      = (V(BLI_c) - V(BLBI_c)) x (+1 if the bit is 1, else -1) at that time [mV]
-  decision_split_min_mv = min over c and j of decided_c(j), over the decisions made
-  decision_gap_max_mv   = max over c and j of |decided_c(j) - split_c(j)|: how far the split that
-                      the amplifier decides on lies from the split at SAE, over the decisions made
-  decision_excess_max_mv = max over c and j of decided_c(j) - split_c(j) (more split decided on)
-  decision_loss_max_mv   = max over c and j of split_c(j) - decided_c(j) (less split decided on)
-  decision_wrong    = the number of (j, c) whose outputs part the wrong way or never part by VDD/2
-  (where no decision is right, decision_wrong alone is printed)
 
 MODE march: a cycle runs from one CLK rising crossing to the next; only whole cycles count. A cycle
 is a march read when V(MWIN) > VDD/2 at a quarter of the cycle, and a read of any kind (march or
@@ -77,12 +64,6 @@ bits it read wrong may not cross in the first march read, and count below). So e
                       ramp: a floating RBL lags a rising supply and SAE follows it; not an access)
   sae_rises         = the number of SAE rises in the file
   march_read_cycles = the number of march-read cycles (32)
-  code0_split_max_mv = max over c of the split at SAE in the calibration's first two reads, which
-                      the calibration makes at code 0 (0x5555, then 0xAAAA, from row 15): the
-                      calibration reads are the powered read cycles that are not march reads
-  decision_*        = as in split_sweep mode, over the march reads (the first SAE rise of each)
-                      and the two code-0 calibration reads; the vectors of the amplifiers'
-                      isolated inputs and outputs are needed as there
 
 MODE weak_column (--column C --reads R): the weak-column bench, a march of ROWS = R / 2 rows
 (pass 1 reads rows 0..ROWS-1, pass 2 rows ROWS-1..0), which saves v(clk), v(xdut.sae), v(mwin) and
@@ -98,7 +79,7 @@ word inverted). Exactly R march-read cycles are expected.
   weak_reads        = the number of march-read cycles (R)
 
 MODE replica_codes: the replica column alone (benches/replica_codes.sp), 16 reads, read j made at
-replica code j; vectors v(rdacc), v(sae) and v(xrep.rbl) (the replica bitline). Read j starts at the j-th rising crossing of RDACC;
+replica code j; vectors v(rdacc) and v(sae). Read j starts at the j-th rising crossing of RDACC;
 exactly 16 are expected. Read j's window runs from its RDACC rise to the next read's (the last to
 the end of the file), read 0's from the start of the file, so that an SAE rise before the first
 read counts against code 0.
@@ -111,12 +92,6 @@ read counts against code 0.
                       both are timed (not printed when no two neighbours are)
   timed_codes       = the number of codes with a delay
   sae_rises         = the number of SAE rises in the file
-  rbl_min_mv        = the lowest V(RBL) over the whole file, at its time points [mV]; negative when
-                      RBL undershoots VSS
-  sae_rise_ps       = SAE's 10-90 % rise at the last code (read 15): from the last rising crossing
-                      of 10 % of VDD before its SAE rise to the first rising crossing of 90 % after
-                      it, both inside its window [ps]; not printed when the last code has no delay
-                      or SAE does not reach 90 % of VDD inside its window
 """
 
 import argparse
@@ -129,7 +104,6 @@ SWEEP_READS = 16
 SWEEP_DATA = (0x5555, 0xAAAA)  # rows 0 and 1; read j reads row j % 2
 MARCH_READS = 32
 MARCH_DATA = (0x5555, 0xAAAA)  # march read m expects MARCH_DATA[m % 2] (see the docstring)
-CAL_CODE0_DATA = (0x5555, 0xAAAA)  # the calibration's first two reads, both at code 0
 REPLICA_CODES = 16
 
 
@@ -271,26 +245,22 @@ def bitlines(vectors):
             [node(vectors, f"xdut.blb{c}") for c in range(COLUMNS)])
 
 
-def sweep_splits(vectors, vdd):
-    """The split sweep's reads (SAE rise times) and split[j, c], the signed split of column c at
-    read j in mV."""
+def split_sweep_figures(vectors, vdd):
     t = vectors["time"]
     sae = node(vectors, "xdut.sae")
     bl, blb = bitlines(vectors)
     reads = crossings(t, sae, vdd / 2, "rise")
     if len(reads) != SWEEP_READS:
         raise MeasError(f"{len(reads)} SAE rises; the split sweep makes {SWEEP_READS} reads")
+
+    # split[j, c]: the signed split of column c at read j, in mV
     split = np.empty((SWEEP_READS, COLUMNS))
     for c in range(COLUMNS):
         diff = value_at(t, bl[c], reads) - value_at(t, blb[c], reads)
         for j in range(SWEEP_READS):
             bit = (SWEEP_DATA[j % 2] >> c) & 1
             split[j, c] = 1e3 * diff[j] * (1 if bit else -1)
-    return reads, split
 
-
-def split_sweep_figures(vectors, vdd):
-    reads, split = sweep_splits(vectors, vdd)
     step = split[1:, :] - split[:-1, :]  # step[j, c] = split_c(j + 1) - split_c(j)
     worst_j, worst_c = np.unravel_index(np.argmin(step), step.shape)
     figures = [(f"split_code{j}_mv", split[j].min()) for j in range(SWEEP_READS)]
@@ -298,52 +268,7 @@ def split_sweep_figures(vectors, vdd):
     figures += [("min_step_mv", step[worst_j, worst_c]),
                 ("worst_step_code", int(worst_j)),
                 ("sae_rises", len(reads))]
-    ends = np.concatenate((reads[1:], [vectors["time"][-1]]))
-    senses = [(reads[j], ends[j], SWEEP_DATA[j % 2], split[j]) for j in range(SWEEP_READS)]
-    return figures + decision_figures(vectors, vdd, senses)
-
-
-def decision_figures(vectors, vdd, senses):
-    """The split that each amplifier decides on against the split at SAE (see the docstring).
-    senses: [(SAE rise, end of its window, expected word, split at SAE of each column in mV)]."""
-    t = vectors["time"]
-    decided, wrong = [], 0
-    for c in range(COLUMNS):
-        bli = node(vectors, f"xdut.xsa{c}.bli")
-        blbi = node(vectors, f"xdut.xsa{c}.blbi")
-        sn = node(vectors, f"xdut.xsa{c}.sn")
-        rn = node(vectors, f"xdut.xsa{c}.rn")
-        parted = crossings(t, np.abs(sn - rn), vdd / 2, "rise")
-        for start, end, word, at_sae in senses:
-            inside = in_range(parted, start, end)
-            if len(inside) == 0:
-                wrong += 1
-                continue
-            when = inside[0]
-            bit = (word >> c) & 1
-            sn_low = value_at(t, sn, when) < value_at(t, rn, when)
-            if sn_low != bool(bit):
-                wrong += 1
-                continue
-            diff = value_at(t, bli, when) - value_at(t, blbi, when)
-            decided.append((1e3 * diff * (1 if bit else -1), at_sae[c]))
-    if not decided:
-        # nothing to hold the split at SAE against: the gap figures are not printed, and their
-        # rows fail for want of them
-        return [("decision_wrong", wrong)]
-    d = np.array(decided)
-    gap = d[:, 0] - d[:, 1]
-    return [("decision_split_min_mv", d[:, 0].min()),
-            ("decision_gap_max_mv", np.abs(gap).max()),
-            ("decision_excess_max_mv", gap.max()),
-            ("decision_loss_max_mv", (-gap).max()),
-            ("decision_wrong", wrong)]
-
-
-def signed_splits(t, bl, blb, when, word):
-    """The split of every column at time when, in mV, signed against the expected word."""
-    return np.array([1e3 * (value_at(t, bl[c], when) - value_at(t, blb[c], when))
-                     * (1 if (word >> c) & 1 else -1) for c in range(COLUMNS)])
+    return figures
 
 
 def march_figures(vectors, vdd):
@@ -387,7 +312,7 @@ def march_figures(vectors, vdd):
     # sign[m, c]: +1 where march read m expects a 1 in column c, -1 where it expects a 0
     sign = np.array([[1 if (MARCH_DATA[m % 2] >> c) & 1 else -1 for c in range(COLUMNS)]
                      for m in range(MARCH_READS)])
-    split, sensed, decisions = np.inf, 0, []
+    split, sensed = np.inf, 0
     for m, k in enumerate(reads):
         senses = sae_rises[(sae_rises >= starts[k]) & (sae_rises < ends[k])]
         if len(senses) == 0:
@@ -396,22 +321,8 @@ def march_figures(vectors, vdd):
         for c in range(COLUMNS):
             diff = value_at(t, bl[c], senses) - value_at(t, blb[c], senses)
             split = min(split, float(np.min(diff * sign[m, c])))
-        decisions.append((senses[0], ends[k], MARCH_DATA[m % 2],
-                          signed_splits(t, bl, blb, senses[0], MARCH_DATA[m % 2])))
     if sensed == 0:
         raise MeasError("no SAE rise inside any march-read cycle: the split is undefined")
-
-    # code 0: the calibration's first two reads (0x5555, then 0xAAAA from row 15 at code 0)
-    cal_reads = np.flatnonzero(any_read & ~march_read & powered)
-    if len(cal_reads) < 2:
-        raise MeasError(f"{len(cal_reads)} calibration reads; the calibration reads twice at code 0")
-    code0 = []
-    for word, k in zip(CAL_CODE0_DATA, cal_reads[:2]):
-        senses = sae_rises[(sae_rises >= starts[k]) & (sae_rises < ends[k])]
-        if len(senses) == 0:
-            raise MeasError("no SAE rise in a code-0 calibration read: its split is undefined")
-        code0.append(signed_splits(t, bl, blb, senses[0], word))
-        decisions.append((senses[0], ends[k], word, code0[-1]))
 
     q_crossings = [crossings(t, q[c], half, "any") for c in range(COLUMNS)]
     access, late, q_bad = 0.0, 0, 0
@@ -436,8 +347,7 @@ def march_figures(vectors, vdd):
             ("sae_bad_cycles", sae_bad),
             ("sae_ramp_rises", sae_ramp),
             ("sae_rises", len(sae_rises)),
-            ("march_read_cycles", len(reads)),
-            ("code0_split_max_mv", float(np.max(code0)))] + decision_figures(vectors, vdd, decisions)
+            ("march_read_cycles", len(reads))]
 
 
 def weak_column_figures(vectors, vdd, column, reads_expected):
@@ -504,17 +414,6 @@ def replica_codes_figures(vectors, vdd):
     if steps:
         figures += [("min_step_ps", 1e12 * min(steps))]
     figures += [("timed_codes", len(delay)), ("sae_rises", len(sae))]
-    figures += [("rbl_min_mv", 1e3 * float(np.min(node(vectors, "xrep.rbl"))))]
-    last = REPLICA_CODES - 1
-    if last in delay:
-        rise = starts[last] + delay[last]
-        v_sae = node(vectors, "sae")
-        lows = crossings(t, v_sae, 0.1 * vdd, "rise")
-        highs = crossings(t, v_sae, 0.9 * vdd, "rise")
-        lows = lows[(lows >= lo[last]) & (lows <= rise)]
-        highs = highs[(highs >= rise) & (highs < hi[last])]
-        if len(lows) and len(highs):
-            figures += [("sae_rise_ps", 1e12 * float(highs[0] - lows[-1]))]
     return figures
 
 

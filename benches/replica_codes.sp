@@ -18,9 +18,8 @@ Nutick replica_codes: the replica column alone, driven as in the macro, one read
 *
 * benches/nutick_meas.py (mode replica_codes) reads replica_codes.raw and prints bad_codes (codes
 * whose read gives other than one SAE rise, or an SAE rise no later than the code before), each
-* code's delay from RDACC's 50 % rise to SAE's 50 % rise (delay_codeJ_ps), the least increase
-* from one code to the next (min_step_ps), RBL's lowest voltage over the run (rbl_min_mv) and SAE's
-* 10-90 % rise at code 15 (sae_rise_ps).
+* code's delay from RDACC's 50 % rise to SAE's 50 % rise (delay_codeJ_ps) and the least increase
+* from one code to the next (min_step_ps).
 
 .include $ROOT/cells/nutick_wldrv.spice
 .include $ROOT/cells/nutick_rwldrv.spice

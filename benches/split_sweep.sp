@@ -4,15 +4,9 @@
 * with 0x5555 and 0xAAAA, then read in turn at codes 0, 1, ..., 15 (one code a read, so consecutive
 * reads differ and a read that never fires shows). Inputs come from d_source through dac_bridge into
 * kit buffers (real edges and drive); CLK through 50 ohm and a kit clock buffer; each Q carries 10 fF.
-* benches/nutick_meas.py reads the saved waveforms and prints the split per code and the least step,
-* and, from each sense amplifier's isolated inputs (BLI, BLBI) and outputs (SN, RN), the split that
-* it decides on beside the split at SAE.
+* benches/nutick_meas.py reads the saved waveforms and prints the split per code and the least step.
 .include $ROOT/cells/nutick_core.spice
-* A split read at SAE moves ~4.5 mV for each ps of timing and each node is solved to reltol of its
-* voltage: reltol 1e-4 keeps the splits and steps of two capacitor orders of the extraction within
-* about 1 mV (0.3 mV at codes 0 to 8), where the default 1e-3 moved them 3 to 6 mV (make
-* split-orders).
-.options klu reltol=1e-4
+.options klu
 
 * supplies: the core's own, through 0.5 ohm of package and grid; the bench's buffers apart
 Vdd vdd_src 0 {vdd}
@@ -74,10 +68,13 @@ Cq15 q15 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(xdut.sae) v(xdut.xrep.rbl) v(xdut.wl0) v(xdut.wl1) v(xdut.rwl) i(vdd) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xsa0.bli) v(xdut.xsa0.blbi) v(xdut.xsa0.sn) v(xdut.xsa0.rn) v(xdut.xsa1.bli) v(xdut.xsa1.blbi) v(xdut.xsa1.sn) v(xdut.xsa1.rn) v(xdut.xsa2.bli) v(xdut.xsa2.blbi) v(xdut.xsa2.sn) v(xdut.xsa2.rn) v(xdut.xsa3.bli) v(xdut.xsa3.blbi) v(xdut.xsa3.sn) v(xdut.xsa3.rn) v(xdut.xsa4.bli) v(xdut.xsa4.blbi) v(xdut.xsa4.sn) v(xdut.xsa4.rn) v(xdut.xsa5.bli) v(xdut.xsa5.blbi) v(xdut.xsa5.sn) v(xdut.xsa5.rn) v(xdut.xsa6.bli) v(xdut.xsa6.blbi) v(xdut.xsa6.sn) v(xdut.xsa6.rn) v(xdut.xsa7.bli) v(xdut.xsa7.blbi) v(xdut.xsa7.sn) v(xdut.xsa7.rn) v(xdut.xsa8.bli) v(xdut.xsa8.blbi) v(xdut.xsa8.sn) v(xdut.xsa8.rn) v(xdut.xsa9.bli) v(xdut.xsa9.blbi) v(xdut.xsa9.sn) v(xdut.xsa9.rn) v(xdut.xsa10.bli) v(xdut.xsa10.blbi) v(xdut.xsa10.sn) v(xdut.xsa10.rn) v(xdut.xsa11.bli) v(xdut.xsa11.blbi) v(xdut.xsa11.sn) v(xdut.xsa11.rn) v(xdut.xsa12.bli) v(xdut.xsa12.blbi) v(xdut.xsa12.sn) v(xdut.xsa12.rn) v(xdut.xsa13.bli) v(xdut.xsa13.blbi) v(xdut.xsa13.sn) v(xdut.xsa13.rn) v(xdut.xsa14.bli) v(xdut.xsa14.blbi) v(xdut.xsa14.sn) v(xdut.xsa14.rn) v(xdut.xsa15.bli) v(xdut.xsa15.blbi) v(xdut.xsa15.sn) v(xdut.xsa15.rn)
-* the run ends at 199 ns: the last read (row 1 at code 15, executed at the rise at 195 ns) has its
-* SAE by 197.7 ns at the slowest corner and its amplifiers part by VDD/2 within 0.5 ns after
-tran 100p 199n
-write split_sweep.raw v(clk) v(xdut.sae) v(xdut.xrep.rbl) v(xdut.wl0) v(xdut.wl1) v(xdut.rwl) i(vdd) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xsa0.bli) v(xdut.xsa0.blbi) v(xdut.xsa0.sn) v(xdut.xsa0.rn) v(xdut.xsa1.bli) v(xdut.xsa1.blbi) v(xdut.xsa1.sn) v(xdut.xsa1.rn) v(xdut.xsa2.bli) v(xdut.xsa2.blbi) v(xdut.xsa2.sn) v(xdut.xsa2.rn) v(xdut.xsa3.bli) v(xdut.xsa3.blbi) v(xdut.xsa3.sn) v(xdut.xsa3.rn) v(xdut.xsa4.bli) v(xdut.xsa4.blbi) v(xdut.xsa4.sn) v(xdut.xsa4.rn) v(xdut.xsa5.bli) v(xdut.xsa5.blbi) v(xdut.xsa5.sn) v(xdut.xsa5.rn) v(xdut.xsa6.bli) v(xdut.xsa6.blbi) v(xdut.xsa6.sn) v(xdut.xsa6.rn) v(xdut.xsa7.bli) v(xdut.xsa7.blbi) v(xdut.xsa7.sn) v(xdut.xsa7.rn) v(xdut.xsa8.bli) v(xdut.xsa8.blbi) v(xdut.xsa8.sn) v(xdut.xsa8.rn) v(xdut.xsa9.bli) v(xdut.xsa9.blbi) v(xdut.xsa9.sn) v(xdut.xsa9.rn) v(xdut.xsa10.bli) v(xdut.xsa10.blbi) v(xdut.xsa10.sn) v(xdut.xsa10.rn) v(xdut.xsa11.bli) v(xdut.xsa11.blbi) v(xdut.xsa11.sn) v(xdut.xsa11.rn) v(xdut.xsa12.bli) v(xdut.xsa12.blbi) v(xdut.xsa12.sn) v(xdut.xsa12.rn) v(xdut.xsa13.bli) v(xdut.xsa13.blbi) v(xdut.xsa13.sn) v(xdut.xsa13.rn) v(xdut.xsa14.bli) v(xdut.xsa14.blbi) v(xdut.xsa14.sn) v(xdut.xsa14.rn) v(xdut.xsa15.bli) v(xdut.xsa15.blbi) v(xdut.xsa15.sn) v(xdut.xsa15.rn)
+save v(clk) v(xdut.sae) v(xdut.xrep.rbl) v(xdut.wl0) v(xdut.wl1) v(xdut.rwl) i(vdd) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* the run stops once the last read's SAE (row 1 at code 15, executed at the rise at 195 ns) is past
+* 1.2 V, which lies above half VDD at every corner (1.62 to 1.98 V): the figures need nothing after
+* that rise's crossing, and the time points up to the stop are those of the run to 205 ns (which
+* it goes on to if SAE never gets there)
+stop when time > 195n when v(xdut.sae) > 1.2
+tran 100p 205n
+write split_sweep.raw v(clk) v(xdut.sae) v(xdut.xrep.rbl) v(xdut.wl0) v(xdut.wl1) v(xdut.rwl) i(vdd) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15) v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

@@ -9,13 +9,13 @@
 * nutick_replica that drives RWLEN sees about the load that the a21o in nutick_ctrl sees on WLEN
 * (~12 fF) and both enables rise together.
 XMP VDD RWLEN VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* the wordline driver's two inverters with more drive, for a larger advance: the first stage's nfet at 6 um (1.5 in
+* the wordline driver's two inverters with more drive, for a larger advance: the first stage's nfet at 4.5 um (1.5 in
 * nutick_wldrv), so XB falls and RWL starts sooner, and the second stage's pfet at 9 um (6), so the
 * drawn RWL (32 access gates and ~20 fF of extracted wire, against a wordline's ~10 fF estimate)
 * rises as fast as a wordline would. With nutick_wldrv itself here, code 0 came 59 ps later on the
 * extraction (replica_codes at tt: 447 ps from RDACC to SAE with these stages, 506 ps without).
 XP1 XB RWLEN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN1 XB RWLEN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN1 XB RWLEN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XP2 RWL XB VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XN2 RWL XB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends nutick_rwldrv

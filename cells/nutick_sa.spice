@@ -1,100 +1,64 @@
-* nutick_sa: one column's sense amplifier, inputs isolated at SAE. Hand-written schematic.
-* Pins: VDD VSS BL BLB SAE Q.
-* StrongARM latch behind two isolation pfets, a two-inverter SAE delay, two output inverters, SR
-* output latch (cross-coupled NOR2 pair), Q driver.
-*   SAE low: the isolation pfets join BL to BLI and BLB to BLBI; the tail is off; SN, RN, XB and
-*            XBB are reset to VDD; the SR latch sees S = R = 0 and holds, so Q keeps the last read
-*            and the bitlines may be precharged under it.
-*   SAE rise: the isolation pfets turn off and BLI, BLBI float with the charge of that instant;
-*            SAED (SAE through two inverters) then ends the reset and fires the tail, so the
-*            amplifier decides on the held inputs and its kickback stays off the bitlines.
-*            BLI > BLBI discharges XB and SN first: SN falls, S rises, Q = 1; BLI < BLBI: RN falls,
-*            R rises, Q = 0. SAE stays high until the clock falls; the latched StrongARM draws no
-*            static current meanwhile.
-* Offset. With its gates held at VDD a StrongARM's integration gain is near 1, so the latch pair's
-* threshold mismatch reaches the input about one to one. Here the gates float: when the tail falls,
-* the input pair's gate-source capacitance pulls BLI and BLBI down with it (from ~1.9 V to ~0.8 V
-* at tt), which lowers the pair's overdrive and raises its gm/I and so the integration gain; a
-* 10 mV shift planted on a latch nfet's gate moved the offset by 4.1 mV (1.1 to 1.5 times its size
-* with the gates at VDD), on an input device's by 9.1 mV (1.5 um latch nfets, 4.0 um pair; one-off
-* runs of sa_offset's deck, tt, nominal, schematic, 2026-12-26 18:25 UTC). That lets the latch
-* nfets shrink (1.25 um, against 2 um with the gates at VDD). Input L,
-* the tail's width and the isolation pfets' coupling from SAE (which lifts the floating gates
-* before the tail fires) set the same trade against speed. The floating gates' split shrinks once
-* the tail fires (the channels' charge comes out of the gates), so the split held at isolation,
-* not the gates' split while the latch regenerates, is what the amplifier decides on.
-* Sigma of the offset: 9.00 mV on 240 samples at tt (`signoff sim signoff/nutick.toml sa_offset
-* --corner tt --samples 240 -j 3 --out build/signoff/sa_spread_c`, 2026-12-26 19:12-19:26 UTC,
-* schematic, sa_offset's floating data column); 6.91 mV on the first 30, the row's draw. The sizes
-* below were chosen on one-off runs of sa_offset's deck (nominal at tt and ss_cold, and 30 samples
-* of the kit's mismatch at tt, 2026-12-26 17:40-18:57 UTC) and two more 240-sample runs (Design
-* failures, the isolated amplifier).
+* nutick_sa: one column's sense amplifier. Hand-written schematic. Pins: VDD VSS BL BLB SAE Q.
+* StrongARM latch, two output inverters, SR output latch (cross-coupled NOR2 pair), Q driver.
+*   SAE low: tail off; both outputs SN, RN and both internal nodes XB, XBB reset to VDD by PMOS;
+*            the SR latch sees S = R = 0 and holds, so Q keeps the last read and the bitlines
+*            may be precharged under it.
+*   SAE rise: BL > BLB discharges XB and SN first: SN falls, S rises, Q = 1.
+*            BL < BLB: RN falls, R rises, Q = 0. SAE stays high until the clock falls; the latched
+*            StrongARM draws no static current meanwhile.
 * Geometry: ad/as = w x 0.29 um, pd/ps = 2 (w + 0.29) um on unshared sides; a side shared in a
 * stack or a pair gets half.
 .subckt nutick_sa VDD VSS BL BLB SAE Q
 
-* Isolation. Each pfet turns off once SAE is one pfet threshold under its line: ~1.3 V of 1.8 V
-* (72 %) at tt, ~0.6 V of 1.62 V (37 %) at ss_cold, where |Vth| nears 1.0 V. Before that its rising
-* resistance lags BLI behind a falling BL, so the held split is the lines' split of some ps before
-* SAE's 50 % point. 0.84 um: against 0.42 um it cuts that lag (held split at tt 35 mV under the
-* lines' split at SAE's 50 % point, against 45), and its coupling from SAE lifts the floating gates
-* ~0.1 V, which speeds the decision (10 mV at ss_cold: 350 ps against 400 ps); each adds ~1 fF to
-* a bitline and ~0.6 fF to SAE.
-XMPI1 BLI  SAE  BL   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPI2 BLBI SAE  BLB  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Tail switch. 1.6 um: its current sets the integration speed, and its gate is most of the SAE
+* load that the replica's detector drives for 16 columns, charged on every read. 2.0 um resolved
+* 10 mV in ~0.2 ns at ss_cold (0.3 ns target); 1.6 um, with the 2.0 um input pair, gave 9.87 mV of
+* offset sigma at tt (30 samples) and a read energy of 5.92 pJ at tt, with the same access to
+* 10 ps (march, extracted replica column, 2026-12-26).
+XMN0  TAIL SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* SAE delay: SAEB, then SAED, which fires the tail and ends the reset after the isolation holds
-* (SAED's 50 % point ~70 ps after SAE's at tt, with SAE's 140 ps edge). A strong nfet in the first
-* inverter (low switching point) keeps the delay short; its load is most of SAE's besides the
-* isolation. The second drives the tail and the four reset gates (~6 fF); 1.26 um, against 2 um,
-* saved 5.6 fJ a decision for 7 ps at tt, 12 ps at ss_cold.
-XMPD1 SAEB SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMND1 SAEB SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPD2 SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
-XMND2 SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Input pair. 2.0 um x 0.5 um: the kit's threshold mismatch gives ~4.2 mV sigma a device; with the
+* latch pair below, whose mismatch the pair's gain divides, the input-referred sigma is 9.87 mV at
+* tt with the 1.6 um tail (sa_offset, 30 samples; limit 12 mV). It was 2.5 um (9.0 mV at tt, 10.5
+* at ff_hot) until the replica column was drawn: with the drawn column's bitline estimate and bank
+* the read energy at tt rose to 6.25 pJ, and the 2.0 um pair took 0.20 pJ off it (6.05 pJ, march
+* at tt, 2026-12-26); 3 um gave 7.55 mV at tt but spent 0.37 pJ a read more than 2 um in the 16
+* amplifiers' XB and XBB nodes (2.64 -> 2.27 pJ at tt, code 8, a one-off bench). Each gate loads
+* its bitline with ~4 fF while SAE is low. Shared tail source.
+XMN1  XB   BL   TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XMN2  XBB  BLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
-* Tail switch. With floating gates the pair's current is set by the charge they hold more than
-* by the tail: 2.4 um was 11 ps faster at tt and cost 7 fJ a decision more than 1.6 um.
-XMN0  TAIL SAED VSS  VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* Cross-coupled NMOS. Their threshold mismatch reaches the input at 1.1 to 1.5 times its size (the
+* StrongARM's integration gain is near 1 with the inputs at VDD): at 1 x 0.3 um (10.6 mV a device)
+* they set an offset sigma of 18 mV over 30 samples; 6 um x 0.3 um cut a device to 3.1 mV at a
+* sensitivity of 1.2 (6.74 mV in all) but its gates and drains on SN and RN made the amplifiers
+* most of a read's energy (3.5 pJ of 7.5 at tt, the march). 2 um x 0.3 um (5.4 mV a device) trades
+* offset for that charge (7.55 mV sigma with a 3 um input pair, 30 samples); a longer L raises
+* the sensitivity (above 2 at L = 1 um).
+XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Input pair, on the floating gates. 2.0 x 0.25 um: the short L gives a high W/L for the low
-* overdrive that the floating gates leave; the gates' charge is what each read pays back from the
-* bitlines once the tail has pulled them down (~1 V on each), so the pair is kept small for read
-* energy. Shared tail source.
-XMN1  XB   BLI  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.29 pd=4.58 ps=2.29
-XMN2  XBB  BLBI TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.29 pd=4.58 ps=2.29
+* Cross-coupled PMOS. L = 0.3 um; their mismatch reaches the input at under 0.05 times its size,
+* so 1.0 um (10.7 mV a device) is enough to hold the losing side at VDD.
+XMP3  SN   RN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4  RN   SN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Cross-coupled NMOS. 1.25 x 0.3 um, the largest share of the offset: with the 3.0 um pair, 1.0 um
-* gave 10.05 mV on 240 samples and 1.25 um 9.00 mV for ~1.5 fJ a decision more; L = 0.15 um
-* (faster) raised it by half (one-off 30-sample runs).
-XMN3  SN   RN   XB   VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMN4  RN   SN   XBB  VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-
-* Cross-coupled PMOS. Their mismatch reaches the input at ~0.03 times its size, so 1.0 um holds the
-* losing side at VDD; L = 0.15 um regenerates faster than 0.3 um and halved the offset's shift
-* with Q's held state at ss_cold (Q held 0 or 1: +4.8 and -6.8 mV at L = 0.3 um).
-XMP3  SN   RN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP4  RN   SN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Reset, on SAED. Minimum devices: each recharges a few fF during the 5 ns low phase. Resetting XB
-* and XBB too removes the memory of the last decision. On SAE itself they would turn on at SAE's
-* fall while SAED still holds the tail on (+23 fJ a decision).
-XMP5  SN   SAED VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP6  RN   SAED VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP7  XB   SAED VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP8  XBB  SAED VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Reset. Minimum devices: each recharges a few fF during the 5 ns low phase, and small gates keep
+* SAE light. Resetting XB and XBB too removes the memory of the last decision.
+XMP5  SN   SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP6  RN   SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP7  XB   SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP8  XBB  SAE  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Output inverters. SN and RN each drive one equal inverter, whose input is in the same state
 * (high) on both sides when a decision starts, whatever the latch holds: a NAND latch driven
 * straight from SN and RN loads them unequally by its held state. Near balance SN and RN first
-* fall together before one regenerates, so the switching point is set low with a strong NMOS
-* (0.84 um) and a weak PMOS (0.42 x 0.3 um); a 2:1 inverter fired on both sides and put glitches
-* on Q. 0.3 um in place of 0.5 um: the offset's shift with Q's held state at ss_cold fell from
-* +-6 to +-1.5 mV; at +0.2 mV the losing side's output stays under 13 mV at tt, ss_cold, ff_hot
-* and sf_hot.
-XMP9  S    SN   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* fall together to 0.65-0.9 V (the corner's common dip) before one regenerates, so the switching
+* threshold is set low with a strong NMOS (0.84 um) and a weak long PMOS (0.42 x 0.5 um): ~0.69 V
+* at tt against 0.85 V for a 2:1 inverter, which fired on both sides and put glitches on Q.
+XMP9  S    SN   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN9  S    SN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP10 R    RN   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP10 R    RN   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN10 R    RN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SR output latch, two NOR2: QI = NOR(R, QBI), QBI = NOR(S, QI). S = R = 0 while SAE is low: it

@@ -86,13 +86,14 @@ SWING_C = 0.3                 # the swing over which a printed capacitance is av
 
 # The sense amplifier's input offset sigma, typed in with the run that made it (transistors; no
 # corner runs it in the model_fit bench, whose runs have no mismatch samples): make sa-offset-spread
-# runs the row's bench sa_offset on 240 samples at tt (its first 30 are the row's own, 6.91 mV); the
+# runs the row's bench sa_offset and sa_offset_replica on 120 samples each, 11.20 and 12.78 mV, and
+# this is the sigma of the 240 together. The row's own 30 samples give 9.87 mV, a low draw; the
 # model predicts read failures, so it takes the wider run. Rerun and retype it when
 # cells/nutick_sa.spice changes.
-SA_OFFSET_SIGMA_MV = 9.00
-SA_OFFSET_RUN = ("make sa-offset-spread, 2026-12-26 19:12-19:26 UTC: sigma of 240 samples at tt "
-                 "(sa_offset on its floating data column), the isolated nutick_sa with the 3.0 x "
-                 "0.25 um input pair and the 1.25 um latch nfets")
+SA_OFFSET_SIGMA_MV = 12.02
+SA_OFFSET_RUN = ("make sa-offset-spread, 2026-12-26: sigma of 240 samples at tt (sa_offset and "
+                 "sa_offset_replica, 120 each), nutick_sa with the 2.0 um input pair, the 2 um latch "
+                 "pair and the 1.6 um tail")
 
 
 class FitError(Exception):

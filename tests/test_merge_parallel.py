@@ -110,25 +110,6 @@ def test_capacitors_come_out_in_one_order_whatever_the_input_order():
     assert out_one.index("X0 ") < out_one.index("C0 ") < out_one.index(".ends")
 
 
-def test_reverse_writes_the_capacitors_in_the_other_order(tmp_path):
-    caps = ["C0 A VSS 1.5f", "C1 B A 0.2f $ **FLOATING", "C2 A B 0.1f", "C3 G VSS 0"]
-    mos = f"X0 A G B VSS {N} ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.5\n"
-    text = "* test netlist\n.subckt top A B G VSS\n" + mos + "\n".join(caps) + "\n.ends\n"
-    out = mp.merge_text(text, reverse=True)[0]
-    written = [l for l in out.splitlines() if l.startswith("C")]
-    assert written == ["C0 G VSS 0", "C1 A VSS 1.5f", "C2 B A 0.2f $ **FLOATING", "C3 A B 0.1f"]
-    # the same netlist but for the capacitors' order and names; the command takes the flag first
-    src, dst = tmp_path / "in.spice", tmp_path / "out.spice"
-    src.write_text(text)
-    r = subprocess.run([sys.executable, str(ROOT / "tools" / "merge_parallel.py"), "--reverse",
-                        str(src), str(dst)], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
-    assert dst.read_text() == out
-    forward = mp.merge_text(text)[0]
-    strip = lambda t: sorted(" ".join(l.split()[1:]) for l in t.splitlines())  # noqa: E731
-    assert strip(forward) == strip(out) and forward != out
-
-
 def test_garbled_capacitor_fails():
     text = HEAD + f"X0 A G B VSS {N} ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.5\n" + "C9 A VSS 1.5q\n.ends\n"
     with pytest.raises(mp.MergeError):

@@ -129,28 +129,9 @@ def sweep_data(j):
     return 0x5555 if j % 2 == 0 else 0xAAAA
 
 
-def amplifier_outputs(reads, t_end, vdd, decide=100 * PS):
-    """reads: [(sense time, bit, part)]; SN and RN sit at vdd, and at a read the side that loses
-    (SN for a bit of 1) falls from vdd at 50 ps after the sense time to 0 at 150 ps, so that the
-    two part by vdd/2 at `decide` = 100 ps after it, and returns to vdd 2 ns after the sense time.
-    part: 'right', 'wrong' (the other side falls) or 'never' (neither falls)."""
-    sn, rn = [(0.0, vdd)], [(0.0, vdd)]
-    for ts, bit, part in reads:
-        if part == "never":
-            continue
-        falls_sn = bool(bit) == (part == "right")
-        lose = sn if falls_sn else rn
-        lose += [(ts + 50 * PS, vdd), (ts + 150 * PS, 0.0), (ts + 1 * NS, 0.0),
-                 (ts + 2 * NS, vdd)]
-    return sn + [(t_end, vdd)], rn + [(t_end, vdd)]
-
-
-def sweep_waves(split_mv, vdd=1.8, sense_times=None, gap_mv=None, part=None):
-    """split_mv(c, j): the signed split of column c at read j, mV; gap_mv(c, j): what the amplifier
-    decides on less the split at SAE (0 unless given); part(c, j): 'right' unless given."""
+def sweep_waves(split_mv, vdd=1.8, sense_times=None):
+    """split_mv(c, j): the signed split of column c at read j, mV."""
     ts = sweep_sense_times() if sense_times is None else sense_times
-    gap_mv = gap_mv or (lambda c, j: 0.0)
-    part = part or (lambda c, j: "right")
     t_end = 200 * NS
     w = Waves(t_end)
     w.add("v(clk)", clock([t - 1.2 * NS for t in ts], t_end, vdd))
@@ -160,16 +141,6 @@ def sweep_waves(split_mv, vdd=1.8, sense_times=None, gap_mv=None, part=None):
         bl, blb = bitline_pair(reads, t_end, vdd)
         w.add(f"v(xdut.bl{c})", bl)
         w.add(f"v(xdut.blb{c})", blb)
-        # the amplifier's isolated inputs: the bitlines' shape, with the split decided on
-        held = [(t, (split_mv(c, j % 16) + gap_mv(c, j % 16)) / 1e3, (sweep_data(j) >> c) & 1)
-                for j, t in enumerate(ts)]
-        bli, blbi = bitline_pair(held, t_end, vdd)
-        w.add(f"v(xdut.xsa{c}.bli)", bli)
-        w.add(f"v(xdut.xsa{c}.blbi)", blbi)
-        sn, rn = amplifier_outputs([(t, (sweep_data(j) >> c) & 1, part(c, j % 16))
-                                    for j, t in enumerate(ts)], t_end, vdd)
-        w.add(f"v(xdut.xsa{c}.sn)", sn)
-        w.add(f"v(xdut.xsa{c}.rn)", rn)
         w.add(f"v(q{c})", [(0.0, 0.0), (t_end, 0.0)])
     w.add("i(vdd)", [(0.0, -1e-3), (t_end, -1e-3)])
     return w
@@ -213,7 +184,7 @@ def expected_bit(m, c, first=0):
 
 
 def march_waves(seq=MARCH_SEQ, vdd=1.8, access=None, split=None, extra_sae=(), no_sae=(),
-                i_base=-1e-3, i_nonread=-5e-3, ramp_end=2 * NS, first=0, gap=None, part=None):
+                i_base=-1e-3, i_nonread=-5e-3, ramp_end=2 * NS, first=0):
     """Cycle k runs from 5 ns + 10 ns k; a read senses 1.2 ns into its cycle.
     access(k, c): the time (s) at which Q of column c crosses VDD/2 in read cycle k, a tuple of
     such times (a glitching Q: each is a crossing), or None for a bit that does not change.
@@ -224,9 +195,7 @@ def march_waves(seq=MARCH_SEQ, vdd=1.8, access=None, split=None, extra_sae=(), n
     at the complement of the first read's bit and toggles at each crossing, so that it holds each
     read's bit. extra_sae: (k, offset) more SAE rises; no_sae: read cycles without one. The supply
     draws i_base throughout, plus i_nonread from 1 ns to 8 ns into each cycle that is not a march
-    read. V(VDD) ramps from 0 to vdd by ramp_end. gap(k, c): the split (V) that the amplifier
-    decides on less the split at SAE (0 unless given); part(k, c): how its outputs part ('right'
-    unless given; see amplifier_outputs)."""
+    read. V(VDD) ramps from 0 to vdd by ramp_end."""
     n = len(seq)
     starts = [5 * NS + PERIOD * k for k in range(n + 1)]  # rise n closes the last cycle
     t_end = starts[-1] + 8 * NS
@@ -258,15 +227,6 @@ def march_waves(seq=MARCH_SEQ, vdd=1.8, access=None, split=None, extra_sae=(), n
         bl, blb = bitline_pair(pairs, t_end, vdd)
         w.add(f"v(xdut.bl{c})", bl)
         w.add(f"v(xdut.blb{c})", blb)
-        held = [(ts, sp + (gap(k, c) if gap else 0.0), bit)
-                for (ts, sp, bit), k in zip(pairs, reads)]
-        bli, blbi = bitline_pair(held, t_end, vdd)
-        w.add(f"v(xdut.xsa{c}.bli)", bli)
-        w.add(f"v(xdut.xsa{c}.blbi)", blbi)
-        sn, rn = amplifier_outputs([(ts, bit, part(k, c) if part else "right")
-                                    for (ts, sp, bit), k in zip(pairs, reads)], t_end, vdd)
-        w.add(f"v(xdut.xsa{c}.sn)", sn)
-        w.add(f"v(xdut.xsa{c}.rn)", rn)
         q = vdd * (1 - expected_bit(-n_cal, c, first))
         pts = [(0.0, q)]
         for k in reads:
@@ -422,97 +382,7 @@ def test_split_sweep_wrong_read_count_fails(tmp_path, reads):
     assert "SAE" in assert_fails("split_sweep", path)
 
 
-# --- split_sweep: the decision against the split at SAE ----------------------------------------
-
-def test_split_sweep_decision_follows_sae(tmp_path):
-    # every amplifier decides on the split it held at SAE: no gap
-    split = ramp_with_weak_step(5, 6, 12.0)
-    f = measure("split_sweep", sweep_file(tmp_path, split))
-    assert f["decision_gap_max_mv"] == pytest.approx(0.0, abs=0.01)
-    assert f["decision_split_min_mv"] == pytest.approx(40.0, abs=0.01)
-    assert f["decision_wrong"] == 0
-
-
-@pytest.mark.parametrize("big, small", [((3, 0), (12, 9)), ((12, 9), (3, 0))])
-def test_split_sweep_decision_gap_worst(tmp_path, big, small):
-    # one amplifier decides on 30 mV more than at SAE, another on 18 mV less: the gap is 30, the
-    # excess 30 and the loss 18, in both column orders; a factor of 2 or a swapped sign shows
-    def gap(c, j):
-        return {big: 30.0, small: -18.0}.get((c, j), 0.0)
-    f = measure("split_sweep", sweep_file(tmp_path, lambda c, j: 40.0 + 30.0 * j, gap_mv=gap))
-    assert f["decision_gap_max_mv"] == pytest.approx(30.0, abs=0.01)
-    assert f["decision_excess_max_mv"] == pytest.approx(30.0, abs=0.01)
-    assert f["decision_loss_max_mv"] == pytest.approx(18.0, abs=0.01)
-    # the least split decided on: code 0's 40 mV, or 40 - 18 where the loss falls at code 0
-    least = 22.0 if small[1] == 0 else 40.0
-    assert f["decision_split_min_mv"] == pytest.approx(least, abs=0.01)
-
-
-def test_split_sweep_decision_loss_larger(tmp_path):
-    # a loss larger than any excess is the gap
-    def gap(c, j):
-        return {(7, 4): 10.0, (8, 4): -26.0}.get((c, j), 0.0)
-    f = measure("split_sweep", sweep_file(tmp_path, lambda c, j: 40.0 + 30.0 * j, gap_mv=gap))
-    assert f["decision_gap_max_mv"] == pytest.approx(26.0, abs=0.01)
-    assert f["decision_excess_max_mv"] == pytest.approx(10.0, abs=0.01)
-
-
-def test_split_sweep_wrong_and_missing_decisions(tmp_path):
-    def part(c, j):
-        return {(2, 0): "wrong", (9, 15): "never", (10, 3): "wrong"}.get((c, j), "right")
-    f = measure("split_sweep", sweep_file(tmp_path, lambda c, j: 40.0 + 30.0 * j, part=part))
-    assert f["decision_wrong"] == 3
-    assert f["decision_gap_max_mv"] == pytest.approx(0.0, abs=0.01)
-
-
-def test_split_sweep_amplifier_vector_missing_fails(tmp_path):
-    waves = sweep_waves(lambda c, j: 40.0 + 30.0 * j)
-    del waves.corners["v(xdut.xsa6.rn)"]
-    path = tmp_path / "sweep.raw"
-    write_raw(path, waves.vectors())
-    assert "xsa6.rn" in assert_fails("split_sweep", path)
-
-
 # --- march --------------------------------------------------------------------------------------
-
-def test_march_code0_and_decisions(tmp_path):
-    # the calibration's first two reads (code 0) give column 6 70 mV and column 12 20 mV, the rest
-    # 50 mV; a later calibration read gives 90 mV (not code 0, not counted); march read cycle 40
-    # decides on 12 mV more than at SAE in column 3, code 0's first read on 7 mV less in column 6
-    seq = MARCH_SEQ
-    cal = [k for k, s in enumerate(seq) if s == "c"]
-
-    def split(k, c):
-        if k == cal[0]:
-            return {6: 0.070, 12: 0.020}.get(c, 0.050)
-        if k == cal[2]:
-            return 0.090
-        return 0.150 if seq[k] == "r" else 0.050
-
-    def gap(k, c):
-        return {(40, 3): 0.012, (cal[0], 6): -0.007}.get((k, c), 0.0)
-    f = measure("march", march_file(tmp_path, split=split, gap=gap))
-    assert f["code0_split_max_mv"] == pytest.approx(70.0, abs=0.01)
-    assert f["decision_gap_max_mv"] == pytest.approx(12.0, abs=0.01)
-    assert f["decision_excess_max_mv"] == pytest.approx(12.0, abs=0.01)
-    assert f["decision_loss_max_mv"] == pytest.approx(7.0, abs=0.01)
-    assert f["decision_split_min_mv"] == pytest.approx(20.0, abs=0.01)
-    assert f["decision_wrong"] == 0
-
-
-def test_march_decision_wrong_counted(tmp_path):
-    cal = [k for k, s in enumerate(MARCH_SEQ) if s == "c"]
-
-    def part(k, c):
-        return {(cal[1], 4): "wrong", (65, 9): "never"}.get((k, c), "right")
-    f = measure("march", march_file(tmp_path, part=part))
-    assert f["decision_wrong"] == 2
-
-
-def test_march_without_two_calibration_reads_fails(tmp_path):
-    seq = ["i", "i", "w", "w", "c", "w"] + ["w"] * 16 + ["r"] * 16 + ["w"] * 16 + ["r"] * 16 + ["i"]
-    assert "calibration" in assert_fails("march", march_file(tmp_path, seq=seq))
-
 
 def test_march_clean(tmp_path):
     f = measure("march", march_file(tmp_path))
@@ -642,10 +512,6 @@ def test_march_split_signed_by_the_march_order(tmp_path):
     # read is sensed against its expected bit the wrong way
     f = measure("march", march_file(tmp_path, first=1))
     assert f["split_mv"] == pytest.approx(-150.0, abs=0.01)
-    # every amplifier parts as its bitlines say, so against the expected data each is wrong: 34
-    # reads (32 march, 2 code-0) of 16 columns, and no gap to print
-    assert f["decision_wrong"] == 34 * 16
-    assert "decision_gap_max_mv" not in f
 
 
 @pytest.mark.parametrize("change", [("r", "w"), ("w", "r")])
@@ -817,32 +683,15 @@ def test_bad_supply_fails(tmp_path, vdd):
 RC_START = 5.4 * NS             # read j's RDACC rise: RC_START + j x 10 ns, as the bench makes it
 
 
-RBL_LOW = 0.4                   # RBL's lowest voltage in each read of the synthetic waves (V)
-
-
-def replica_waves(delays_ps, vdd=1.8, extra_sae=(), no_sae=(), reads=16, rbl_low=(),
-                  last_edge_ps=100.0):
+def replica_waves(delays_ps, vdd=1.8, extra_sae=(), no_sae=(), reads=16):
     """RDACC high for 4.6 ns from each read's start; SAE a pulse at start + delay, save in the
-    reads of no_sae; extra SAE rises at the times extra_sae; the last read's SAE rises through
-    its whole swing in last_edge_ps (the others in 100 ps). RBL falls from vdd 200 ps into each
-    read to RBL_LOW, or to rbl_low[j] where given, 300 ps later, and is back at vdd 5 ns in."""
+    reads of no_sae; extra SAE rises at the times extra_sae."""
     t_end = RC_START + reads * 10 * NS
     starts = [RC_START + j * 10 * NS for j in range(reads)]
     w = Waves(t_end)
     w.add("v(rdacc)", level([(s, s + 4.6 * NS) for s in starts], t_end, vdd))
     sae = [s + d * PS for j, (s, d) in enumerate(zip(starts, delays_ps)) if j not in no_sae]
-    pts = pulses(sae + list(extra_sae), t_end, vdd)
-    if reads - 1 not in no_sae and len(delays_ps) >= reads:
-        r = starts[reads - 1] + delays_ps[reads - 1] * PS
-        e = last_edge_ps * PS / 2
-        pts = [(x, y) for x, y in pts if not r - 50 * PS <= x <= r + 50 * PS]
-        pts = sorted(pts + [(r - e, 0.0), (r + e, vdd)])
-    w.add("v(sae)", pts)
-    rbl = [(0.0, vdd)]
-    for j, s in enumerate(starts):
-        low = rbl_low[j] if j < len(rbl_low) else RBL_LOW
-        rbl += [(s + 200 * PS, vdd), (s + 500 * PS, low), (s + 4.5 * NS, low), (s + 5 * NS, vdd)]
-    w.add("v(xrep.rbl)", rbl + [(t_end, vdd)])
+    w.add("v(sae)", pulses(sae + list(extra_sae), t_end, vdd))
     return w.vectors()
 
 
@@ -916,7 +765,7 @@ def test_replica_codes_wrong_read_count_fails(tmp_path, reads):
     assert "RDACC" in assert_fails("replica_codes", path)
 
 
-@pytest.mark.parametrize("vector", ["v(rdacc)", "v(sae)", "v(xrep.rbl)"])
+@pytest.mark.parametrize("vector", ["v(rdacc)", "v(sae)"])
 def test_replica_codes_missing_vector_fails(tmp_path, vector):
     v = replica_waves(RAMP)
     del v[vector]
@@ -934,33 +783,3 @@ def test_replica_codes_garbled_and_short_files_fail(tmp_path):
     garbled.write_bytes(re.sub(rb"No\. Points: \d+", b"No. Points: 7x", data, count=1))
     assert_fails("replica_codes", garbled)
     assert_fails("replica_codes", tmp_path / "absent.raw")
-
-
-def test_replica_codes_rbl_min_known_and_sae_rise(tmp_path):
-    f = measure("replica_codes", replica_file(tmp_path, RAMP))
-    assert f["rbl_min_mv"] == pytest.approx(1e3 * RBL_LOW, abs=0.01)
-    # a 100 ps linear edge: 10 % to 90 % of it takes 80 ps
-    assert f["sae_rise_ps"] == pytest.approx(80.0, abs=0.01)
-
-
-@pytest.mark.parametrize("edge_ps", [20.0, 250.0])
-def test_replica_codes_sae_rise_scales_with_the_last_edge(tmp_path, edge_ps):
-    f = measure("replica_codes", replica_file(tmp_path, RAMP, last_edge_ps=edge_ps))
-    assert f["sae_rise_ps"] == pytest.approx(0.8 * edge_ps, abs=0.01)
-    assert f["delay_code15_ps"] == pytest.approx(RAMP[15] - EDGE_PS, abs=0.01)
-
-
-@pytest.mark.parametrize("worst, other", [(2, 13), (13, 2)])
-def test_replica_codes_rbl_undershoot_read_with_its_sign(tmp_path, worst, other):
-    low = [0.3] * 16
-    low[worst] = -0.073            # an undershoot under VSS
-    low[other] = -0.021
-    f = measure("replica_codes", replica_file(tmp_path, RAMP, rbl_low=low))
-    assert f["rbl_min_mv"] == pytest.approx(-73.0, abs=0.01)
-
-
-def test_replica_codes_no_sae_rise_at_the_last_code_prints_no_rise(tmp_path):
-    f = measure("replica_codes", replica_file(tmp_path, RAMP, no_sae={15}))
-    assert "sae_rise_ps" not in f
-    assert f["bad_codes"] == 1
-    assert f["rbl_min_mv"] == pytest.approx(1e3 * RBL_LOW, abs=0.01)

@@ -1,7 +1,6 @@
 """Tests of the sa_offset bench's measure (benches/sa_offset.sp).
 
-The bench's own logic (its bracket, its bisection and its measures) is run on the typical models
-without mismatch, with its data column's cells, and known inputs:
+The bench's own logic is run on the typical models without mismatch, with known inputs:
 - an input imbalance planted as a series voltage on the amplifier's BL pin (the bench's
   zero-volt probe VBLI given +15 mV, then -15 mV) must move offset_mv by +15 mV and -15 mV;
 - amplifiers that never flip (tests/cases/sa_stuck_*.spice) must not print a number;
@@ -22,8 +21,6 @@ BENCH = ROOT / "benches" / "sa_offset.sp"
 CELL = ROOT / "cells" / "nutick_sa.spice"
 CASES = ROOT / "tests" / "cases"
 PROBE = "VBLI bl blp 0\n"
-# the data column that the bench builds each input from
-COLUMN = [ROOT / "cells" / "nutick_bitcell.spice", ROOT / "cells" / "nutick_colio.spice"]
 
 FIGURE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.M)
 
@@ -36,7 +33,7 @@ def parse_offset(log):
     return float(found[0])  # 'failed' or any other word raises ValueError
 
 
-def deck(cell, plant_v=None, bench=BENCH, includes=COLUMN):
+def deck(cell, plant_v=None, bench=BENCH, includes=()):
     """The bench with typical models, 27 C, 1.8 V, the files of includes and the amplifier cell;
     plant_v puts a series voltage on BL's pin."""
     lib = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -87,19 +84,6 @@ def test_planted_imbalance_moves_offset_both_ways(planted):
     assert plus == pytest.approx(15.0, abs=1.5)
     assert minus == pytest.approx(-15.0, abs=1.5)
     assert plus - minus == pytest.approx(30.0, abs=2.0)
-
-
-def test_other_figures_are_printed_and_plausible(planted):
-    log = planted["none"]
-    fig = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M)
-           if re.fullmatch(r"[-+0-9.eE]+", v)}
-    # the amplifier decides faster on a larger input; the buffer sized for the core's ~150 ps
-    # SAE edge; the read reads 0
-    assert fig["resolve_ps_100"] < fig["resolve_ps_25"] < fig["resolve_ps_10"] < 400
-    assert 100 < fig["sae_rise_ps"] < 250
-    assert 1 < fig["cin_bl_ff"] < 15 and 1 < fig["cin_sae_ff"] < 10
-    assert 20 < fig["sa_energy_fj"] < 500
-    assert fig["read_q_ok"] == 1 and fig["read_split_mv"] > 20
 
 
 @pytest.mark.parametrize("case", ["sa_stuck_low.spice", "sa_stuck_high.spice"])

@@ -39,23 +39,17 @@ def devices(path, subckt):
     return m[1].split(), out
 
 
-# the planted device: the BL side's isolation pfet (on the isolated amplifier an input device's
-# width barely moves the offset, see the copy's head)
-PLANTED = "XMPI1"
-
-
-def test_weak_copy_differs_from_the_product_in_one_isolation_device_alone():
+def test_weak_copy_differs_from_the_product_in_one_input_device_alone():
     ports, product = devices(ROOT / "cells/nutick_sa.spice", "nutick_sa")
     weak_ports, weak = devices(ROOT / "tests/cases/nutick_sa_weak.spice", "nutick_sa_weak")
     assert weak_ports == ports
     assert weak.keys() == product.keys()
     changed = [name for name in product if weak[name] != product[name]]
-    assert changed == [PLANTED]
-    nodes, model, params = weak[PLANTED]
-    assert (nodes, model) == product[PLANTED][:2]
-    assert nodes[2] == "BL"   # the BL side's device, between the pin and BLI
-    assert float(params["l"]) == float(product[PLANTED][2]["l"])
-    assert float(params["w"]) < float(product[PLANTED][2]["w"])   # a width, no source, no threshold
+    assert changed == ["XMN1"]
+    nodes, model, params = weak["XMN1"]
+    assert (nodes, model) == product["XMN1"][:2]
+    assert float(params["l"]) == float(product["XMN1"][2]["l"])
+    assert float(params["w"]) < float(product["XMN1"][2]["w"])   # a width, no source, no threshold
 
 
 def test_weak_copy_says_it_is_a_test_bug():
@@ -112,17 +106,15 @@ def test_gen_weak_on_the_product_files(tmp_path):
         assert (tmp_path / inc).resolve().is_file(), inc
     deck = (tmp_path / "sa_offset_weak.sp").read_text()
     assert re.search(r"(?m)^XDUT .* nutick_sa_weak$", deck)
-    assert re.search(r"(?m)^let d_lo = -0.04$", deck) and re.search(r"(?m)^let d_hi = 0.2$", deck)
-    assert not re.search(r"(?m)^let d_(lo|hi) = [-0-9.]*0\.08$", deck)
-    # 10 halvings of the 240 mV bracket leave 0.23 mV
-    assert (0.2 + 0.04) / 2**10 == pytest.approx(0.234e-3, abs=1e-6)
+    assert "PWL(0 -0.08 1.6u 0.72 1.6055u 0.72 " in deck
+    assert "'1000*(-0.08+0.5e6*(tsae1+kflip*10n))-2.5'" in deck
+    # the offset's step is the ramp's slope over one 10 ns cycle, and half of it comes off
+    assert 0.5e6 * 10e-9 == pytest.approx(5e-3) and (0.72 + 0.08) / 1.6e-6 == pytest.approx(0.5e6)
 
 
-@pytest.mark.parametrize("old, new", [("let d_lo = -0.08", "let d_lo = -0.05"),
-                                      ("let d_hi = 0.08", "let d_hi = 0.05")])
-def test_weak_offset_deck_fails_on_another_bracket(old, new):
-    deck = (ROOT / "benches/sa_offset.sp").read_text().replace(old, new)
-    with pytest.raises(gen_weak.GenError, match="bracket"):
+def test_weak_offset_deck_fails_on_another_ramp():
+    deck = (ROOT / "benches/sa_offset.sp").read_text().replace("PWL(0 -0.04 1.6u 0.04", "PWL(0 -0.05 1.6u 0.05")
+    with pytest.raises(gen_weak.GenError, match="ramp"):
         gen_weak.weak_offset_deck(deck)
 
 

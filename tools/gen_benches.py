@@ -81,8 +81,6 @@ def deck(name, vvp, title, about, saves_extra, post_note, core="nutick_core",
 
 def main():
     cols = [f"v(xdut.bl{c})" for c in range(N)] + [f"v(xdut.blb{c})" for c in range(N)] + [f"v(q{c})" for c in range(N)]
-    # each sense amplifier's isolated inputs and outputs, for the split it decides on
-    amps = [f"v(xdut.xsa{c}.{n})" for c in range(N) for n in ("bli", "blbi", "sn", "rn")]
     march = deck("march", "nutick_march.vvp",
                  "power-on calibration, then checkerboard and inverse over all 16 rows at 100 MHz",
                  ["The whole macro at transistor level (nutick_core) with its calibration logic and the march",
@@ -90,9 +88,8 @@ def main():
                   "row 15; the tester then writes rows 0..15 (0x5555 even, 0xAAAA odd), reads them, writes the",
                   "inverse and reads it in the reverse order, and prints errors, first_clean_code, cal_fail and",
                   "code at DONE. benches/nutick_meas.py reads march.raw and prints split_mv, access_ns,",
-                  "read_energy_pj, the SAE pulse count per cycle, the split at code 0 (the calibration's",
-                  "first two reads) and the split that each amplifier decides on beside the split at SAE."],
-                 cols + amps, [])
+                  "read_energy_pj and the SAE pulse count per cycle."],
+                 cols, [])
     recal = deck("recal", "nutick_recal.vvp",
                  "15 user words kept across a recalibration and a reset off the clock grid",
                  ["The whole macro as in the march bench, with the recal tester: it writes 15 user words and a",
@@ -105,8 +102,7 @@ def main():
                 f"the macro with a planted weak sense amplifier in column {c}: calibration, then a short march",
                 ["DELIBERATE TEST BUG in the circuit, not the product: nutick_core_weak is the core with column",
                  f"{c}'s sense amplifier replaced by nutick_sa_weak (tests/cases/nutick_sa_weak.spice, an input offset",
-                 "of about 70 mV, 6 sigma of the 12 mV limit; bench sa_offset_weak), typed into build/weak/ by",
-                 "tools/gen_weak.py (make weak).",
+                 "far past 3 sigma; bench sa_offset_weak), typed into build/weak/ by tools/gen_weak.py (make weak).",
                  "Otherwise as the march bench: after the supply ramp and RST_N the logic calibrates the replica",
                  f"code on row 15, then the march tester (built with ROWS = {rows}) writes rows 0..{rows - 1} (0x5555",
                  f"even, 0xAAAA odd), reads them, writes the inverse and reads rows {rows - 1}..0, and prints errors,",

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Merges a flat extracted netlist's parallel transistors into one instance each, with m.
 
-    python3 tools/merge_parallel.py [--reverse] IN.spice OUT.spice
+    python3 tools/merge_parallel.py IN.spice OUT.spice
 
 The replica column's extraction (Magic, capacitance only) gives one instance per finger: the load
 bank's units alone are 17 x 44 of them. Fingers in parallel (the same model, W, L, gate, body and
@@ -13,9 +13,7 @@ Every other line passes through as it is, except the capacitors: Magic writes th
 changes from one extraction of the same layout to the next (the same values on the same nets), and
 ngspice numbers its nodes and orders its matrix by the netlist's order, so the figures of two CI runs
 moved by a few mV. They are written in one order, by their two nets and then their value, and named
-C0, C1, ... in that order, where Magic's first capacitor stood. With --reverse they are written in
-the reverse of that order (named C0, C1, ... as written): a second order of the same circuit, to show
-that a bench's figures do not move with the order (make split-orders).
+C0, C1, ... in that order, where Magic's first capacitor stood.
 
 Prints the number of transistors read and written. A transistor line it can not read (too few
 fields, a parameter without a value, a value that is not a number), an input with no .subckt, or
@@ -108,7 +106,7 @@ def merge(devices):
     return out
 
 
-def merge_text(text, reverse=False):
+def merge_text(text):
     lines = joined_lines(text)
     subckts = sum(1 for l in lines if re.match(r"\.subckt\s", l, re.I))
     if subckts == 0:
@@ -131,12 +129,11 @@ def merge_text(text, reverse=False):
         raise MergeError("no transistor in the netlist")
     merged = merge(devices)
     out = rest[:first] + merged + rest[first:]
-    return "\n".join(canonical_capacitors(out, reverse)) + "\n", len(devices), len(merged)
+    return "\n".join(canonical_capacitors(out)) + "\n", len(devices), len(merged)
 
 
-def canonical_capacitors(lines, reverse=False):
-    """The lines with every capacitor in one order (by its two nets, then its value; reversed with
-    reverse) and renamed."""
+def canonical_capacitors(lines):
+    """The lines with every capacitor in one order (by its two nets, then its value) and renamed."""
     caps, at, rest = [], None, []
     for line in lines:
         f = line.split()
@@ -151,21 +148,18 @@ def canonical_capacitors(lines, reverse=False):
         rest.append(line)
     if not caps:
         return rest
-    caps.sort(key=lambda c: (c[0], c[1]), reverse=reverse)
+    caps.sort(key=lambda c: (c[0], c[1]))
     written = [" ".join([f"C{i}", *nets, value, *tail]) for i, (_, _, nets, value, tail) in enumerate(caps)]
     return rest[:at] + written + rest[at:]
 
 
 def main(argv):
-    reverse = len(argv) > 1 and argv[1] == "--reverse"
-    if reverse:
-        argv = argv[:1] + argv[2:]
     if len(argv) != 3:
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
     try:
         text = Path(argv[1]).read_text()
-        out, n_in, n_out = merge_text(text, reverse)
+        out, n_in, n_out = merge_text(text)
     except (OSError, MergeError) as e:
         print(f"merge_parallel: {e}", file=sys.stderr)
         return 1

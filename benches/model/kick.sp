@@ -7,9 +7,8 @@ model_fit block bench: sense-amplifier kickback into its inputs up to SAE's 50 %
 * The sense-path slice without its data column: the row decoder, the replica column and its SAE
 * net with 16 sense amplifiers, so SAE rises with the slice's own edge at each code (0, 8, 15).
 * Amplifier 0's inputs are held by DC sources, BLB by VKBB at VDD and BL by VKB at each level in
-* turn. When SAE rises the amplifier's isolation pfets turn off and their gates couple charge into
-* both inputs; its tail fires after SAE, behind the isolation, so the input pair's own kickback stays
-* off the bitlines. model/model_fit.py
+* turn. When SAE rises the amplifier's tail falls and its input pair pulls charge out of both
+* inputs through gate-source and gate-drain capacitance: the kickback. model/model_fit.py
 * integrates each source's current up to SAE's 50 % rise, which gives Q_K(V_BL), the charge that
 * the kickback takes from BL by then, and Q_KB(V_BL), the charge it takes from BLB (the pair shares
 * one tail, so BLB's share grows as BL falls). SAE rises more slowly at a higher code, so the tail

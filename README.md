@@ -33,8 +33,7 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
  |                  RWL driver (nutick_rwldrv)                                     |
  |  nutick_array    16 x 16 nutick_bitcell (row 15 = calibration row)              |
  |  nutick_colio    x16 precharge, equalise, write driver                          |
- |  nutick_sa       x16 StrongARM latch, inputs isolated at SAE (a pfet in each),  |
- |                  tail from SAE through two inverters, output latch, Q driver   |
+ |  nutick_sa       x16 StrongARM latch, output latch, Q driver                    |
  |  nutick_replica  DRAWN (layout/nutick_replica.tcl): 16 replica cells on RBL, a  |
  |                  4-bit bank (1, 2, 4, 8 identical slices of 44 access devices  |
  |                  behind a transmission gate, each group precharged; a dummy    |
@@ -46,10 +45,9 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
 One cycle at 100 MHz: a CLK rise registers the request; the access opens after the registers
 settle; on a read, RWL rises ahead of WL (it skips a row's enable inverter and NOR3 and has stronger
 stages of its own, which takes away the detector's own delay), RBL falls with 16 replica cells
-against its code's load, and when it is a threshold below VDD the detector raises SAE. SAE turns
-off each sense amplifier's isolation pfets, so that the amplifier decides on the split its floating
-input gates hold, and two inverters later fires its tail; SAE also cuts WL and RWL, for energy.
-SAE stays high until the precharge of the low phase restores RBL.
+against its code's load, and when it is a threshold below VDD the detector raises SAE, which fires
+the sense amplifiers and cuts WL and RWL. SAE stays high until the precharge of the low phase
+restores RBL.
 
 The replica column is drawn in Magic (`layout/nutick_replica.tcl`, `make layout`): DRC and LVS
 clean, extracted (capacitance), and every bench that holds the replica column simulates that
@@ -117,14 +115,13 @@ project's root:
 
 `make layout` draws the replica column into build/layout (GDS and its extraction, and prints
 its nets' wire capacitance; `make test` builds it). Outside CI, each recorded in the datasheet:
-`make energy-split` gives each block's energy per read at tt at codes 4 and 15 (bench
-energy_split, two copies of the macro side by side, one with a supply for each block); `make crossings` runs the blocks' short
+`make energy-split` gives each block's energy per read at tt (bench energy_split, two copies of
+the macro side by side, one with a supply for each block); `make crossings` runs the blocks' short
 benches and split_sweep once at the crossings of `benches/crossings.corners.toml`, and with the
 drawn column's wire capacitance scaled low and high at the two passives crossings;
-`make sa-offset-spread` runs the offset row's bench on 240 mismatch samples at tt, and `make
-sa-offset-edge` the offset with SAE from the replica column beside SAE from the bench's buffer;
-`make split-orders` runs split_sweep at ss_cold and fs_cold on the extraction with its capacitors
-in their order and reversed and prints how far every split and step moves (`tools/order_compare.py`).
+`make sa-offset-spread` runs the offset row's bench and sa_offset_replica on 120 mismatch samples
+each, and `make sa-offset-edge` the offset with SAE from the replica column beside SAE from the
+bench's buffer.
 
 `make test` is what CI runs (`.ci/run`). It builds the d_cosim programs from source, then runs
 the project's own tests (pytest, the logic self-check, the d_cosim smoke deck) beside `signoff run`
@@ -146,5 +143,4 @@ the march on fixed mismatch samples at tt and ss_cold beside the model; the data
 | signoff/ | `nutick.limits.toml` and `replica.limits.toml` (the specification's corners and rows, locked), `nutick.toml` (the macro, on the drawn column's extraction), `replica.toml` (the drawn column alone: DRC, LVS, its row), `pending` |
 | tests/ | the project's own tests; planted faults in tests/faults/, test inputs in tests/cases/ (among them the weak-column case's amplifier and its code-0 patch) |
 | model/ | the split model, its fit against the transistors (bench model_fit) and the datasheet figure |
-| docs/ | `datasheet.md` with its plots, `failures.md` |
-| doc/ | `design_review.rst`, the review table (each review finding, its failing case and severity, the fix, the test or run that covers it and its status) |
+| docs/ | `datasheet.md` with its plots, `review.md` (each review finding and the test that shows it), `failures.md` |

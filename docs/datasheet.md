@@ -37,11 +37,9 @@ stages of its own (nutick_rwldrv), so it rises ahead of the wordline (by 137 ps 
 slice on the extraction, below), which takes away the detector's own delay. The replica bitline, a
 data column's length with 16 replica cells on it and a bank of 0 to 15 identical slices (each 44 of
 the bitcell's access devices behind a transmission gate) that the code joins, falls to the
-detector's trip, which raises SAE. SAE turns off each of the 16 StrongARM sense amplifiers' two
-isolation pfets, so that the amplifier decides on the split that its floating input gates hold,
-and two inverters later fires the amplifier's tail; SAE also cuts both wordlines (for energy) and
-stays high until the CLK fall, when the precharge restores the bitlines and reconnects the
-amplifiers' inputs while the output latches hold Q. On a write, the column drivers pull one bitline of each column low while the
+detector's trip, which raises SAE. SAE fires the 16 StrongARM sense amplifiers, cuts both wordlines
+and stays high until the CLK fall, when the precharge restores the bitlines while the output
+latches hold Q. On a write, the column drivers pull one bitline of each column low while the
 wordline is high.
 
 Calibration: at reset or a RECAL edge READY falls; for code 0 to 15 the logic writes 0x5555 to row
@@ -103,11 +101,7 @@ nutick_array is that per um over a data bitline's 43.2 um (16 rows of 2.2 um and
 column periphery), 7.36 fF (tools/gen_array.py; 7.2 fF, from a length taken as 35.4 um, until
 2026-12-26).
 
-## Figures of the previous sense amplifier (CI run D)
-
-The figures of this section and of the sections after it come from the sense amplifier that the
-isolated one replaced (inputs on the bitlines, tail on SAE), unless a section says otherwise; the
-present figures are in "The sense decision frozen at SAE" above.
+## Figures
 
 From `signoff run signoff/nutick.toml` and `signoff run signoff/replica.toml` in CI (`.ci/run` on
 a clean clone of commit 46265c6 with an empty HOME, 2026-12-26 from 10:26 UTC: CI run D; SIGNOFF
