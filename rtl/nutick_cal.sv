@@ -109,7 +109,7 @@ module nutick_cal (
     wire [1:0] slot_phase = slot[1:0];
     // Decision slots: F(4c+5) for c = 0..15, i.e. slot[1:0] == 1 and slot >= 5.
     wire       decide     = (slot_phase == 2'd1) && (slot >= 7'd5);
-    wire [4:0] judged     = {1'b0, slot[5:2]} - 5'd1;  // code under judgement at a decision slot
+    wire [4:0] judged     = slot[6:2] - 5'd1;  // code under judgement at a decision slot (F(65): 15)
 
     always @(negedge CLK) begin
         if (!rst_s) begin
