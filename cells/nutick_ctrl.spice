@@ -4,7 +4,10 @@
 * that shut as the precharge lets go, just after the rise). The access is opened by CLKD, the clock
 * delayed past the registers' clock-to-output and the predecoder, so that a wordline never rises on
 * the previous cycle's address. An access is CE_r AND CLKD, so it opens once
-* per rise and closes when CLK falls. A read's wordline is cut by SAE (one gate); SAE itself stays
+* per rise and closes when CLK falls. A read's wordline is cut by SAE through six gates: SAE's
+* inverter and the a21o here (WLEN), then in nutick_rowdec the enable inverter, the row's NOR3 and
+* the wordline driver's two inverters; the wordline's 50 % fall comes 440 ps after SAE's 50 % rise
+* (energy_split at tt, extracted replica column, 2026-12-26 from 09:04 UTC). SAE itself stays
 * high until the precharge in the low phase restores the replica bitline, so a read can not re-arm
 * within one high phase. Precharge (PCH_N low) is on in the low phase only; it turns off at the CLK
 * rise ahead of any wordline and turns on at the CLK fall after the wordlines are off.
@@ -71,7 +74,8 @@ XD7 CLKP3 VSS VSS VDD VDD CLKP sky130_fd_sc_hd__buf_1
 XIW WER VSS VSS VDD VDD WERN sky130_fd_sc_hd__inv_1
 XAR CER WERN CLKD VSS VSS VDD VDD RDACC sky130_fd_sc_hd__and3_1
 XAW CER WER CLKD VSS VSS VDD VDD WRACC sky130_fd_sc_hd__and3_1
-* wordline enable: (read & !SAE) | write; the a21o is the one gate through which SAE cuts WL
+* wordline enable: (read & !SAE) | write; SAE's cut of WL starts here (inverter, a21o) and goes on
+* through the row decoder's enable inverter, NOR3 and two driver inverters
 XIS SAE VSS VSS VDD VDD SAEN sky130_fd_sc_hd__inv_1
 XWL RDACC SAEN WRACC VSS VSS VDD VDD WLEN sky130_fd_sc_hd__a21o_1
 * write enable to 16 write drivers (2 gates each, ~50 fF with wire): buf_8

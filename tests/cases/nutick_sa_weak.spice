@@ -7,7 +7,8 @@
 *
 * Offset, from the bench sa_offset_weak (sa_offset's deck on this copy, its ramp widened to -80 to
 * +720 mV), schematic: +448.3 mV at tt (`signoff sim signoff/nutick.toml sa_offset_weak --corner
-* tt`, 2026-12-26), about 45 times the product amplifier's 9.87 mV sigma. A 0.84 um device
+* tt`, 2026-12-26), about 37 times the product amplifier's offset sigma, 12.02 mV on 240 samples
+* (make sa-offset-spread, 2026-12-26; 9.87 mV is the row's 30-sample draw). A 0.84 um device
 * (+268.3 mV at tt) read clean at code 0 in the weak_column bench once the product amplifier had its
 * lighter 1.6 um tail, which integrates longer while the bitlines go on splitting (first_clean_code
 * 0; docs/failures.md); on the earlier amplifier (2.5 um pair, 2.0 um tail) 0.84 um gave +308.3 mV

@@ -323,7 +323,8 @@ pJ a read).
   each, extracted): the sense amplifiers' input pair at 2.0 um in place of 2.5 (6.05 pJ; offset
   sigma 10.46 mV at tt, 30 samples), their tail at 1.6 um in place of 2.0 and the column's
   precharge devices at 0.64 um and its equaliser at 0.5 um in place of 1.0 and 0.84 (5.92 pJ;
-  offset sigma 9.87 mV; least step 28.2 mV at fs_cold and 33.0 at ss_cold, code 0 at most 62.8 mV at
+  offset sigma 9.87 mV on the row's 30-sample draw, where 240 samples gave 12.02 mV, make
+  sa-offset-spread, 2026-12-26; least step 28.2 mV at fs_cold and 33.0 at ss_cold, code 0 at most 62.8 mV at
   ff_hot, split_sweep). 5.92 pJ is inside the row but not under the project's 5.4 pJ aim
   (signoff/pending).
 - **The weak-column case stopped moving the calibration.** With the amplifiers' 1.6 um tail, the
