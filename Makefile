@@ -48,7 +48,10 @@ RECAL_SRC := $(CAL_SRC) tb/nutick_recal_tester.sv tb/nutick_recal_cosim.sv
 
 all: cosim weak layout
 
-march: cosim
+# Every target that simulates the drawn replica column's extraction (signoff/nutick.toml names
+# build/layout/nutick_replica.spice as nutick_replica's) depends on layout, and on cosim or weak
+# where its deck loads their products, so that each runs from a fresh clone.
+march: cosim layout
 	signoff sim signoff/nutick.toml march --corner tt
 
 # The project's own tests: measurement scripts, the logic self-check, the d_cosim harness.
@@ -127,7 +130,7 @@ $(WEAK)/sa_offset_weak.sp: $(WEAK)/nutick_core_weak.spice
 $(COSIM)/nutick_weak.vvp: $(MARCH_SRC) tools/gen_weak.py | $(COSIM)
 	$(IVERILOG) $(IVFLAGS) -s nutick_march_cosim -Pnutick_march_cosim.ROWS=$(WEAK_ROWS) -o $@ $(MARCH_SRC)
 
-weak-column: cosim weak
+weak-column: cosim weak layout
 	signoff sim signoff/nutick.toml weak_column --corner tt
 
 logic-test:
@@ -148,7 +151,7 @@ cal-flow:
 
 SPLIT_OUT := $(BUILD)/signoff/model_fit_corners
 # The figure is drawn from whatever corners ran; a missed row or a failed run keeps its exit status.
-split-plot:
+split-plot: layout
 	@status=0; signoff sim signoff/nutick.toml model_fit --corner tt,ss_cold,ff_hot,sf_hot,fs_cold \
 	  -j 2 --out $(SPLIT_OUT) || status=1; \
 	$(PYTHON) model/plot_split.py $(SPLIT_OUT)/spec/model_fit/*/model_fit.json \
@@ -164,7 +167,7 @@ MM_SEED    ?= 1
 MM_JOBS    ?= 3
 MM_OUT     := $(BUILD)/signoff/march_mismatch
 MM_MODEL   := $(BUILD)/signoff/march_mismatch_model
-march-mismatch: cosim
+march-mismatch: cosim layout
 	@status=0; signoff sim signoff/nutick.toml march_mm --corner $(MM_CORNERS) --samples $(MM_SAMPLES) \
 	  --seed $(MM_SEED) -j $(MM_JOBS) --out $(MM_OUT) || status=1; \
 	signoff sim signoff/nutick.toml model_fit --corner $(MM_CORNERS) -j $(MM_JOBS) --out $(MM_MODEL) \
@@ -193,7 +196,7 @@ sa-offset-edge: layout
 	signoff sim benches/sa_offset_edge.toml sa_offset_replica sa_offset_buffered --corner tt -j 3 \
 	  --out $(BUILD)/signoff/sa_offset_edge
 
-energy-split:
+energy-split: layout
 	signoff sim signoff/nutick.toml energy_split --corner tt --out $(BUILD)/signoff/energy_split
 
 # The crossings: scratch configurations that include the project's (and so the locked limits, each

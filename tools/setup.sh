@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Installs what Nutick's builds and tests use on a fresh machine of this kind, and checks the tools
 # that the machine itself provides (ngspice 45 with XSPICE and its Icarus shim, Icarus, Yosys,
-# OpenROAD and the stock flow, signoff). Works with an empty HOME.
+# OpenROAD and the stock flow, Magic for the drawn column, signoff). Works with an empty HOME.
 set -euo pipefail
 export HOME="${HOME:-$(mktemp -d)}"
 mkdir -p "$HOME"
@@ -14,7 +14,7 @@ fi
 python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
 
 missing=0
-for tool in ngspice iverilog vvp yosys openroad signoff; do
+for tool in ngspice iverilog vvp yosys openroad magic signoff; do
   command -v "$tool" >/dev/null || { echo "setup: missing tool: $tool" >&2; missing=1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT has no sky130A" >&2; missing=1; }
