@@ -143,4 +143,5 @@ the march on fixed mismatch samples at tt and ss_cold beside the model; the data
 | signoff/ | `nutick.limits.toml` and `replica.limits.toml` (the specification's corners and rows, locked), `nutick.toml` (the macro, on the drawn column's extraction), `replica.toml` (the drawn column alone: DRC, LVS, its row), `pending` |
 | tests/ | the project's own tests; planted faults in tests/faults/, test inputs in tests/cases/ (among them the weak-column case's amplifier and its code-0 patch) |
 | model/ | the split model, its fit against the transistors (bench model_fit) and the datasheet figure |
-| docs/ | `datasheet.md` with its plots, `review.md` (each review finding and the test that shows it), `failures.md` |
+| docs/ | `datasheet.md` with its plots, `failures.md` |
+| doc/ | `design_review.rst`, the review table (each review finding, its failing case and severity, the fix, the test or run that covers it and its status) |
