@@ -256,6 +256,14 @@ pJ a read).
   evidence (DONE rises, the testers print their figures) and the paths are lower case.
 - **The routed calibration logic broke npc.2 beside a conb_1 cell.** Fix: one site of padding each
   side of conb_1 before each legalisation (flow/conb_padding.tcl).
+- **FIRST_CLEAN gave 31 when code 15 was the first clean code.** The code under judgement was read
+  from slot[5:2] less one, and code 15's decision slot, F(65), wraps those bits to 0; CODE (15) and
+  CAL_FAIL (1) were right, and no logic case had first clean above 12 (march_clean_15_fail gave
+  first_clean_code 31, make logic-test, 2026-12-26). Fix: the code under judgement from slot[6:2];
+  cases for first clean 13, 14 and 15 in the logic bench. The stock flow on the mended logic gave
+  setup slack 0.4862 ns, hold 0.1346 ns and 0 route violations (bash flow/run_flow.sh, NUM_CORES=1,
+  2026-12-26 from 17:33 UTC), and RC-early and the tester's bit-15 patch were made again on the
+  moved context.
 
 ## Energy split bench
 
