@@ -421,3 +421,173 @@ sa-offset-spread`, the rest one-off runs.
 - **The data bitlines' wire estimate took RBL's run as 35.4 um long**, the rows' span, where its
   metal 2 runs 34.47 um: 0.166 fF/um and 7.2 fF in place of 0.170 fF/um and 7.36 fF. Fix: 7.36 fF
   (tools/gen_array.py), and `make layout` prints the extracted nets with tools/net_caps.py (tests).
+
+## The isolated sense amplifier (inputs frozen at SAE)
+
+nutick_sa with an isolation pfet in each input (gate SAE) and its tail and reset fired from SAE
+through two inverters (SAED), on the reworked sa_offset bench (a floating data column as in the
+core: 16 cells with their wordlines low, the column I/O, the 7.36 fF wire; the difference set
+through pfet switches that open 0.35 ns before SAE; the offset found by bisection). Every figure in
+this section is from the schematic at nominal unless it says samples: one-off runs of sa_offset's
+deck by hand with the kit's models at tt and ss_cold (2026-12-26 17:35-18:30 UTC) unless a signoff
+command is named.
+
+- **The floating gates collapse with the tail.** First cut (0.42 um isolation, the 2.0/0.5 um pair,
+  2 um latch nfets, 1.6 um tail): when the tail falls, the input pair's gate-source capacitance
+  pulls BLI and BLBI from ~1.97 V to ~0.85 V at tt, as far as the channels' charge lets them, so
+  the pair works ~0.1-0.3 V over threshold: 10 mV resolved in 488 ps at tt (the old amplifier 145 ps
+  on the same deck) and 168 fJ a decision against 99. Fix: a 4.0/0.25 um pair (W/L 16 on the same
+  area), 1 um latch nfets, a faster SAEB/SAED chain: 235 ps at tt, 9.6 mV sigma over 30 samples.
+- **A MOS capacitor on each floating gate** (nfet gate, 1.0 or 2.0 x 0.5 um to VSS, always in
+  inversion so that its threshold mismatch cancels) holds the gates up (to 1.13 and 1.30 V) and
+  decided 10 mV in 227 and 212 ps, but put 7.7 and 11.6 fF on each bitline (the budget of C_BL is
+  13-17 fF with ~4 fF of amplifier) and more energy (180 fJ). Not kept.
+- **The output latch's state moved the offset at ss_cold.** With 0.3 um latch pfets and 0.5 um
+  output inverter pfets, the offset at ss_cold was +4.8 mV with Q held 0 and -6.8 mV with Q held 1
+  (the slow common dip of SN and RN meets the output inverters' loads, which the NOR latch's state
+  sets; the old amplifier showed -8 mV at ss_cold from its operating point on the same deck). Fix:
+  0.15 um latch pfets (faster regeneration) and 0.42/0.3 um output pfets: +0.9/-1.5 mV; at +0.2 mV
+  the losing side's output stays under 13 mV at tt, ss_cold, ff_hot and sf_hot (no glitch).
+- **0.15 um latch nfets** (faster) gave 14.0 mV sigma over 30 samples against 9.6 at 0.3 um: their
+  mismatch is most of the offset (a 10 mV shift on a latch nfet's gate moves it 4.1 mV, on an input
+  device's 9.1 mV). 1.5 um latch nfets: 8.4 mV; a 5.0 um pair in place of 4.0: 8.9 mV for more
+  energy. Kept: 1.5 x 0.3 um.
+- **The reset on SAE itself** (as before) turned the reset pfets on at SAE's fall while SAED still
+  held the tail on: +23 fJ a decision. Kept on SAED.
+- **The planted weak amplifier can not be an input device's width any more.** On floating gates the
+  pair's current follows the charge its gates hold, not its width: XMN1 at 3.0, 1.0, 0.6 and 0.42
+  um (0.42 um isolation) gave +1.4, -19.5, +11.2 and +7.2 mV, on the final cell 2.0 and 1.0 um -26
+  and -33 mV. Fix: the BL side's isolation pfet narrowed, whose coupling from SAE lifts BLI less:
+  0.60, 0.55, 0.50 um gave +51, +63, +74 mV; 0.52 um +69.6 mV (`signoff sim signoff/nutick.toml
+  sa_offset_weak --corner tt --samples 0 --out build/signoff/weak_off`, 18:31 UTC).
+- **The bench's own first cut misled.** With the old buffer (SAE 10-90 % in 55 ps) the isolation's
+  timing and the chain's delay were not those of the core, whose replica detector gives 142-153 ps;
+  the buffer is now sized for ~140 ps. The energy window of the first cycle from the operating
+  point took in Q's first change (the output latch starts at 0): the energy is now read on the
+  second cycle. A bitline pin's capacitance from a rising step (the line above VDD) read 2.1 fF on
+  the old amplifier, 3.6 fF from a falling one as a read moves the line: it is now read on BLB's
+  -50 mV step.
+- **The held split is not the lines' split at SAE's 50 % point** (not met; signoff/pending,
+  sa.isolation_split). In the read trial (BL falling ~5 mV/ps, SAE's 140 ps edge) the split held
+  when SAED reaches VDD/2 is 35 mV under the lines' split at SAE's 50 % point at tt, 160 mV at
+  ss_cold (`signoff sim ... sa_offset --corner tt` and `ss_cold`, `--samples 0`, 18:29 UTC). Each
+  pfet lags BLI behind BL by its resistance, and turns off at SAE = line - |Vth|: 72 % of the swing
+  at tt, but ~37 % at ss_cold, where |Vth| nears 1.0 V of 1.62. 0.42, 0.84, 1.26 and 2.5 um gave
+  -45, -35, -26 and -5 mV at tt and -166, -158, -151 and -130 at ss_cold; low-threshold pfets
+  (pfet_01v8_lvt, 1.26 or 0.84 x 0.35 um) +24/-56 and +4/-92 mV (tt/ss_cold) for 3.7 and 2.5 fF of
+  SAE load each. The gates' split when SN and RN part by VDD/2 (the macro's figure as planned) is
+  not the held split either: the channels' charge comes out of the floating gates once the tail
+  fires, so that split shrinks (53 to 16 mV in one read) or grows (10 to 50 mV on a held 10 mV) with
+  the latch, whatever the lines did.
+- **Where it stands** (`signoff sim signoff/nutick.toml sa_offset --corner tt --samples 240 -j 3
+  --out build/signoff/sa_spread`, 2026-12-26 18:34-18:49 UTC, schematic): sigma 7.31 mV on 240
+  samples at tt, 5.56 mV on their first 30 (the row's draw), under the 10.8 mV of the plan. The 30
+  samples of the one-off runs that chose the sizes (another random stream: signoff's runs set
+  ngbehavior=hsa) gave 8.65 mV on the same cell: they ranked the candidates, and only signoff's
+  draw is quoted. Nominal, `--samples 0`, 18:49 UTC: 10 mV resolved in 234 ps at tt, 359 at
+  ss_cold (not met, signoff/pending sa.resolve_ss_cold), 186 at ff_hot, 289 at sf_hot, every
+  corner deciding; the amplifier's supply energy per decision 123.1 fJ at tt and 3.64 fF on SAE,
+  against 98.3 fJ and 4.16 fF for the amplifier it replaces on the same deck (not met,
+  signoff/pending sa.energy); a bitline pin 6.9 fF against 3.6 (signoff/pending sa.cin_bl).
+- **Offset margin traded for energy, too far** (`signoff sim signoff/nutick.toml sa_offset --corner
+  tt --samples 240 -j 3 --out build/signoff/sa_spread_b`, 2026-12-26 18:58-19:11 UTC, schematic):
+  1.0 um latch nfets and a 3.0 x 0.25 um input pair took the amplifier's energy per decision from
+  123.1 to 110.1 fJ at tt (nominal) and sped it (10 mV at ss_cold in 340 ps, one-off run), but the
+  sigma rose from 7.31 to 10.05 mV on 240 samples (7.86 on the first 30), under 10.8 mV by too
+  little; two of the 240 misread the read trial's 46 mV. Fix: 1.25 um latch nfets with the 3.0 um
+  pair (below).
+- **Where it stands, final sizes** (1.25 um latch nfets, 3.0 x 0.25 um pair): sigma 9.00 mV on 240
+  samples at tt, 6.91 mV on the first 30 (`signoff sim signoff/nutick.toml sa_offset --corner tt
+  --samples 240 -j 3 --out build/signoff/sa_spread_c`, 2026-12-26 19:12-19:26 UTC, schematic), no
+  sample misreading the read trial. Nominal (`--samples 0`, 19:27 UTC): 10 mV in 229 ps at tt, 342
+  at ss_cold, 186 at ff_hot, 281 at sf_hot; 111.2 fJ a decision at tt and 3.64 fF on SAE; a
+  bitline pin 5.96 fF. The planted weak copy had to move to 0.57 um (0.52 um gave +83.2 mV on
+  these sizes): +69.1 mV at tt. The entries above with 7.31 mV stand for the 1.5 um / 4.0 um sizes.
+
+## The SAE latch and the replica wordline's cut
+
+Runs: replica_codes at tt on the schematic (`signoff sim signoff/replica.toml replica_codes --corner
+tt --schematic`) or on the drawn column's extraction where said, 2026-12-26 from 17:40 UTC. The
+one-stage inverter detector that the latch replaces: code 0 at 339 ps from RDACC on the schematic
+(444 ps drawn), least step 10.9 ps (12.7 drawn), SAE 10-90 % in 199 ps at code 15 (257 drawn), RBL
+down to -241 mV (-211 drawn).
+
+- **A NAND detector, a NAND latch and the 18 um SAE driver as a chain** (drawn, tt): code 0 at
+  495 ps, 403 ps at ff_hot, SAE 10-90 % 86 ps, RBL down to -204 mV; no read energy saved (the whole
+  replica bench's supply at code 4, 5.28 pJ a cycle against 4.71). Causes: the chain's 65-90 ps
+  from RBL's trip to SAE is bitline time, and with the trip set near 0.4 V (a trip near VDD gives a
+  third of the step, the bank's groups reaching RBL through their switches only as the fall goes
+  on) RBL reaches 0 V at code 0 before RWL falls; the a21o_4 that bought back the advance and the
+  RWLEN and RWL pull-downs fighting their drivers cost more than RBL's shorter swing saves. A
+  latch fed back on SAE did not sharpen it (235-250 ps); charge compensation on RBL lifted the dip
+  by 10-30 mV; cutting the replica cells' pull-downs in place of RWL made it -367 mV (the q nodes
+  float). None kept.
+- **A light detector node and two inverters to a sharp SAE** (schematic, tt): a 6 um detector pfet
+  on node X and a 24 um SAE driver gave SAE 10-90 % in 65 ps but code 0 at 430 ps and RBL down to
+  -209 mV (X rose slowly on its 6 um pfet, so the trip came with RBL near 0 V); an 18 um detector
+  pfet with a 2 um nfet, SAE 10-90 % in 59 ps and RBL down to only -57 mV, but code 0 at 417 ps
+  and a least step of 8.6 ps. Cause: two more stages are ~50 ps of bitline time at code 0 (about
+  200 mV of split at tt), more than the replica wordline's advance can take back. Not kept.
+- **SAE pulling RWLEN and RWL down directly** (2 and 4 um nfets on SAE, the latch in place): RBL
+  down to -143 mV on the schematic (-117 with 8 um on RWL), and drawn -112 mV at tt, -122 at
+  ss_cold, -71 at ff_hot (`signoff run -j 2 signoff/replica.toml`, 2026-12-26 19:38-19:47 UTC);
+  but code 0 came at 490 ps drawn against 444: the pull-downs start as SAE leaves 0 V and slow the
+  very fall that times SAE, and RWL carries their drains. Gated from not-DETN instead, they came
+  too late to help (-201 mV, code 0 at 355 ps on the schematic). Fix: removed; the latch alone
+  costs nothing at code 0 (339.2 against 339.1 ps, schematic), and RBL's undershoot stays open
+  (signoff/pending, replica:spec:rbl_min_mv).
+- **The latch alone, drawn, broke the model** (`signoff run -j 2 signoff/replica.toml`, 2026-12-26
+  20:06-20:15 UTC: DRC 0, LVS match, code 0 at 445.2 ps at tt against 444, RBL down to -209 mV):
+  model_fit's detector sweep (benches/model/irbl.sp and det.sp, a DC sweep of RBL) found two
+  crossings of VDD/2, the latch holding whichever state the sweep came from; swept down from VDD
+  with SAE set low, as an access goes, it found one, but at the latch's snap rather than the
+  detector's own threshold, and the model then missed the transistors by 18 % at code 8 at tt
+  (split_error_ratio 1.198 against 0.916 without the latch, model_fit at tt, 20:39 UTC). Holding
+  the latch open for the sweep needs its inner node DETN by name, which the extraction calls
+  col.DETN. Fix: not kept for now; the one-stage detector is back (netlist and drawing as before),
+  and the latch waits for a model of a latched detector (signoff/pending, replica.sae_latch).
+
+## Read energy with the isolated amplifier
+
+- **6.12 pJ a read at tt**, over the 6 pJ row (march at tt with the 3.0 x 0.25 um input pair and
+  the latched detector, `signoff run signoff/nutick.toml` in the working tree, 2026-12-26 from
+  20:05 UTC, stopped once the figure was in). Cause: once the tail fires, the floating gates BLI
+  and BLBI fall with it by ~1 V (to 0.83-0.92 V at tt in that run) and the bitlines pay their charge
+  back when SAE falls and the isolation reconnects them, ~7 fF on each of 32 gates; the amplifier's
+  own supply adds ~11 fJ a decision over the amplifier it replaces (sa_offset, 19:27 UTC). Fix: the
+  input pair at 2.0 x 0.25 um (gate area 0.50 um^2 against 0.75), and the replica wordline
+  driver's first nfet at 6 um (4.5) for a larger advance, which takes back the code-0 split that
+  the lighter bitline would add (sf_hot gave 88.0 mV against the 90 mV row in that run).
+
+## split_sweep's convergence
+
+- **The default reltol (1e-3) moved the steps by a few mV with the netlist's order** (design review
+  W3): each node is solved to reltol of its voltage, ~1.7 mV on a bitline near VDD, and a split is
+  a difference of two. Two capacitor orders of the extraction (`tools/merge_parallel.py` and its
+  `--reverse`), split_sweep at ss_cold on the previous sense path (2026-12-26 17:34-18:40 UTC):
+  reltol 3e-4 left every split within 6.5 mV and every step within 4.7 mV of the other order (least
+  step 39.58 against 38.78 mV), reltol 1e-4 within 0.89 and 1.16 mV (0.25 mV up to code 8; least
+  step 39.05 against 39.00 mV), at 1239 and 1073 s of CPU against about 400 s at 1e-3. A largest
+  step of 5 ps on top of 1e-4 had run 41 CPU-minutes unfinished when it was stopped. Fix: reltol
+  1e-4 in the bench; split_sweep runs in CI only where its row holds (ss_cold, fs_cold), and the
+  march, which reads the calibration's code-0 reads, holds code 0 at every corner.
+- **CI time: no cheaper march settings found.** The march at tt with a 3 ns largest step took 1501 s
+  of CPU against 1508 s with 1 ns, the same figures; with device bypass 1579 s, the split and
+  energy moved by 0.2 mV and 3.6 fJ (2026-12-26 18:20-19:07 UTC, previous sense path, side by
+  side). Bypass took a quarter off replica_codes (76 against 102 s) with the delays within 0.05 ps,
+  but not off the march. The march keeps its settings.
+
+## The isolated amplifier not kept in this landing
+
+- **The isolated amplifier with its 2.0 x 0.25 um pair, in CI on a clean clone** (2026-12-26 from
+  21:08 UTC, stopped once these were in): the split model missed its bar at ss_cold
+  (split_error_ratio 1.227 against 1.0) and model_fit stopped at fs_cold ("capacitance table:
+  charge does not grow with voltage"; its block benches on the floating-gate amplifier), at tt,
+  ff_hot and sf_hot 0.956, 0.949 and 0.892; its 30-sample offset draw 9.0 mV. With the 3.0 um pair
+  read energy at tt was 6.12 pJ, over the 6 pJ row (above). Cause: the model's block benches and
+  the read energy were not yet made to follow the floating-gate amplifier, and there was no time
+  left in the session to mend them and rerun the corners. Fix: the landing keeps the sense path of
+  the last landing; the isolated amplifier, its offset bench on a floating data column, the weak
+  copy on its isolation pfet, the decision figures of the march and split_sweep, split_sweep at
+  reltol 1e-4 and the replica latch stand in the history before the commit that went back (branch
+  sense-frozen), with every figure above.
