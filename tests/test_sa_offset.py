@@ -53,8 +53,11 @@ def run(text):
     with tempfile.TemporaryDirectory() as tmp:
         path = Path(tmp) / "deck.sp"
         path.write_text(text)
+        # no time-out of its own: these runs take about 2 CPU-minutes but run at a low priority
+        # beside signoff's, where 600 s of wall time ran out in a clean-clone CI (2026-12-26); a run
+        # that hangs still fails, at CI's own limit
         done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                              timeout=600, cwd=tmp)
+                              cwd=tmp)
         return done.stdout + done.stderr
 
 
