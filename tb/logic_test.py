@@ -47,19 +47,14 @@ MARCH = [
     ("march_clean_11", {"CLEAN_FROM": 11},
      {"errors": 0, "first_clean_code": 11, "cal_fail": 0, "code": 15, "march_reads": 32,
       "cal_cycles": 49}),
-    ("march_clean_12_fail", {"CLEAN_FROM": 12},
-     {"errors": 0, "first_clean_code": 12, "cal_fail": 1, "code": 15, "march_reads": 32,
-      "cal_cycles": 53}),
-    ("march_clean_13_fail", {"CLEAN_FROM": 13},
-     {"errors": 0, "first_clean_code": 13, "cal_fail": 1, "code": 15, "march_reads": 32,
-      "cal_cycles": 57}),
-    ("march_clean_14_fail", {"CLEAN_FROM": 14},
-     {"errors": 0, "first_clean_code": 14, "cal_fail": 1, "code": 15, "march_reads": 32,
-      "cal_cycles": 61}),
-    # code 15, the last: its decision is the last slot (F(65)), as with no clean code
-    ("march_clean_15_fail", {"CLEAN_FROM": 15},
-     {"errors": 0, "first_clean_code": 15, "cal_fail": 1, "code": 15, "march_reads": 32,
-      "cal_cycles": 65}),
+] + [
+    # first clean 12 to 15: the guard would pass code 15, so CAL_FAIL with CODE 15 and FIRST_CLEAN
+    # right; code 15's decision is the last slot (F(65)), as with no clean code
+    (f"march_clean_{k}_fail", {"CLEAN_FROM": k},
+     {"errors": 0, "first_clean_code": k, "cal_fail": 1, "code": 15, "march_reads": 32,
+      "cal_cycles": 5 + 4 * k})
+    for k in (12, 13, 14, 15)
+] + [
     ("march_never_clean", {"CLEAN_FROM": 16},
      {"errors": 32, "first_clean_code": 16, "cal_fail": 1, "code": 15, "march_reads": 32,
       "cal_cycles": 65}),
