@@ -424,6 +424,10 @@ sa-offset-spread`, the rest one-off runs.
 
 ## The isolated sense amplifier (inputs frozen at SAE)
 
+Not in the landed cell (see "The isolated amplifier not kept in this landing" below): the open
+items this section names (sa.resolve_ss_cold, sa.energy, sa.cin_bl) stood in signoff/pending while
+the amplifier was in the macro, and now stand under sense.decision_frozen.
+
 nutick_sa with an isolation pfet in each input (gate SAE) and its tail and reset fired from SAE
 through two inverters (SAED), on the reworked sa_offset bench (a floating data column as in the
 core: 16 cells with their wordlines low, the column I/O, the 7.36 fF wire; the difference set
