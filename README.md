@@ -66,7 +66,7 @@ a row met on the schematic while any block it simulates is not drawn.
 |---|---|---|---|---|---|
 | access_ns | 2.495 ns | <= 5 ns | +2.505 | ss_cold | met, extracted replica column |
 | split_mv | 209.3 mV | >= 100 mV | +109.3 | fs_cold | met, extracted replica column |
-| sa_offset_sigma_mv | 9.87 mV | <= 12 mV | +2.13 | tt, sigma of 30 samples | met on the schematic (the row's draw; 12.02 mV on 240 samples, below) |
+| sa_offset_sigma_mv | 12.02 mV | <= 12 mV | -0.02 | tt, sigma of 240 samples | not met: 12.02 mV on 240 samples (9.87 mV on the row's draw of 30) |
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column |
 | read_energy_pj | 5.921 pJ | <= 6 pJ | +0.0785 | tt | met, extracted replica column |
