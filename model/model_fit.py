@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """model_fit: the split model's parameters from block benches, and the model against the
-transistors of a sense-path slice, at the corner that signoff gives.
+transistors of the whole macro, at the corner that signoff gives.
 
     python3 model/model_fit.py            (the command of the model_fit bench in signoff/nutick.toml)
 
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER;
-writes the decks of benches/model/ into SIGNOFF_DIR with the header, the listed cells and the kit
-cells that the decks add, and runs each in ngspice (one thread, one deck at a time):
+writes the decks of benches/model/ into SIGNOFF_DIR with the header and the listed cells (among
+them every kit cell that the decks use, each from its layout's extraction; a kit cell missing from
+the netlist fails the run), and runs each in ngspice (one thread, one deck at a time):
 
   icell     I_cell(V_BL, V_WL) of a bitcell holding 0 (DC)
   icell_mm  the read current of 32 bitcells with device mismatch (DC): its sigma
@@ -21,9 +22,11 @@ cells that the decks add, and runs each in ngspice (one thread, one deck at a ti
             replica column's netlist
   cstage    C(V) of each stage's node, SAE with its 16 sense amplifiers
   cmiller   the input-to-output coupling C_m of each stage
-  slice     the sense path at codes 0, 8, 15 (transistors): t0, the wordline edges, the splits
+  core      the whole macro (nutick_core, its control with it) read from a CLK rise at codes 0, 8,
+            15 (transistors): t0, the wordline edges, every column's split
   kick      the sense amplifier's kickback into BL and BLB by SAE's 50 % rise, against BL's level,
-            on the slice's SAE edge at codes 0, 8, 15
+            on the replica column's SAE edge at codes 0, 8, 15; a zero-input amplifier's
+            integration time
   sa_noise  the sense amplifier's input-referred noise density (.noise), an estimate
 
 then evaluates the model (model/nutick_model.py) and prints `name = number`:
@@ -32,10 +35,10 @@ then evaluates the model (model/nutick_model.py) and prints `name = number`:
                            transistors, 10 mV): the specification's row on the model
   worst_code               the code that sets it
   model_split_codeC_mv     the model's split at code C = 0, 8, 15 [mV]
-  tran_split_codeC_mv      the slice's split at code C (transistors) [mV]
-  t0_ps                    slice, code 0: WL 50 % rise to SAE 50 % rise [ps]
-  wl_rise_ps, rwl_advance_ps  slice: WL's 10-90 % rise; how far RWL's 50 % comes before WL's [ps]
-  t_int_ps                 slice: SAE 50 % to a zero-input amplifier's SN at 3/4 VDD [ps]
+  tran_split_codeC_mv      the whole macro's split at code C, least column (transistors) [mV]
+  t0_ps                    core, code 0: WL 50 % rise to SAE 50 % rise [ps]
+  wl_rise_ps, rwl_advance_ps  core: WL's 10-90 % rise; how far RWL's 50 % comes before WL's [ps]
+  t_int_ps                 kick: SAE 50 % to a zero-input amplifier's SN at 3/4 VDD [ps]
   c_bl_ff, c_rbl0_ff, c_lsb_ff   line capacitances over the swing VDD to VDD - 0.3 V [fF]
   c_sae_ff, c_m_sae_ff     the SAE net over its whole swing; the last stage's coupling [fF]
   c_wb_ff, c_wbb_ff        the read cell's wordline coupling into BL and into BLB over WL's
@@ -52,7 +55,7 @@ then evaluates the model (model/nutick_model.py) and prints `name = number`:
   first_clean_model        first clean code without mismatch (model)
   first_clean_mm_model     first clean code on a -3 sigma cell with the worst of 16 offsets (model)
   split_cal_mm_mv          split on that cell at its calibrated code, less the worst offset [mV]
-and writes model_fit.json (the model's split at every code, the slice's, and the figures, for
+and writes model_fit.json (the model's split at every code, the whole macro's, and the figures, for
 model/plot_split.py) in SIGNOFF_DIR.
 
 Any ngspice error, a missing measure or output, or a figure that can not be computed ends the run
@@ -75,13 +78,20 @@ import nutick_model as nm  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
 CELLS = ROOT / "cells"
-KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1",
-             "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__inv_16",
-             "sky130_fd_sc_hd__a21o_1")
-SLICE_CODES = (0, 8, 15)
+# The kit cells that the decks use: each must be in signoff's netlist, simulated from the extraction
+# of the kit's own layout (a [[cell]] entry with parasitics = "c" in signoff/nutick.toml), never
+# from the kit's plain netlist. nutick_ctrl's cells, and the buffers that drive the decks' inputs.
+KIT_CELLS = tuple(f"sky130_fd_sc_hd__{c}" for c in (
+    "a21o_1", "and2_1", "and3_1", "buf_2", "buf_8", "clkbuf_2", "clkbuf_4", "clkdlybuf4s25_1",
+    "clkdlybuf4s50_1", "dfxtp_1", "dlclkp_4", "inv_1", "or2_4"))
+CORE_CODES = (0, 8, 15)
+CORE_LEVELS = ("nutick_array", "nutick_ctrl", "nutick_core")   # not listed blocks: model_fit includes them
+CORE_ROW_DATA = (0x5555, 0xAAAA)   # the core deck's array: even rows, odd rows
+CORE_READ_DATA = 0x5555            # row 0, the row that the core deck reads
+COLUMNS = 16
 GROUP_CODES = (1, 2, 4, 8)
 MM_CELLS = 32                 # bitcells in the mismatch bench
-KICK_LEVELS = 5               # levels of BL in the kickback bench (VDD down to 0) a slice code
+KICK_LEVELS = 5               # levels of BL in the kickback bench (VDD down to 0) a code
 SWING_C = 0.3                 # the swing over which a printed capacitance is averaged [V]
 
 # The sense amplifier's input offset sigma, typed in with the run that made it (transistors; no
@@ -141,18 +151,47 @@ def wire_load(path, net, required=True):
     return spice_number(found[0])
 
 
-def kit_cells(netlist_text, kit_text, names=KIT_CELLS):
-    """The kit's subcircuits that the decks use and the listed cells' netlist does not define."""
+def require_kit_cells(netlist_text, names=KIT_CELLS):
+    """Fails unless the listed cells' netlist defines every kit cell that the decks use."""
     have = {n.lower() for n in re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+    missing = [n for n in names if n.lower() not in have]
+    if missing:
+        raise FitError("not in the listed cells' netlist (each kit cell is simulated from its "
+                       "layout's extraction): " + ", ".join(missing))
+
+
+def core_subckts(texts):
+    """The levels above the listed blocks (nutick_array, nutick_ctrl, nutick_core: {name: file
+    text}) for the core deck, with nutick_core's .include lines dropped (signoff's netlist defines
+    the blocks that they name)."""
     out = []
-    for name in names:
-        if name.lower() in have:
-            continue
-        m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", kit_text, re.M | re.S | re.I)
-        if not m:
-            raise FitError(f"the kit has no {name}")
-        out.append(m.group(0))
+    for name, text in texts.items():
+        if not re.search(rf"^\.subckt\s+{name}\s", text, re.M | re.I):
+            raise FitError(f"no {name} subcircuit")
+        out += [ln for ln in text.splitlines() if not ln.lower().startswith(".include")]
     return "\n".join(out) + "\n"
+
+
+def core_ic(vdd, rows=16, columns=COLUMNS, data=CORE_ROW_DATA):
+    """.ic continuation lines for the core's array: row r holds data[r % 2]; a bit of 1 is Q high
+    (BL stays up, BLB falls)."""
+    out = []
+    for r in range(rows):
+        for c in range(columns):
+            bit = (data[r % 2] >> c) & 1
+            q, qb = (f"{{vdd}}", "0") if bit else ("0", f"{{vdd}}")
+            out.append(f"+ v(xdut.xarray.xr{r}c{c}.q)={q} v(xdut.xarray.xr{r}c{c}.qb)={qb}")
+    return "\n".join(out)
+
+
+def core_column_lines(vdd_50, columns=COLUMNS):
+    """The core deck's saves, measures and echo fields for each column's BL and BLB at SAE's 50 %
+    rise."""
+    saves = " ".join(f"v(xdut.bl{c}) v(xdut.blb{c})" for c in range(columns))
+    meas = "\n".join(f"  meas tran {n}{c} find v(xdut.{n}{c}) when v(xdut.sae)={vdd_50} rise=1"
+                     for c in range(columns) for n in ("bl", "blb"))
+    echo = " ".join(f"{n}{c} $&{n}{c}" for c in range(columns) for n in ("bl", "blb"))
+    return saves, meas, echo
 
 
 def stage_nodes(netlist_text, cell="nutick_replica", start="RBL", end="SAE", most=8):
@@ -303,55 +342,75 @@ def read_wrdata(path, columns):
     return out
 
 
-EDGE_LEVELS = (10, 30, 50, 70, 90, 97)          # % of VDD, the wordline crossings the slice prints
-RESULT_KEYS = tuple(f"{n}{l}" for n in ("wl", "rwl") for l in EDGE_LEVELS) + \
-    ("tsae", "vbl", "vblb", "tint")
+EDGE_LEVELS = (10, 30, 50, 70, 90, 97)          # % of VDD, the wordline crossings the core prints
+RESULT_KEYS = tuple(f"{n}{l}" for n in ("wl", "rwl") for l in EDGE_LEVELS) + ("tsae",) + \
+    tuple(f"{n}{c}" for c in range(COLUMNS) for n in ("bl", "blb"))
 
 
-def parse_slice(log, codes=SLICE_CODES):
-    """The slice's RESULT lines: {code: {key: value}}; each code once, every key in its place and
-    a finite number, the edges in order."""
+def parse_core(log, codes=CORE_CODES):
+    """The core deck's RESULT lines: {code: {key: value}}; each code once, every key in its place
+    and a finite number, the edges in order, SAE after WL."""
     out = {}
     for line in log.splitlines():
         if not line.startswith("RESULT"):
             continue
         f = line.split()
         if len(f) != 3 + 2 * len(RESULT_KEYS) or f[1] != "code":
-            raise FitError(f"slice: garbled line {line!r}")
+            raise FitError(f"core: garbled line {line[:80]!r}")
         try:
             code = int(f[2])
         except ValueError:
-            raise FitError(f"slice: code {f[2]!r}")
+            raise FitError(f"core: code {f[2]!r}")
         vals = {}
         for k, want in enumerate(RESULT_KEYS):
             key, text = f[3 + 2 * k], f[4 + 2 * k]
             if key != want:
-                raise FitError(f"slice: {key} in place of {want}")
+                raise FitError(f"core: {key} in place of {want}")
             try:
                 vals[key] = float(text)
             except ValueError:
-                raise FitError(f"slice: {key} at code {code} is {text!r}")
+                raise FitError(f"core: {key} at code {code} is {text!r}")
             if not math.isfinite(vals[key]):
-                raise FitError(f"slice: {key} at code {code} is not finite")
+                raise FitError(f"core: {key} at code {code} is not finite")
         if code in out:
-            raise FitError(f"slice: code {code} twice")
+            raise FitError(f"core: code {code} twice")
         out[code] = vals
     missing = [c for c in codes if c not in out]
     if missing:
-        raise FitError(f"slice: no result at codes {missing}")
+        raise FitError(f"core: no result at codes {missing}")
     for c in codes:
         r = out[c]
         for n in ("wl", "rwl"):
             t = [r[f"{n}{l}"] for l in EDGE_LEVELS]
             if any(b <= a for a, b in zip(t, t[1:])):
-                raise FitError(f"slice: {n} crossings out of order at code {c}")
-        if not (r["tsae"] > r["wl50"] and r["tint"] > r["tsae"]):
-            raise FitError(f"slice: SAE before WL, or SN before SAE, at code {c}")
+                raise FitError(f"core: {n} crossings out of order at code {c}")
+        if not r["tsae"] > r["wl50"]:
+            raise FitError(f"core: SAE before WL at code {c}")
     return out
 
 
+def least_split(result, data=CORE_READ_DATA, columns=COLUMNS):
+    """The least column's split in a core result [V]: (V(BL) - V(BLB)) x (+1 where the word's bit
+    is 1, else -1), the smallest over the columns, as split_sweep takes it; a column read the
+    wrong way gives a negative split."""
+    return min((result[f"bl{c}"] - result[f"blb{c}"]) * (1 if (data >> c) & 1 else -1)
+               for c in range(columns))
+
+
+def crossing(t, v, level, edge):
+    """The first time at which v crosses level on the given edge ("rise" or "fall"), linearly
+    interpolated; fails when it never does."""
+    t, v = np.asarray(t), np.asarray(v)
+    above = v >= level
+    idx = np.nonzero(~above[:-1] & above[1:] if edge == "rise" else above[:-1] & ~above[1:])[0]
+    if idx.size == 0:
+        raise FitError(f"no {edge} through {level:.4g} V")
+    k = idx[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
 def edges(result, vdd):
-    """WL0's and RWL's rises from a slice result, in time from WL0's 50 % crossing."""
+    """WL0's and RWL's rises from a core result, in time from WL0's 50 % crossing."""
     t_ref = result["wl50"]
     levels = [vdd * l / 100 for l in EDGE_LEVELS]
     return tuple(nm.Edge([result[f"{n}{l}"] - t_ref for l in EDGE_LEVELS], levels, vdd)
@@ -429,13 +488,17 @@ def coupling_table(t, v, i, marks, v_dc, i_dc):
     return charge_table(t, v, -(i - np.interp(v, v_dc, i_dc)), marks, leak=False)
 
 
-def kick_runs(levels, tstop):
-    """The kickback bench's control lines: one transient a code and level of BL, to just past
-    that code's SAE rise (tstop by code), written to kick_C_K.txt."""
-    return "\n".join(f"alterparam code={c}\nalterparam vkbl={v:.6g}\nreset\n"
-                     f"tran 2p {tstop[c]:.6g} 0.5n 5p\n"
-                     f"wrdata kick_{c}_{k}.txt v(sae) i(VKB) i(VKBB)"
-                     for c in sorted(tstop) for k, v in enumerate(levels))
+def kick_runs(levels, codes, tstop, vdd):
+    """The kickback bench's control lines: one transient a code and level of BL, written to
+    kick_C_K.txt, each stopped at its first point with SAE past 90 % of VDD and the zero-input
+    amplifier 1's SN below 3/4 VDD (both at once; tstop where they never meet): every charge and
+    crossing that model_fit reads comes before it."""
+    return "\n".join(f"alterparam code={c}\nalterparam vkbl={v:.6g}\nreset\ndelete all\n"
+                     f"save v(sae) i(VKB) i(VKBB) v(xsa1.sn)\n"
+                     f"stop when v(sae) > {0.9 * vdd:.6g} when v(xsa1.sn) < {0.75 * vdd:.6g}\n"
+                     f"tran 2p {tstop} 0.5n 5p\n"
+                     f"wrdata kick_{c}_{k}.txt v(sae) i(VKB) i(VKBB) v(xsa1.sn)"
+                     for c in codes for k, v in enumerate(levels))
 
 
 def kick_charge(t, sae, i_bl, i_blb, vdd):
@@ -492,11 +555,9 @@ def run(env):
     if SA_OFFSET_SIGMA_MV is None:
         raise FitError("no recorded sense-amplifier offset sigma")
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
-    kit_path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not kit_path.is_file():
-        raise FitError(f"no kit cells at {kit_path}")
-    (work / "kit.spice").write_text(kit_cells(netlist_text, kit_path.read_text()))
+    require_kit_cells(netlist_text)
+    (work / "core.spice").write_text(core_subckts(
+        {n: (CELLS / f"{n}.spice").read_text() for n in CORE_LEVELS}))
 
     c_bl_wire = wire_load(CELLS / "nutick_array.spice", "BL0")
     c_sae_wire = wire_load(CELLS / "nutick_core.spice", "SAE")
@@ -607,7 +668,7 @@ def run(env):
             inst += [f"Xsa{j}_{c} vdd 0 vdd vdd sae_{x} q{j}_{c} nutick_sa\nCq{j}_{c} q{j}_{c} 0 10f"
                      for c in range(16)]
         vecs.append(f"i(VP{j})")
-    run_ngspice(deck("cstage", KIT="kit.spice", C_SAE_WIRE=f"{c_sae_wire:.6g}", STAIRS=pwl,
+    run_ngspice(deck("cstage", C_SAE_WIRE=f"{c_sae_wire:.6g}", STAIRS=pwl,
                      TSTOP=f"{t_end + 0.05e-9:.6g}", INSTANCES="\n".join(inst),
                      VECTORS=" ".join(vecs)), work, "cstage")
     d = read_wrdata(work / "cstage.txt", [v.lower() for v in vecs])
@@ -631,38 +692,42 @@ def run(env):
                           stages=[nm.Stage(stage_i[j], c_stage[j], cm[j]) for j in range(n_st)],
                           joins=joins)
 
-    # the sense-path slice (transistors), to 3 ns: SAE's rise and the integration's end come by
-    # 2.01 ns at the slowest corner (ss_cold, code 15: tsae 1.82 ns, tint 2.01 ns in this slice on
-    # the extracted column, 2026-12-26; 2.04 ns on the schematic replica, where a one-off run to
-    # 4 ns gave the same figures to every printed digit), and a measure not reached fails.
-    # Each code's run stops once every crossing it measures is behind it (the deck says how).
-    log = run_ngspice(deck("slice", KIT="kit.spice", C_BL_WIRE=f"{c_bl_wire:.6g}",
-                           C_WL_WIRE=f"{c_wl_wire:.6g}", C_SAE_WIRE=f"{c_sae_wire:.6g}",
-                           TSTOP="3n", VDD_75=f"{0.75 * vdd:.6g}",
+    # the whole macro read at codes 0, 8 and 15 (transistors), to 6 ns at most: the access opens
+    # about 1.4 ns after the CLK rise at 1 ns at the slowest corner, SAE comes within about 1.1 ns
+    # of WL at code 15 and cuts WL within 0.6 ns more; each code's run stops once every crossing it
+    # measures is behind it (the deck says how), and a measure not reached fails.
+    saves, measures, echo = core_column_lines(f"{vdd / 2:.6g}")
+    log = run_ngspice(deck("core", CORE="core.spice", IC=core_ic(vdd), SAVES=saves,
+                           MEASURES=measures, ECHO=echo, TSTOP="6n",
                            **{f"VDD_{l}": f"{vdd * l / 100:.6g}" for l in EDGE_LEVELS}),
-                      work, "slice")
-    sl = parse_slice(log)
-    s0 = sl[0]
+                      work, "core")
+    core = parse_core(log)
+    s0 = core[0]
 
-    # the sense amplifier's kickback on the slice's SAE edge at each slice code
+    # the sense amplifier's kickback on SAE's edge at each of those codes (the replica column and
+    # its SAE net with 16 amplifiers, driven from buffers), and the zero-input amplifier's
+    # integration time on the code-0 edge; each run to 3 ns at most (it stops once SAE is past 90 %
+    # and the zero-input amplifier's SN is past 3/4 VDD)
     levels = [vdd * k / (KICK_LEVELS - 1) for k in range(KICK_LEVELS - 1, -1, -1)]
-    run_ngspice(deck("kick", KIT="kit.spice", C_WL_WIRE=f"{c_wl_wire:.6g}",
-                     C_SAE_WIRE=f"{c_sae_wire:.6g}",
-                     RUNS=kick_runs(levels, {c: sl[c]["tsae"] + 0.1e-9 for c in SLICE_CODES})),
-                work, "kick")
+    run_ngspice(deck("kick", C_WL_WIRE=f"{c_wl_wire:.6g}", C_SAE_WIRE=f"{c_sae_wire:.6g}",
+                     RUNS=kick_runs(levels, CORE_CODES, "3n", vdd)), work, "kick")
     kick_tables = []
-    for c in SLICE_CODES:
+    for c in CORE_CODES:
         q_kick = []
         for k in range(KICK_LEVELS):
             d = read_wrdata(work / f"kick_{c}_{k}.txt", ["v(sae)", "i(vkb)", "i(vkbb)"])
             q_kick.append(kick_charge(d["scale"], d["v(sae)"], d["i(vkb)"], d["i(vkbb)"], vdd))
         q_kick = np.array(q_kick)[::-1]
         kick_tables.append(nm.Kickback(levels[::-1], q_kick[:, 0], q_kick[:, 1]))
-    kick = nm.CodeKickback(list(SLICE_CODES), kick_tables)
+    kick = nm.CodeKickback(list(CORE_CODES), kick_tables)
+    d = read_wrdata(work / f"kick_{CORE_CODES[0]}_0.txt", ["v(sae)", "v(xsa1.sn)"])
+    t_int = (crossing(d["scale"], d["v(xsa1.sn)"], 0.75 * vdd, "fall")
+             - crossing(d["scale"], d["v(sae)"], vdd / 2, "rise"))
+    if t_int <= 0:
+        raise FitError("kickback: the zero-input amplifier's SN falls before SAE rises")
     t0 = s0["tsae"] - s0["wl50"]
     wl, rwl = edges(s0, vdd)
-    t_int = s0["tint"] - s0["tsae"]
-    tran_mv = {c: 1e3 * (sl[c]["vblb"] - sl[c]["vbl"]) for c in SLICE_CODES}
+    tran_mv = {c: 1e3 * least_split(core[c]) for c in CORE_CODES}
 
     # sense-amplifier noise (estimate)
     run_ngspice(deck("sa_noise"), work, "sa_noise")
@@ -695,8 +760,8 @@ def run(env):
     figures = {
         "split_error_ratio": ratio,
         "worst_code": worst_code,
-        **{f"model_split_code{c}_mv": model_mv[c] for c in SLICE_CODES},
-        **{f"tran_split_code{c}_mv": tran_mv[c] for c in SLICE_CODES},
+        **{f"model_split_code{c}_mv": model_mv[c] for c in CORE_CODES},
+        **{f"tran_split_code{c}_mv": tran_mv[c] for c in CORE_CODES},
         "t0_ps": 1e12 * t0,
         "wl_rise_ps": 1e12 * (s0["wl90"] - s0["wl10"]),
         "rwl_advance_ps": 1e12 * (s0["wl50"] - s0["rwl50"]),
@@ -708,8 +773,8 @@ def run(env):
         "c_m_sae_ff": 1e15 * cm[-1].average(0.0, vdd),
         "c_wb_ff": 1e15 * c_wb.average(0.0, vdd),
         "c_wbb_ff": 1e15 * c_wbb.average(0.0, vdd),
-        **{f"kick_bl_code{c}_fc": 1e15 * kick(c, vdd / 2)[0] for c in SLICE_CODES},
-        **{f"kick_blb_code{c}_fc": 1e15 * kick(c, vdd / 2)[1] for c in SLICE_CODES},
+        **{f"kick_bl_code{c}_fc": 1e15 * kick(c, vdd / 2)[0] for c in CORE_CODES},
+        **{f"kick_blb_code{c}_fc": 1e15 * kick(c, vdd / 2)[1] for c in CORE_CODES},
         "replica_stages": n_st,
         "i_cell_ua": 1e6 * i_cell(vdd, vdd),
         "i_rbl_ua": 1e6 * i_rbl(vdd, vdd),
@@ -732,7 +797,7 @@ def run(env):
             raise FitError(f"{k} is not finite")
     params = {"corner": env["SIGNOFF_CORNER"], "vdd": vdd, "temp": temp,
               "model_mv": [model_mv[c] for c in all_codes],
-              "tran_mv": {str(c): tran_mv[c] for c in SLICE_CODES},
+              "tran_mv": {str(c): tran_mv[c] for c in CORE_CODES},
               "sa_offset_sigma_mv": SA_OFFSET_SIGMA_MV, "sa_offset_run": SA_OFFSET_RUN,
               "figures": figures}
     (work / "model_fit.json").write_text(json.dumps(params, indent=1))

@@ -11,10 +11,10 @@ The model keeps the relation's structure but takes its code-0 term as one measur
 currents and capacitances instead of the linear form, because a data bitline falls to a few hundred
 mV at high codes, where the access device leaves saturation:
 
-  time base      t = 0 at WL's 50 % rise. V_WL(t) and V_RWL(t) are the slice's wordline and replica
-                 wordline as measured at the same corner: their crossings of 10, 30, 50, 70, 90 and
-                 97 % of VDD, linear between (the architecture's "One cycle" has them rise together
-                 from identical drivers; the slice shows how far they do).
+  time base      t = 0 at WL's 50 % rise. V_WL(t) and V_RWL(t) are the whole macro's wordline and replica
+                 wordline as measured at the same corner, code 0: their crossings of 10, 30, 50, 70,
+                 90 and 97 % of VDD, linear between (the architecture's "One cycle" has them rise
+                 together from identical drivers; the macro shows how far they do).
   data bitline   C_BL(V_BL) dV_BL/dt   = -I_cell(V_BL, V_WL(t)) + C_WB(V_WL) dV_WL/dt
                  C_BL(V_BLB) dV_BLB/dt = C_WBB(V_WL) dV_WL/dt,     V_BL(start) = V_BLB(start) = VDD
                  C_WB and C_WBB are the read cell's wordline coupling into BL (the access device's
@@ -28,13 +28,13 @@ mV at high codes, where the access device leaves saturation:
                  t_event(code): V_RBL reaches the detector's DC threshold V_trip
                  (ThresholdReplica, the linear relation's picture). A group that joins RBL with a
                  lag behind its transmission gate, and a detector that slows while RBL stays up
-                 (both seen in the slice at ss_cold), are outside that picture, so the model follows
+                 (both seen on the transistors at ss_cold), are outside that picture, so the model follows
                  the replica column node by node (SenseChain): RBL, each joined group through its
                  switch, and each stage from the detector to SAE, each from its measured I(V), C(V)
                  and input coupling; t_event(code) is SAE's 50 % rise in that chain.
   sense enable   t_SAE(code) = t0 + t_event(code) - t_event(0)
                  t0 is measured from WL's 50 % rise to SAE's 50 % rise at the sense amplifiers in
-                 the sense-path slice at the same corner, code 0; the detector and SAE buffer delay
+                 the whole macro at the same corner, code 0; the detector and SAE buffer delay
                  t_d is inside it, and each code adds replica time only.
                  In the linear case each code adds dt_LSB = dV_RBL C_LSB / (NREP I_cell_rbl).
   kickback       as SAE rises the sense amplifier's tail falls and its input pair pulls charge out of
@@ -466,9 +466,9 @@ class SplitModel:
     i_cell: CurrentTable        # data cell holding 0: I(V_BL, V_WL)
     c_bl: CapTable              # data bitline
     replica: object             # SenseChain, or ThresholdReplica for the linear picture
-    t0: float                   # slice: WL 50 % to SAE 50 % at code 0
-    wl: Edge                    # slice: WL0's rise
-    rwl: Edge                   # slice: RWL's rise
+    t0: float                   # macro: WL 50 % to SAE 50 % at code 0
+    wl: Edge                    # macro: WL0's rise
+    rwl: Edge                   # macro: RWL's rise
     c_wb: CapTable = None       # wordline coupling into BL, cell holding 0 (none if not given)
     c_wbb: CapTable = None      # wordline coupling into BLB, the same cell (none if not given)
     kick: CodeKickback = None   # the sense amplifier's kickback by SAE's 50 % rise (none if not)

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Datasheet figure: bitline split against replica code at each corner, from the split model, with
-the transistor splits of the sense-path slice at codes 0, 8 and 15.
+the whole macro's transistor splits (least column) at codes 0, 8 and 15.
 
     python3 model/plot_split.py RUN/model_fit.json ... [-o docs/split_vs_code.png]
 
 Each model_fit.json is what model/model_fit.py wrote in one corner's run folder (`make split-plot`
 runs the model_fit bench at the five corners and then this script). Lines: the model (16 codes);
-markers: the slice's transistors. Fails on a missing file or a corner given twice.
+markers: the whole macro's transistors. Fails on a missing file or a corner given twice.
 """
 
 import argparse
@@ -58,7 +58,7 @@ def main(argv=None):
     ax.set_ylim(bottom=0)
     ax.set_xticks(range(0, 16, 1))
     ax.grid(True, lw=0.3)
-    ax.set_title("Split against code: model (lines), transistors (circles, sense-path slice);\n"
+    ax.set_title("Split against code: model (lines), transistors (circles, whole macro);\n"
                  "model_fit bench at each corner, extracted replica column", fontsize=8)
     ax.legend(fontsize=7, loc="upper left")
     fig.tight_layout()

@@ -349,42 +349,127 @@ def test_error_ratio_missing_or_nan_fails():
 
 # --- model_fit's measures ----------------------------------------------------------------------------
 
-def test_slice_log_parses():
-    res = mf.parse_slice((CASES / "slice_tt.log").read_text())
+def core_line(code, wl50=1.6e-9, tsae=1.7e-9, bl=None, blb=None):
+    """A RESULT line as the core deck prints it: WL0 and RWL edges 20 ps apart around wl50 (RWL
+    100 ps earlier), SAE at tsae, and each column's lines (default: no split)."""
+    bl = bl or [VDD] * mf.COLUMNS
+    blb = blb or [VDD] * mf.COLUMNS
+    f = ["RESULT", "code", str(code)]
+    for n, t50 in (("wl", wl50), ("rwl", wl50 - 100e-12)):
+        for k, lev in enumerate(mf.EDGE_LEVELS):
+            f += [f"{n}{lev}", f"{t50 + (k - 2) * 20e-12:.6E}"]
+    f += ["tsae", f"{tsae:.6E}"]
+    for c in range(mf.COLUMNS):
+        f += [f"bl{c}", f"{bl[c]:.6g}", f"blb{c}", f"{blb[c]:.6g}"]
+    return " ".join(f)
+
+
+def checkerboard_lines(split, column=None, column_split=None):
+    """Row 0 holds 0x5555: an even column (bit 1) keeps BL up, an odd one keeps BLB up. Every
+    column split by `split`, the one given by `column_split`."""
+    bl, blb = [], []
+    for c in range(mf.COLUMNS):
+        s = column_split if c == column else split
+        lo, hi = VDD - s, VDD
+        bl.append(hi if c % 2 == 0 else lo)
+        blb.append(lo if c % 2 == 0 else hi)
+    return bl, blb
+
+
+def test_core_log_parses():
+    res = mf.parse_core((CASES / "core_tt.log").read_text())
     assert sorted(res) == [0, 8, 15]
     r = res[0]
-    assert 1e12 * (r["tsae"] - r["wl50"]) == pytest.approx(58.77, abs=0.01)
-    assert 1e3 * (r["vblb"] - r["vbl"]) == pytest.approx(296.69, abs=0.01)
+    assert r["tsae"] > r["wl50"] > r["rwl50"]          # RWL ahead of WL, SAE after both
     wl, rwl = mf.edges(r, VDD)
     assert wl(0.0) == pytest.approx(0.9)
-    assert rwl.foot < wl.foot                       # RWL rises before WL in this run
+    assert rwl.foot < wl.foot
+    # the least column's split grows with the code in this run
+    s = [mf.least_split(res[c]) for c in (0, 8, 15)]
+    assert s[0] < s[1] < s[2]
 
 
-def test_slice_log_with_a_code_missing_fails():
-    text = (CASES / "slice_tt.log").read_text()
+def test_core_hand_made_lines_known_answer():
+    text = "\n".join(core_line(c, bl=checkerboard_lines(0.2)[0], blb=checkerboard_lines(0.2)[1])
+                     for c in (0, 8, 15))
+    res = mf.parse_core(text)
+    assert 1e12 * (res[8]["tsae"] - res[8]["wl50"]) == pytest.approx(100.0, abs=1e-3)
+    assert mf.least_split(res[8]) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_least_split_takes_the_least_column_and_the_sign():
+    # one column split less than the others, even and odd in turn: the least is that column's
+    for column in (3, 10):
+        bl, blb = checkerboard_lines(0.3, column, 0.12)
+        r = mf.parse_core("\n".join(core_line(c, bl=bl, blb=blb) for c in (0, 8, 15)))[0]
+        assert mf.least_split(r) == pytest.approx(0.12, abs=1e-9)
+    # a column read the wrong way (BL and BLB swapped) gives a negative split
+    bl, blb = checkerboard_lines(0.3)
+    bl[4], blb[4] = blb[4], bl[4]
+    r = mf.parse_core("\n".join(core_line(c, bl=bl, blb=blb) for c in (0, 8, 15)))[0]
+    assert mf.least_split(r) == pytest.approx(-0.3, abs=1e-9)
+
+
+def test_core_log_with_a_code_missing_fails():
+    text = (CASES / "core_tt.log").read_text()
     lines = [ln for ln in text.splitlines() if not ln.startswith("RESULT code 8 ")]
     with pytest.raises(mf.FitError, match="codes"):
-        mf.parse_slice("\n".join(lines))
+        mf.parse_core("\n".join(lines))
 
 
 @pytest.mark.parametrize("bad", ["nan", "inf", "", "1.2.3"])
-def test_slice_log_with_a_garbled_value_fails(bad):
-    text = (CASES / "slice_tt.log").read_text()
+def test_core_log_with_a_garbled_value_fails(bad):
+    text = (CASES / "core_tt.log").read_text()
     line = next(ln for ln in text.splitlines() if ln.startswith("RESULT code 15 "))
     f = line.split()
-    f[f.index("vbl") + 1] = bad
+    f[f.index("blb7") + 1] = bad
     bad_line = " ".join(x for x in f if x != "")
     with pytest.raises(mf.FitError):
-        mf.parse_slice(text.replace(line, bad_line))
+        mf.parse_core(text.replace(line, bad_line))
 
 
-def test_slice_sae_before_wordline_fails():
-    text = (CASES / "slice_tt.log").read_text()
+def test_core_log_with_a_column_missing_fails():
+    text = (CASES / "core_tt.log").read_text()
     line = next(ln for ln in text.splitlines() if ln.startswith("RESULT code 0 "))
     f = line.split()
-    f[f.index("tsae") + 1] = "1.0E-09"                # before WL's 50 % at 1.185 ns
+    k = f.index("bl15")
+    with pytest.raises(mf.FitError, match="garbled"):
+        mf.parse_core(text.replace(line, " ".join(f[:k] + f[k + 2:])))
+
+
+def test_core_sae_before_wordline_fails():
+    text = "\n".join(core_line(c, tsae=1.5e-9 if c == 8 else 1.7e-9) for c in (0, 8, 15))
+    with pytest.raises(mf.FitError, match="SAE before WL"):
+        mf.parse_core(text)
+
+
+def test_crossing_interpolates_each_edge_and_fails_without_one():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+    assert mf.crossing(t, v, 0.25, "rise") == pytest.approx(0.25)
+    assert mf.crossing(t, v, 0.25, "fall") == pytest.approx(2.75)
     with pytest.raises(mf.FitError):
-        mf.parse_slice(text.replace(line, " ".join(f)))
+        mf.crossing(t, v, 1.5, "rise")
+
+
+def test_core_ic_and_column_lines():
+    ic = mf.core_ic(VDD).splitlines()
+    assert len(ic) == 256
+    # row 0 holds 0x5555: column 0's bit is 1 (Q high), column 1's is 0; row 1 the inverse
+    assert "v(xdut.xarray.xr0c0.q)={vdd} v(xdut.xarray.xr0c0.qb)=0" in ic[0]
+    assert "v(xdut.xarray.xr0c1.q)=0 " in ic[1]
+    assert "v(xdut.xarray.xr1c0.q)=0 " in ic[16]
+    saves, meas, echo = mf.core_column_lines("0.9")
+    assert len(meas.splitlines()) == 2 * mf.COLUMNS
+    assert "v(xdut.blb15)" in saves and "blb15 $&blb15" in echo
+
+
+def test_core_levels_drop_includes_and_need_their_subcircuits():
+    out = mf.core_subckts({"nutick_array": ".subckt nutick_array A\n.ends\n",
+                           "nutick_core": ".include nutick_sa.spice\n.subckt nutick_core B\n.ends\n"})
+    assert ".include" not in out and ".subckt nutick_core B" in out
+    with pytest.raises(mf.FitError, match="nutick_core"):
+        mf.core_subckts({"nutick_core": ".include x.spice\n"})
 
 
 def test_failed_measure_log_fails():
@@ -402,7 +487,7 @@ def test_benign_warning_passes():
 
 def test_operating_point_stepping_that_recovers_passes_and_one_that_does_not_fails():
     head = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-    # the slice at ff_hot (CI of 2026-12-26): true gmin stepping completed the point
+    # model_fit at ff_hot (CI of 2026-12-26): true gmin stepping completed the point
     mf.check_log(head + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
                  "RESULT code 15 tsae 1.26E-09\n", "case")
     # true gmin failed too, source stepping completed
@@ -538,14 +623,11 @@ def test_tokens_and_wire_loads(tmp_path):
         mf.wire_load(p, "SAE")
 
 
-def test_kit_cells_added_once():
-    kit = (".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\nX1 a b c\n.ends\n"
-           ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX2 a b\n.ends\n")
-    out = mf.kit_cells(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n", kit,
-                       names=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"))
-    assert "buf_2" in out and "inv_1" not in out
-    with pytest.raises(mf.FitError):
-        mf.kit_cells("", kit, names=("sky130_fd_sc_hd__buf_8",))
+def test_kit_cells_must_come_from_the_netlist():
+    net = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+    mf.require_kit_cells(net, names=("sky130_fd_sc_hd__inv_1",))
+    with pytest.raises(mf.FitError, match="buf_8"):
+        mf.require_kit_cells(net, names=("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_8"))
 
 
 def test_environment_must_be_complete(tmp_path):

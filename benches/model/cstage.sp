@@ -1,8 +1,8 @@
 model_fit block bench: capacitance of each stage's node from the detector's output to SAE
 * Part of the model_fit bench; model/model_fit.py writes it into the run's folder with @HEADER@,
-* @NETLIST@, @KIT@ (the kit cells that this deck adds), @C_SAE_WIRE@ (the core's estimated SAE
-* wire load, read from cells/nutick_core.spice) and the staircase filled in, and types out one
-* instance a stage and the vectors written.
+* @NETLIST@ (signoff's: the listed blocks, each kit cell from its layout's extraction),
+* @C_SAE_WIRE@ (the core's estimated SAE wire load, read from cells/nutick_core.spice) and the
+* staircase filled in, and types out one instance a stage and the vectors written.
 *
 * Instance Xj of nutick_replica (code 0, replica cells off, precharge off, RBL held at VDD) has
 * stage j's node stepped from VDD down to 0 by the staircase VST through the zero-volt probe VPj,
@@ -13,7 +13,6 @@ model_fit block bench: capacitance of each stage's node from the detector's outp
 * WL (kit inv_1). Written to cstage.txt (time, V(VST), I(VPj) a stage).
 .include @HEADER@
 .include @NETLIST@
-.include @KIT@
 
 Vdd vdd 0 {vdd}
 VPCH pch_n 0 {vdd}

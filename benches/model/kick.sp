@@ -1,11 +1,12 @@
 model_fit block bench: sense-amplifier kickback into its inputs up to SAE's 50 % rise
 * Part of the model_fit bench; model/model_fit.py writes it into the run's folder with @HEADER@,
-* @NETLIST@, @KIT@ and the wire loads filled in as for the slice, and its runs typed out at the
-* end: one transient a code and level of BL (alterparam code and vkbl, reset, tran to just past
-* SAE's rise at that code, wrdata).
+* @NETLIST@ (signoff's: the listed blocks, each kit cell from its layout's extraction) and the wire
+* loads filled in, and its runs typed out at the end: one transient a code and level of BL
+* (alterparam code and vkbl, reset, tran until SAE is past 90 % of VDD, wrdata).
 *
-* The sense-path slice without its data column: the row decoder, the replica column and its SAE
-* net with 16 sense amplifiers, so SAE rises with the slice's own edge at each code (0, 8, 15).
+* The read path from the access enable: WLEN through an a21o as in nutick_ctrl, the row decoder,
+* the replica column and its SAE net with 16 sense amplifiers, so that SAE rises with the replica
+* column's own edge at each code (0, 8, 15).
 * Amplifier 0's inputs are held by DC sources, BLB by VKBB at VDD and BL by VKB at each level in
 * turn. When SAE rises the amplifier's tail falls and its input pair pulls charge out of both
 * inputs through gate-source and gate-drain capacitance: the kickback. model/model_fit.py
@@ -13,10 +14,10 @@ model_fit block bench: sense-amplifier kickback into its inputs up to SAE's 50 %
 * the kickback takes from BL by then, and Q_KB(V_BL), the charge it takes from BLB (the pair shares
 * one tail, so BLB's share grows as BL falls). SAE rises more slowly at a higher code, so the tail
 * has fallen further by its 50 % rise. Written to kick_C_K.txt, C the code and K the level's place
-* in the runs (time, V(SAE), I(VKB), I(VKBB)).
+* in the runs (time, V(SAE), I(VKB), I(VKBB), and V(SN) of amplifier 1, whose inputs are both at
+* VDD: the zero-input amplifier whose integration time model_fit takes from the code-0 run).
 .include @HEADER@
 .include @NETLIST@
-.include @KIT@
 .param code=0 vkbl={vdd}
 
 Vdd vdd 0 {vdd}
@@ -128,7 +129,6 @@ Cq15 q15 vss 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(sae) i(VKB) i(VKBB)
 @RUNS@
 .endc
 .end
