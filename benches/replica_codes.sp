@@ -6,8 +6,8 @@ Nutick replica_codes: the replica column alone, driven as in the macro, one read
 * The replica column as nutick_core wires it, with what drives and loads it there:
 * - RWL from nutick_rwldrv, the row decoder's replica wordline driver (its wordline driver on
 *   RWLEN, with RWLEN's input match), as nutick_rowdec has it;
-* - the code through kit latches (dlxtn_1) that are open while PCH_N is low, as nutick_ctrl's RC
-*   latches, each fed by a buf_2; PCH_N from a buf_8 and RDACC from a buf_2, as kit gates;
+* - the code through kit latches (dlxtn_1), open while PCH_N is low as nutick_ctrl's RC latches
+*   are, each fed by a buf_2; PCH_N from a buf_8 and RDACC from a buf_2, as kit gates;
 * - SAE loaded by the sixteen sense amplifiers (inputs at VDD, as precharged columns; 10 fF on each
 *   Q), the SAE wire (10 fF, nutick_core's estimate) and nutick_ctrl's inverter and a21o on SAE.
 * Sixteen read cycles of 10 ns (100 MHz), cycle j at replica code j: PCH_N goes high (precharge

@@ -10,19 +10,18 @@
 * stack gets half.
 .subckt nutick_colio VDD VSS BL BLB PCH_N WEN DIN
 
-* Precharge. W sets the recovery of a fully discharged bitline at ss_cold (1.62 V, -40 C). Sized
-* first for 25 fF: with the equaliser, 1.0 um brought it within 10 mV of its partner ~0.45 ns after
-* PCH_N falls and 0.64 um would take 0.8 ns, still well inside the 2 ns target; the drawn replica's
-* bitline estimate gives ~16 fF (model_fit's C_BL), so 0.64 um, which takes ~37 % off the gate
-* load that PCH_N charges across 16 columns every cycle (read energy). It adds ~0.4 fF of drain to
-* the bitline. Minimum L.
-XMPB  BL  PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMPBB BLB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* Precharge. W sets the recovery of a fully discharged bitline at ss_cold (1.62 V, -40 C), where
+* PCH_N falls ~2.1 ns after the CLK fall and leaves ~2.9 ns of the low phase. With the equaliser,
+* 1.0 um brought a 25 fF line within 10 mV of its partner ~0.45 ns after PCH_N fell; the line is
+* ~16 fF (model_fit's C_BL), and 0.5 um keeps the gate load that PCH_N charges across 16 columns
+* every cycle small (read energy). It adds ~0.3 fF of drain to the bitline. Minimum L.
+XMPB  BL  PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPBB BLB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Equaliser. Shares charge between the two lines first, so the residual difference decays with the
-* equaliser in parallel with both precharge devices; 0.5 um (0.84 before the drawn replica), scaled
-* with the precharge devices. Its recovery was not run on its own at this size; the march reads
-* clean after every precharge at all five corners (CI run of 2026-12-26 from 07:59 UTC).
-XMPEQ BL  PCH_N BLB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* equaliser in parallel with both precharge devices; the minimum width, scaled with the precharge
+* devices; the march at all five corners reads clean after every precharge (rows march_errors and
+* q_bad_reads).
+XMPEQ BL  PCH_N BLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Write driver: two NMOS stacks, WEN device on the bitline side so that with WEN low the bitline
 * sees one off drain (~0.5 fF). 1.26 um each pulls 25 fF below 0.2 V in about 0.2 ns at fs_cold

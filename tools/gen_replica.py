@@ -35,7 +35,7 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 * RBL is a full {NCELLS}-cell bitline: NREP = {NREP} replica cells, each the read path of a data cell
 * holding 0 (access device on RWL, pull-down with its gate at VDD), {NCELLS - NREP} cells held off. RWL carries a
 * wordline's load (32 access gates) and comes from nutick_rwldrv, which rises ahead of the
-* selected WL by the enable inverter, the NOR3 and its own stronger stages: the advance
+* selected WL by the enabled predecoder, the row's NOR2 and its own stronger stages: the advance
 * takes away the detector's and the SAE wire's delay, a logic delay that no replica load can
 * track. When RBL is a threshold below VDD the detector (one inverter, which is the SAE driver)
 * raises SAE, which also cuts RWL through RWLEN (the a21o below). RBL, and with it SAE, stay put
@@ -56,17 +56,12 @@ HEADER = f"""* nutick_replica: replica column, 4-bit load bank, detector and sen
 * Tracking (architecture, the tracking relation): split(code) = dV_RBL (C_RBL0 + code C_LSB) /
 * (NREP C_BL) + (I_cell / C_BL) (t_d - t_adv). Code 0 is set by NREP against C_RBL0 (16 access
 * drains, the {SW_W:g} um gates' RBL junctions of 15 slices, the detector's gate and RBL's drawn wire)
-* with the advance in place. History, split_sweep: on the schematic with 6 fF of estimated wire,
-* 12 cells and 44 devices a unit gave code 0 at 79 mV at ff_hot and a least step of 39-42 mV at
-* ss_cold and fs_cold. Drawn, RBL carries ~33 fF of extracted wire (about 17 fF of it coupling to
-* the bank's own nodes) and RWL ~20 fF: code 0 came at 494 mV at tt. 16 replica cells and a stronger
-* first stage in nutick_rwldrv (a larger advance), with the data bitlines' wire from the drawn run (7.2 fF),
-* 44 devices a unit and the amplifiers' lighter tails, bring code 0 to 63 mV at ff_hot and the least
-* step to 28 mV at fs_cold and 34 to 40 mV at ss_cold (split_sweep on the extraction in the CI runs
-* of 2026-12-26 from 06:36, 07:22 and 07:59 UTC, which differ at ss_cold; docs/failures.md).
-* The gate scales with the unit: with 24 devices a unit and 8 replica cells, a 0.42 um gate gave
-* steps of 38-53 mV at tt (codes 0 to 4), a 0.84 um gate 72-84 mV (same slice): the narrow gate
-* let its group node lag RBL, so the group's load joined late.
+* with the advance in place. Drawn, RBL carries ~33 fF of extracted wire (about 17 fF of it coupling
+* to the bank's own nodes) and RWL ~20 fF; with 16 replica cells, 44 devices a unit and the
+* replica wordline driver's advance, split_sweep on the extraction puts code 0 at 38.7 to 84.9 mV
+* over the corners and the least step at 39.8 mV at ss_cold and 26.0 mV at fs_cold (make test,
+* 2026-12-27); the history of these sizes is in docs/failures.md. The transmission gate scales with
+* the unit, so that a group's node follows RBL and its load joins from the top of the swing.
 .subckt nutick_replica VDD VSS PCH_N RDACC RWL RCR0 RCR1 RCR2 RCR3 RWLEN SAE
 """
 
@@ -105,7 +100,7 @@ def slice_lines(n, g, rbl, rct, rcn):
 
 def main():
     out = [HEADER]
-    out.append("* RBL precharge, 1 um: RBL holds ~170 fF at code 4 (a data bitline ~25 fF, on a 0.64 um")
+    out.append("* RBL precharge, 1 um: RBL holds ~170 fF at code 4 (a data bitline ~16 fF, on a 0.5 um")
     out.append("* device); sized to bring it back to VDD within the low phase")
     out.append(f"XPRE RBL PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 {areas(1)}")
     out.append("")
