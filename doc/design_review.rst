@@ -13,8 +13,9 @@ and the CI time, have no row yet), each read and summarised in the project's own
 Status is **met** or **open**; an open row names the work still pending. Runs named here are
 signoff benches (``signoff sim signoff/nutick.toml BENCH --corner C``, or the whole ``signoff run``
 of CI). CI run D is a clean clone of commit 46265c6, 2026-12-26 from 10:26 UTC, on the drawn
-replica column's extraction; other runs are as recorded, on the schematic replica where they came
-before the drawing.
+replica column's extraction with the kit cells' plain netlists; run F is ``make test`` on the
+landing of 2026-12-27, from 10:43 UTC, with every kit cell from its layout's extraction; other runs
+are as recorded, on the schematic replica where they came before the drawing.
 
 Where to look
 =============
@@ -253,12 +254,13 @@ Review of the first whole macro (V)
        its reads go wrong (tests/cases/weak_column_code0.patch, one recorded run); to come with
        W1 and X1: weak_column with a ~70 mV planted offset at tt and ss_cold
      - **open** until the sense decision is frozen at SAE and a ~70 mV column moves the
-       calibration (W1, X1). Code 0 at most 62.1 mV (tt), 37.9 (ss_cold), 62.9 (ff_hot), 82.4
-       (sf_hot), 41.7 (fs_cold), largest column (CI run D); weak_column at tt with +448.3 mV
-       first clean 1, code 5, errors 0 (same run), but +268.3 mV reads clean at code 0; with the
-       code held at 0 the weak column's four 1s read wrong (errors 4, cal_fail 1; extraction,
-       2026-12-26). With every wire 15 % heavier at fast and hot, code 0 comes at 90.9 mV (``make
-       crossings``; signoff/pending)
+       calibration (W1, X1). Code 0 at most 64.9 mV (tt), 52.6 (ss_cold), 78.2 (ff_hot), 84.9
+       (sf_hot), 38.7 (fs_cold), largest column (run F, make test 2026-12-27); weak_column at tt
+       with +448.3 mV first clean 1, code 5, errors 0 (same run). With the kit cells' layout
+       parasitics code 0 had fallen to -5 to 13 mV (steps 8 mV); the enable moved into the
+       predecoder and a leaner control restored it (Design failures). +268.3 mV read clean at
+       code 0, and with every wire 15 % heavier at fast and hot code 0 came at 90.9 mV, both on
+       the design before (signoff/pending)
    * - V2
      - the model is checked only far from the limit
      - at codes 0, 8 and 15 the split was 490-1000 mV, so the 15 % bar (75-150 mV) was wider than
@@ -504,6 +506,6 @@ Review of the sense-edge revision (X)
        (never under -50 mV); 5.4 pJ at tt with the offset at <= 10.8 mV. Not built
      - to come: read_energy_pj <= 5.4 pJ at tt at the calibrated code; energy_split at codes 4
        and 15
-     - **open**: 5.921 pJ a read at tt (CI run D); energy_split at tt: 5.892 pJ at code 4
-       (extracted, 2026-12-26 from 09:04 UTC) and 6.691 pJ at code 15 (recorded with the review of
-       the drawn replica column); neither under its line
+     - **open**: 5.914 pJ a read at tt (run F, every kit cell from its layout's extraction);
+       energy_split at tt: 5.886 pJ at code 4 (2026-12-27); code 15 not run on this design;
+       neither under its line

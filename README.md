@@ -7,9 +7,10 @@ calibration, in SystemVerilog, writes a checkerboard and its inverse to the cali
 code from the earliest sense-enable edge to the latest, keeps the first code at which both read back
 clean and adds four codes of guard, at start-up and whenever RECAL is raised.
 
-The whole macro is hand-written SPICE at transistor level (4,033 transistors in `nutick_core`,
+The whole macro is hand-written SPICE at transistor level (3,931 transistors in `nutick_core`,
 `python3 tools/count_devices.py`), and its replica column is drawn and simulated from its
-extraction; the calibration logic runs beside it in ngspice through d_cosim.
+extraction; the control's kit cells are simulated from the extraction of the kit's own layouts;
+the calibration logic runs beside it in ngspice through d_cosim.
 The specification is held by the project's sign-off command, `signoff`, which this project needs
 (it is on the machine's PATH; `signoff help`): only a last line of **SIGNOFF PASS** is signed off.
 Everything that is not met or not built yet stands in `signoff/pending`, which CI prints.
@@ -28,9 +29,11 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
     | CE WE A D RC[3:0]                                                       | Q[15:0]
  +--v--------------------------------------------------------------------------+--+
  | nutick_core (cells/, transistors)                                              |
- |  nutick_ctrl     registers (kit flip-flops), access gating, precharge, WEN      |
- |  nutick_rowdec   NAND-NOR decoder, 16 wordline drivers (nutick_wldrv), early    |
- |                  RWL driver (nutick_rwldrv)                                     |
+ |  nutick_ctrl     registers (kit flip-flops), RC latches, access gating,         |
+ |                  precharge, WEN                                                 |
+ |  nutick_rowdec   NAND-NOR decoder (the enable in the high predecoder), 16       |
+ |                  wordline drivers (nutick_wldrv), early RWL driver              |
+ |                  (nutick_rwldrv)                                                |
  |  nutick_array    16 x 16 nutick_bitcell (row 15 = calibration row)              |
  |  nutick_colio    x16 precharge, equalise, write driver                          |
  |  nutick_sa       x16 StrongARM latch, output latch, Q driver                    |
@@ -43,8 +46,8 @@ Everything that is not met or not built yet stands in `signoff/pending`, which C
 ```
 
 One cycle at 100 MHz: a CLK rise registers the request; the access opens after the registers
-settle; on a read, RWL rises ahead of WL (it skips a row's enable inverter and NOR3 and has stronger
-stages of its own, which takes away the detector's own delay), RBL falls with 16 replica cells
+settle; on a read, RWL rises ahead of WL (it skips the enabled predecoder and a row's NOR2 and has
+stronger stages of its own, which takes away the detector's own delay), RBL falls with 16 replica cells
 against its code's load, and when it is a threshold below VDD the detector raises SAE, which fires
 the sense amplifiers and cuts WL and RWL. SAE stays high until the precharge of the low phase
 restores RBL.
@@ -56,54 +59,58 @@ hold it). A picture, its area and wire capacitance are in the datasheet.
 
 ## Results
 
-From `signoff run` on each configuration in CI (`.ci/run` on a clean clone of commit 46265c6 with an
-empty HOME, 2026-12-26 from 10:26 UTC: CI run D of the datasheet; run E, on commit 2fcd815 from 11:05
-UTC, gave every figure to the printed digit). The replica column is
-simulated from its extraction (capacitance), every other block from its schematic; signoff calls
-a row met on the schematic while any block it simulates is not drawn.
+From `make test`, the project's test command as CI runs it, on the circuits, configurations and
+benches of commit 4aab965 (2026-12-27 from 10:43 UTC on 8 cores: run F of the datasheet, in the
+working tree before that commit, whose netlists differ from what ran in comments only). The replica
+column is simulated from its extraction (capacitance), every kit standard cell (nutick_ctrl's and
+the benches' input buffers) from the extraction of the kit's own layout, every other block from its
+schematic; signoff calls a row met on the schematic while any block it simulates is not drawn.
 
 | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|
-| access_ns | 2.495 ns | <= 5 ns | +2.505 | ss_cold | met, extracted replica column |
-| split_mv | 209.3 mV | >= 100 mV | +109.3 | fs_cold | met, extracted replica column |
+| access_ns | 3.281 ns | <= 5 ns | +1.719 | ss_cold | met, extracted replica column and kit cells |
+| split_mv | 192.7 mV | >= 100 mV | +92.65 | fs_cold | met, extracted replica column and kit cells |
 | sa_offset_sigma_mv | 12.02 mV | <= 12 mV | -0.02 | tt, sigma of 240 samples | not met: 12.02 mV on 240 samples (9.87 mV on the row's draw of 30) |
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
-| march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column |
-| read_energy_pj | 5.921 pJ | <= 6 pJ | +0.0785 | tt | met, extracted replica column |
-| model_split_error | 0.8572  | <= 1  | +0.1428 | ss_cold | met, extracted replica column |
-| split_step_mv | 30.71 mV | >= 25 mV | +5.706 | fs_cold | met, extracted replica column |
-| first_clean_code | 0  | <= 11  | +11 | tt | met, extracted replica column |
-| access_tt_stretch_ns (stretch) | 1.579 ns | <= 3 ns | +1.421 | tt | met, extracted replica column (stretch) |
-| recal_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column |
+| march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column and kit cells |
+| read_energy_pj | 5.914 pJ | <= 6 pJ | +0.0863 | tt | met, extracted replica column and kit cells |
+| model_split_error | 0.9553  | <= 1  | +0.04471 | tt | met, against the whole macro, extracted replica column and kit cells |
+| split_step_mv | 26.02 mV | >= 25 mV | +1.02 | fs_cold | met, extracted replica column and kit cells |
+| first_clean_code | 0  | <= 11  | +11 | tt | met, extracted replica column and kit cells |
+| access_tt_stretch_ns (stretch) | 2.006 ns | <= 3 ns | +0.9937 | tt | met, extracted replica column and kit cells (stretch) |
+| recal_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column and kit cells |
 | cal_bench_failures | 0  | <= 0  | +0 | tt | met |
 | cal_reset_unknowns | 0  | <= 0  | +0 | tt | met |
-| cal_setup_slack_ns | 0.5527 ns | >= 0 ns | +0.5527 | tt | met |
-| cal_hold_slack_ns | 0.1287 ns | >= 0 ns | +0.1287 | tt | met |
+| cal_setup_slack_ns | 0.4862 ns | >= 0 ns | +0.4862 | tt | met |
+| cal_hold_slack_ns | 0.1346 ns | >= 0 ns | +0.1346 | tt | met |
 | cal_route_violations | 0  | <= 0  | +0 | tt | met |
 | replica_bad_codes (signoff/replica.toml) | 0 | <= 0 | +0 | every corner | met, extracted |
 
-(printed by `tools/results_table.py` from that run, with "extracted replica column" where the row's
-benches simulate it, and the replica configuration's row)
+(printed by `tools/results_table.py` from that run, with the extracted blocks written where the
+row's benches simulate them, the offset row's status from the 240 samples below, and the replica
+configuration's row)
 
 That run's verdicts were **SIGNOFF PASS** on both configurations: every row met at every corner,
 DRC 0 and LVS match on the drawn column (area 3677.9 um^2), and all four planted faults caught
 (`precharge_gate_on_wen` and `cal_guard_three` in signoff/nutick.toml; `bank_bits_reversed` and
-`group_rows_slip`, which LVS catches, in signoff/replica.toml). It took 32.4 min on 8 cores and
-200.1 CPU-minutes of ngspice, over the aims of 30 min and 200 (run E: 31.7 min, 196.8). Rows of the project's own
-configuration, all met in that run: the split at replica code 0 at most 90 mV at every corner
-(largest column 37.9 mV at ss_cold to 82.4 mV at sf_hot, split_sweep); `sae_bad_cycles`,
-`late_bits` and `q_bad_reads` 0 at every corner (march); the weak column at tt, a planted amplifier
-with a 448 mV offset in one column, calibrates to first clean code 1 and reads clean.
+`group_rows_slip`, which LVS catches, in signoff/replica.toml); the project's own tests passed (298
+in pytest, 28 in the logic bench, the d_cosim smoke deck). nutick.toml's spec check took 2227 s and
+its faults 720 s, over CI's aim of 30 minutes. Rows of the project's own configuration, all met in
+that run: the split at replica code 0 at most 90 mV at every corner (largest column 38.7 mV at
+fs_cold to 84.9 mV at sf_hot, split_sweep); `sae_bad_cycles`, `late_bits` and `q_bad_reads` 0 at
+every corner (march); the weak column at tt, a planted amplifier with a 448 mV offset in one
+column, calibrates to first clean code 1 and reads clean.
 
-Not met, each in `signoff/pending` with its figures: the sense amplifier's offset sigma is 9.87 mV
-on the row's fixed draw of 30 samples, but 11.20 and 12.78 mV on 120 samples each of two benches,
-12.02 mV together, at the 12 mV limit rather than under it (`make sa-offset-spread`), and a
-smaller one needs energy that the 6 pJ row does not leave; read energy at tt is not under the
-5.4 pJ of a 10 % margin; at two crossings outside the locked corners a row of the split is missed
-by 1 mV (the code 0 to 1 step at ff with the low supply, 24.0 mV; code 0 with every wire 15 %
-heavier at fast and hot, 90.9 mV). Per-corner figures (schematic against extracted), the drawn
-column, the model, the offset's spread and SAE edge, the weak column, the crossings and read
-energy by block are in the datasheet (`docs/datasheet.md`).
+The margins of three rows are thin: read energy at tt (0.086 pJ), the least step at fs_cold (1.0
+mV) and the model's agreement at tt (0.955 of its bar). Not met, each in `signoff/pending` with its
+figures: the sense amplifier's offset sigma is 9.87 mV on the row's fixed draw of 30 samples, but
+11.20 and 12.78 mV on 120 samples each of two benches, 12.02 mV together, at the 12 mV limit
+rather than under it (`make sa-offset-spread`), and a smaller one needs energy that the 6 pJ row
+does not leave; read energy at tt is not under the 5.4 pJ of a 10 % margin, the model not within
+half its bar and the least step not at the 30 mV that the budgets keep; two crossings outside the
+locked corners missed a row by 1 mV on the design before this one and have not been run on it.
+Per-corner figures, the drawn column, the model, the offset's spread and SAE edge, the weak column,
+the crossings and read energy by block are in the datasheet (`docs/datasheet.md`).
 
 ## Use
 

@@ -595,3 +595,70 @@ down to -241 mV (-211 drawn).
   copy on its isolation pfet, the decision figures of the march and split_sweep, split_sweep at
   reltol 1e-4 and the replica latch stand in the history before the commit that went back (branch
   sense-frozen), with every figure above.
+
+## The kit's cells with their layout parasitics
+
+Figures here are `signoff sim signoff/nutick.toml BENCH` runs on the drawn column's extraction
+(2026-12-27), with every kit cell of nutick_ctrl and the benches' input buffers simulated from the
+extraction of the kit's own layout, unless they name model_fit's core deck run directly (the whole
+macro read at codes 0 to 4, the same netlists, one run a corner) or the control alone (nutick_ctrl
+with each kit cell on a supply of its own, a one-off deck at tt).
+
+- **nutick_ctrl's kit cells reached every bench from the kit's plain netlists**, which have no
+  junction areas and no wiring, while the a21o and inverter that make RWLEN sat in the drawn
+  column's extraction: the wordline ran about 30 ps faster against the replica wordline than on
+  silicon, and the control's own charge was missing from read energy. A [[cell]] entry with
+  `parasitics = "c"` for each kit cell did not reach them while nutick_ctrl itself was a listed
+  cell (a listed parent hides its children's layout: its schematic brought the kit's netlists
+  along). Fix: nutick_ctrl is a level above its kit cells, included by the decks like nutick_core,
+  and each kit cell is listed with its layout's parasitics. Recorded before any mend (from 06:58
+  UTC): the split at the calibrated code 89.9 mV at fs_cold (march; 118.5 to 161.4 mV elsewhere),
+  the least step 7.9 mV at ss_cold and 9.3 mV at fs_cold (split_sweep, code 0 to 1; code 0 at -5.3
+  to 12.4 mV), read energy 6.388 pJ at tt (march), access 2.959 ns at ss_cold; energy_split at tt
+  put the control at 1.411 pJ a read (0.955 before). The model against the whole macro's split
+  (model_fit's new core deck, below) was within its bar there: 0.874 at tt, 0.972 at ss_cold,
+  0.873 at ff_hot, 0.720 at sf_hot, 0.825 at fs_cold.
+- **The model was held to a slice of the sense path, not to the macro.** Its slice drove RDACC
+  from a buffer, and its code-0 split ran 9 to 16 mV under the whole macro's even with the kit's
+  plain netlists. Fix: model_fit's core deck reads the whole macro (nutick_core with its control)
+  at codes 0, 8 and 15 from a CLK rise; the model's wordline edges and t0 come from it and its
+  least column's split is the transistors' figure; the zero-input amplifier's integration time
+  comes from the kickback deck, which now runs until SAE is past 90 %.
+- **A weaker replica wordline driver moved code 0 little, or moved every code.** With the
+  parasitics the advance was 165.6 ps at tt (core deck). The driver's first nfet at 1.5 um in
+  place of 4.5 took 3.6 ps off it (code 0 0.5 mV, code 4 170 mV); its second pfet at 6 um in place
+  of 9 took 10 ps off and lifted code 4 to 263 mV (core deck at tt): RWL's slope sets how fast
+  the replica cells reach their current. Neither was kept alone.
+- **Read energy at tt stayed over 6 pJ after the race was mended** (attempt 1). The enable moved
+  into the high predecoder (a NAND3 with WLEN on each of the four groups, NOR2 row gates), which
+  ended the enable line to all 16 rows' gates (~115 fF a read): the advance came to 139.8 ps at tt,
+  code 0 to 25 to 76 mV over the corners and the first step to 28 to 47 mV (core deck). With the
+  control's clock buffer at clkbuf_2, PCH_N's at buf_4 and the delay lines on clock delay buffers,
+  energy_split at tt gave 6.085 pJ (control 1.229, row decoder 0.662) and the march 6.117 pJ.
+- **An amplifier without the XB and XBB reset devices loaded its bitlines** (attempt 2, not kept).
+  Both nodes then sit at VDD less a threshold (1.073 V at tt) while SAE is low, equal after either
+  decision, and the read took 0.22 pJ less (energy_split 5.865 pJ, march 5.892 pJ at tt, offset
+  10.17 mV on the row's 30 samples against 9.87), but with XB low the input pair is inverted: its
+  bitline pin rose from ~4 to 11.4 fF (sa_offset_replica's cin_bl_ff, over the test's 10 fF), and
+  the march's split at tt fell from 245 to 185 mV. Cause: the reset to VDD holds the input pair at
+  its threshold. Fix: the amplifier keeps its four reset devices.
+- **Small levers that did not pay** (control alone at tt unless said): PCH_N from a buf_2 (30 fJ
+  less, but PCH_N off 744 ps after CLK, after CLKD); a clkbuf_1 on CLKB (6 fJ, 135 ps more
+  access); a dlclkp_1 clock gate (4 fJ); PCH_N = CLK | WLEN (a new race of SAE's reset against the
+  read access) and CLK | RDACC | WLEN through an or3 (precharge 0.13 ns later at tt, 0.26 ns at
+  ss_cold); a faster RWL cut (407 ps after SAE in place of 450: RBL reaches its least, -0.1 V,
+  either way); a starved-inverter delay line (the long devices' channels held each stage's charge:
+  24 ps a stage with L = 8 um); the enabled predecoder's EN nfet at 1.5 um (WL 17 ps later at tt,
+  the first step 24.5 mV at fs_cold even with a 7.5 um RWL pfet); shared diffusions at XB and XBB
+  in the amplifier (4.9 fJ less an amplifier, offset 10.67 mV on the row's 30 samples).
+- **Kept: the enabled predecoder, a leaner control and lighter enable loads** (attempt 3). On top
+  of attempt 1: the RC latches are four transmission-gate latches of nutick_ctrl's own with one
+  shared clock inverter (0.10 pJ a cycle less than four kit dlxtn_1), CLKD comes from one
+  clkdlybuf4s50_1 (in place of a clkdlybuf4s25_1 and two buf_1; 85 ps more access at tt),
+  PCH_N from one or2_4 (in place of an or2_1 and a buf_4), the enabled predecoder's EN pfet is
+  0.84 um (WLEN's load from ~18 to ~16 fF, copied on RWLEN), and the column precharge devices are
+  0.5 um with a 0.42 um equaliser. `make test` on this design (run F, 2026-12-27 from 10:43 UTC):
+  SIGNOFF PASS on both configurations; read energy 5.914 pJ at tt; the split at the calibrated code
+  192.7 mV at fs_cold; the least step 39.8 mV at ss_cold and 26.0 mV at fs_cold; code 0 at 38.7 to
+  84.9 mV; model_split_error 0.955 at tt (the model 14 % above the macro at code 8); access 3.281 ns
+  at ss_cold and 2.006 ns at tt. energy_split at tt: 5.886 pJ (control 1.040, row decoder 0.660).
