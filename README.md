@@ -7,7 +7,7 @@ calibration, in SystemVerilog, writes a checkerboard and its inverse to the cali
 code from the earliest sense-enable edge to the latest, keeps the first code at which both read back
 clean and adds four codes of guard, at start-up and whenever RECAL is raised.
 
-The whole macro is hand-written SPICE at transistor level (3,931 transistors in `nutick_core`,
+The whole macro is hand-written SPICE at transistor level (3,919 transistors in `nutick_core`,
 `python3 tools/count_devices.py`), and its replica column is drawn and simulated from its
 extraction; the control's kit cells are simulated from the extraction of the kit's own layouts;
 the calibration logic runs beside it in ngspice through d_cosim.

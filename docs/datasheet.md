@@ -333,7 +333,7 @@ charge its own supply gave over the read cycle (CLK rise to CLK rise, precharge 
 of the six reads; a net's charge counts in the block that drives it. On this design (extracted
 replica column, every kit cell from its layout's extraction, 2026-12-27 from 11:37 UTC), beside the
 same bench on the design as it stood when the kit cells' parasitics were first simulated (the
-design before, 2026-12-27 from about 07:00 UTC):
+design before, 2026-12-27 from 07:05 UTC):
 
 | block | what its supply charges | pJ a read | the design before, with the kit cells' parasitics |
 |---|---|---|---|

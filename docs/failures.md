@@ -611,7 +611,7 @@ with each kit cell on a supply of its own, a one-off deck at tt).
   `parasitics = "c"` for each kit cell did not reach them while nutick_ctrl itself was a listed
   cell (a listed parent hides its children's layout: its schematic brought the kit's netlists
   along). Fix: nutick_ctrl is a level above its kit cells, included by the decks like nutick_core,
-  and each kit cell is listed with its layout's parasitics. Recorded before any mend (from 06:58
+  and each kit cell is listed with its layout's parasitics. Recorded before any mend (from 07:02
   UTC): the split at the calibrated code 89.9 mV at fs_cold (march; 118.5 to 161.4 mV elsewhere),
   the least step 7.9 mV at ss_cold and 9.3 mV at fs_cold (split_sweep, code 0 to 1; code 0 at -5.3
   to 12.4 mV), read energy 6.388 pJ at tt (march), access 2.959 ns at ss_cold; energy_split at tt
@@ -654,7 +654,7 @@ with each kit cell on a supply of its own, a one-off deck at tt).
 - **Kept: the enabled predecoder, a leaner control and lighter enable loads** (attempt 3). On top
   of attempt 1: the RC latches are four transmission-gate latches of nutick_ctrl's own with one
   shared clock inverter (0.10 pJ a cycle less than four kit dlxtn_1), CLKD comes from one
-  clkdlybuf4s50_1 (in place of a clkdlybuf4s25_1 and two buf_1; 85 ps more access at tt),
+  clkdlybuf4s50_1 (in place of a clkdlybuf4s25_1 and two buf_1; CLKD about 80 ps later at tt),
   PCH_N from one or2_4 (in place of an or2_1 and a buf_4), the enabled predecoder's EN pfet is
   0.84 um (WLEN's load from ~18 to ~16 fF, copied on RWLEN), and the column precharge devices are
   0.5 um with a 0.42 um equaliser. `make test` on this design (run F, 2026-12-27 from 10:43 UTC):
