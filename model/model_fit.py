@@ -22,11 +22,12 @@ the netlist fails the run), and runs each in ngspice (one thread, one deck at a 
             replica column's netlist
   cstage    C(V) of each stage's node, SAE with its 16 sense amplifiers
   cmiller   the input-to-output coupling C_m of each stage
-  core      the whole macro (nutick_core, its control with it) read from a CLK rise at codes 0, 8,
-            15 (transistors): t0, the wordline edges, every column's split
+  core      the whole macro (nutick_core, its control with it) in reads in use at codes 0, 8 and
+            15, each after an access at 100 MHz (transistors): t0 and the wordline edges from the
+            reads at code 0, every column's split in each read
   kick      the sense amplifier's kickback into BL and BLB by SAE's 50 % rise, against BL's level,
-            on the replica column's SAE edge at codes 0, 8, 15; a zero-input amplifier's
-            integration time
+            on the replica column's SAE edge at codes 0, 8, 15, in a read that follows an access;
+            a zero-input amplifier's integration time
   sa_noise  the sense amplifier's input-referred noise density (.noise), an estimate
 
 then evaluates the model (model/nutick_model.py) and prints `name = number`:
@@ -35,9 +36,14 @@ then evaluates the model (model/nutick_model.py) and prints `name = number`:
                            transistors, 10 mV): the specification's row on the model
   worst_code               the code that sets it
   model_split_codeC_mv     the model's split at code C = 0, 8, 15 [mV]
-  tran_split_codeC_mv      the whole macro's split at code C, least column (transistors) [mV]
-  t0_ps                    core, code 0: WL 50 % rise to SAE 50 % rise [ps]
-  wl_rise_ps, rwl_advance_ps  core: WL's 10-90 % rise; how far RWL's 50 % comes before WL's [ps]
+  tran_split_codeC_mv      the whole macro's split at code C, least column of the worse row read
+                           (transistors) [mV]
+  model_t_sae_codeC_ps     the model's SAE 50 % rise at code C = 8, 15, from WL's 50 % rise [ps]
+  tran_t_sae_codeC_ps      the whole macro's, the mean over the rows read [ps]
+  t0_ps                    core, code 0: WL 50 % rise to SAE 50 % rise, the mean over the rows
+                           read (the model's and the macro's at code 0) [ps]
+  wl_rise_ps, rwl_advance_ps  core, code 0: WL's 10-90 % rise; how far RWL's 50 % comes before
+                           WL's [ps]
   t_int_ps                 kick: SAE 50 % to a zero-input amplifier's SN at 3/4 VDD [ps]
   c_bl_ff, c_rbl0_ff, c_lsb_ff   line capacitances over the swing VDD to VDD - 0.3 V [fF]
   c_sae_ff, c_m_sae_ff     the SAE net over its whole swing; the last stage's coupling [fF]
@@ -87,11 +93,20 @@ KIT_CELLS = tuple(f"sky130_fd_sc_hd__{c}" for c in (
 CORE_CODES = (0, 8, 15)
 CORE_LEVELS = ("nutick_array", "nutick_ctrl", "nutick_core")   # not listed blocks: model_fit includes them
 CORE_ROW_DATA = (0x5555, 0xAAAA)   # the core deck's array: even rows, odd rows
-CORE_READ_DATA = 0x5555            # row 0, the row that the core deck reads
+# The core deck's reads, one a CLK rise (row, code, measured): at each code row 1 first, the access
+# that the measured reads of rows 0 and 1 follow
+CORE_READS = tuple((row, code, row_measured) for code in CORE_CODES
+                   for row, row_measured in ((1, False), (0, True), (1, True)))
+CORE_FIRST_RISE = 1e-9             # [s] the core deck's first CLK rise ...
+CORE_PERIOD = 10e-9                # ... and its period (100 MHz)
+CORE_EDGE = 100e-12                # the requests' edges
+CORE_TMAX = "10p"                  # the core deck's largest time step
 COLUMNS = 16
 GROUP_CODES = (1, 2, 4, 8)
 MM_CELLS = 32                 # bitcells in the mismatch bench
 KICK_LEVELS = 5               # levels of BL in the kickback bench (VDD down to 0) a code
+KICK_READ = 10e-9             # [s] the kickback bench's measured read: its cycle's start ...
+KICK_TMAX = "10p"             # ... and its largest time step
 SWING_C = 0.3                 # the swing over which a printed capacitance is averaged [V]
 
 # The sense amplifier's input offset sigma, typed in with the run that made it (transistors; no
@@ -184,14 +199,58 @@ def core_ic(vdd, rows=16, columns=COLUMNS, data=CORE_ROW_DATA):
     return "\n".join(out)
 
 
-def core_column_lines(vdd_50, columns=COLUMNS):
-    """The core deck's saves, measures and echo fields for each column's BL and BLB at SAE's 50 %
-    rise."""
-    saves = " ".join(f"v(xdut.bl{c}) v(xdut.blb{c})" for c in range(columns))
-    meas = "\n".join(f"  meas tran {n}{c} find v(xdut.{n}{c}) when v(xdut.sae)={vdd_50} rise=1"
-                     for c in range(columns) for n in ("bl", "blb"))
-    echo = " ".join(f"{n}{c} $&{n}{c}" for c in range(columns) for n in ("bl", "blb"))
-    return saves, meas, echo
+def core_rise(k, first=CORE_FIRST_RISE, period=CORE_PERIOD):
+    """The core deck's k-th CLK rise [s] (k from 0)."""
+    return first + k * period
+
+
+def core_request(vdd, reads=CORE_READS, edge=CORE_EDGE):
+    """PWL sources for the core deck's requests: CE high, WE low, A the row and RC the code of each
+    read, each command from the CLK fall before its rise (the first from time 0)."""
+    def levels(row, code):
+        return {"ce": 1, "we": 0, **{f"a{b}": row >> b & 1 for b in range(4)},
+                **{f"rc{b}": code >> b & 1 for b in range(4)}}
+    cmds = [levels(row, code) for row, code, _ in reads]
+    out = []
+    for name in cmds[0]:
+        points = [(0.0, cmds[0][name])]
+        for k in range(1, len(cmds)):
+            if cmds[k][name] != cmds[k - 1][name]:
+                t = core_rise(k) - CORE_PERIOD / 2
+                points += [(t, cmds[k - 1][name]), (t + edge, cmds[k][name])]
+        pwl = " ".join(f"{a:.6g} {b * vdd:.6g}" for a, b in points)
+        out.append(f"V{name} {name}_s 0 PWL({pwl})")
+    return "\n".join(out)
+
+
+def core_read_lines(vdd, reads=CORE_READS, columns=COLUMNS):
+    """The core deck's saves, and each measured read's measures and RESULT line: its wordline's and
+    RWL's crossings, SAE's 50 % rise and every column's BL and BLB at it, each the first after the
+    read's CLK rise."""
+    vdd_50 = f"{vdd / 2:.6g}"
+    rows = sorted({row for row, _, m in reads if m})
+    saves = " ".join([f"v(xdut.wl{r})" for r in rows]
+                     + [f"v(xdut.{n}{c})" for c in range(columns) for n in ("bl", "blb")])
+    lines = []
+    for k, (row, code, measured) in enumerate(reads):
+        if not measured:
+            continue
+        td = f"td={core_rise(k):.6g}"
+        echo = [f"RESULT read {k} row {row} code {code}"]
+        for n, node in (("wl", f"wl{row}"), ("rwl", "rwl")):
+            for l in EDGE_LEVELS:
+                lines.append(f"meas tran {n}{l}_{k} when v(xdut.{node})={vdd * l / 100:.6g} "
+                             f"rise=1 {td}")
+                echo.append(f"{n}{l} $&{n}{l}_{k}")
+        lines.append(f"meas tran tsae_{k} when v(xdut.sae)={vdd_50} rise=1 {td}")
+        echo.append(f"tsae $&tsae_{k}")
+        for c in range(columns):
+            for n in ("bl", "blb"):
+                lines.append(f"meas tran {n}{c}_{k} find v(xdut.{n}{c}) when v(xdut.sae)={vdd_50} "
+                             f"rise=1 {td}")
+                echo.append(f"{n}{c} $&{n}{c}_{k}")
+        lines.append("echo " + " ".join(echo))
+    return saves, "\n".join(lines)
 
 
 def stage_nodes(netlist_text, cell="nutick_replica", start="RBL", end="SAE", most=8):
@@ -347,54 +406,72 @@ RESULT_KEYS = tuple(f"{n}{l}" for n in ("wl", "rwl") for l in EDGE_LEVELS) + ("t
     tuple(f"{n}{c}" for c in range(COLUMNS) for n in ("bl", "blb"))
 
 
-def parse_core(log, codes=CORE_CODES):
-    """The core deck's RESULT lines: {code: {key: value}}; each code once, every key in its place
-    and a finite number, the edges in order, SAE after WL."""
+def parse_core(log, reads=CORE_READS):
+    """The core deck's RESULT lines: {read: {key: value}} for each measured read, with its row and
+    code; each read once, as the deck's sequence has it, every key in its place and a finite
+    number, the edges in order, SAE after WL."""
+    want_reads = {k: (row, code) for k, (row, code, m) in enumerate(reads) if m}
     out = {}
     for line in log.splitlines():
         if not line.startswith("RESULT"):
             continue
         f = line.split()
-        if len(f) != 3 + 2 * len(RESULT_KEYS) or f[1] != "code":
+        if len(f) != 7 + 2 * len(RESULT_KEYS) or (f[1], f[3], f[5]) != ("read", "row", "code"):
             raise FitError(f"core: garbled line {line[:80]!r}")
         try:
-            code = int(f[2])
+            k, row, code = int(f[2]), int(f[4]), int(f[6])
         except ValueError:
-            raise FitError(f"core: code {f[2]!r}")
-        vals = {}
-        for k, want in enumerate(RESULT_KEYS):
-            key, text = f[3 + 2 * k], f[4 + 2 * k]
+            raise FitError(f"core: read, row and code {f[2]!r} {f[4]!r} {f[6]!r}")
+        if want_reads.get(k) != (row, code):
+            raise FitError(f"core: read {k} of row {row} at code {code} is not in the sequence")
+        vals = {"row": row, "code": code}
+        for j, want in enumerate(RESULT_KEYS):
+            key, text = f[7 + 2 * j], f[8 + 2 * j]
             if key != want:
                 raise FitError(f"core: {key} in place of {want}")
             try:
                 vals[key] = float(text)
             except ValueError:
-                raise FitError(f"core: {key} at code {code} is {text!r}")
+                raise FitError(f"core: {key} of read {k} is {text!r}")
             if not math.isfinite(vals[key]):
-                raise FitError(f"core: {key} at code {code} is not finite")
-        if code in out:
-            raise FitError(f"core: code {code} twice")
-        out[code] = vals
-    missing = [c for c in codes if c not in out]
+                raise FitError(f"core: {key} of read {k} is not finite")
+        if k in out:
+            raise FitError(f"core: read {k} twice")
+        out[k] = vals
+    missing = [k for k in want_reads if k not in out]
     if missing:
-        raise FitError(f"core: no result at codes {missing}")
-    for c in codes:
-        r = out[c]
+        raise FitError(f"core: no result for reads {missing}")
+    for k, r in out.items():
         for n in ("wl", "rwl"):
             t = [r[f"{n}{l}"] for l in EDGE_LEVELS]
             if any(b <= a for a, b in zip(t, t[1:])):
-                raise FitError(f"core: {n} crossings out of order at code {c}")
+                raise FitError(f"core: {n} crossings out of order in read {k}")
         if not r["tsae"] > r["wl50"]:
-            raise FitError(f"core: SAE before WL at code {c}")
+            raise FitError(f"core: SAE before WL in read {k}")
     return out
 
 
-def least_split(result, data=CORE_READ_DATA, columns=COLUMNS):
-    """The least column's split in a core result [V]: (V(BL) - V(BLB)) x (+1 where the word's bit
+def reads_at(core, code):
+    """The measured reads at a code; fails where there is none."""
+    found = [r for _, r in sorted(core.items()) if r["code"] == code]
+    if not found:
+        raise FitError(f"core: no read at code {code}")
+    return found
+
+
+def least_split(result, data=None, columns=COLUMNS):
+    """The least column's split in a core result [V]: (V(BL) - V(BLB)) x (+1 where the row's bit
     is 1, else -1), the smallest over the columns, as split_sweep takes it; a column read the
-    wrong way gives a negative split."""
+    wrong way gives a negative split. The row's data is the array's (CORE_ROW_DATA) unless given."""
+    if data is None:
+        data = CORE_ROW_DATA[result["row"] % 2]
     return min((result[f"bl{c}"] - result[f"blb{c}"]) * (1 if (data >> c) & 1 else -1)
                for c in range(columns))
+
+
+def worse_split(core, code):
+    """The least column's split of the worse row read at a code [V]."""
+    return min(least_split(r) for r in reads_at(core, code))
 
 
 def crossing(t, v, level, edge):
@@ -409,12 +486,18 @@ def crossing(t, v, level, edge):
     return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
 
 
-def edges(result, vdd):
-    """WL0's and RWL's rises from a core result, in time from WL0's 50 % crossing."""
-    t_ref = result["wl50"]
+def edges(results, vdd):
+    """WL's and RWL's rises from core results, in time from the wordline's 50 % crossing, each
+    crossing the mean over the results."""
     levels = [vdd * l / 100 for l in EDGE_LEVELS]
-    return tuple(nm.Edge([result[f"{n}{l}"] - t_ref for l in EDGE_LEVELS], levels, vdd)
+    return tuple(nm.Edge([float(np.mean([r[f"{n}{l}"] - r["wl50"] for r in results]))
+                          for l in EDGE_LEVELS], levels, vdd)
                  for n in ("wl", "rwl"))
+
+
+def sae_delay(results):
+    """SAE's 50 % rise less the wordline's, the mean over core results [s]."""
+    return float(np.mean([r["tsae"] - r["wl50"] for r in results]))
 
 
 def parse_branch_prints(log, n):
@@ -488,15 +571,17 @@ def coupling_table(t, v, i, marks, v_dc, i_dc):
     return charge_table(t, v, -(i - np.interp(v, v_dc, i_dc)), marks, leak=False)
 
 
-def kick_runs(levels, codes, tstop, vdd):
+def kick_runs(levels, codes, tstop, vdd, t_read=KICK_READ):
     """The kickback bench's control lines: one transient a code and level of BL, written to
-    kick_C_K.txt, each stopped at its first point with SAE past 90 % of VDD and the zero-input
-    amplifier 1's SN below 3/4 VDD (both at once; tstop where they never meet): every charge and
-    crossing that model_fit reads comes before it."""
+    kick_C_K.txt from the measured read's cycle (t_read) on, each stopped at its first point after
+    t_read with SAE past 90 % of VDD and the zero-input amplifier 1's SN below 3/4 VDD (all at
+    once; tstop where they never meet): every charge and crossing that model_fit reads comes
+    before it."""
     return "\n".join(f"alterparam code={c}\nalterparam vkbl={v:.6g}\nreset\ndelete all\n"
                      f"save v(sae) i(VKB) i(VKBB) v(xsa1.sn)\n"
-                     f"stop when v(sae) > {0.9 * vdd:.6g} when v(xsa1.sn) < {0.75 * vdd:.6g}\n"
-                     f"tran 2p {tstop} 0.5n 5p\n"
+                     f"stop when time > {t_read:.6g} when v(sae) > {0.9 * vdd:.6g} "
+                     f"when v(xsa1.sn) < {0.75 * vdd:.6g}\n"
+                     f"tran 2p {tstop} {t_read:.6g} {KICK_TMAX}\n"
                      f"wrdata kick_{c}_{k}.txt v(sae) i(VKB) i(VKBB) v(xsa1.sn)"
                      for c in codes for k, v in enumerate(levels))
 
@@ -611,8 +696,10 @@ def run(env):
     pwl, marks, t_end = staircase(vdd, 18, 0.6e-9)
     run_ngspice(deck("crbl", STAIRS=pwl, TSTOP=f"{t_end + 0.05e-9:.6g}",
                      HOLD=f"VHOLD {det_ref} 0 {rest[0]:g}"), work, "crbl")
-    # RBL and the group nodes are driven together: RBL's probe gives C_RBL0 at code 0 and, with
-    # group k's switch on (code 2^k), C_RBL0 plus C_Jk; group k's probe gives C_Gk
+    # RBL and the joined group's node are driven together, the other groups float at VDD as in a
+    # read: RBL's probe gives C_RBL0 at code 0 (its coupling to every group's node in it) and, with
+    # group k's switch on (code 2^k), C_RBL0 plus C_Jk (C_Jk less that group's coupling, which it
+    # follows once joined); group k's probe gives C_Gk
     probes = ["v(xrep.rbl)", "i(vp)"] + [f"i(vpg{k})" for k in range(4)]
     tables, c_groups = {}, []
     for code in (0,) + GROUP_CODES:
@@ -692,25 +779,31 @@ def run(env):
                           stages=[nm.Stage(stage_i[j], c_stage[j], cm[j]) for j in range(n_st)],
                           joins=joins)
 
-    # the whole macro read at codes 0, 8 and 15 (transistors), to 6 ns at most: the access opens
-    # about 1.4 ns after the CLK rise at 1 ns at the slowest corner, SAE comes within about 1.1 ns
-    # of WL at code 15 and cuts WL within 0.6 ns more; each code's run stops once every crossing it
-    # measures is behind it (the deck says how), and a measure not reached fails.
-    saves, measures, echo = core_column_lines(f"{vdd / 2:.6g}")
-    log = run_ngspice(deck("core", CORE="core.spice", IC=core_ic(vdd), SAVES=saves,
-                           MEASURES=measures, ECHO=echo, TSTOP="6n",
+    # the whole macro in reads in use at codes 0, 8 and 15 (transistors), to 5 ns past the last
+    # read's CLK rise at most: the access opens about 1.4 ns after a CLK rise at the slowest corner,
+    # SAE comes within about 1.1 ns of WL at code 15 and cuts WL within 0.6 ns more; the run stops
+    # once every crossing it measures is behind it (the deck says how), and a measure not reached
+    # fails.
+    saves, measures = core_read_lines(vdd)
+    t_last = core_rise(len(CORE_READS) - 1)
+    log = run_ngspice(deck("core", CORE="core.spice", IC=core_ic(vdd), REQUEST=core_request(vdd),
+                           SAVES=saves, MEASURES=measures, T_LAST=f"{t_last:.6g}",
+                           ROW_LAST=CORE_READS[-1][0], TSTOP=f"{t_last + 5e-9:.6g}",
+                           TMAX=CORE_TMAX,
                            **{f"VDD_{l}": f"{vdd * l / 100:.6g}" for l in EDGE_LEVELS}),
                       work, "core")
     core = parse_core(log)
-    s0 = core[0]
+    # the model's timing from the reads at code 0 (the mean of the rows read)
+    c0 = reads_at(core, 0)
 
     # the sense amplifier's kickback on SAE's edge at each of those codes (the replica column and
     # its SAE net with 16 amplifiers, driven from buffers), and the zero-input amplifier's
-    # integration time on the code-0 edge; each run to 3 ns at most (it stops once SAE is past 90 %
-    # and the zero-input amplifier's SN is past 3/4 VDD)
+    # integration time on the code-0 edge, in a read that follows an access; each run to 13 ns at
+    # most (it stops once the measured read's SAE is past 90 % and the zero-input amplifier's SN is
+    # past 3/4 VDD), its waveform written from the measured read's cycle on
     levels = [vdd * k / (KICK_LEVELS - 1) for k in range(KICK_LEVELS - 1, -1, -1)]
     run_ngspice(deck("kick", C_WL_WIRE=f"{c_wl_wire:.6g}", C_SAE_WIRE=f"{c_sae_wire:.6g}",
-                     RUNS=kick_runs(levels, CORE_CODES, "3n", vdd)), work, "kick")
+                     RUNS=kick_runs(levels, CORE_CODES, "13n", vdd)), work, "kick")
     kick_tables = []
     for c in CORE_CODES:
         q_kick = []
@@ -725,9 +818,10 @@ def run(env):
              - crossing(d["scale"], d["v(sae)"], vdd / 2, "rise"))
     if t_int <= 0:
         raise FitError("kickback: the zero-input amplifier's SN falls before SAE rises")
-    t0 = s0["tsae"] - s0["wl50"]
-    wl, rwl = edges(s0, vdd)
-    tran_mv = {c: 1e3 * least_split(core[c]) for c in CORE_CODES}
+    t0 = sae_delay(c0)
+    wl, rwl = edges(c0, vdd)
+    tran_mv = {c: 1e3 * worse_split(core, c) for c in CORE_CODES}
+    tran_t_sae = {c: sae_delay(reads_at(core, c)) for c in CORE_CODES[1:]}
 
     # sense-amplifier noise (estimate)
     run_ngspice(deck("sa_noise"), work, "sa_noise")
@@ -763,8 +857,10 @@ def run(env):
         **{f"model_split_code{c}_mv": model_mv[c] for c in CORE_CODES},
         **{f"tran_split_code{c}_mv": tran_mv[c] for c in CORE_CODES},
         "t0_ps": 1e12 * t0,
-        "wl_rise_ps": 1e12 * (s0["wl90"] - s0["wl10"]),
-        "rwl_advance_ps": 1e12 * (s0["wl50"] - s0["rwl50"]),
+        **{f"model_t_sae_code{c}_ps": 1e12 * t_sae[c] for c in CORE_CODES[1:]},
+        **{f"tran_t_sae_code{c}_ps": 1e12 * tran_t_sae[c] for c in CORE_CODES[1:]},
+        "wl_rise_ps": 1e12 * float(np.mean([r["wl90"] - r["wl10"] for r in c0])),
+        "rwl_advance_ps": 1e12 * float(np.mean([r["wl50"] - r["rwl50"] for r in c0])),
         "t_int_ps": 1e12 * t_int,
         "c_bl_ff": 1e15 * c_bl.average(vdd - SWING_C, vdd),
         "c_rbl0_ff": 1e15 * c_rbl0,

@@ -12,9 +12,10 @@ currents and capacitances instead of the linear form, because a data bitline fal
 mV at high codes, where the access device leaves saturation:
 
   time base      t = 0 at WL's 50 % rise. V_WL(t) and V_RWL(t) are the whole macro's wordline and replica
-                 wordline as measured at the same corner, code 0: their crossings of 10, 30, 50, 70,
-                 90 and 97 % of VDD, linear between (the architecture's "One cycle" has them rise
-                 together from identical drivers; the macro shows how far they do).
+                 wordline as measured at the same corner, code 0, in reads that follow an access as
+                 reads in use do: their crossings of 10, 30, 50, 70, 90 and 97 % of VDD, linear
+                 between (the architecture's "One cycle" has them rise together from identical
+                 drivers; the macro shows how far they do).
   data bitline   C_BL(V_BL) dV_BL/dt   = -I_cell(V_BL, V_WL(t)) + C_WB(V_WL) dV_WL/dt
                  C_BL(V_BLB) dV_BLB/dt = C_WBB(V_WL) dV_WL/dt,     V_BL(start) = V_BLB(start) = VDD
                  C_WB and C_WBB are the read cell's wordline coupling into BL (the access device's
@@ -34,15 +35,17 @@ mV at high codes, where the access device leaves saturation:
                  and input coupling; t_event(code) is SAE's 50 % rise in that chain.
   sense enable   t_SAE(code) = t0 + t_event(code) - t_event(0)
                  t0 is measured from WL's 50 % rise to SAE's 50 % rise at the sense amplifiers in
-                 the whole macro at the same corner, code 0; the detector and SAE buffer delay
+                 the whole macro at the same corner, code 0, in those reads; the detector and SAE
+                 buffer delay
                  t_d is inside it, and each code adds replica time only.
                  In the linear case each code adds dt_LSB = dV_RBL C_LSB / (NREP I_cell_rbl).
   kickback       as SAE rises the sense amplifier's tail falls and its input pair pulls charge out of
                  both lines; by SAE's 50 % rise it has taken Q_K(V_BL) from BL and Q_KB(V_BL) from
                  BLB (one tail: BLB's share grows as BL falls), each measured with the lines held,
-                 BLB at VDD, on SAE's own edge at codes 0, 8 and 15 (SAE rises more slowly as the
-                 code grows, so the tail has fallen further by its 50 % rise), linear in the code
-                 between them:
+                 BLB at VDD, on SAE's own edge at codes 0, 8 and 15 in a read that follows an
+                 access (the tail starts where the low phase after a read leaves it; SAE rises more
+                 slowly as the code grows, so the tail has fallen further by its 50 % rise), linear
+                 in the code between them:
                  V_BL'  = V_BL(t_SAE)  - Q_K(V_BL(t_SAE)) / C_BL(V_BL(t_SAE))
                  V_BLB' = V_BLB(t_SAE) - Q_KB(V_BL(t_SAE)) / C_BL(V_BLB(t_SAE))
   split          split(code) = V_BLB' - V_BL', at t_SAE(code)
@@ -355,8 +358,10 @@ class SenseChain:
     """The replica column from RWL to SAE, node by node (the replica column's schematic):
 
         RBL       dV_R/dt  = -(I_RBL(V_R, V_RWL) - sum_k b_k(code) I_Gk(V_Gk, V_R)) / C_RBL(code, V_R)
-                  C_RBL(code, V) = C_RBL0(V) + sum_k b_k(code) C_Jk(V), C_Jk the share of group k's
-                  switched-on channel that sits on RBL
+                  C_RBL(code, V) = C_RBL0(V) + sum_k b_k(code) C_Jk(V), C_RBL0 with every group
+                  floating at VDD behind its switch (RBL's coupling to each group's node counts),
+                  C_Jk the share of group k's switched-on channel that sits on RBL less that
+                  coupling, which a joined group follows
         group k   dV_Gk/dt = -I_Gk(V_Gk, V_R) / C_Gk(V_Gk)  (joined: b_k = 1; else it stays at VDD)
         stage j   C_j dV_j/dt = -I_j(V_j, V_in) + C_mj(V_in) dV_in/dt + C_m(j+1) dV_(j+1)/dt,
                   V_in the node before it (RBL for the detector); the last stage's node is SAE;
@@ -366,8 +371,8 @@ class SenseChain:
     comes from a DC sweep, each C from a charge staircase with the stage's input held, and each
     coupling C_m (the stage's gate-drain capacitance, which the moving input drives into its
     output) from a charge staircase on the input with the output held; C_Gk and C_Jk from a
-    staircase that drives RBL and every group node together, so that no node lags behind a switch
-    while it is measured. The event is SAE's 50 %
+    staircase that drives RBL and the joined group's node together, so that no node lags behind a
+    switch while it is measured, the other groups floating as in a read. The event is SAE's 50 %
     rise. A group behind its switch joins RBL with a lag, and a detector slows when RBL stays
     above 0 V; the DC-threshold picture (ThresholdReplica) misses both."""
     i_rbl: CurrentTable

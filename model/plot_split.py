@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet figure: bitline split against replica code at each corner, from the split model, with
-the whole macro's transistor splits (least column) at codes 0, 8 and 15.
+the whole macro's transistor splits (least column of the worse row read) at codes 0, 8 and 15.
 
     python3 model/plot_split.py RUN/model_fit.json ... [-o docs/split_vs_code.png]
 

@@ -349,12 +349,15 @@ def test_error_ratio_missing_or_nan_fails():
 
 # --- model_fit's measures ----------------------------------------------------------------------------
 
-def core_line(code, wl50=1.6e-9, tsae=1.7e-9, bl=None, blb=None):
-    """A RESULT line as the core deck prints it: WL0 and RWL edges 20 ps apart around wl50 (RWL
-    100 ps earlier), SAE at tsae, and each column's lines (default: no split)."""
+MEASURED = [(k, row, code) for k, (row, code, m) in enumerate(mf.CORE_READS) if m]
+
+
+def core_line(read, row, code, wl50=1.6e-9, tsae=1.7e-9, bl=None, blb=None):
+    """A RESULT line as the core deck prints it: the wordline's and RWL's edges 20 ps apart around
+    wl50 (RWL 100 ps earlier), SAE at tsae, and each column's lines (default: no split)."""
     bl = bl or [VDD] * mf.COLUMNS
     blb = blb or [VDD] * mf.COLUMNS
-    f = ["RESULT", "code", str(code)]
+    f = ["RESULT", "read", str(read), "row", str(row), "code", str(code)]
     for n, t50 in (("wl", wl50), ("rwl", wl50 - 100e-12)):
         for k, lev in enumerate(mf.EDGE_LEVELS):
             f += [f"{n}{lev}", f"{t50 + (k - 2) * 20e-12:.6E}"]
@@ -364,63 +367,130 @@ def core_line(code, wl50=1.6e-9, tsae=1.7e-9, bl=None, blb=None):
     return " ".join(f)
 
 
-def checkerboard_lines(split, column=None, column_split=None):
-    """Row 0 holds 0x5555: an even column (bit 1) keeps BL up, an odd one keeps BLB up. Every
-    column split by `split`, the one given by `column_split`."""
+def checkerboard_lines(split, row=0, column=None, column_split=None):
+    """Row 0 holds 0x5555: an even column (bit 1) keeps BL up, an odd one keeps BLB up; row 1 holds
+    0xAAAA, the inverse. Every column split by `split`, the one given by `column_split`."""
     bl, blb = [], []
     for c in range(mf.COLUMNS):
         s = column_split if c == column else split
         lo, hi = VDD - s, VDD
-        bl.append(hi if c % 2 == 0 else lo)
-        blb.append(lo if c % 2 == 0 else hi)
+        one = (c + row) % 2 == 0
+        bl.append(hi if one else lo)
+        blb.append(lo if one else hi)
     return bl, blb
+
+
+def core_text(split=0.2, splits=None, t0=None):
+    """RESULT lines of every measured read, each read at `split` (or splits[read]) and SAE 100 ps
+    after WL (or t0[read] after it)."""
+    out = []
+    for k, row, code in MEASURED:
+        s = splits[k] if splits and k in splits else split
+        d = t0[k] if t0 and k in t0 else 100e-12
+        bl, blb = checkerboard_lines(s, row)
+        out.append(core_line(k, row, code, wl50=1.6e-9 + k * 1e-8, tsae=1.6e-9 + k * 1e-8 + d,
+                             bl=bl, blb=blb))
+    return "\n".join(out)
+
+
+def test_core_sequence_reads_each_code_after_an_access():
+    # every measured read follows a read at its own code; each code reads rows 0 and 1
+    reads = mf.CORE_READS
+    assert not reads[0][2]
+    for k, (row, code, measured) in enumerate(reads):
+        if measured:
+            assert reads[k - 1][1] == code
+    for code in mf.CORE_CODES:
+        assert sorted(row for _, row, c in MEASURED if c == code) == [0, 1]
 
 
 def test_core_log_parses():
     res = mf.parse_core((CASES / "core_tt.log").read_text())
-    assert sorted(res) == [0, 8, 15]
-    r = res[0]
-    assert r["tsae"] > r["wl50"] > r["rwl50"]          # RWL ahead of WL, SAE after both
-    wl, rwl = mf.edges(r, VDD)
+    assert sorted(res) == [k for k, _, _ in MEASURED]
+    for r in res.values():
+        assert r["tsae"] > r["wl50"] > r["rwl50"]          # RWL ahead of WL, SAE after both
+    wl, rwl = mf.edges(mf.reads_at(res, 0), VDD)
     assert wl(0.0) == pytest.approx(0.9)
     assert rwl.foot < wl.foot
-    # the least column's split grows with the code in this run
-    s = [mf.least_split(res[c]) for c in (0, 8, 15)]
-    assert s[0] < s[1] < s[2]
+    # the worse row's split grows with the code in this run, and SAE comes later
+    s = [mf.worse_split(res, c) for c in (0, 8, 15)]
+    assert 0 < s[0] < s[1] < s[2]
+    t = [mf.sae_delay(mf.reads_at(res, c)) for c in (0, 8, 15)]
+    assert 0 < t[0] < t[1] < t[2]
 
 
 def test_core_hand_made_lines_known_answer():
-    text = "\n".join(core_line(c, bl=checkerboard_lines(0.2)[0], blb=checkerboard_lines(0.2)[1])
-                     for c in (0, 8, 15))
-    res = mf.parse_core(text)
-    assert 1e12 * (res[8]["tsae"] - res[8]["wl50"]) == pytest.approx(100.0, abs=1e-3)
-    assert mf.least_split(res[8]) == pytest.approx(0.2, abs=1e-9)
+    res = mf.parse_core(core_text(0.2))
+    assert len(mf.reads_at(res, 8)) == 2
+    assert 1e12 * mf.sae_delay(mf.reads_at(res, 8)) == pytest.approx(100.0, abs=1e-3)
+    assert mf.worse_split(res, 8) == pytest.approx(0.2, abs=1e-9)
 
 
-def test_least_split_takes_the_least_column_and_the_sign():
+def test_timing_is_the_mean_of_the_rows_read():
+    k0 = [k for k, _, code in MEASURED if code == 0]
+    res = mf.parse_core(core_text(t0={k0[0]: 40e-12, k0[1]: 80e-12}))
+    assert 1e12 * mf.sae_delay(mf.reads_at(res, 0)) == pytest.approx(60.0, abs=1e-3)
+    wl, rwl = mf.edges(mf.reads_at(res, 0), VDD)
+    assert wl(0.0) == pytest.approx(0.9)
+    assert wl(-40e-12) == pytest.approx(0.18)            # the 10 % crossing, 40 ps before 50 %
+    assert rwl(-100e-12) == pytest.approx(0.9)           # RWL's 50 %, 100 ps ahead
+
+
+def test_worse_split_takes_the_worse_row_in_both_orders():
+    k8 = [k for k, _, code in MEASURED if code == 8]
+    for a, b in ((0.3, 0.25), (0.25, 0.3)):
+        res = mf.parse_core(core_text(0.5, splits={k8[0]: a, k8[1]: b}))
+        assert mf.worse_split(res, 8) == pytest.approx(0.25, abs=1e-9)
+        assert mf.worse_split(res, 0) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_least_split_takes_the_least_column_the_sign_and_the_row_data():
     # one column split less than the others, even and odd in turn: the least is that column's
-    for column in (3, 10):
-        bl, blb = checkerboard_lines(0.3, column, 0.12)
-        r = mf.parse_core("\n".join(core_line(c, bl=bl, blb=blb) for c in (0, 8, 15)))[0]
-        assert mf.least_split(r) == pytest.approx(0.12, abs=1e-9)
+    for row in (0, 1):
+        for column in (3, 10):
+            bl, blb = checkerboard_lines(0.3, row, column, 0.12)
+            r = mf.parse_core(core_line(1, row, 0, bl=bl, blb=blb),
+                              reads=((1, 0, False), (row, 0, True)))
+            assert mf.least_split(r[1]) == pytest.approx(0.12, abs=1e-9)
     # a column read the wrong way (BL and BLB swapped) gives a negative split
     bl, blb = checkerboard_lines(0.3)
     bl[4], blb[4] = blb[4], bl[4]
-    r = mf.parse_core("\n".join(core_line(c, bl=bl, blb=blb) for c in (0, 8, 15)))[0]
-    assert mf.least_split(r) == pytest.approx(-0.3, abs=1e-9)
+    r = mf.parse_core(core_line(1, 0, 0, bl=bl, blb=blb), reads=mf.CORE_READS[:2])
+    assert mf.least_split(r[1]) == pytest.approx(-0.3, abs=1e-9)
+    # row 1's lines taken with row 0's data read every column the wrong way
+    bl, blb = checkerboard_lines(0.3, 1)
+    r = mf.parse_core(core_line(1, 0, 0, bl=bl, blb=blb), reads=mf.CORE_READS[:2])
+    assert mf.least_split(r[1]) == pytest.approx(-0.3, abs=1e-9)
+    assert mf.least_split(r[1], data=mf.CORE_ROW_DATA[1]) == pytest.approx(0.3, abs=1e-9)
 
 
-def test_core_log_with_a_code_missing_fails():
+def test_core_log_with_a_read_missing_fails():
     text = (CASES / "core_tt.log").read_text()
-    lines = [ln for ln in text.splitlines() if not ln.startswith("RESULT code 8 ")]
-    with pytest.raises(mf.FitError, match="codes"):
+    k = MEASURED[3][0]
+    lines = [ln for ln in text.splitlines() if not ln.startswith(f"RESULT read {k} ")]
+    with pytest.raises(mf.FitError, match="no result for reads"):
         mf.parse_core("\n".join(lines))
+
+
+def test_core_log_with_a_read_out_of_its_sequence_or_twice_fails():
+    text = (CASES / "core_tt.log").read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("RESULT read "))
+    f = line.split()
+    f[4] = str(1 - int(f[4]))                            # the other row
+    with pytest.raises(mf.FitError, match="not in the sequence"):
+        mf.parse_core(text.replace(line, " ".join(f)))
+    f = line.split()
+    f[6] = "9"                                            # a code the deck does not read
+    with pytest.raises(mf.FitError, match="not in the sequence"):
+        mf.parse_core(text.replace(line, " ".join(f)))
+    with pytest.raises(mf.FitError, match="twice"):
+        mf.parse_core(text + "\n" + line)
 
 
 @pytest.mark.parametrize("bad", ["nan", "inf", "", "1.2.3"])
 def test_core_log_with_a_garbled_value_fails(bad):
     text = (CASES / "core_tt.log").read_text()
-    line = next(ln for ln in text.splitlines() if ln.startswith("RESULT code 15 "))
+    line = [ln for ln in text.splitlines() if ln.startswith("RESULT read ")][-1]
     f = line.split()
     f[f.index("blb7") + 1] = bad
     bad_line = " ".join(x for x in f if x != "")
@@ -430,7 +500,7 @@ def test_core_log_with_a_garbled_value_fails(bad):
 
 def test_core_log_with_a_column_missing_fails():
     text = (CASES / "core_tt.log").read_text()
-    line = next(ln for ln in text.splitlines() if ln.startswith("RESULT code 0 "))
+    line = next(ln for ln in text.splitlines() if ln.startswith("RESULT read "))
     f = line.split()
     k = f.index("bl15")
     with pytest.raises(mf.FitError, match="garbled"):
@@ -438,9 +508,52 @@ def test_core_log_with_a_column_missing_fails():
 
 
 def test_core_sae_before_wordline_fails():
-    text = "\n".join(core_line(c, tsae=1.5e-9 if c == 8 else 1.7e-9) for c in (0, 8, 15))
+    k8 = [k for k, _, code in MEASURED if code == 8][0]
     with pytest.raises(mf.FitError, match="SAE before WL"):
-        mf.parse_core(text)
+        mf.parse_core(core_text(t0={k8: -10e-12}))
+
+
+def test_core_request_presents_each_command_at_the_fall_before_its_rise():
+    lines = {ln.split()[0]: ln for ln in mf.core_request(VDD).splitlines()}
+    assert sorted(lines) == sorted(["Vce", "Vwe"] + [f"Va{b}" for b in range(4)]
+                                   + [f"Vrc{b}" for b in range(4)])
+
+    def level(name, t):
+        nums = [float(x) for x in lines[name].split("PWL(")[1].rstrip(")").split()]
+        return float(np.interp(t, nums[0::2], nums[1::2]))
+
+    for k, (row, code, _) in enumerate(mf.CORE_READS):
+        rise = mf.core_rise(k)
+        assert rise == pytest.approx(1e-9 + k * 10e-9)
+        for t in (rise - 4.8e-9, rise, rise + 4.8e-9):   # held half a cycle either side
+            assert level("Vce", t) == pytest.approx(VDD)
+            assert level("Vwe", t) == pytest.approx(0.0)
+            assert level("Va0", t) == pytest.approx(VDD * (row & 1))
+            assert level("Vrc3", t) == pytest.approx(VDD * (code >> 3 & 1))
+            assert level("Vrc0", t) == pytest.approx(VDD * (code & 1))
+
+
+def test_core_read_lines_measure_each_read_after_its_rise():
+    saves, meas = mf.core_read_lines(VDD)
+    assert "v(xdut.wl0)" in saves and "v(xdut.wl1)" in saves and "v(xdut.blb15)" in saves
+    lines = meas.splitlines()
+    echoes = [ln for ln in lines if ln.startswith("echo RESULT")]
+    assert len(echoes) == len(MEASURED)
+    per_read = 2 * len(mf.EDGE_LEVELS) + 1 + 2 * mf.COLUMNS
+    assert len(lines) == len(MEASURED) * (per_read + 1)
+    k, row, _ = MEASURED[0]
+    assert f"meas tran wl50_{k} when v(xdut.wl{row})=0.9 rise=1 td={mf.core_rise(k):.6g}" in lines
+    assert (f"meas tran blb15_{k} find v(xdut.blb15) when v(xdut.sae)=0.9 rise=1 "
+            f"td={mf.core_rise(k):.6g}") in lines
+
+
+def test_core_ic():
+    ic = mf.core_ic(VDD).splitlines()
+    assert len(ic) == 256
+    # row 0 holds 0x5555: column 0's bit is 1 (Q high), column 1's is 0; row 1 the inverse
+    assert "v(xdut.xarray.xr0c0.q)={vdd} v(xdut.xarray.xr0c0.qb)=0" in ic[0]
+    assert "v(xdut.xarray.xr0c1.q)=0 " in ic[1]
+    assert "v(xdut.xarray.xr1c0.q)=0 " in ic[16]
 
 
 def test_crossing_interpolates_each_edge_and_fails_without_one():
@@ -450,18 +563,6 @@ def test_crossing_interpolates_each_edge_and_fails_without_one():
     assert mf.crossing(t, v, 0.25, "fall") == pytest.approx(2.75)
     with pytest.raises(mf.FitError):
         mf.crossing(t, v, 1.5, "rise")
-
-
-def test_core_ic_and_column_lines():
-    ic = mf.core_ic(VDD).splitlines()
-    assert len(ic) == 256
-    # row 0 holds 0x5555: column 0's bit is 1 (Q high), column 1's is 0; row 1 the inverse
-    assert "v(xdut.xarray.xr0c0.q)={vdd} v(xdut.xarray.xr0c0.qb)=0" in ic[0]
-    assert "v(xdut.xarray.xr0c1.q)=0 " in ic[1]
-    assert "v(xdut.xarray.xr1c0.q)=0 " in ic[16]
-    saves, meas, echo = mf.core_column_lines("0.9")
-    assert len(meas.splitlines()) == 2 * mf.COLUMNS
-    assert "v(xdut.blb15)" in saves and "blb15 $&blb15" in echo
 
 
 def test_core_levels_drop_includes_and_need_their_subcircuits():
@@ -601,6 +702,20 @@ def test_kick_charge_without_one_sae_rise_fails():
     twice[(t > 1.5e-9) & (t < 1.7e-9)] = 0.0
     with pytest.raises(mf.FitError):
         mf.kick_charge(t, twice, zero, zero, 1.8)                         # SAE rises twice
+
+
+def test_kick_runs_write_the_measured_read_and_stop_after_it():
+    runs = mf.kick_runs([1.8, 0.9], (0, 8), "13n", 1.8).splitlines()
+    trans = [ln for ln in runs if ln.startswith("tran ")]
+    stops = [ln for ln in runs if ln.startswith("stop ")]
+    assert len(trans) == len(stops) == 4
+    # saved from the measured read's cycle on, so that the first read's SAE edge is not in the data
+    assert all(ln == f"tran 2p 13n {mf.KICK_READ:.6g} {mf.KICK_TMAX}" for ln in trans)
+    # the stop waits for the measured read: the first read's SAE and SN meet it too
+    assert all(ln.startswith(f"stop when time > {mf.KICK_READ:.6g} when v(sae) > 1.62 ")
+               and ln.endswith("when v(xsa1.sn) < 1.35") for ln in stops)
+    assert "alterparam code=8" in runs and "alterparam vkbl=0.9" in runs
+    assert "wrdata kick_8_1.txt v(sae) i(VKB) i(VKBB) v(xsa1.sn)" in runs
 
 
 def test_detector_threshold():

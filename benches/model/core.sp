@@ -1,26 +1,28 @@
-model_fit core reads: the whole macro read at replica codes 0, 8 and 15
+model_fit core reads: the whole macro in reads in use at replica codes 0, 8 and 15
 * Part of the model_fit bench; model/model_fit.py writes it into the run's folder with @HEADER@,
 * @NETLIST@ (signoff's: the listed blocks and the kit cells, each kit cell from its layout's
 * extraction), @CORE@ (nutick_array, nutick_ctrl and nutick_core, the levels above the listed
-* blocks) and VDD's fractions filled in, and types out the array's starting states and each
-* column's saves, measures and printed values.
+* blocks) and VDD's fractions filled in, and types out the request's sources, the array's starting
+* states, the saves, and each read's measures and printed values.
 *
 * nutick_core as split_sweep drives it: its own supply through 0.5 ohm, CLK through 50 ohm and a kit
-* clock buffer, every input through a kit buffer on a supply of its own, 10 fF on each Q. The
-* request is a read of row 0 at replica code C, held from the start; the array holds 0x5555 in the
-* even rows and 0xAAAA in the odd ones. The first CLK rise, at 1 ns, registers it: the access opens,
-* WL0 and RWL rise, SAE fires and cuts WL0.
+* clock buffer, every input through a kit buffer on a supply of its own, 10 fF on each Q. The array
+* holds 0x5555 in the even rows and 0xAAAA in the odd ones. At 100 MHz, from a first CLK rise at
+* 1 ns, each code is read three times: row 1, then rows 0 and 1, which are measured. Every measured
+* read follows an access at its own code, as every read in use follows an access, so that the
+* registers, the RC latches and the amplifiers' output latches start it in states that an access
+* sets, not in the power-up state that the operating point picks. Each command is presented at the
+* CLK fall before its rise; D is held at 0.
 *
-* Per code (0, 8 and 15, set by alterparam and reset in one ngspice run) the deck prints one line
-* `RESULT code C` with the times [s] at which WL0 (wlN) and RWL (rwlN) rise through N % of VDD,
-* SAE's 50 % rise (tsae), and each column's BL and BLB at that time (blK, blbK [V]).
-* model/model_fit.py takes t0 = tsae - wl50 and the two wordline edges at code 0, and at each code
-* the least column's split: the transistors' figures that the model is held to.
+* Each measured read prints one line `RESULT read K row R code C` with the times [s] at which its
+* wordline (wlN) and RWL (rwlN) rise through N % of VDD after its CLK rise, SAE's 50 % rise (tsae),
+* and each column's BL and BLB at that time (blK, blbK [V]). model/model_fit.py takes t0 = tsae -
+* wl50 and the two wordline edges from the reads at code 0, and at each code the least column of
+* the worse row: the transistors' figures that the model is held to.
 .include @HEADER@
 .include @NETLIST@
 .include @CORE@
 .options klu
-.param code=0
 
 * supplies: the core's own, through 0.5 ohm of package and grid; the bench's buffers apart
 Vdd vdd_src 0 {vdd}
@@ -30,19 +32,15 @@ Vddb vddb 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 Rclk clk_src clk_in 50
 Xclkbuf clk_in 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
-* the request: CE high, WE, A and D low, RC the code, each through a kit buffer
-Vhi hi_s 0 {vdd}
+* the requests: CE, WE, A and RC as PWL sources (100 ps edges), D low, each through a kit buffer
+@REQUEST@
 Vlo lo_s 0 0
-Vrc0 rc0_s 0 {vdd*(code - 2*floor(code/2))}
-Vrc1 rc1_s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vrc2 rc2_s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-Vrc3 rc3_s 0 {vdd*floor(code/8)}
-Xbce hi_s 0 0 vddb vddb ce sky130_fd_sc_hd__buf_2
-Xbwe lo_s 0 0 vddb vddb we sky130_fd_sc_hd__buf_2
-Xba0 lo_s 0 0 vddb vddb a0 sky130_fd_sc_hd__buf_2
-Xba1 lo_s 0 0 vddb vddb a1 sky130_fd_sc_hd__buf_2
-Xba2 lo_s 0 0 vddb vddb a2 sky130_fd_sc_hd__buf_2
-Xba3 lo_s 0 0 vddb vddb a3 sky130_fd_sc_hd__buf_2
+Xbce ce_s 0 0 vddb vddb ce sky130_fd_sc_hd__buf_2
+Xbwe we_s 0 0 vddb vddb we sky130_fd_sc_hd__buf_2
+Xba0 a0_s 0 0 vddb vddb a0 sky130_fd_sc_hd__buf_2
+Xba1 a1_s 0 0 vddb vddb a1 sky130_fd_sc_hd__buf_2
+Xba2 a2_s 0 0 vddb vddb a2 sky130_fd_sc_hd__buf_2
+Xba3 a3_s 0 0 vddb vddb a3 sky130_fd_sc_hd__buf_2
 Xbd0 lo_s 0 0 vddb vddb d0 sky130_fd_sc_hd__buf_2
 Xbd1 lo_s 0 0 vddb vddb d1 sky130_fd_sc_hd__buf_2
 Xbd2 lo_s 0 0 vddb vddb d2 sky130_fd_sc_hd__buf_2
@@ -92,28 +90,13 @@ Cq15 q15 0 10f
 * those of a run to @TSTOP@; where the two never meet, the run goes on to @TSTOP@.
 .control
 set num_threads=1
-foreach c 0 8 15
-  alterparam code=$c
-  reset
-  delete all
-  save v(xdut.wl0) v(xdut.rwl) v(xdut.sae) @SAVES@
-  stop when v(xdut.sae) > @VDD_50@ when v(xdut.wl0) < @VDD_10@
-  tran 2p @TSTOP@ 0.5n 5p
-  meas tran wl10 when v(xdut.wl0)=@VDD_10@ rise=1
-  meas tran wl30 when v(xdut.wl0)=@VDD_30@ rise=1
-  meas tran wl50 when v(xdut.wl0)=@VDD_50@ rise=1
-  meas tran wl70 when v(xdut.wl0)=@VDD_70@ rise=1
-  meas tran wl90 when v(xdut.wl0)=@VDD_90@ rise=1
-  meas tran wl97 when v(xdut.wl0)=@VDD_97@ rise=1
-  meas tran rwl10 when v(xdut.rwl)=@VDD_10@ rise=1
-  meas tran rwl30 when v(xdut.rwl)=@VDD_30@ rise=1
-  meas tran rwl50 when v(xdut.rwl)=@VDD_50@ rise=1
-  meas tran rwl70 when v(xdut.rwl)=@VDD_70@ rise=1
-  meas tran rwl90 when v(xdut.rwl)=@VDD_90@ rise=1
-  meas tran rwl97 when v(xdut.rwl)=@VDD_97@ rise=1
-  meas tran tsae when v(xdut.sae)=@VDD_50@ rise=1
+save v(xdut.rwl) v(xdut.sae) @SAVES@
+* The run stops at its first time point after the last read's CLK rise with SAE past half VDD and
+* that read's wordline cut back below 10 % (all at once): every crossing measured below comes
+* before it, and the time points up to it are those of a run to @TSTOP@; where they never meet,
+* the run goes on to @TSTOP@.
+stop when time > @T_LAST@ when v(xdut.sae) > @VDD_50@ when v(xdut.wl@ROW_LAST@) < @VDD_10@
+tran 2p @TSTOP@ 0.5n @TMAX@
 @MEASURES@
-  echo RESULT code $c wl10 $&wl10 wl30 $&wl30 wl50 $&wl50 wl70 $&wl70 wl90 $&wl90 wl97 $&wl97 rwl10 $&rwl10 rwl30 $&rwl30 rwl50 $&rwl50 rwl70 $&rwl70 rwl90 $&rwl90 rwl97 $&rwl97 tsae $&tsae @ECHO@
-end
 .endc
 .end

@@ -2,7 +2,8 @@ model_fit block bench: sense-amplifier kickback into its inputs up to SAE's 50 %
 * Part of the model_fit bench; model/model_fit.py writes it into the run's folder with @HEADER@,
 * @NETLIST@ (signoff's: the listed blocks, each kit cell from its layout's extraction) and the wire
 * loads filled in, and its runs typed out at the end: one transient a code and level of BL
-* (alterparam code and vkbl, reset, tran until SAE is past 90 % of VDD, wrdata).
+* (alterparam code and vkbl, reset, tran until the measured read's SAE is past 90 % of VDD,
+* wrdata from the measured read's cycle on).
 *
 * The read path from the access enable: WLEN through an a21o as in nutick_ctrl, the row decoder,
 * the replica column and its SAE net with 16 sense amplifiers, so that SAE rises with the replica
@@ -24,11 +25,14 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * --- drives: sources with 100 ps edges through 1 kOhm into kit buffers ---
-* precharge off (PCH_N high) at 0.2 ns; the read access opens at 0.6 ns
-Vpch pch_s vss PWL(0 0 0.2n 0 0.3n {vdd})
+* two reads at 100 MHz, the second measured: it follows an access, as every read in use does, so
+* that the amplifiers' tails, latches and internal nodes start it as the low phase after a read
+* leaves them, not as the operating point sets them. Precharge off (PCH_N high) at 0.2 ns and
+* 10.2 ns, on from 5.2 ns; the read access opens at 0.6 ns and 10.6 ns and closes at 5.0 ns
+Vpch pch_s vss PWL(0 0 0.2n 0 0.3n {vdd} 5.2n {vdd} 5.3n 0 10.2n 0 10.3n {vdd})
 Rpch pch_s pch_r 1k
 Xbpch pch_r vss vss vdd vdd pch_n sky130_fd_sc_hd__buf_8
-Vacc acc_s vss PWL(0 0 0.6n 0 0.7n {vdd})
+Vacc acc_s vss PWL(0 0 0.6n 0 0.7n {vdd} 5.0n {vdd} 5.1n 0 10.6n 0 10.7n {vdd})
 Racc acc_s acc_r 1k
 Xbacc acc_r vss vss vdd vdd rdacc sky130_fd_sc_hd__buf_2
 * wordline enable as in nutick_ctrl: WLEN = RDACC & !SAE (no write), one a21o

@@ -35,15 +35,14 @@ data kept there does not survive a reset or a RECAL; rows 0 to 14 are never touc
 
 A CLK rise registers the request. On a read, the wordline and the replica wordline enables rise
 together; the replica wordline skips the enabled predecoder and the NOR2 of a row and has stronger
-stages of its own (nutick_rwldrv), so it rises ahead of the wordline (by 134 ps at tt, 105 to 196
-ps over the corners: model_fit's core deck, the whole macro, in run F below), which takes away the
-detector's own delay. The replica bitline, a
-data column's length with 16 replica cells on it and a bank of 0 to 15 identical slices (each 44 of
-the bitcell's access devices behind a transmission gate) that the code joins, falls to the
-detector's trip, which raises SAE. SAE fires the 16 StrongARM sense amplifiers, cuts both wordlines
-and stays high until the CLK fall, when the precharge restores the bitlines while the output
-latches hold Q. On a write, the column drivers pull one bitline of each column low while the
-wordline is high.
+stages of its own (nutick_rwldrv), so it rises ahead of the wordline (by 134 ps at tt, 105 to 190 ps
+over the corners: model_fit's core deck, the whole macro in reads in use, in run G below), which
+takes away the detector's own delay. The replica bitline, a data column's length with 16 replica
+cells on it and a bank of 0 to 15 identical slices (each 44 of the bitcell's access devices behind a
+transmission gate) that the code joins, falls to the detector's trip, which raises SAE. SAE fires
+the 16 StrongARM sense amplifiers, cuts both wordlines and stays high until the CLK fall, when the
+precharge restores the bitlines while the output latches hold Q. On a write, the column drivers pull
+one bitline of each column low while the wordline is high.
 
 Calibration: at reset or a RECAL edge READY falls; for code 0 to 15 the logic writes 0x5555 to row
 15, reads it, writes 0xAAAA, reads it; the first code at which both read clean is first clean, and
@@ -114,7 +113,11 @@ from what ran in comments only): ngspice 45, the five corners of the locked limi
 simulated from its extraction (capacitance), every kit standard cell (nutick_ctrl's, and the
 buffers through which the benches drive the macro) from the extraction of the kit's own layout,
 and every other block from its schematic; signoff calls a row "met on the schematic" while any
-block it simulates is not drawn. Verdicts: SIGNOFF PASS on both configurations.
+block it simulates is not drawn. Verdicts: SIGNOFF PASS on both configurations. Run G is the
+model_fit bench alone at the five corners, on the same circuits with the model as it stands
+(`signoff sim signoff/nutick.toml model_fit --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 5`,
+2026-12-27 from 16:12 UTC, 10.8 minutes on 8 cores): the model's rows and figures below come from
+it.
 
 | row | worst | limit | margin | at | status |
 |---|---|---|---|---|---|
@@ -124,7 +127,7 @@ block it simulates is not drawn. Verdicts: SIGNOFF PASS on both configurations.
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column and kit cells |
 | read_energy_pj | 5.914 pJ | <= 6 pJ | +0.0863 | tt | met, extracted replica column and kit cells |
-| model_split_error | 0.9553  | <= 1  | +0.04471 | tt | met, against the whole macro, extracted replica column and kit cells |
+| model_split_error | 0.6937  | <= 1  | +0.3063 | ss_cold | met (run G), against the whole macro's reads in use, each after an access; extracted replica column and kit cells |
 | split_step_mv | 26.02 mV | >= 25 mV | +1.02 | fs_cold | met, extracted replica column and kit cells |
 | first_clean_code | 0  | <= 11  | +11 | tt | met, extracted replica column and kit cells |
 | access_tt_stretch_ns (stretch) | 2.006 ns | <= 3 ns | +0.9937 | tt | met, extracted replica column and kit cells (stretch) |
@@ -137,10 +140,10 @@ block it simulates is not drawn. Verdicts: SIGNOFF PASS on both configurations.
 | replica_bad_codes (signoff/replica.toml) | 0 | <= 0 | +0 | every corner | met, extracted |
 
 (`tools/results_table.py` on run F, with the extracted blocks written where the row's benches
-simulate them, the offset row's status from the 240 samples of the section below, and
-replica.toml's row.)
+simulate them, the offset row's status from the 240 samples of the section below, the model's row
+from run G, and replica.toml's row.)
 
-Per corner (run F; `tools/results_table.py build/signoff/nutick x --corners`):
+Per corner (run F, the model's row run G; `tools/results_table.py build/signoff/nutick x --corners`):
 
 | row | unit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
@@ -150,7 +153,7 @@ Per corner (run F; `tools/results_table.py build/signoff/nutick x --corners`):
 | read_snm_mv | mV | 505.1 | 468.2 | 505.8 | 413.6 | 486.0 |
 | march_errors | bits | 0 | 0 | 0 | 0 | 0 |
 | read_energy_pj | pJ | 5.914 | - | - | - | - |
-| model_split_error |  | 0.955 | 0.765 | 0.726 | 0.623 | 0.654 |
+| model_split_error |  | 0.684 | 0.694 | 0.555 | 0.600 | 0.537 |
 | split_step_mv | mV | - | 39.79 | - | - | 26.02 |
 | first_clean_code |  | 0 | 0 | 0 | 0 | 0 |
 | recal_errors | bits | 0 | - | - | - | - |
@@ -167,7 +170,7 @@ project's own configuration hold:
 | first clean code / calibrated code (march) | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 |
 | read energy, pJ (march; the row holds tt) | 5.914 | 4.686 | 8.113 | 4.763 | 4.762 |
 | sae_bad_cycles, late_bits, q_bad_reads (march; rows, at most 0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| RWL's 50 % rise ahead of WL0's, ps (model_fit's core deck) | 134.1 | 196.3 | 104.9 | 167.7 | 163.7 |
+| RWL's 50 % rise ahead of WL's, ps (model_fit's core deck, reads in use at code 0, run G) | 134.4 | 190.4 | 105.3 | 161.7 | 160.0 |
 | RDACC to SAE at code 0 / 4 / 15, ps (replica_codes, signoff/replica.toml, extracted) | 478.6 / 533.7 / 709.8 | 752.6 / 840.8 / 1120.7 | 395.2 / 436.7 / 570.2 | 598.1 / 670.0 / 893.8 | 565.3 / 623.2 / 801.3 |
 | least increase of that delay from a code to the next, ps; bad_codes (row replica_bad_codes) | 12.8; 0 | 20.1; 0 | 9.4; 0 | 16.8; 0 | 13.9; 0 |
 
@@ -180,10 +183,10 @@ signoff/replica.toml `bank_bits_reversed` (the replica generator wires group g's
 code bit 3 - g) and `group_rows_slip` (the layout script's group table ends group 2 one slice
 early) must fail LVS.
 
-Three margins are thin: read energy at tt (0.086 pJ under 6), the least step at fs_cold (1.0 mV
-over 25; the budget keeps 30) and code 0 at sf_hot (5.1 mV under 90), the last two pulling the
-replica wordline's advance in opposite directions; and the model's agreement at tt (0.955 of its
-bar; signoff/pending).
+Three margins are thin: read energy at tt (0.086 pJ under 6), the least step
+at fs_cold (1.0 mV over 25; the budget keeps 30) and code 0 at sf_hot (5.1 mV under 90), the last
+two pulling the replica wordline's advance in opposite directions. The model's agreement, 0.694 of
+its bar at worst (ss_cold, run G), is not within the half that the budget keeps (signoff/pending).
 
 Time. Run F's nutick.toml spec check took 2227 s and its faults check 720 s (the model fault
 reruns model_fit, now with the whole macro, at every corner), replica.toml's checks beside them on
@@ -199,37 +202,40 @@ build/signoff/nutick` on the run's folder):
 ![split against code, transistors](split_sweep.png)
 
 The split model (lines) against the whole macro's transistors (circles: model_fit's core deck, the
-least column) at each corner (model_fit in run F; `python3 model/plot_split.py` on the run's
-model_fit.json files). The model takes its replica parameters from the extraction: model_fit's
-decks include the netlist that signoff gives, whose nutick_replica is the extracted one and whose
-kit cells are extracted too, so C_RBL0, C_LSB, the group nodes and the detector's stage below are
-the drawn column's, and its wordline edges and t0 come from the whole macro read from a CLK rise.
-The model also gives the first clean code on a -3 sigma cell with the worst of 16 sense-amplifier
-offsets, and the read-failure probability at code 0 (model_fit.json):
+least column of the worse of the two rows read) at each corner (model_fit in run G; `python3
+model/plot_split.py` on the run's model_fit.json files). The model takes its replica parameters from
+the extraction: model_fit's decks include the netlist that signoff gives, whose nutick_replica is
+the extracted one and whose kit cells are extracted too, so C_RBL0, C_LSB, the group nodes and the
+detector's stage below are the drawn column's; C_RBL0 holds RBL's coupling to the groups that are
+not joined, which float at VDD in a read. Its wordline edges and t0 come from the whole macro's
+reads in use at code 0, and its kickback from an amplifier read after an access: the core deck
+reads rows 1, 0 and 1 at each code at 100 MHz and measures the last two, each of which follows an
+access at its own code. The model also gives the first clean code on a -3 sigma cell with the worst
+of 16 sense-amplifier offsets, and the read-failure probability at code 0 (model_fit.json):
 
 ![split against code, model](split_vs_code.png)
 
-Model figures at each corner (model_fit in run F; the sense-amplifier offset sigma the model takes
+Model figures at each corner (model_fit in run G; the sense-amplifier offset sigma the model takes
 is 12.02 mV, from make sa-offset-spread, not the row's 9.87 mV draw):
 
 | corner | split error ratio (worst code) | model / transistors at code 0, 8, 15 (mV) | first clean (model) | first clean, -3 sigma cell and worst of 16 offsets | split on that cell at its calibrated code, less the worst offset (mV) | log10 P(fail), worst of 16 columns, code 0 | RWL advance (ps) | C_RBL0 / C_LSB (fF) | I_cell / I_RBL (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.955 (8) | 59 / 63 ; 664 / 581 ; 1180 / 1089 | 0 | 0 | 275 | -4.9 | 134 | 69.7 / 23.9 | 80.2 / 1283 |
-| ss_cold | 0.765 (8) | 34 / 37 ; 763 / 685 ; 1319 / 1254 | 0 | 1 | 387 | -1.4 | 196 | 70.7 / 24.6 | 63.1 / 1010 |
-| ff_hot | 0.726 (8) | 75 / 75 ; 566 / 511 ; 1006 / 921 | 0 | 0 | 253 | -7.7 | 105 | 73.1 / 23.1 | 91.4 / 1462 |
-| sf_hot | 0.623 (8) | 64 / 67 ; 597 / 546 ; 1034 / 975 | 0 | 0 | 255 | -5.7 | 168 | 70.8 / 23.1 | 54.0 / 864 |
-| fs_cold | 0.654 (8) | 23 / 25 ; 492 / 448 ; 935 / 877 | 0 | 1 | 230 | -0.4 | 164 | 70.2 / 25.0 | 66.3 / 1061 |
+| tt | 0.684 (8) | 58 / 56 ; 623 / 565 ; 1129 / 1067 | 0 | 0 | 258 | -4.7 | 134 | 81.5 / 23.3 | 80.2 / 1283 |
+| ss_cold | 0.694 (8) | 45 / 45 ; 758 / 687 ; 1309 / 1249 | 0 | 0 | 305 | -2.8 | 190 | 82.5 / 24.0 | 63.1 / 1010 |
+| ff_hot | 0.555 (8) | 72 / 68 ; 529 / 488 ; 961 / 921 | 0 | 0 | 235 | -7.0 | 105 | 84.1 / 22.6 | 91.4 / 1462 |
+| sf_hot | 0.600 (8) | 78 / 75 ; 583 / 535 ; 1010 / 963 | 0 | 0 | 259 | -8.6 | 162 | 82.7 / 22.5 | 54.0 / 864 |
+| fs_cold | 0.537 (8) | 31 / 31 ; 486 / 450 ; 913 / 872 | 0 | 1 | 233 | -1.0 | 160 | 82.0 / 24.4 | 66.3 / 1061 |
 
-The model agrees with the whole macro within 4 % at code 0 and 8 % at code 15, but runs 9 to 14 %
-above it at code 8 at every corner, which sets the ratio (0.955 at tt). Not looked into here beyond
-the figures: the drawn bank couples RBL to the groups that are not joined (22.2 fF of RBL's wire
-couples to other nets, most of it the bank's own), which the model's C(V) tables take at each code
-but not while a code's group follows RBL through its switch (signoff/pending,
-model.code8_margin). The core deck reads each code from a settled array, where split_sweep reads
-after the previous read's precharge: its code-0 split at tt is 62.7 mV against split_sweep's 64.8.
-The model's read-failure figure at code 0 is that of a column read at code 0 with no guard: the
-calibration sets code 4. The guard of four codes adds 204 mV at tt (split_sweep in run F: 268.7 mV
-at code 4 against 64.8 mV at code 0).
+Against the whole macro's reads in use the model is within 4.3 mV at code 0 and 6 % at code 15, and
+8 to 10 % above the transistors at code 8 at every corner, which sets the ratio (0.694 at ss_cold,
+0.684 at tt). At code 8 the model's SAE comes 3.7 ps (ff_hot) to 13.3 ps (ss_cold) after the
+macro's, and at the macro's own SAE time the model's split is still 25 mV above it at tt (the model
+evaluated at that time on run G's tables, a one-off; signoff/pending, model.code8_margin).
+split_sweep in run F, whose code-0 read follows a write and which runs with a 100 ps largest step,
+puts code 0 4 to 8 mV above the core deck (64.8 mV at tt against 56.0); the model is within 4.3 to
+8.0 mV of split_sweep's code 0 at every corner too. The model's read-failure figure at code 0 is
+that of a column read at code 0 with no guard: the calibration sets code 4. The guard of four codes
+adds 204 mV at tt (split_sweep in run F: 268.7 mV at code 4 against 64.8 mV at code 0).
 
 ## Weak column (a planted test fault)
 
@@ -310,14 +316,14 @@ tied by metal 3 and the extraction's capacitors were put in one order):
 | ss_cold | 10002 | 0 | 0 | 4 | 0 | 211.3 | 2.514 | 0 | 0 |
 | ss_cold | 10003 | 0 | 0 | 4 | 0 | 215.4 | 2.509 | 0 | 0 |
 
-Read energy over the three samples: 5.916 to 5.919 pJ at tt, 4.699 to 4.702 pJ at ss_cold (the
-runs' read_energy_pj). No sample failed, and every one calibrated to first clean 0 (code 4), as the nominal march does.
-Beside them, the model (`signoff sim signoff/nutick.toml model_fit --corner tt,ss_cold`, then
-`tools/mm_report.py`, 2026-12-26 from 10:02 UTC, with the 7.36 fF bitline wire and the amplifier's
-offset sigma at 12.02 mV): first clean code on a -3 sigma cell with the worst of 16 offsets 0 at
-tt and 1 at ss_cold, with 261.9 and 369.4 mV left on that cell at its calibrated code, less the
-worst offset. The target's own model step, with the 7.2 fF wire and 11.20 mV, gave the same codes
-with 266.6 and 374.9 mV.
+Read energy over the three samples: 5.916 to 5.919 pJ at tt, 4.699 to 4.702 pJ
+at ss_cold (the runs' read_energy_pj). No sample failed, and every one calibrated to first clean 0
+(code 4), as the nominal march does. Beside them, the model (`signoff sim signoff/nutick.toml
+model_fit --corner tt,ss_cold`, then `tools/mm_report.py`, 2026-12-26 from 10:02 UTC, with the 7.36
+fF bitline wire and the amplifier's offset sigma at 12.02 mV): first clean code on a -3 sigma cell
+with the worst of 16 offsets 0 at tt and 1 at ss_cold, with 261.9 and 369.4 mV left on that cell at
+its calibrated code, less the worst offset. The target's own model step, with the 7.2 fF wire and
+11.20 mV, gave the same codes with 266.6 and 374.9 mV.
 
 The same target on the schematic replica before it was drawn (2026-12-25; 12 replica cells, the
 2.5 um amplifier pair, 6 fF bitline wire) gave first clean 0, code 4 and errors 0 in all six, least
@@ -326,14 +332,14 @@ split 230.3 mV (ss_cold, seed 10001).
 ## Read energy by block
 
 Bench energy_split (`make energy-split`, that is `signoff sim signoff/nutick.toml energy_split
---corner tt`): two copies of the whole macro make the same six reads side by side at replica code
-4, the code that the calibration sets at tt (first clean 0 plus 4 guard, march at tt), one copy on a
-single supply and one with each block on a supply of its own. A block's figure is VDD times the
-charge its own supply gave over the read cycle (CLK rise to CLK rise, precharge included), the mean
-of the six reads; a net's charge counts in the block that drives it. On this design (extracted
-replica column, every kit cell from its layout's extraction, 2026-12-27 from 11:37 UTC), beside the
-same bench on the design as it stood when the kit cells' parasitics were first simulated (the
-design before, 2026-12-27 from 07:05 UTC):
+--corner tt`): two copies of the whole macro make the same six reads side by
+side at replica code 4, the code that the calibration sets at tt (first clean 0 plus 4 guard, march
+at tt), one copy on a single supply and one with each block on a supply of its own. A block's figure
+is VDD times the charge its own supply gave over the read cycle (CLK rise to CLK rise, precharge
+included), the mean of the six reads; a net's charge counts in the block that drives it. On this
+design (extracted replica column, every kit cell from its layout's extraction, 2026-12-27 from 11:37
+UTC), beside the same bench on the design as it stood when the kit cells' parasitics were first
+simulated (the design before, 2026-12-27 from 07:05 UTC):
 
 | block | what its supply charges | pJ a read | the design before, with the kit cells' parasitics |
 |---|---|---|---|
@@ -347,15 +353,15 @@ design before, 2026-12-27 from 07:05 UTC):
 | low bitline's swing (bl_swing_mv); high bitline's dip (bl_high_dip_mv) | | 1820 mV; 381 mV | 1767 mV; 373 mV |
 | last wordline's 50 % fall after SAE's 50 % rise (wl_off_after_sae_ps) | | 564 ps | 499 ps |
 
-The march at tt, the row's own figure, gives 5.914 pJ (run F). The control's share fell by 0.37 pJ:
-a clkbuf_2 in place of a clkbuf_8 on the clock, one clock delay buffer in place of five buf_1 for
-CLKD and one in place of four for CLKP, an or2_4 for PCH_N in place of an or2_1 and a buf_8, and
-four latches of its own with one shared clock inverter in place of the kit's dlxtn_1 for RC
-(nutick_ctrl's comments give each one's share, from the control alone at tt). The row decoder's
-fell by 0.15 pJ: the enable enters the high predecoder, so on each access one line to four rows'
-gates falls where an enable line to all 16 rows' gates did (nutick_rowdec). Levers tried and not
-kept are in Design failures (the kit's cells with their layout parasitics; read energy: the
-wordline cut).
+The march at tt, the row's own figure, gives 5.914 pJ (run F). The
+control's share fell by 0.37 pJ: a clkbuf_2 in place of a clkbuf_8 on the clock, one clock delay
+buffer in place of five buf_1 for CLKD and one in place of four for CLKP, an or2_4 for PCH_N in
+place of an or2_1 and a buf_8, and four latches of its own with one shared clock inverter in place
+of the kit's dlxtn_1 for RC (nutick_ctrl's comments give each one's share, from the control alone at
+tt). The row decoder's fell by 0.15 pJ: the enable enters the high predecoder, so on each access one
+line to four rows' gates falls where an enable line to all 16 rows' gates did (nutick_rowdec).
+Levers tried and not kept are in Design failures (the kit's cells with their layout parasitics; read
+energy: the wordline cut).
 
 What a wordline cut can give at most. The wordline falls 564 ps after SAE, so the low bitline
 swings nearly the whole supply; the high one dips 0.38 V under the sense amplifiers' kickback,
@@ -462,42 +468,48 @@ and read energy 5.7250 against 5.7242 pJ. The same trial on split_sweep at tt on
 signoff/nutick.toml split_sweep --corner tt`, two copies, 2026-12-25; 358 s against 403 s of CPU) moved single codes' splits by up to 5.7 mV and the least step by 1.1 mV, so
 split_sweep keeps the default step.
 
-replica_codes takes a largest step of 20 ps (`tran 10p 164n 0 20p`): at ss_cold it gave each
-code's delay within 1.2 ps of a 10 ps step in 82 s of CPU against 142 s, where 50 ps moved delays by
-up to 11 ps and 200 ps by up to 29 ps (`signoff sim signoff/nutick.toml replica_codes --corner
-ss_cold`, one copy of the project a step, 2026-12-25). Tighter step control at 50 ps did not pay
-(trtol 1: within 3.4 ps, 80 s). model_fit's core deck (the whole macro) reads each code with a
-largest step of 5 ps, as the sense-path slice that it replaced did, with the KLU solver of the
-whole-macro benches, and runs to 6 ns at most (SAE at code 15 comes 1.0 to 1.7 ns after the CLK
-rise at 1 ns, and the wordline's cut within 0.6 ns more). Tried and not taken: sa_offset with a 40 ps or 100 ps largest
-step (in place of 20 ps) moved single samples' offsets by 0.5 to 2 mV and the sigma from 9.04 to
-8.71 mV (100 ps) (`signoff sim signoff/nutick.toml sa_offset --corner tt`, 30 samples, one copy of
-the project a step, 2026-12-26 from about 00:45 UTC); model_fit's kickback deck with a 10 ps step
-saved 7 % and moved splits by 0.02 mV, and the KLU solver on the kickback and two capacitance
-decks saved under 10 % and moved code 0's model split by 0.4 mV at ss_cold (both one-off runs, on
-the decks of one model_fit run at ss_cold, the model recomputed from them, 2026-12-25 and 26).
+replica_codes takes a largest step of 20 ps (`tran 10p 164n 0 20p`): at ss_cold it gave each code's
+delay within 1.2 ps of a 10 ps step in 82 s of CPU against 142 s, where 50 ps moved delays by up to
+11 ps and 200 ps by up to 29 ps (`signoff sim signoff/nutick.toml replica_codes --corner ss_cold`,
+one copy of the project a step, 2026-12-25). Tighter step control at 50 ps did not pay (trtol 1:
+within 3.4 ps, 80 s). model_fit's core deck (the whole macro's nine cycles) takes a largest step of
+10 ps, with the KLU solver of the whole-macro benches, and runs to 5 ns past its last CLK rise at
+most: at tt, 20, 10 and 5 ps gave 560.0, 564.9 and 565.8 mV at code 8 in 7.7, 10.3 and 14.5 minutes
+(three side by side, 2026-12-27). Its kickback deck's two reads take a largest step of 10 ps too,
+which moved the model's splits by 0.02 mV against 5 ps (a one-off on the decks of one model_fit run
+at ss_cold, the model recomputed from them, 2026-12-25). Tried and not taken: sa_offset with a 40 ps
+or 100 ps largest step (in place of 20 ps) moved single samples' offsets by 0.5 to 2 mV and the
+sigma from 9.04 to 8.71 mV (100 ps) (`signoff sim signoff/nutick.toml sa_offset --corner tt`, 30
+samples, one copy of the project a step, 2026-12-26 from about 00:45 UTC); the KLU solver on
+model_fit's kickback and two capacitance decks saved under 10 % and moved code 0's model split by
+0.4 mV at ss_cold (a one-off run on the decks of one model_fit run at ss_cold, the model recomputed
+from them, 2026-12-26).
 
 Runs cut short with the same time points (2026-12-26). Each of these decks now stops once every
-figure it gives is behind it, so the points it keeps are those of the longer run, or its sweep
-holds the same points over a shorter range: split_sweep stops at the first point after 195 ns with
-SAE above 1.2 V (the last read's SAE, which the figures need up to its crossing of half VDD; the
-run to 205 ns goes on where SAE never gets there); model_fit's core deck stops each code's run at
-the first point with SAE above half VDD and WL0 cut below 10 %, and its kickback deck each run at
-the first point with SAE above 90 % and the zero-input amplifier's SN below 3/4 VDD; and model_fit's
-detector threshold is found on irbl's coarse grid (VDD/60) and then on the
-fine grid (VDD/1800) within two coarse steps of it (deck det, 121 points in place of 1801).
-Side by side, each bench at once in an unchanged copy of the project and in this one on one
-machine: split_sweep at tt (`signoff sim signoff/nutick.toml split_sweep --corner tt`) printed
-the same figures to every digit, its waveforms equal to the last bit up to the stop (4881 of
-5059 points), in 347.6 s of CPU against 361.2 s; the detector's fine outputs agree within 1e-11
-V, v_trip_v the same (1.0079 V at tt; `signoff sim signoff/nutick.toml model_fit --corner C`, at
-tt, ss_cold and ff_hot).
+figure it gives is behind it, so the points it keeps are those of the longer run, or its sweep holds
+the same points over a shorter range: split_sweep stops at the first point after 195 ns with SAE
+above 1.2 V (the last read's SAE, which the figures need up to its crossing of half VDD; the run to
+205 ns goes on where SAE never gets there); model_fit's core deck stops at the first point after its
+last CLK rise with SAE above half VDD and that read's wordline cut below 10 %, and its kickback deck
+each run at the first point after the measured read's cycle starts with SAE above 90 % and the zero-
+input amplifier's SN below 3/4 VDD; and model_fit's detector threshold is found on irbl's coarse
+grid (VDD/60) and then on the fine grid (VDD/1800) within two coarse steps of it (deck det, 121
+points in place of 1801). Side by side, each bench at once in an unchanged copy of the project and
+in this one on one machine: split_sweep at tt (`signoff sim signoff/nutick.toml split_sweep --corner
+tt`) printed the same figures to every digit, its waveforms equal to the last bit up to the stop
+(4881 of 5059 points), in 347.6 s of CPU against 361.2 s; the detector's fine outputs agree within
+1e-11 V, v_trip_v the same (1.0079 V at tt; `signoff sim signoff/nutick.toml model_fit --corner C`,
+at tt, ss_cold and ff_hot).
 
 Run time. Run F (`make test`, 2026-12-27 from 10:43 UTC, 8 cores): nutick.toml's spec check 2227 s
 and its faults check 720 s, replica.toml's 372 s for its spec on two cores beside them, the
 project's own tests 1683 s beside them at a lower priority: about 50 minutes, over CI's aim of 30.
-Since the last landing's CI (41 minutes), every kit cell carries its layout's junctions and wiring,
-and model_fit reads the whole macro in place of a slice at every corner, also in the model fault's
-reruns; the per-bench CPU of run F was not sampled. A whole-macro ngspice run holds about 2.4 GB,
-and energy_split, two copies of the macro, about 4.8 GB: beside the five marches and the model's
-core decks it was stopped by the machine's memory once (2026-12-27), so it runs on its own.
+Against the landing before it (CI in 41 minutes), every kit cell carries its layout's junctions and
+wiring, and model_fit reads the whole macro in place of a slice at every corner, also in the model
+fault's reruns; the per-bench CPU of run F was not sampled. Run F's design landed with CI in 2877 s
+on a clean clone. A whole-macro ngspice run holds about 2.4 GB, and energy_split, two copies of the
+macro, about 4.8 GB: beside the five marches and the model's core decks it was stopped by the
+machine's memory once (2026-12-27), so it runs on its own. Since run F, model_fit's core deck reads
+the whole macro over nine cycles in place of three single reads: the bench took 10.8 minutes at the
+five corners side by side in run G, where it took 4.0 minutes at tt alone before (2026-12-27 from
+15:33 UTC), and the model fault reruns it at every corner.

@@ -662,3 +662,39 @@ with each kit cell on a supply of its own, a one-off deck at tt).
   192.7 mV at fs_cold; the least step 39.8 mV at ss_cold and 26.0 mV at fs_cold; code 0 at 38.7 to
   84.9 mV; model_split_error 0.955 at tt (the model 14 % above the macro at code 8); access 3.281 ns
   at ss_cold and 2.006 ns at tt. energy_split at tt: 5.886 pJ (control 1.040, row decoder 0.660).
+
+## The model's reference read
+
+Figures here are model_fit runs (`signoff sim signoff/nutick.toml model_fit`) on the circuits of
+run F, 2026-12-27: model_split_error's ratio at tt, ss_cold, ff_hot, sf_hot and fs_cold in turn.
+
+- **The model was fitted to, and held against, a read that no read in use repeats.** The core deck
+  read each code once, as the first access after the start: the control's registers, the RC latches
+  and the amplifiers' output latches began it as the operating point left them, and the model took
+  t0 and its wordline edges from that read and was held against it. Read after an access at 100 MHz,
+  as every read in use follows one (rows 1, 0 and 1 at each code, the last two measured; 15:52 UTC),
+  the macro's code-0 split is 56.0, 44.6, 67.9, 75.1 and 31.1 mV where the first read gave 63, 37,
+  75, 67 and 25 mV (run F). Recorded before any mend, run F's model figures against those reads (the
+  ratio computed from the two runs' printed splits): 1.17 (code 8), 1.06 (code 0, 34 against 44.6
+  mV), 1.06 (code 8), 1.11 (code 0, 64 against 75.1 mV) and 0.81. Fix: the core deck reads after an
+  access and the transistors' figure is the least column of the worse row read.
+- **The model's timing from the reads in use left code 8 outside the bar** (attempt 1, 15:52 UTC).
+  With t0 and the edges from the reads at code 0, code 0 agreed within 4.4 mV at every corner, but
+  code 8 ran 13 to 17 % high: 1.148 (662.2 against 564.9 mV at tt), 0.930, 1.020, 1.017 and 0.853.
+  The model's SAE at code 8 came 13.6 ps after the macro's at tt, and its code-0 event (SAE
+  from RWL's 50 % rise) about 7 ps before.
+- **RBL's coupling to the groups not joined was left out of C_RBL** (attempt 2, kept). The
+  capacitance deck drove every group node with RBL, so the coupling between them (the drawn bank's)
+  carried no charge; in a read a group not joined floats at VDD and loads RBL through it. With those
+  groups floating in the deck, C_RBL0 is 81.5 fF at tt against 69.7, and each group's join takes its
+  own coupling off again: 0.749, 0.609, 0.587, 0.636 and 0.412 (attempt 1's stored outputs with the
+  capacitance deck rerun, 16:05 UTC), the model's SAE at code 8 6.7 ps after the macro's at tt.
+- **The kickback came from an amplifier's first read too** (attempt 3, kept). The kickback deck's
+  amplifiers started from the operating point; read after an access, BLB gives 0.164 fC by SAE's
+  50 % rise at tt, code 8, against 0.117, and BL 0.012 against 0.055 (BL at half VDD); at ss_cold
+  and fs_cold BLB is pushed up more (-0.199 against -0.060 fC at ss_cold), which lifts the model
+  at code 8 there. Run G (from 16:12 UTC): 0.684, 0.694, 0.555, 0.600 and 0.537, code 8 setting
+  each, the model 8 to 10 % above the macro at code 8 (signoff/pending, model.code8_margin).
+- **The core deck's time step.** At tt the largest step of 20, 10 and 5 ps gave 560.0, 564.9 and
+  565.8 mV at code 8 (56.0, 56.0 and 56.4 mV at code 0), in 7.7, 10.3 and 14.5 minutes three side
+  by side: 10 ps is kept.
