@@ -76,7 +76,7 @@ schematic; signoff calls a row met on the schematic while any block it simulates
 | sa_offset_sigma_mv | 12.02 mV | <= 12 mV | -0.02 | tt, sigma of 240 samples | not met: 12.02 mV on 240 samples (9.87 mV on the row's draw of 30) |
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column and kit cells |
-| read_energy_pj | 5.914 pJ | <= 6 pJ | +0.0863 | tt | met, extracted replica column and kit cells |
+| read_energy_pj | 5.914 pJ | <= 6 pJ | +0.0863 | tt | met (D held during reads), extracted replica column and kit cells |
 | model_split_error | 0.6937  | <= 1  | +0.3063 | ss_cold | met (run G), against the whole macro's reads in use, each after an access; extracted replica column and kit cells |
 | split_step_mv | 26.02 mV | >= 25 mV | +1.02 | fs_cold | met, extracted replica column and kit cells |
 | first_clean_code | 0  | <= 11  | +11 | tt | met, extracted replica column and kit cells |
@@ -105,7 +105,7 @@ every corner (march); the weak column at tt, a planted amplifier with a 448 mV o
 column, calibrates to first clean code 1 and reads clean.
 
 The margins of two rows are thin: read energy at tt (0.086 pJ) and the least step at fs_cold (1.0
-mV). The model
+mV). Read energy is given with D held in the read cycles, as the march's tester holds it. The model
 agrees with the whole macro's reads in use within 0.694 of its bar (ss_cold, code 8; run G). Not
 met, each in `signoff/pending` with its figures: the sense amplifier's offset sigma is 9.87 mV on
 the row's fixed draw of 30 samples, but 11.20 and 12.78 mV on 120 samples each of two benches, 12.02

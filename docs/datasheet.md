@@ -20,7 +20,7 @@ open items are in `signoff/pending`.
 | RECAL | in | a rising edge while READY is high starts a calibration |
 | CE, WE | in | request: CE = 1 reads (WE = 0) or writes (WE = 1) at the first CLK rise at which READY is high |
 | A[3:0] | in | word address; row 15 is the calibration row |
-| D[15:0] | in | write data |
+| D[15:0] | in | write data; hold D during reads: read energy is given with D unchanged in the read cycle; D switching in a read cycle charges the data registers' inputs and is not included |
 | Q[15:0] | out | read data, held until the next read; rated with 10 fF each |
 | READY | out | high once a calibration has ended; requests are taken only while it is high |
 | CAL_FAIL | out | no code read clean, or first clean + 4 > 15; CODE is then 15 |
@@ -126,7 +126,7 @@ it.
 | sa_offset_sigma_mv | 12.02 mV | <= 12 mV | -0.02 | tt, sigma of 240 samples | not met: 12.02 mV on 240 samples (9.87 mV on the row's draw of 30) |
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column and kit cells |
-| read_energy_pj | 5.914 pJ | <= 6 pJ | +0.0863 | tt | met, extracted replica column and kit cells |
+| read_energy_pj | 5.914 pJ | <= 6 pJ | +0.0863 | tt | met (D held during reads), extracted replica column and kit cells |
 | model_split_error | 0.6937  | <= 1  | +0.3063 | ss_cold | met (run G), against the whole macro's reads in use, each after an access; extracted replica column and kit cells |
 | split_step_mv | 26.02 mV | >= 25 mV | +1.02 | fs_cold | met, extracted replica column and kit cells |
 | first_clean_code | 0  | <= 11  | +11 | tt | met, extracted replica column and kit cells |
@@ -152,7 +152,7 @@ Per corner (run F, the model's row run G; `tools/results_table.py build/signoff/
 | sa_offset_sigma_mv | mV | 9.87 | - | - | - | - |
 | read_snm_mv | mV | 505.1 | 468.2 | 505.8 | 413.6 | 486.0 |
 | march_errors | bits | 0 | 0 | 0 | 0 | 0 |
-| read_energy_pj | pJ | 5.914 | - | - | - | - |
+| read_energy_pj (D held during reads) | pJ | 5.914 | - | - | - | - |
 | model_split_error |  | 0.684 | 0.694 | 0.555 | 0.600 | 0.537 |
 | split_step_mv | mV | - | 39.79 | - | - | 26.02 |
 | first_clean_code |  | 0 | 0 | 0 | 0 | 0 |
@@ -168,7 +168,7 @@ project's own configuration hold:
 | least step over codes 0 to 15, mV, and the code it starts from (split_sweep; the locked row holds ss_cold and fs_cold) | 33.4 (0) | 39.8 (14) | 29.4 (0) | 33.9 (0) | 26.0 (0) |
 | split at code 4 / code 15, mV (split_sweep) | 268.7 / 1050.6 | 315.6 / 1201.1 | 252.3 / 910.1 | 278.7 / 955.1 | 203.3 / 876.6 |
 | first clean code / calibrated code (march) | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 |
-| read energy, pJ (march; the row holds tt) | 5.914 | 4.686 | 8.113 | 4.763 | 4.762 |
+| read energy, pJ (march, D held during reads; the row holds tt) | 5.914 | 4.686 | 8.113 | 4.763 | 4.762 |
 | sae_bad_cycles, late_bits, q_bad_reads (march; rows, at most 0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | RWL's 50 % rise ahead of WL's, ps (model_fit's core deck, reads in use at code 0, run G) | 134.4 | 190.4 | 105.3 | 161.7 | 160.0 |
 | RDACC to SAE at code 0 / 4 / 15, ps (replica_codes, signoff/replica.toml, extracted) | 478.6 / 533.7 / 709.8 | 752.6 / 840.8 / 1120.7 | 395.2 / 436.7 / 570.2 | 598.1 / 670.0 / 893.8 | 565.3 / 623.2 / 801.3 |
@@ -183,7 +183,7 @@ signoff/replica.toml `bank_bits_reversed` (the replica generator wires group g's
 code bit 3 - g) and `group_rows_slip` (the layout script's group table ends group 2 one slice
 early) must fail LVS.
 
-Three margins are thin: read energy at tt (0.086 pJ under 6), the least step
+Three margins are thin: read energy at tt (0.086 pJ under 6, D held during reads), the least step
 at fs_cold (1.0 mV over 25; the budget keeps 30) and code 0 at sf_hot (5.1 mV under 90), the last
 two pulling the replica wordline's advance in opposite directions. The model's agreement, 0.694 of
 its bar at worst (ss_cold, run G), is not within the half that the budget keeps (signoff/pending).
@@ -316,7 +316,7 @@ tied by metal 3 and the extraction's capacitors were put in one order):
 | ss_cold | 10002 | 0 | 0 | 4 | 0 | 211.3 | 2.514 | 0 | 0 |
 | ss_cold | 10003 | 0 | 0 | 4 | 0 | 215.4 | 2.509 | 0 | 0 |
 
-Read energy over the three samples: 5.916 to 5.919 pJ at tt, 4.699 to 4.702 pJ
+Read energy over the three samples (D held during reads): 5.916 to 5.919 pJ at tt, 4.699 to 4.702 pJ
 at ss_cold (the runs' read_energy_pj). No sample failed, and every one calibrated to first clean 0
 (code 4), as the nominal march does. Beside them, the model (`signoff sim signoff/nutick.toml
 model_fit --corner tt,ss_cold`, then `tools/mm_report.py`, 2026-12-26 from 10:02 UTC, with the 7.36
@@ -332,7 +332,7 @@ split 230.3 mV (ss_cold, seed 10001).
 ## Read energy by block
 
 Bench energy_split (`make energy-split`, that is `signoff sim signoff/nutick.toml energy_split
---corner tt`): two copies of the whole macro make the same six reads side by
+--corner tt`; D held during reads): two copies of the whole macro make the same six reads side by
 side at replica code 4, the code that the calibration sets at tt (first clean 0 plus 4 guard, march
 at tt), one copy on a single supply and one with each block on a supply of its own. A block's figure
 is VDD times the charge its own supply gave over the read cycle (CLK rise to CLK rise, precharge
@@ -353,7 +353,7 @@ simulated (the design before, 2026-12-27 from 07:05 UTC):
 | low bitline's swing (bl_swing_mv); high bitline's dip (bl_high_dip_mv) | | 1820 mV; 381 mV | 1767 mV; 373 mV |
 | last wordline's 50 % fall after SAE's 50 % rise (wl_off_after_sae_ps) | | 564 ps | 499 ps |
 
-The march at tt, the row's own figure, gives 5.914 pJ (run F). The
+The march at tt, the row's own figure, gives 5.914 pJ (run F; D held during reads, as here). The
 control's share fell by 0.37 pJ: a clkbuf_2 in place of a clkbuf_8 on the clock, one clock delay
 buffer in place of five buf_1 for CLKD and one in place of four for CLKP, an or2_4 for PCH_N in
 place of an or2_1 and a buf_8, and four latches of its own with one shared clock inverter in place
