@@ -278,9 +278,9 @@ Review of the first whole macro (V)
      - **met** on the extracted replica column: model_split_error 0.684 (tt), 0.694 (ss_cold),
        0.555 (ff_hot), 0.600 (sf_hot), 0.537 (fs_cold) against the whole macro's reads in use,
        code 8 setting it at each, the model 8-10 % above the macro there (run G); on the schematic
-       replica it was at most 0.26. The fault is caught in signoff/nutick.toml's faults check (run
-       F, on the model before its reference read was mended); a one-off run on a copy gave
-       split_error_ratio 8.61 at tt (2026-12-26). The mismatch march: R7
+       replica it was at most 0.26. The fault is caught in signoff/nutick.toml's faults check,
+       split_error_ratio 4.82 to 7.91 over the corners (CI on a clean clone of a1b8563,
+       2026-12-27 from 16:36 UTC). The mismatch march: R7
    * - V3
      - the load bank is not built from replica access devices, and its weights rest on unscaled
        parts

@@ -512,4 +512,8 @@ macro, about 4.8 GB: beside the five marches and the model's core decks it was s
 machine's memory once (2026-12-27), so it runs on its own. Since run F, model_fit's core deck reads
 the whole macro over nine cycles in place of three single reads: the bench took 10.8 minutes at the
 five corners side by side in run G, where it took 4.0 minutes at tt alone before (2026-12-27 from
-15:33 UTC), and the model fault reruns it at every corner.
+15:33 UTC), and the model fault reruns it at every corner. CI on a clean clone of a1b8563
+(2026-12-27 from 16:36 UTC, the circuits of run F with run G's model_fit): 3522 s in all,
+nutick.toml's spec check 2367 s and its faults check 1149 s, SIGNOFF PASS on both configurations,
+model_split_error as in run G; the machine's used memory reached 19.9 GB of its 23 (sampled every
+30 s over ten minutes of the spec check).
