@@ -14,9 +14,9 @@ Status is **met** or **open**; an open row names the work still pending. Runs na
 signoff benches (``signoff sim signoff/nutick.toml BENCH --corner C``, or the whole ``signoff run``
 of CI). CI run D is a clean clone of commit 46265c6, 2026-12-26 from 10:26 UTC, on the drawn
 replica column's extraction with the kit cells' plain netlists; run F is ``make test`` on the
-landing of 2026-12-27, from 10:43 UTC, with every kit cell from its layout's extraction; run G is
+landing of 2026-12-27, from 10:43 UTC, with every kit cell from its layout's extraction; run H is
 the model_fit bench at the five corners on run F's circuits with the model as it stands
-(2026-12-27 from 16:12 UTC); other runs are as recorded, on the schematic replica where they came
+(2026-12-27 from 18:31 UTC); other runs are as recorded, on the schematic replica where they came
 before the drawing.
 
 Where to look
@@ -160,9 +160,9 @@ Review of the plan (R, S)
      - the model takes its code-0 term as one measured time (WL and RWL to SAE) from the whole
        macro's reads in use at code 0, each after an access at 100 MHz, at the same corner
      - model_fit at every corner (row model_split_error)
-     - **met** on the extracted replica column: model_split_error 0.684 (tt), 0.694 (ss_cold),
-       0.555 (ff_hot), 0.600 (sf_hot), 0.537 (fs_cold), code 8 setting it at each corner; code 0
-       within 4.3 mV (run G). Fitted to the first read after the start, the model missed reads in
+     - **met** on the extracted replica column: model_split_error 0.686 (tt), 0.695 (ss_cold),
+       0.555 (ff_hot), 0.605 (sf_hot), 0.539 (fs_cold), code 8 setting it at each corner; code 0
+       within 3.8 mV (run H). Fitted to the first read after the start, the model missed reads in
        use by 1.06-1.17 (docs/failures.md)
    * - R10
      - read energy lines understated
@@ -275,9 +275,9 @@ Review of the first whole macro (V)
      - model_fit at every corner (row model_split_error); the mismatch march (R7); the planted
        fault ``precharge_gate_on_wen`` (BL's precharge pfet gated by WEN) must fail
        model_split_error
-     - **met** on the extracted replica column: model_split_error 0.684 (tt), 0.694 (ss_cold),
-       0.555 (ff_hot), 0.600 (sf_hot), 0.537 (fs_cold) against the whole macro's reads in use,
-       code 8 setting it at each, the model 8-10 % above the macro there (run G); on the schematic
+     - **met** on the extracted replica column: model_split_error 0.686 (tt), 0.695 (ss_cold),
+       0.555 (ff_hot), 0.605 (sf_hot), 0.539 (fs_cold) against the whole macro's reads in use,
+       code 8 setting it at each, the model 8-10 % above the macro there (run H); on the schematic
        replica it was at most 0.26. The fault is caught in signoff/nutick.toml's faults check,
        split_error_ratio 4.82 to 7.91 over the corners (CI on a clean clone of a1b8563,
        2026-12-27 from 16:36 UTC). The mismatch march: R7

@@ -448,6 +448,12 @@ def parse_core(log, reads=CORE_READS):
                 raise FitError(f"core: {n} crossings out of order in read {k}")
         if not r["tsae"] > r["wl50"]:
             raise FitError(f"core: SAE before WL in read {k}")
+        # each crossing in its own read's high phase: a read whose SAE never fired would otherwise
+        # take the next read's edges
+        lo, hi = core_rise(k), core_rise(k) + CORE_PERIOD / 2
+        late = [key for key in RESULT_KEYS[:2 * len(EDGE_LEVELS) + 1] if not lo < r[key] < hi]
+        if late:
+            raise FitError(f"core: {', '.join(late)} of read {k} outside its cycle's high phase")
     return out
 
 

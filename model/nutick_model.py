@@ -36,8 +36,7 @@ mV at high codes, where the access device leaves saturation:
   sense enable   t_SAE(code) = t0 + t_event(code) - t_event(0)
                  t0 is measured from WL's 50 % rise to SAE's 50 % rise at the sense amplifiers in
                  the whole macro at the same corner, code 0, in those reads; the detector and SAE
-                 buffer delay
-                 t_d is inside it, and each code adds replica time only.
+                 buffer delay t_d is inside it, and each code adds replica time only.
                  In the linear case each code adds dt_LSB = dV_RBL C_LSB / (NREP I_cell_rbl).
   kickback       as SAE rises the sense amplifier's tail falls and its input pair pulls charge out of
                  both lines; by SAE's 50 % rise it has taken Q_K(V_BL) from BL and Q_KB(V_BL) from

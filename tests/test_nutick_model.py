@@ -449,17 +449,19 @@ def test_least_split_takes_the_least_column_the_sign_and_the_row_data():
     for row in (0, 1):
         for column in (3, 10):
             bl, blb = checkerboard_lines(0.3, row, column, 0.12)
-            r = mf.parse_core(core_line(1, row, 0, bl=bl, blb=blb),
+            r = mf.parse_core(core_line(1, row, 0, wl50=11.6e-9, tsae=11.7e-9, bl=bl, blb=blb),
                               reads=((1, 0, False), (row, 0, True)))
             assert mf.least_split(r[1]) == pytest.approx(0.12, abs=1e-9)
     # a column read the wrong way (BL and BLB swapped) gives a negative split
     bl, blb = checkerboard_lines(0.3)
     bl[4], blb[4] = blb[4], bl[4]
-    r = mf.parse_core(core_line(1, 0, 0, bl=bl, blb=blb), reads=mf.CORE_READS[:2])
+    r = mf.parse_core(core_line(1, 0, 0, wl50=11.6e-9, tsae=11.7e-9, bl=bl, blb=blb),
+                      reads=mf.CORE_READS[:2])
     assert mf.least_split(r[1]) == pytest.approx(-0.3, abs=1e-9)
     # row 1's lines taken with row 0's data read every column the wrong way
     bl, blb = checkerboard_lines(0.3, 1)
-    r = mf.parse_core(core_line(1, 0, 0, bl=bl, blb=blb), reads=mf.CORE_READS[:2])
+    r = mf.parse_core(core_line(1, 0, 0, wl50=11.6e-9, tsae=11.7e-9, bl=bl, blb=blb),
+                      reads=mf.CORE_READS[:2])
     assert mf.least_split(r[1]) == pytest.approx(-0.3, abs=1e-9)
     assert mf.least_split(r[1], data=mf.CORE_ROW_DATA[1]) == pytest.approx(0.3, abs=1e-9)
 
@@ -511,6 +513,20 @@ def test_core_sae_before_wordline_fails():
     k8 = [k for k, _, code in MEASURED if code == 8][0]
     with pytest.raises(mf.FitError, match="SAE before WL"):
         mf.parse_core(core_text(t0={k8: -10e-12}))
+
+
+def test_core_read_outside_its_cycle_fails():
+    # SAE 6 ns after WL: past the CLK fall, the next read's edge (a read that never fired)
+    k8 = [k for k, _, code in MEASURED if code == 8][0]
+    with pytest.raises(mf.FitError, match="outside its cycle"):
+        mf.parse_core(core_text(t0={k8: 6e-9}))
+    # a wordline edge before the read's own CLK rise
+    text = core_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith(f"RESULT read {k8} "))
+    f = line.split()
+    f[f.index("wl10") + 1] = f"{mf.core_rise(k8) - 1e-12:.6E}"
+    with pytest.raises(mf.FitError, match="wl10 of read"):
+        mf.parse_core(text.replace(line, " ".join(f)))
 
 
 def test_core_request_presents_each_command_at_the_fall_before_its_rise():

@@ -85,9 +85,6 @@ Cq15 q15 0 10f
 .ic
 @IC@
 
-* Each code's run stops at its first time point with SAE past half VDD and WL0 cut back below 10 %
-* (both at once): every crossing measured below comes before it, and the time points up to it are
-* those of a run to @TSTOP@; where the two never meet, the run goes on to @TSTOP@.
 .control
 set num_threads=1
 save v(xdut.rwl) v(xdut.sae) @SAVES@

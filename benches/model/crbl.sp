@@ -11,10 +11,11 @@ model_fit block bench: capacitance of the replica bitline at code 0 and with eac
 * with its switch on, and VP the share of the switch's channel that sits on RBL. (Left to follow RBL
 * through its switch, a group node did not settle within a hold at ss_cold, where the switch's two
 * devices both barely conduct with both ends near mid-rail, and its C(V) came out wrong:
-* docs/failures.md.) A group not joined floats at VDD, as it does in a read once its precharge is
-* off: its probe reaches it through 1 Tohm (its level at the operating point, VDD), so RBL's
+* docs/failures.md.) A group not joined floats from VDD, as it does in a read once its precharge
+* is off: .ic starts every group node at VDD and its probe reaches it through 1 Tohm, so RBL's
 * coupling to it, through the group's own capacitance to ground, counts in VP at that code as it
-* does in the macro, and drops out of VP once the group is joined. The detector's output is held
+* does in the macro, and drops out of VP once the group is joined (the 1 Tohm alone can not hold
+* a node at VDD against the bank's leakage at the operating point: docs/failures.md). The detector's output is held
 * at its level before a read (a source typed by model/model_fit.py), so its gate-drain coupling
 * counts as a load on RBL and the chain's own coupling term adds the rest.
 * Written to crbl_CODE.txt (time, V(RBL), I(VP), I(VPG0) .. I(VPG3)).
@@ -42,6 +43,8 @@ RPG1 pg1 xrep.g1 {1e-3 + 1e12*(1 - (floor(code/2) - 2*floor(code/4)))}
 RPG2 pg2 xrep.g2 {1e-3 + 1e12*(1 - (floor(code/4) - 2*floor(code/8)))}
 RPG3 pg3 xrep.g3 {1e-3 + 1e12*(1 - floor(code/8))}
 Xrep vdd 0 pch_n rdacc rwl rc0 rc1 rc2 rc3 rwlen sae nutick_replica
+* every group precharged, as the low phase before a read leaves it
+.ic v(xrep.g0)={vdd} v(xrep.g1)={vdd} v(xrep.g2)={vdd} v(xrep.g3)={vdd}
 @HOLD@
 
 .control

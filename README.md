@@ -62,9 +62,9 @@ hold it). A picture, its area and wire capacitance are in the datasheet.
 From `make test`, the project's test command as CI runs it, on the circuits, configurations and
 benches of commit 4aab965 (2026-12-27 from 10:43 UTC on 8 cores: run F of the datasheet, in the
 working tree before that commit, whose netlists differ from what ran in comments only), but for
-model_split_error, which comes from run G: the model_fit bench at the five corners on the same
+model_split_error, which comes from run H: the model_fit bench at the five corners on the same
 circuits with the model as it stands (`signoff sim signoff/nutick.toml model_fit --corner
-tt,ss_cold,ff_hot,sf_hot,fs_cold -j 5`, 2026-12-27 from 16:12 UTC). The replica
+tt,ss_cold,ff_hot,sf_hot,fs_cold -j 5`, 2026-12-27 from 18:31 UTC). The replica
 column is simulated from its extraction (capacitance), every kit standard cell (nutick_ctrl's and
 the benches' input buffers) from the extraction of the kit's own layout, every other block from its
 schematic; signoff calls a row met on the schematic while any block it simulates is not drawn.
@@ -77,7 +77,7 @@ schematic; signoff calls a row met on the schematic while any block it simulates
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column and kit cells |
 | read_energy_pj | 5.914 pJ | <= 6 pJ | +0.0863 | tt | met (D held during reads), extracted replica column and kit cells |
-| model_split_error | 0.6937  | <= 1  | +0.3063 | ss_cold | met (run G), against the whole macro's reads in use, each after an access; extracted replica column and kit cells |
+| model_split_error | 0.6952  | <= 1  | +0.3048 | ss_cold | met (run H), against the whole macro's reads in use, each after an access; extracted replica column and kit cells |
 | split_step_mv | 26.02 mV | >= 25 mV | +1.02 | fs_cold | met, extracted replica column and kit cells |
 | first_clean_code | 0  | <= 11  | +11 | tt | met, extracted replica column and kit cells |
 | access_tt_stretch_ns (stretch) | 2.006 ns | <= 3 ns | +0.9937 | tt | met, extracted replica column and kit cells (stretch) |
@@ -91,7 +91,7 @@ schematic; signoff calls a row met on the schematic while any block it simulates
 
 (printed by `tools/results_table.py` from run F, with the extracted blocks written where the row's
 benches simulate them, the offset row's status from the 240 samples below, the model's row from run
-G, and the replica configuration's row)
+H, and the replica configuration's row)
 
 That run's verdicts were **SIGNOFF PASS** on both configurations: every row met at every corner,
 DRC 0 and LVS match on the drawn column (area 3677.9 um^2), and all four planted faults caught
@@ -106,7 +106,7 @@ column, calibrates to first clean code 1 and reads clean.
 
 The margins of two rows are thin: read energy at tt (0.086 pJ) and the least step at fs_cold (1.0
 mV). Read energy is given with D held in the read cycles, as the march's tester holds it. The model
-agrees with the whole macro's reads in use within 0.694 of its bar (ss_cold, code 8; run G). Not
+agrees with the whole macro's reads in use within 0.695 of its bar (ss_cold, code 8; run H). Not
 met, each in `signoff/pending` with its figures: the sense amplifier's offset sigma is 9.87 mV on
 the row's fixed draw of 30 samples, but 11.20 and 12.78 mV on 120 samples each of two benches, 12.02
 mV together, at the 12 mV limit rather than under it (`make sa-offset-spread`), and a smaller one

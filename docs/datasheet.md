@@ -36,7 +36,7 @@ data kept there does not survive a reset or a RECAL; rows 0 to 14 are never touc
 A CLK rise registers the request. On a read, the wordline and the replica wordline enables rise
 together; the replica wordline skips the enabled predecoder and the NOR2 of a row and has stronger
 stages of its own (nutick_rwldrv), so it rises ahead of the wordline (by 134 ps at tt, 105 to 190 ps
-over the corners: model_fit's core deck, the whole macro in reads in use, in run G below), which
+over the corners: model_fit's core deck, the whole macro in reads in use, in run H below), which
 takes away the detector's own delay. The replica bitline, a data column's length with 16 replica
 cells on it and a bank of 0 to 15 identical slices (each 44 of the bitcell's access devices behind a
 transmission gate) that the code joins, falls to the detector's trip, which raises SAE. SAE fires
@@ -113,10 +113,10 @@ from what ran in comments only): ngspice 45, the five corners of the locked limi
 simulated from its extraction (capacitance), every kit standard cell (nutick_ctrl's, and the
 buffers through which the benches drive the macro) from the extraction of the kit's own layout,
 and every other block from its schematic; signoff calls a row "met on the schematic" while any
-block it simulates is not drawn. Verdicts: SIGNOFF PASS on both configurations. Run G is the
+block it simulates is not drawn. Verdicts: SIGNOFF PASS on both configurations. Run H is the
 model_fit bench alone at the five corners, on the same circuits with the model as it stands
 (`signoff sim signoff/nutick.toml model_fit --corner tt,ss_cold,ff_hot,sf_hot,fs_cold -j 5`,
-2026-12-27 from 16:12 UTC, 10.8 minutes on 8 cores): the model's rows and figures below come from
+2026-12-27 from 18:31 UTC, 9.0 minutes on 8 cores): the model's rows and figures below come from
 it.
 
 | row | worst | limit | margin | at | status |
@@ -127,7 +127,7 @@ it.
 | read_snm_mv | 413.6 mV | >= 110 mV | +303.6 | sf_hot | met on the schematic |
 | march_errors | 0 bits | <= 0 bits | +0 | tt | met, extracted replica column and kit cells |
 | read_energy_pj | 5.914 pJ | <= 6 pJ | +0.0863 | tt | met (D held during reads), extracted replica column and kit cells |
-| model_split_error | 0.6937  | <= 1  | +0.3063 | ss_cold | met (run G), against the whole macro's reads in use, each after an access; extracted replica column and kit cells |
+| model_split_error | 0.6952  | <= 1  | +0.3048 | ss_cold | met (run H), against the whole macro's reads in use, each after an access; extracted replica column and kit cells |
 | split_step_mv | 26.02 mV | >= 25 mV | +1.02 | fs_cold | met, extracted replica column and kit cells |
 | first_clean_code | 0  | <= 11  | +11 | tt | met, extracted replica column and kit cells |
 | access_tt_stretch_ns (stretch) | 2.006 ns | <= 3 ns | +0.9937 | tt | met, extracted replica column and kit cells (stretch) |
@@ -141,9 +141,9 @@ it.
 
 (`tools/results_table.py` on run F, with the extracted blocks written where the row's benches
 simulate them, the offset row's status from the 240 samples of the section below, the model's row
-from run G, and replica.toml's row.)
+from run H, and replica.toml's row.)
 
-Per corner (run F, the model's row run G; `tools/results_table.py build/signoff/nutick x --corners`):
+Per corner (run F, the model's row run H; `tools/results_table.py build/signoff/nutick x --corners`):
 
 | row | unit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
@@ -153,7 +153,7 @@ Per corner (run F, the model's row run G; `tools/results_table.py build/signoff/
 | read_snm_mv | mV | 505.1 | 468.2 | 505.8 | 413.6 | 486.0 |
 | march_errors | bits | 0 | 0 | 0 | 0 | 0 |
 | read_energy_pj (D held during reads) | pJ | 5.914 | - | - | - | - |
-| model_split_error |  | 0.684 | 0.694 | 0.555 | 0.600 | 0.537 |
+| model_split_error |  | 0.686 | 0.695 | 0.555 | 0.605 | 0.539 |
 | split_step_mv | mV | - | 39.79 | - | - | 26.02 |
 | first_clean_code |  | 0 | 0 | 0 | 0 | 0 |
 | recal_errors | bits | 0 | - | - | - | - |
@@ -170,7 +170,7 @@ project's own configuration hold:
 | first clean code / calibrated code (march) | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 | 0 / 4 |
 | read energy, pJ (march, D held during reads; the row holds tt) | 5.914 | 4.686 | 8.113 | 4.763 | 4.762 |
 | sae_bad_cycles, late_bits, q_bad_reads (march; rows, at most 0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| RWL's 50 % rise ahead of WL's, ps (model_fit's core deck, reads in use at code 0, run G) | 134.4 | 190.4 | 105.3 | 161.7 | 160.0 |
+| RWL's 50 % rise ahead of WL's, ps (model_fit's core deck, reads in use at code 0, run H) | 134.4 | 190.4 | 105.3 | 161.7 | 160.0 |
 | RDACC to SAE at code 0 / 4 / 15, ps (replica_codes, signoff/replica.toml, extracted) | 478.6 / 533.7 / 709.8 | 752.6 / 840.8 / 1120.7 | 395.2 / 436.7 / 570.2 | 598.1 / 670.0 / 893.8 | 565.3 / 623.2 / 801.3 |
 | least increase of that delay from a code to the next, ps; bad_codes (row replica_bad_codes) | 12.8; 0 | 20.1; 0 | 9.4; 0 | 16.8; 0 | 13.9; 0 |
 
@@ -185,8 +185,8 @@ early) must fail LVS.
 
 Three margins are thin: read energy at tt (0.086 pJ under 6, D held during reads), the least step
 at fs_cold (1.0 mV over 25; the budget keeps 30) and code 0 at sf_hot (5.1 mV under 90), the last
-two pulling the replica wordline's advance in opposite directions. The model's agreement, 0.694 of
-its bar at worst (ss_cold, run G), is not within the half that the budget keeps (signoff/pending).
+two pulling the replica wordline's advance in opposite directions. The model's agreement, 0.695 of
+its bar at worst (ss_cold, run H), is not within the half that the budget keeps (signoff/pending).
 
 Time. Run F's nutick.toml spec check took 2227 s and its faults check 720 s (the model fault
 reruns model_fit, now with the whole macro, at every corner), replica.toml's checks beside them on
@@ -202,7 +202,7 @@ build/signoff/nutick` on the run's folder):
 ![split against code, transistors](split_sweep.png)
 
 The split model (lines) against the whole macro's transistors (circles: model_fit's core deck, the
-least column of the worse of the two rows read) at each corner (model_fit in run G; `python3
+least column of the worse of the two rows read) at each corner (model_fit in run H; `python3
 model/plot_split.py` on the run's model_fit.json files). The model takes its replica parameters from
 the extraction: model_fit's decks include the netlist that signoff gives, whose nutick_replica is
 the extracted one and whose kit cells are extracted too, so C_RBL0, C_LSB, the group nodes and the
@@ -215,22 +215,22 @@ of 16 sense-amplifier offsets, and the read-failure probability at code 0 (model
 
 ![split against code, model](split_vs_code.png)
 
-Model figures at each corner (model_fit in run G; the sense-amplifier offset sigma the model takes
+Model figures at each corner (model_fit in run H; the sense-amplifier offset sigma the model takes
 is 12.02 mV, from make sa-offset-spread, not the row's 9.87 mV draw):
 
 | corner | split error ratio (worst code) | model / transistors at code 0, 8, 15 (mV) | first clean (model) | first clean, -3 sigma cell and worst of 16 offsets | split on that cell at its calibrated code, less the worst offset (mV) | log10 P(fail), worst of 16 columns, code 0 | RWL advance (ps) | C_RBL0 / C_LSB (fF) | I_cell / I_RBL (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.684 (8) | 58 / 56 ; 623 / 565 ; 1129 / 1067 | 0 | 0 | 258 | -4.7 | 134 | 81.5 / 23.3 | 80.2 / 1283 |
-| ss_cold | 0.694 (8) | 45 / 45 ; 758 / 687 ; 1309 / 1249 | 0 | 0 | 305 | -2.8 | 190 | 82.5 / 24.0 | 63.1 / 1010 |
-| ff_hot | 0.555 (8) | 72 / 68 ; 529 / 488 ; 961 / 921 | 0 | 0 | 235 | -7.0 | 105 | 84.1 / 22.6 | 91.4 / 1462 |
-| sf_hot | 0.600 (8) | 78 / 75 ; 583 / 535 ; 1010 / 963 | 0 | 0 | 259 | -8.6 | 162 | 82.7 / 22.5 | 54.0 / 864 |
-| fs_cold | 0.537 (8) | 31 / 31 ; 486 / 450 ; 913 / 872 | 0 | 1 | 233 | -1.0 | 160 | 82.0 / 24.4 | 66.3 / 1061 |
+| tt | 0.686 (8) | 58 / 56 ; 623 / 565 ; 1129 / 1067 | 0 | 0 | 258 | -4.7 | 134 | 81.4 / 23.3 | 80.2 / 1283 |
+| ss_cold | 0.695 (8) | 45 / 45 ; 758 / 687 ; 1309 / 1249 | 0 | 0 | 305 | -2.8 | 190 | 82.4 / 24.0 | 63.1 / 1010 |
+| ff_hot | 0.555 (8) | 72 / 68 ; 529 / 488 ; 961 / 921 | 0 | 0 | 235 | -7.0 | 105 | 84.2 / 22.6 | 91.4 / 1462 |
+| sf_hot | 0.605 (8) | 78 / 75 ; 583 / 535 ; 1010 / 963 | 0 | 0 | 259 | -8.6 | 162 | 82.2 / 22.5 | 54.0 / 864 |
+| fs_cold | 0.539 (8) | 31 / 31 ; 486 / 450 ; 914 / 872 | 0 | 1 | 233 | -1.0 | 160 | 81.9 / 24.4 | 66.3 / 1061 |
 
-Against the whole macro's reads in use the model is within 4.3 mV at code 0 and 6 % at code 15, and
-8 to 10 % above the transistors at code 8 at every corner, which sets the ratio (0.694 at ss_cold,
-0.684 at tt). At code 8 the model's SAE comes 3.7 ps (ff_hot) to 13.3 ps (ss_cold) after the
+Against the whole macro's reads in use the model is within 3.8 mV at code 0 and 6 % at code 15, and
+8 to 10 % above the transistors at code 8 at every corner, which sets the ratio (0.695 at ss_cold,
+0.686 at tt). At code 8 the model's SAE comes 3.7 ps (ff_hot) to 13.4 ps (ss_cold) after the
 macro's, and at the macro's own SAE time the model's split is still 25 mV above it at tt (the model
-evaluated at that time on run G's tables, a one-off; signoff/pending, model.code8_margin).
+evaluated at that time on run H's tables, a one-off; signoff/pending, model.code8_margin).
 split_sweep in run F, whose code-0 read follows a write and which runs with a 100 ps largest step,
 puts code 0 4 to 8 mV above the core deck (64.8 mV at tt against 56.0); the model is within 4.3 to
 8.0 mV of split_sweep's code 0 at every corner too. The model's read-failure figure at code 0 is
@@ -510,10 +510,11 @@ fault's reruns; the per-bench CPU of run F was not sampled. Run F's design lande
 on a clean clone. A whole-macro ngspice run holds about 2.4 GB, and energy_split, two copies of the
 macro, about 4.8 GB: beside the five marches and the model's core decks it was stopped by the
 machine's memory once (2026-12-27), so it runs on its own. Since run F, model_fit's core deck reads
-the whole macro over nine cycles in place of three single reads: the bench took 10.8 minutes at the
-five corners side by side in run G, where it took 4.0 minutes at tt alone before (2026-12-27 from
+the whole macro over nine cycles in place of three single reads: the bench took 9.0 minutes at the
+five corners side by side in run H, where it took 4.0 minutes at tt alone before (2026-12-27 from
 15:33 UTC), and the model fault reruns it at every corner. CI on a clean clone of a1b8563
-(2026-12-27 from 16:36 UTC, the circuits of run F with run G's model_fit): 3522 s in all,
-nutick.toml's spec check 2367 s and its faults check 1149 s, SIGNOFF PASS on both configurations,
-model_split_error as in run G; the machine's used memory reached 19.9 GB of its 23 (sampled every
-30 s over ten minutes of the spec check).
+(2026-12-27 from 16:36 UTC, the circuits of run F with model_fit as in run H but for the capacitance
+deck's floating groups, which started where leakage put them): 3522 s in all, nutick.toml's spec
+check 2367 s and its faults check 1149 s, SIGNOFF PASS on both configurations, model_split_error
+0.694 at worst (ss_cold); the machine's used memory reached 19.9 GB of its 23 (sampled every 30 s
+over ten minutes of the spec check).

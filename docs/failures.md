@@ -695,6 +695,11 @@ run F, 2026-12-27: model_split_error's ratio at tt, ss_cold, ff_hot, sf_hot and 
   and fs_cold BLB is pushed up more (-0.199 against -0.060 fC at ss_cold), which lifts the model
   at code 8 there. Run G (from 16:12 UTC): 0.684, 0.694, 0.555, 0.600 and 0.537, code 8 setting
   each, the model 8 to 10 % above the macro at code 8 (signoff/pending, model.code8_margin).
+- **The floating groups started where leakage put them** (attempts 2 and 3). Held only by their
+  1 Tohm probes, the groups not joined settled at the operating point at 0.88 V at tt and about
+  0.1 V at ss_cold (1.974 V at ff_hot), not at VDD as after a precharge. Fix: .ic starts every
+  group node at VDD; at ss_cold they then fall about 50 mV over RBL's whole swing. Run H (from
+  18:31 UTC): 0.686, 0.695, 0.555, 0.605 and 0.539.
 - **The core deck's time step.** At tt the largest step of 20, 10 and 5 ps gave 560.0, 564.9 and
   565.8 mV at code 8 (56.0, 56.0 and 56.4 mV at code 0), in 7.7, 10.3 and 14.5 minutes three side
   by side: 10 ps is kept.
